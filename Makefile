@@ -1,0 +1,45 @@
+# Layouts, netlists and tests of aitbias-primitives
+
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+export PDK_ROOT
+
+PRIMITIVES = nmirror_1_4_w1 nmirror_1_4_w2 ncascode_1_1_2_w1 ncascode_1_1_2_w2 \
+	pmirror_1_4_w1 pmirror_1_4_w2
+LIBRARY = $(wildcard lib/*.tcl)
+CONFIGS = primitives iref
+
+.PHONY: all test unit signoff pending clean
+
+all: $(PRIMITIVES:%=build/gds/%.gds)
+
+# LAYOUTS
+build/gds/%.gds: cells/primitives/mirrors.tcl cells/primitives/build.tcl $(LIBRARY)
+	CELL=$* $(MAGIC) cells/primitives/build.tcl > build/$*.build.log 2>&1 || \
+		{ cat build/$*.build.log; exit 1; }
+
+$(PRIMITIVES:%=build/gds/%.gds): | build
+build:
+	mkdir -p build
+
+# TESTS
+test: all unit signoff pending
+
+unit:
+	tests/run
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+		signoff run signoff/$$config.toml > build/signoff-$$config.log 2>&1; \
+		tail -n 40 build/signoff-$$config.log; \
+		last=$$(tail -n 1 build/signoff-$$config.log); \
+		case "$$last" in "SIGNOFF PASS"|"SIGNOFF OPEN") ;; *) status=1 ;; esac; \
+	done; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

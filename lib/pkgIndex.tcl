@@ -1,0 +1,1 @@
+package ifneeded aitbias 0.1 [list source [file join $dir aitbias.tcl]]

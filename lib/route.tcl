@@ -1,0 +1,99 @@
+# Straps, via stacks and pin labels, painted into the edit cell
+
+namespace eval aitbias::route {
+    namespace path ::aitbias
+
+    variable metals {metal1 metal2 metal3}
+    variable vias {via1 via2}
+    variable minimum_width {metal1 M1.a metal2 Mn.a metal3 Mn.a}
+
+    proc check_metal {generator layer} {
+        variable metals
+        if {$layer ni $metals} {
+            fail $generator "layer = '$layer' must be one of [join $metals {, }]"
+        }
+    }
+
+    proc check_point {generator name point} {
+        if {[llength $point] != 2} {
+            fail $generator "$name = '$point' must be a point {x y}"
+        }
+        foreach value $point {
+            check_grid $generator $name $value
+        }
+    }
+
+    # A Manhattan strap through POINTS; each segment runs WIDTH wide and ends
+    # half a width past its points, so corners close
+    proc strap {layer width points} {
+        variable minimum_width
+        set generator aitbias::route::strap
+        check_metal $generator $layer
+        check_min $generator width $width [dict get $minimum_width $layer]
+        if {[llength $points] < 2} {
+            fail $generator "points = '$points' needs two points at least"
+        }
+        foreach point $points {
+            check_point $generator points $point
+        }
+        foreach from [lrange $points 0 end-1] to [lrange $points 1 end] {
+            lassign $from x1 y1
+            lassign $to x2 y2
+            if {$x1 != $x2 && $y1 != $y2} {
+                fail $generator "points: segment $from to $to is not horizontal or vertical"
+            }
+        }
+
+        set half [expr {$width / 2.0}]
+        foreach from [lrange $points 0 end-1] to [lrange $points 1 end] {
+            lassign $from x1 y1
+            lassign $to x2 y2
+            paint $layer \
+                [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+                [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+        }
+    }
+
+    # Via stack at (x, y) from metal FROM up to metal TO, with square pads
+    # large enough for the minimum area of Metal2 (Mn.d)
+    proc via {x y from to} {
+        variable metals
+        variable vias
+        set generator aitbias::route::via
+        check_point $generator point [list $x $y]
+        check_metal $generator $from
+        check_metal $generator $to
+        set low [lsearch $metals $from]
+        set high [lsearch $metals $to]
+        if {$high <= $low} {
+            fail $generator "from = $from must lie below to = $to"
+        }
+
+        set pad 0.38
+        set cut [expr {[rule V1.a] + 2 * [rule Mn.c]}]
+        for {set level $low} {$level <= $high} {incr level} {
+            paint [lindex $metals $level] \
+                [expr {$x - $pad / 2}] [expr {$y - $pad / 2}] \
+                [expr {$x + $pad / 2}] [expr {$y + $pad / 2}]
+        }
+        for {set level $low} {$level < $high} {incr level} {
+            paint [lindex $vias $level] \
+                [expr {$x - $cut / 2}] [expr {$y - $cut / 2}] \
+                [expr {$x + $cut / 2}] [expr {$y + $cut / 2}]
+        }
+    }
+
+    # Port label NAME on LAYER at (x, y); the metal must already be there
+    proc pin {name x y {layer metal2}} {
+        set generator aitbias::route::pin
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+            fail $generator "name = '$name' is not a net name"
+        }
+        check_point $generator point [list $x $y]
+        check_metal $generator $layer
+        magic::box values [snap [expr {$x - 0.05}]]um [snap [expr {$y - 0.05}]]um \
+            [snap [expr {$x + 0.05}]]um [snap [expr {$y + 0.05}]]um
+        magic::label $name c $layer
+        magic::port make
+    }
+}

@@ -1,0 +1,55 @@
+# Layout rules of SG13G2 that the generators draw to, in um. Each entry names
+# its rule and the section of the SG13G2 Layout Rules (Rev. 0.4) that defines it.
+
+namespace eval aitbias {
+    variable rule
+    array set rule {}
+
+    foreach {name value section} {
+        grid     0.005 "3.1 Grid Rules"
+        NW.c     0.31  "5.1 NWell"
+        NW.e     0.24  "5.1 NWell"
+        Act.a    0.15  "5.5 Activ"
+        Act.b    0.21  "5.5 Activ"
+        Act.c    0.23  "5.5 Activ"
+        Gat.a1   0.13  "5.8 GatPoly"
+        Gat.a2   0.13  "5.8 GatPoly"
+        Gat.b    0.18  "5.8 GatPoly"
+        Gat.c    0.18  "5.8 GatPoly"
+        pSD.j    0.30  "5.10 pSD"
+        Cnt.a    0.16  "5.14 Cont"
+        Cnt.b    0.18  "5.14 Cont"
+        Cnt.c    0.07  "5.14 Cont"
+        Cnt.d    0.07  "5.14 Cont"
+        Cnt.e    0.14  "5.14 Cont"
+        Cnt.f    0.11  "5.14 Cont"
+        M1.a     0.16  "5.16 Metal1"
+        M1.b     0.18  "5.16 Metal1"
+        M1.c1    0.05  "5.16 Metal1"
+        M1.e     0.22  "5.16 Metal1"
+        Mn.a     0.20  "5.17 Metal(n=2-5)"
+        Mn.b     0.21  "5.17 Metal(n=2-5)"
+        Mn.c     0.005 "5.17 Metal(n=2-5)"
+        Mn.c1    0.05  "5.17 Metal(n=2-5)"
+        V1.a     0.19  "5.19 Via1"
+        V1.b     0.22  "5.19 Via1"
+        V1.c1    0.05  "5.19 Via1"
+        Vn.a     0.19  "5.20 Via(n=2-4)"
+        Vn.b     0.22  "5.20 Via(n=2-4)"
+        Vn.c1    0.05  "5.20 Via(n=2-4)"
+    } {
+        set rule($name) [list $value $section]
+    }
+
+    # Value of a rule in um
+    proc rule {name} {
+        variable rule
+        return [lindex $rule($name) 0]
+    }
+
+    # Rule name with its source, for messages
+    proc cite {name} {
+        variable rule
+        return "$name, SG13G2 Layout Rules section [lindex $rule($name) 1]"
+    }
+}

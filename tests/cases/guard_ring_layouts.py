@@ -1,0 +1,259 @@
+import random
+import sys
+
+import klayout.db as db
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_LABEL = (8, 25)
+METAL2 = (10, 0)
+METAL2_PORT = (10, 2)
+PSD = (14, 0)
+VIA1 = (19, 0)
+NWELL = (31, 0)
+
+RING_WIDTH = 0.3
+CONT_SIZE = 0.16
+CONT_PITCH = 0.36
+PSD_ENCLOSURE = 0.03
+NWELL_ENCLOSURE = 0.31
+
+
+# DRAWING
+
+def new_layout(name="TOP"):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout, layout.create_cell(name)
+
+
+def draw(cell, layer, *boxes):
+    shapes = cell.shapes(cell.layout().layer(*layer))
+    for box in boxes:
+        shapes.insert(db.DBox(*box))
+
+
+def grow(box, distance):
+    x1, y1, x2, y2 = box
+    return (x1 - distance, y1 - distance, x2 + distance, y2 + distance)
+
+
+def frame(cell, layer, inner, outer):
+    ix1, iy1, ix2, iy2 = inner
+    ox1, oy1, ox2, oy2 = outer
+    draw(cell, layer,
+         (ox1, oy1, ox2, iy1), (ox1, iy2, ox2, oy2),
+         (ox1, iy1, ix1, iy2), (ix2, iy1, ox2, iy2))
+
+
+def device_activ(x, y):
+    return (x - 0.75, y - 0.5, x + 0.75, y + 0.5)  # W 1 um, L 0.5 um
+
+
+def mosfet(cell, x, y, pmos=False):
+    activ = device_activ(x, y)
+    draw(cell, ACTIV, activ)
+    draw(cell, GATPOLY, (x - 0.25, y - 0.7, x + 0.25, y + 0.7))
+    for side in (-0.5, 0.5):
+        cx = x + side
+        draw(cell, CONT, (cx - 0.08, y - 0.08, cx + 0.08, y + 0.08))
+        draw(cell, METAL1, (cx - 0.15, y - 0.15, cx + 0.15, y + 0.15))
+    if pmos:
+        draw(cell, PSD, grow(activ, 0.18))
+    return activ
+
+
+def ring(cell, hole, kind="p+", net="VSS", joint=None, port_on_metal2=False):
+    # A joint splits the Activ into two pieces that abut at the bottom and
+    # stand joint um apart at the top (0 abuts, negative overlaps).
+    outer = grow(hole, RING_WIDTH)
+    ix1, iy1, ix2, iy2 = hole
+    ox1, oy1, ox2, oy2 = outer
+    middle = round((ix1 + ix2) / 2, 3)
+    activ = cell.layout().layer(*ACTIV)
+
+    if joint is None:
+        polygon = db.DPolygon(db.DBox(*outer))
+        polygon.insert_hole(db.DBox(*hole))
+        cell.shapes(activ).insert(polygon)
+    else:
+        halves = [
+            [(ox1, oy1, middle, iy1), (ox1, iy2, middle, oy2), (ox1, iy1, ix1, iy2)],
+            [(middle, oy1, ox2, iy1), (middle + joint, iy2, ox2, oy2), (ix2, iy1, ox2, iy2)],
+        ]
+        for boxes in halves:
+            piece = db.Region()
+            for box in boxes:
+                piece.insert(db.DBox(*box).to_itype(cell.layout().dbu))
+            for polygon in piece.merged().each():
+                cell.shapes(activ).insert(polygon)
+
+    frame(cell, METAL1, hole, outer)
+    if kind == "p+":
+        frame(cell, PSD, grow(hole, -PSD_ENCLOSURE), grow(outer, PSD_ENCLOSURE))
+
+    # contacts on the top and bottom arms, clear of the joint
+    centre_x = ox1 + RING_WIDTH
+    while centre_x + CONT_SIZE / 2 <= ox2 - RING_WIDTH / 2:
+        if abs(centre_x - middle) > 0.3:
+            for centre_y in (oy1 + RING_WIDTH / 2, oy2 - RING_WIDTH / 2):
+                draw(cell, CONT, grow((centre_x, centre_y, centre_x, centre_y), CONT_SIZE / 2))
+        centre_x = round(centre_x + CONT_PITCH, 3)
+
+    label_x, label_y = middle, oy1 + RING_WIDTH / 2
+    if net is None:
+        return
+    if port_on_metal2:
+        draw(cell, VIA1, grow((label_x, label_y, label_x, label_y), 0.095))
+        draw(cell, METAL2, (ox1, oy1, ox2, iy1))
+        layer = METAL2_PORT
+    else:
+        layer = METAL1_LABEL
+    cell.shapes(cell.layout().layer(*layer)).insert(db.DText(net, label_x, label_y))
+
+
+def write(layout, path):
+    layout.write(str(path))
+
+
+# CASES
+
+def nmos_in_ring(path, clearance=0.6, joint=None, net="VSS", port_on_metal2=False):
+    layout, top = new_layout()
+    activ = mosfet(top, 0, 0)
+    ring(top, grow(activ, clearance), "p+", net, joint, port_on_metal2)
+    write(layout, path)
+
+
+def nmos_closed_ring(path):
+    nmos_in_ring(path)
+
+
+def nmos_abutting_pieces(path):
+    nmos_in_ring(path, joint=0.0)
+
+
+def nmos_overlapping_pieces(path):
+    nmos_in_ring(path, joint=-0.1)
+
+
+def nmos_gap_5nm(path):
+    nmos_in_ring(path, joint=0.005)
+
+
+def nmos_gap_500nm(path):
+    nmos_in_ring(path, joint=0.5)
+
+
+def nmos_ring_vdd(path):
+    nmos_in_ring(path, net="VDD")
+
+
+def nmos_ring_x(path):
+    nmos_in_ring(path, net="X")
+
+
+def nmos_ring_lowercase(path):
+    nmos_in_ring(path, net="vss")
+
+
+def nmos_ring_unlabelled(path):
+    nmos_in_ring(path, net=None)
+
+
+def nmos_ring_metal2_port(path):
+    nmos_in_ring(path, port_on_metal2=True)
+
+
+def nmos_no_ring(path):
+    layout, top = new_layout()
+    mosfet(top, 0, 0)
+    write(layout, path)
+
+
+def pmos_nplus_ring(path):
+    layout, top = new_layout()
+    activ = mosfet(top, 0, 0, pmos=True)
+    hole = grow(activ, 0.6)
+    ring(top, hole, "n+", "VDD")
+    draw(top, NWELL, grow(hole, RING_WIDTH + NWELL_ENCLOSURE))
+    write(layout, path)
+
+
+def pmos_pplus_ring(path):
+    layout, top = new_layout()
+    activ = mosfet(top, 0, 0, pmos=True)
+    draw(top, NWELL, grow(activ, NWELL_ENCLOSURE))
+    ring(top, grow(activ, 0.6), "p+", "VSS")
+    write(layout, path)
+
+
+def nmos_nplus_ring(path):
+    layout, top = new_layout()
+    activ = mosfet(top, 0, 0)
+    hole = grow(activ, 0.6)
+    ring(top, hole, "n+", "VDD")
+    frame(top, NWELL, grow(hole, -NWELL_ENCLOSURE), grow(hole, RING_WIDTH + NWELL_ENCLOSURE))
+    write(layout, path)
+
+
+def two_devices(path, clearances):
+    layout, top = new_layout()
+    for index, clearance in enumerate(clearances):
+        activ = mosfet(top, 10.0 * index, 0)
+        ring(top, grow(activ, clearance), "p+", "VSS")
+    write(layout, path)
+
+
+def two_devices_close_first(path):
+    two_devices(path, (0.4, 0.9))
+
+
+def two_devices_far_first(path):
+    two_devices(path, (0.9, 0.4))
+
+
+def no_mos(path):
+    layout, top = new_layout()
+    ring(top, device_activ(0, 0), "p+", "VSS")
+    write(layout, path)
+
+
+def two_top_cells(path):
+    layout, good = new_layout("GOOD")
+    activ = mosfet(good, 0, 0)
+    ring(good, grow(activ, 0.6), "p+", "VSS")
+    bad = layout.create_cell("BAD")
+    mosfet(bad, 0, 0)
+    write(layout, path)
+
+
+def garbled(path):
+    with open(path, "wb") as stream:
+        stream.write(random.Random(13).randbytes(4096))
+
+
+def truncated(path):
+    nmos_closed_ring(path)
+    with open(path, "rb") as stream:
+        data = stream.read()
+    with open(path, "wb") as stream:
+        stream.write(data[:len(data) // 2])
+
+
+CASES = [
+    nmos_closed_ring, nmos_abutting_pieces, nmos_overlapping_pieces,
+    nmos_gap_5nm, nmos_gap_500nm,
+    nmos_ring_vdd, nmos_ring_x, nmos_ring_lowercase, nmos_ring_unlabelled, nmos_ring_metal2_port,
+    nmos_no_ring, pmos_nplus_ring, pmos_pplus_ring, nmos_nplus_ring,
+    two_devices_close_first, two_devices_far_first,
+    no_mos, two_top_cells, garbled, truncated,
+]
+
+
+if __name__ == "__main__":
+    folder = sys.argv[1] if len(sys.argv) > 1 else "."
+    for case in CASES:
+        case(f"{folder}/{case.__name__}.gds")
