@@ -71,9 +71,12 @@ def extract_nets(layout, top):
     via1 = layer(VIA1)
     metal2 = layer(METAL2)
 
-    # p+ and n+ Activ are separate conductors, joined only through contacts
-    ptap = activ & psd
-    ntap = activ - psd
+    # p+ and n+ Activ are separate conductors, joined only through contacts.
+    # The channel under GatPoly is cut out, so a transistor's source and
+    # drain stay apart from the ring's net.
+    poly = layer(GATPOLY)
+    ptap = (activ & psd) - poly
+    ntap = (activ - psd) - poly
     l2n.register(ptap, "ptap")
     l2n.register(ntap, "ntap")
 

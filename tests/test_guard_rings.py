@@ -55,6 +55,9 @@ class GuardRingCheck(unittest.TestCase):
     def test_closed_ring(self):
         self.assert_passes(self.run_check(layouts.nmos_closed_ring), "0.600")
 
+    def test_source_strapped_to_ring(self):
+        self.assert_passes(self.run_check(layouts.nmos_source_on_ring), "0.600")
+
     def test_abutting_pieces(self):
         self.assert_passes(self.run_check(layouts.nmos_abutting_pieces), "0.600")
 

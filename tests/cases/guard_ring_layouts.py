@@ -131,6 +131,18 @@ def nmos_closed_ring(path):
     nmos_in_ring(path)
 
 
+def nmos_source_on_ring(path):
+    # Source strapped to the VSS ring, drain labelled OUT: the channel must
+    # keep OUT off the ring's net
+    layout, top = new_layout()
+    activ = mosfet(top, 0, 0)
+    hole = grow(activ, 0.6)
+    ring(top, hole, "p+", "VSS")
+    draw(top, METAL1, (hole[0] - 0.1, -0.15, -0.5, 0.15))
+    top.shapes(layout.layer(*METAL1_LABEL)).insert(db.DText("OUT", 0.5, 0.0))
+    write(layout, path)
+
+
 def nmos_abutting_pieces(path):
     nmos_in_ring(path, joint=0.0)
 
@@ -244,7 +256,7 @@ def truncated(path):
 
 
 CASES = [
-    nmos_closed_ring, nmos_abutting_pieces, nmos_overlapping_pieces,
+    nmos_closed_ring, nmos_source_on_ring, nmos_abutting_pieces, nmos_overlapping_pieces,
     nmos_gap_5nm, nmos_gap_500nm,
     nmos_ring_vdd, nmos_ring_x, nmos_ring_lowercase, nmos_ring_unlabelled, nmos_ring_metal2_port,
     nmos_no_ring, pmos_nplus_ring, pmos_pplus_ring, nmos_nplus_ring,
