@@ -10,7 +10,7 @@ PRIMITIVES = nmirror_1_4_w1 nmirror_1_4_w2 ncascode_1_1_2_w1 ncascode_1_1_2_w2 \
 LIBRARY = $(wildcard lib/*.tcl)
 CONFIGS = primitives iref
 
-.PHONY: all test unit signoff pending clean
+.PHONY: all test unit check-rings signoff pending clean
 
 all: $(PRIMITIVES:%=build/gds/%.gds)
 
@@ -23,8 +23,16 @@ $(PRIMITIVES:%=build/gds/%.gds): | build
 build:
 	mkdir -p build
 
+# OWN CHECKS
+# No prerequisite on the layouts, so a planted fault in a built file stays
+check-rings:
+	@status=0; for cell in $(PRIMITIVES); do \
+		echo "$$cell:"; \
+		$(PYTHON_EXE) checks/guard_rings.py build/gds/$$cell.gds || status=1; \
+	done; exit $$status
+
 # TESTS
-test: all unit signoff pending
+test: all unit check-rings signoff pending
 
 unit:
 	tests/run

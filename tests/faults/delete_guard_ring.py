@@ -1,0 +1,18 @@
+# Deliberate test bug: deletes the guard ring from a copy of a built test
+# cell, so that the guard ring check must report the unguarded devices.
+# Run only by the guard_ring_deleted fault, in a copy of the build.
+import sys
+
+import klayout.db as db
+
+path = sys.argv[1] if len(sys.argv) > 1 else "build/gds/nmirror_1_4_w1.gds"
+layout = db.Layout()
+layout.read(path)
+top = layout.top_cell()
+rings = [instance for instance in top.each_inst() if instance.cell.name.endswith("_ring")]
+if not rings:
+    sys.exit(f"no guard ring instance in {path}")
+for instance in rings:
+    instance.delete()
+layout.write(path)
+print(f"deleted {len(rings)} guard ring from {path}")
