@@ -37,7 +37,7 @@ namespace eval aitbias {
             set minimum [rule $rulename]
         }
         if {$value < $minimum - 1e-9} {
-            fail $generator "$name = $value is under $minimum um ([cite $rulename])"
+            fail $generator "$name = $value is under [format %g $minimum] um ([cite $rulename])"
         }
     }
 

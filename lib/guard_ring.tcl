@@ -77,9 +77,12 @@ namespace eval aitbias {
         save_cell $name
 
         lassign $outline lx1 ly1 lx2 ly2
+        set snapped {}
+        foreach {key box} [list outline $outline inner [list $ix1 $iy1 $ix2 $iy2] \
+            outer [list $ox1 $oy1 $ox2 $oy2] centre $centre] {
+            dict set snapped $key [lmap value $box {snap $value}]
+        }
         return [dict create cell $name net $net \
-            width [snap [expr {$lx2 - $lx1}]] height [snap [expr {$ly2 - $ly1}]] \
-            outline $outline inner [list $ix1 $iy1 $ix2 $iy2] outer [list $ox1 $oy1 $ox2 $oy2] \
-            centre $centre]
+            width [snap [expr {$lx2 - $lx1}]] height [snap [expr {$ly2 - $ly1}]] {*}$snapped]
     }
 }
