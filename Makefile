@@ -28,21 +28,29 @@ build:
 check-rings:
 	@status=0; for cell in $(PRIMITIVES); do \
 		echo "$$cell:"; \
-		$(PYTHON_EXE) checks/guard_rings.py build/gds/$$cell.gds || status=1; \
+		$(PYTHON_EXE) checks/guard_rings.py build/gds/$$cell.gds --cell $$cell || status=1; \
 	done; exit $$status
 
 # TESTS
-test: all unit check-rings signoff pending
+test: all
+	@status=0; \
+	$(MAKE) --no-print-directory unit || status=1; \
+	$(MAKE) --no-print-directory check-rings || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 unit:
 	tests/run
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
+		start=$$(date +%s); \
 		signoff run signoff/$$config.toml > build/signoff-$$config.log 2>&1; \
 		tail -n 40 build/signoff-$$config.log; \
+		echo "signoff $$config: $$(( $$(date +%s) - start )) s"; \
 		last=$$(tail -n 1 build/signoff-$$config.log); \
-		case "$$last" in "SIGNOFF PASS"|"SIGNOFF OPEN") ;; *) status=1 ;; esac; \
+		case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 	done; exit $$status
 
 pending:

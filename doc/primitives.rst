@@ -23,3 +23,64 @@ Row                Cells                    Limit
 ratio error        every mirror test cell,  -1 % to +1 %
                    every output, tt ss ff
 =================  =======================  ============
+
+The figures below are on the extracted netlists with wire resistance
+(``parasitics = "rc"``), from ``signoff run signoff/primitives.toml``
+(``build/signoff/primitives/spec/values.csv``). Every row is met.
+
+==================  ======  =========  =========  =========
+Cell                Output  tt (%)     ss (%)     ff (%)
+==================  ======  =========  =========  =========
+nmirror_1_4_w1      OUT     +0.027     +0.031     +0.021
+nmirror_1_4_w2      OUT     +0.026     +0.030     +0.020
+ncascode_1_1_2_w1   OUT1    -0.019     -0.022     -0.015
+ncascode_1_1_2_w1   OUT2    -0.026     -0.025     -0.026
+ncascode_1_1_2_w2   OUT1    -0.027     -0.030     -0.020
+ncascode_1_1_2_w2   OUT2    -0.027     -0.027     -0.027
+pmirror_1_4_w1      OUT     +0.017     +0.019     +0.015
+pmirror_1_4_w2      OUT     +0.019     +0.021     +0.017
+==================  ======  =========  =========  =========
+
+On the hand-written schematics the same bench reads within 0.0013 % of
+zero, so what remains is the drawn wiring. Note what the row does not show:
+
+- The kit's PSP models take no stress or well-proximity parameters from the
+  extracted netlist, so an edge finger and an inner finger simulate alike.
+  A reference at the row end (``nmirror_1_4_*``) is therefore not penalised
+  here, though it would be on silicon.
+- Mismatch is not simulated, so the row says nothing about the random
+  ratio error, which dominates a 1 um by 1 um finger.
+
+The ratio figure was compared once with a hand calculation from the finger
+counts. ``tests/test_mirror_bench.py`` runs the bench on stand-in cells
+built from identical single-finger devices, where the hand value is exact:
+0 % for the right counts, +25 % for five output fingers against a claimed
+four, +50 % for three against two, -50 % for two against four, for NMOS and
+PMOS mirrors. The bench agrees within 0.01 points at zero and within 5 % of
+the hand value otherwise.
+
+Test cells
+----------
+
+Each mirror sits in its own guard ring with its rail tapped onto the ring,
+and every port is labelled on Metal2 at the left edge.
+
+==================  =====  ===========  ===========  =======================
+Cell                Type   Finger W/L   Ratio        Row
+==================  =====  ===========  ===========  =======================
+nmirror_1_4_w1      NMOS   1.0 / 1.0    1:4          ``DABBBBD``, reference
+                                                     at the row end
+nmirror_1_4_w2      NMOS   2.0 / 1.0    1:4          as above
+ncascode_1_1_2_w1   NMOS   1.0 / 1.0,   1:1:2        ``DCABCD``, cascode row
+                           cascode 0.5               with the same order
+ncascode_1_1_2_w2   NMOS   2.0 / 1.0    1:1:2        as above
+pmirror_1_4_w1      PMOS   1.0 / 1.0    1:4          ``DBBABBD``, centred
+                                                     reference, one break
+pmirror_1_4_w2      PMOS   2.0 / 1.0    1:4          as above
+==================  =====  ===========  ===========  =======================
+
+The ``{1 4}`` NMOS cells prove the case where the strip shared with an end
+dummy is a drain: the dummy's gate, source and drain sit on IN, so LVS drops
+it as a shorted device. The PMOS cells prove a diffusion break, which the
+row puts in where a one-finger reference between output fingers cannot share
+a strip with both neighbours.

@@ -9,10 +9,10 @@ path = sys.argv[1] if len(sys.argv) > 1 else "build/gds/nmirror_1_4_w1.gds"
 layout = db.Layout()
 layout.read(path)
 top = layout.top_cell()
-rings = [instance for instance in top.each_inst() if instance.cell.name.endswith("_ring")]
+rings = sorted({instance.cell_index for instance in top.each_inst() if instance.cell.name.endswith("_ring")})
 if not rings:
     sys.exit(f"no guard ring instance in {path}")
-for instance in rings:
-    instance.delete()
+for index in rings:
+    layout.delete_cell(index)
 layout.write(path)
 print(f"deleted {len(rings)} guard ring from {path}")

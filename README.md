@@ -1,0 +1,60 @@
+# aitbias-primitives
+
+aitbias-primitives is a Tcl package of parameterised layout generators for Magic on the IHP SG13G2 kit, drawn with the 1.2 V devices only (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim). The generators draw transistor fingers from Magic's own layers, so ratio arrays and common-centroid patterns can share diffusion, and every generator returns the location of each terminal so that a block's assembly script can route without reading the layout back.
+
+The library is proved on a MOS-only self-biased current reference (`iref`), which must meet its locked specification over corners and mismatch, be clean in DRC and LVS, and still meet it after extraction. A NOR-type CAM array biased from `iref` follows.
+
+## The library
+
+| Generator | Draws | Status |
+|---|---|---|
+| `aitbias::mos_row` | a row of gate fingers with shared diffusion, one device letter a finger (`DABBBBD`); dummies are tied to the net of the strip they share, and a diffusion break is put in where neighbours cannot share a strip | built |
+| `aitbias::mirror` | a current mirror from a ratio list (`{1 4}`, `{1 1 2}`), interdigitated, with end dummies and an optional cascode row | built |
+| `aitbias::guard_ring` | a closed p+ ring on VSS around NMOS, or an n+ ring in NWell on VDD around PMOS | built |
+| `aitbias::route` | straps, via stacks and pin labels on Metal2 | built |
+| `aitbias::diffpair`, `aitbias::resistor_string`, `aitbias::cap_array` | common-centroid pairs, rppd strings, cap_cmim arrays | not built yet |
+
+Rules come from `lib/rules.tcl`, one entry a rule with its section of the SG13G2 Layout Rules. A bad parameter stops a generator with a message that names the parameter and the rule, before anything is drawn:
+
+    % aitbias::mirror name m type nmos w 0.1 l 1 ratio {1 4}
+    aitbias::mirror: w = 0.1 is under 0.15 um (Act.a, SG13G2 Layout Rules section 5.5 Activ)
+
+A mirror in its ring, as in `cells/primitives/mirrors.tcl`:
+
+    package require aitbias
+    set core [aitbias::mirror name m14 type nmos w 1.0 l 1.0 ratio {1 4} order ABBBB]
+    set ring [aitbias::guard_ring name m14_ring type nmos \
+        box [list 0 0 [dict get $core width] [dict get $core height]]]
+
+The library's own datasheet, with the limits of its test cells, is in `doc/primitives.rst`. The plan's review findings and where each is covered are in `doc/design_review.rst`.
+
+## Set-up on a fresh machine
+
+    make          # every layout and netlist into build/
+    make test     # own tests, the guard ring check, signoff run on every configuration, then the open items
+
+`.ci/run` does the same with an empty HOME, and installs what a fresh machine lacks first.
+
+The tools used are Magic, KLayout (its Python module, in the Python that `$PYTHON_EXE` names), netgen, ngspice, and tclsh with tcllib. The kit is ihp-sg13g2 under `$PDK_ROOT`. Where one of the tools is missing, `.ci/run` installs Debian's package of it (magic, netgen-lvs, ngspice, klayout, tcllib), and the klayout module from PyPI.
+
+## Sign-off
+
+The project's sign-off is `signoff`, a tool the project needs that is already installed on the machine. `make test` runs `signoff run` on `signoff/primitives.toml` and `signoff/iref.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failing item listed in `signoff/pending`, which `make test` prints last, and nothing in that state is released.
+
+| Configuration | Holds | Expected now |
+|---|---|---|
+| `signoff/primitives.toml` | the generator test cells and the library's datasheet rows | SIGNOFF PASS |
+| `signoff/iref.toml` | the reference block, with the locked specification `signoff/iref.limits.toml` | SIGNOFF OPEN, the block is not built yet |
+
+## Repository layout
+
+| Path | Holds |
+|---|---|
+| `lib/` | the Tcl package `aitbias` |
+| `cells/primitives/` | test cells of each generator, with hand-written netlists |
+| `cells/iref/` | the reference block (not built yet) |
+| `bench/` | ngspice testbenches |
+| `checks/` | own layout checks (`guard_rings.py`) |
+| `signoff/` | configurations, the locked limits, `pending` |
+| `tests/` | own tests, `cases/` (own inputs), `faults/` (deliberate test bugs) |
+| `doc/` | datasheets and design notes |
