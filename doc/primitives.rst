@@ -59,6 +59,25 @@ four, +50 % for three against two, -50 % for two against four, for NMOS and
 PMOS mirrors. The bench agrees within 0.01 points at zero and within 5 % of
 the hand value otherwise.
 
+Resistor string value error
+---------------------------
+
+A resistor string's value error is its resistance between the two ends
+against the resistance of the same number of units of the kit's rppd model,
+drawn W and L, at the same corner, in percent. The target follows the
+corner, so the figure shows what the drawn string adds (Metal1 links,
+contacts, the extracted length of each unit) and not the spread of the sheet
+resistance, which the kit's corners already hold at about -10 % and +10 %.
+A Metal1 link of a few squares is well under 1 ohm against 5 kohm a unit,
+so the limit leaves room for the extracted length and the wiring only.
+
+=================  =======================  ============
+Row                Cells                    Limit
+=================  =======================  ============
+value error        every resistor string    -1 % to +1 %
+                   test cell, tt ss ff
+=================  =======================  ============
+
 Test cells
 ----------
 
