@@ -1,13 +1,18 @@
 Review findings of the reference block plan
 ===========================================
 
-The plan of the reference block was reviewed before any design work, and
-ten findings (R1 to R10) came back. Every finding was fixed in the plan. The
-table below is our record of each: the case that fails without the fix, its
-severity, the fix, and the test or run that covers it in this repository.
-Where that test does not exist yet, the row says so. Only the mirror and
-guard ring parts of the library are built so far, so most rows are still
-open.
+The plan of the reference block was reviewed twice. The first review
+returned ten findings (R1 to R10) before any design work. The second
+review, which followed the change of the temperature stage, returned seven
+more (S1 to S7). Every finding was fixed in the plan and no limit was eased.
+The tables below are our record of each: the case that fails without the
+fix, its severity, the fix, and the test or run that covers it in this
+repository. Where that test does not exist yet, the row says so. The mirror,
+guard ring and resistor string parts of the library and loop 1 of the block
+are built so far, so most rows are still open.
+
+First review
+------------
 
 .. list-table::
    :header-rows: 1
@@ -36,16 +41,20 @@ open.
        M16's threshold moves about 35 mV between corners while M I_OUT R_T
        does not.
      - high
-     - A diode-connected PMOS MD, matched to M16, in series with R_T, with
-       M16's gate at the lower end of R_T.
+     - The first fix, a PMOS diode MD matched to M16 in series with R_T,
+       was withdrawn after the second review (S1), because it cancels the
+       compensation along with the corner shift. The failing case stands,
+       and the temperature study answers it with the paper's stage and the
+       two other levers of the plan.
      - Not built yet. The drift row is pending (``iref:spec:drift``), and
        the temperature stage and its corner study do not exist.
    * - R3
      - The R_T stack runs out of headroom when hot, leaving its sink
        0.17 V at 1.08 V and 100 C.
      - high
-     - With MD in place the drop on R_T is smaller. The headroom of the
-       R_T stack is checked at ss, -20 C and at ff, 100 C, both at 1.08 V.
+     - The headroom of the R_T stack is checked at ss, -20 C and at ff,
+       100 C, both at 1.08 V, and its cascoded sink gets 0.3 V. With MD
+       withdrawn, the drop on R_T is bounded by this budget alone (S7).
      - Not built yet. The headroom table and the line row at ff are
        pending.
    * - R4
@@ -53,19 +62,24 @@ open.
        IREF) and goes negative on a slow ramp.
      - high
      - The start-up bench runs an operating point first and is void when
-       that value lies outside 7.5 to 12.5 uA or the end of the transient
-       differs from it by more than 1 %. The figure is max(0, t - t_ramp).
-     - Not built yet. The start-up bench, its known-answer cases and the
-       fault ``loop2_startup_removed`` do not exist;
-       ``iref:spec:startup_time`` is pending.
+       that value lies outside the current range or the end of the
+       transient differs from it by more than 1 %. The figure is
+       max(0, t - t_ramp).
+     - Partly. ``bench/iref/startup.spice`` and its known-answer cases
+       (one that settles during the ramp and reads 0, one that never
+       settles and voids the run) are in ``tests/test_startup_bench.py``,
+       and the bench runs on loop 1. The block's row
+       ``iref:spec:startup_time`` and the fault ``loop2_startup_removed``
+       are pending.
    * - R5
      - A start-up that senses the PMOS gate line leaks 3.2 uA at ff,
        100 C, 1.32 V, against a budget of 0.1 uA.
      - medium
      - The detector is referred to VDD: a weak long PMOS copy of the loop
        current charges a long NMOS pull-down that turns the injector off.
-     - Not built yet. The project row ``startup_leak`` is added with the
-       start-up circuit.
+     - Partly. Loop 1's start-up is built this way, and the project row
+       ``startup_leak`` in ``signoff/iref.toml`` holds its injector at
+       0.1 uA at every corner. Loop 2's start-up comes with loop 2.
    * - R6
      - A dummy tied to the rail shorts a shared signal strip in ``DABBAD``
        or in a ``{1 4}`` mirror with its one-finger reference at the row
@@ -97,16 +111,19 @@ open.
      - medium
      - A KLayout Python step in the build adds 111/0 over every rppd body.
        Resistors use ``bar 0`` and MIMs ``guard 0``.
-     - Not built yet. The resistor string and MIM array generators and
-       their test cells do not exist.
+     - Partly. DRC and LVS of the resistor string test cells
+       ``rstring_20k`` and ``rstring_50k`` in ``signoff/primitives.toml``,
+       and of ``loop1`` in ``signoff/iref.toml``. The MIM array is not
+       built yet.
    * - R9
      - The resistors need about 430 kohm, 29 x 24 um, where the plan
        allowed 12 x 12 um.
      - medium
-     - R_T runs at 8 uA, which brings the block to about 150 kohm, about
-       20 x 12 um.
+     - R_T runs at 8 uA with a drop of about 0.6 V, so it is near
+       75 kohm, and the block needs about 175 kohm, about 24 x 12 um.
      - Not built yet. The width and height rows are pending
-       (``iref:spec:width``, ``iref:spec:height``).
+       (``iref:spec:width``, ``iref:spec:height``). Loop 1's R1 is six
+       units (about 32 kohm).
    * - R10
      - A 1 kHz ripple run takes about 4 minutes a corner, the whole CI
        budget of the block.
@@ -115,3 +132,81 @@ open.
        a fixed 20 MHz and a window of two ripple periods.
      - Not built yet. The ripple bench does not exist. ``.ci/run`` prints
        its wall time and that of each sign-off run.
+
+Second review
+-------------
+
+S1 to S3 are also the three cases of the second reading of the plan against
+the specification. Each was checked against the plan as it now stands: S1
+holds for the withdrawn diode MD and is answered by the plan's stage, and S2
+and S3 held until the lock gained the rows named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A diode MD matched to M16 in series with R_T cancels M16's threshold
+       and its fall with temperature, so I_T rises no faster than I_OUT and
+       nothing is compensated (the loop's own 3750 ppm/C remained).
+     - high
+     - The paper's stage: R_T from VDD, M16's gate at its lower end, no
+       diode in series. The temperature study also tries a falling
+       correction current added at I_REF and setting the two loops'
+       temperature slopes apart.
+     - Not built yet (``unbuilt:iref/temperature_stage``). The drift rows
+       ``iref:spec:drift`` and ``iref:spec:drift_mismatch`` are pending.
+   * - S2
+     - Line sensitivity and drift rest on matched cancellation, but no row
+       checked them under mismatch. A 10 % error of the N mirror with loop
+       2 at 45 %/V leaves 4.5 %/V.
+     - high
+     - The lock holds ``line_sensitivity_mismatch`` and
+       ``drift_mismatch``, 30 fixed-seed samples at tt, mean plus 3 sigma
+       within 2 %/V and 300 ppm/C. The N mirror and the loops are sized
+       from them.
+     - Not built yet. Both rows are listed in ``signoff/pending``.
+   * - S3
+     - The pin range of 0.4 V to VDD is never tested at either end, so an
+       output cascode that leaves saturation at 0.47 V passes every row.
+     - medium
+     - The lock holds ``output_current_pin_low`` and
+       ``output_current_pin_high``, which force the pin to 0.4 V and to VDD
+       through the ``compliance`` bench at every corner, supply and
+       temperature.
+     - Not built yet. The bench is listed in ``signoff/iref.toml`` and both
+       rows are listed in ``signoff/pending``.
+   * - S4
+     - The paper's stage cancels drift only near one level of I_OUT. A
+       shift of I_OUT by 3 % moved the drift from 235 to about 320 ppm/C,
+       and a sigma of I_OUT of 6.8 % gives about 930 ppm/C at 3 sigma.
+     - high
+     - The loops and the N mirror are sized for a sigma of I_OUT near 1 %,
+       and the temperature study reports drift and line with I_OUT shifted
+       by plus and minus 3 sigma.
+     - Not built yet. ``iref:spec:drift_mismatch`` is pending.
+   * - S5
+     - Line sensitivity under mismatch fails at both ends of temperature
+       (4.68 %/V at -20 C and 3.58 %/V at 100 C, mean plus 3 sigma).
+     - high
+     - The line figure is budgeted stage by stage at -20 and 100 C with the
+       kit's mismatch models, with loop 2 sized first.
+     - Not built yet. ``iref:spec:line_sensitivity_mismatch`` is pending.
+   * - S6
+     - M16's drain follows VDD, which adds 0.8 to 1.0 %/V at 100 C.
+     - medium
+     - M16 gets a PMOS cascode with its gate referred to VDD.
+     - Not built yet. The line row at sf and 100 C is pending.
+   * - S7
+     - The R_T stack has no headroom margin for ff or mismatch: the drop
+       reaches 0.874 V on a +3 sigma sample at 100 C and 1.08 V.
+     - medium
+     - The drop at 27 C is set near 0.6 V, or the sink is designed to need
+       less than 0.3 V, and the mismatch runs print the sink's drain
+       voltage.
+     - Not built yet. The headroom table belongs to the temperature study.

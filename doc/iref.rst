@@ -1,0 +1,247 @@
+Reference block design notes
+============================
+
+The reference block ``iref`` subtracts the currents of two beta-multiplier
+loops so that their supply dependence cancels, and then subtracts a
+resistor-derived current to cancel the positive temperature coefficient.
+These notes hold the studies behind each part as it is built. Only loop 1
+exists so far.
+
+Loop 1
+------
+
+Loop 1 makes I1. M1 is a diode-connected sg13_lv_nmos on NG, M2 is K1 = 8
+times wider with the rppd resistor R1 in its source, and a 1:1 PMOS mirror
+closes the loop. A third PMOS of the mirror array copies I1 to the pin I1,
+so the subtractor can take it without a second mirror.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W / L (um)
+     - Fingers
+     - Role
+   * - M1
+     - sg13_lv_nmos
+     - 4 / 2
+     - 1
+     - diode on NG
+   * - M2
+     - sg13_lv_nmos
+     - 32 / 2
+     - 8
+     - gate on NG, drain PG, source on R1
+   * - R1
+     - rppd
+     - 0.5 / 10 a unit
+     - 6 units
+     - about 32 kohm, S2 to VSS
+   * - M3, M4, M5
+     - sg13_lv_pmos
+     - 8 / 2 each
+     - 2 each
+     - M4 diode on PG, M3 into NG, M5 the copy to I1
+   * - MS1
+     - sg13_lv_pmos
+     - 1 / 10
+     - 1
+     - detector, 1/40 of the loop current into DET
+   * - MS2
+     - sg13_lv_nmos
+     - 0.3 / 12
+     - 1
+     - pull-down of DET, 1/80 of M1
+   * - MS3
+     - sg13_lv_pmos
+     - 0.3 / 10
+     - 1
+     - injector from VDD into NG, gate on DET
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Kind
+     - Note
+   * - VDD
+     - supply
+     - 1.08 to 1.32 V
+   * - VSS
+     - ground
+     - substrate, p+ ring
+   * - I1
+     - output, current source
+     - copy of I1 out of the cell; its drain should sit near V(NG)
+   * - NG
+     - output, bias
+     - gate line of the NMOS pair, for copies of I1 from the NMOS side
+
+Sizing study
+~~~~~~~~~~~~
+
+The loop was sized on the kit's models at the five corners of the
+specification, each swept over -20, 27 and 100 C and 1.08 to 1.32 V
+(``JOBS=2 python3 bench/iref/study/loop1.py sizes``). The line figure is the
+box slope of I1 over the supply, the drift the box drift over -20 to
+100 C, both as the specification defines them for IREF. Selected rows at tt
+are given below; the script prints all five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - M1 W/L
+     - K1
+     - R1 units
+     - PMOS W/L
+     - I1, tt, 27 C, 1.2 V (uA)
+     - line -20 / 27 / 100 C (%/V)
+     - drift (ppm/C)
+   * - 4/2
+     - 8
+     - 4
+     - 8/2
+     - 5.28
+     - 32.3 / 30.7 / 28.4
+     - 3740
+   * - 4/2
+     - 8
+     - 7
+     - 8/2
+     - 2.62
+     - 30.8 / 29.1 / 26.7
+     - 3600
+   * - 4/2
+     - 8
+     - 7
+     - 8/4
+     - 2.54
+     - 30.0 / 28.8 / 27.1
+     - 3564
+   * - 4/4
+     - 8
+     - 7
+     - 8/4
+     - 3.06
+     - 26.2 / 24.9 / 23.0
+     - 3859
+   * - 4/2
+     - 4
+     - 4
+     - 8/4
+     - 3.53
+     - 41.5 / 39.4 / 36.2
+     - 3655
+   * - 2/2
+     - 8
+     - 7
+     - 8/4
+     - 3.11
+     - 30.6 / 29.3 / 27.3
+     - 3763
+   * - 4/2
+     - 8
+     - 6
+     - 8/2
+     - 3.16
+     - 31.2 / 29.6 / 27.2
+     - 3630
+
+The last row is built. Its line slope is set by M2 and M3, whose drains see
+the whole supply step. The PMOS length hardly matters (8/2 against 8/4
+moves the slope by under 1 %/V), while a 4 um NMOS length brings it from
+29.6 to 24.9 %/V at the price of a pair twice as long. K1 = 4 raises the
+slope to about 40 %/V, which is the lever that loop 2 will use, since its
+relative slope must be the larger one. Loop 1 stays at L = 2 um so that the
+pair fits beside loop 2 in the floorplan. The devices will be resized for
+the mismatch rows in the subtraction study (design review S4, S5), which
+may lengthen them.
+
+Over every corner, -20 to 100 C and 1.08 to 1.32 V the schematic gives I1
+from 2.19 uA (ss, -20 C, 1.08 V) to 4.84 uA (ff, 100 C, 1.32 V). The
+loop's own current range, which stands in for the block's 7.5 to 12.5 uA
+on loop 1 alone, is set 20 % beyond these ends, 1.75 to 5.8 uA. The row
+``loop1_current`` and the start-up bench use it.
+
+Headroom
+~~~~~~~~
+
+At ss, -20 C and 1.08 V the PMOS diode takes 0.51 V and NG sits at 0.34 V.
+M2 keeps a drain-source voltage of 0.44 V against a saturation voltage of
+0.10 V, and M3 0.72 V against 0.16 V, so both stay saturated at the worst
+corner of the stack. At ff, 100 C and 1.32 V the margins are wider.
+
+Start-up
+~~~~~~~~
+
+The detector is referred to VDD (design review R5). MS1, a long PMOS copy
+of the loop current at 1/40, charges DET against MS2, a long NMOS copy of
+M1's current at 1/80. While the loop is off, DET stays low and the injector
+MS3, a PMOS from VDD, puts current into M1's diode. Once the loop runs,
+MS1 wins by two to one at every corner, because both copies scale with the
+loop current, so DET rises to within about 0.1 V of VDD and MS3 is off.
+
+A detector whose pull-down is an always-on NMOS with its gate on VDD was
+not used. At 1/40 of a 2 uA loop the pull-down would have to carry less
+than 50 nA with 1.08 to 1.32 V on its gate, which needs a W/L of well under
+1/100, a gate hundreds of microns long.
+
+The injector must stay weak against the loop. While it feeds NG, it raises
+M1's current and with it MS2's, so a strong injector can hold DET low and
+itself on, a second steady state. An operating point with DET forced low
+first (``.nodeset``) shows whether that state exists
+(``JOBS=2 python3 bench/iref/study/loop1.py startup``, 90 operating points:
+five corners, three temperatures, three supplies, each from a free start
+and from DET held low).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Injector L (um)
+     - Pull-down L (um)
+     - States with the injector held on
+   * - 4
+     - 12
+     - ff and fs at -20 C, 1.2 and 1.32 V
+   * - 10
+     - 12
+     - none
+   * - 10
+     - 24
+     - none
+   * - 20
+     - 12
+     - none
+
+The built loop has a 10 um injector and a 12 um pull-down.
+
+The diode in series with R_T
+----------------------------
+
+The second review's first case (design review S1) was run once on loop 1,
+because the temperature stage is not built yet. Loop 1's I1 feeds, through
+ideal copies of 2.5 I1, both the planned stage (R_T from VDD, M16's gate at
+its lower end) and the withdrawn one with a diode MD in series with R_T,
+MD matched to M16 in current density. Both were set to the same drop of
+0.64 V at 27 C and the same I_T of about 2 uA (tt, 1.2 V,
+``bench/iref/study/stage_diode.spice``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - I(100 C) / I(-20 C)
+   * - I1, the input of both
+     - 1.545
+   * - I_T with R_T alone
+     - 6.27
+   * - I_T with MD in series
+     - 1.547
+
+With MD, I_T rises exactly as fast as its input, so subtracting it cannot
+cancel any drift. The planned stage rises four times faster. The case held
+for the withdrawn plan and does not hold for the current one.

@@ -1,0 +1,8 @@
+.subckt loop1 VDD VSS I1 NG
+* Operating point 1 % above ilo, settling 3 us after the ramp
+Vshape shape VSS dc 1 pwl(0 0 {ramp+3u} 0 {ramp+3u+1n} 1)
+Gout VDD I1 shape VSS {1.01*ilo}
+Vng NG VSS 0.4
+Vdet VDD DET 0.1
+Rdet DET VSS 1Meg
+.ends loop1
