@@ -5,8 +5,10 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PDK_ROOT
 
-PRIMITIVES = nmirror_1_4_w1 nmirror_1_4_w2 ncascode_1_1_2_w1 ncascode_1_1_2_w2 \
+MIRRORS = nmirror_1_4_w1 nmirror_1_4_w2 ncascode_1_1_2_w1 ncascode_1_1_2_w2 \
 	pmirror_1_4_w1 pmirror_1_4_w2
+STRINGS = rstring_20k rstring_50k
+PRIMITIVES = $(MIRRORS) $(STRINGS)
 LIBRARY = $(wildcard lib/*.tcl)
 CONFIGS = primitives iref
 
@@ -15,18 +17,25 @@ CONFIGS = primitives iref
 all: $(PRIMITIVES:%=build/gds/%.gds)
 
 # LAYOUTS
-build/gds/%.gds: cells/primitives/mirrors.tcl cells/primitives/build.tcl $(LIBRARY)
+$(PRIMITIVES:%=build/gds/raw/%.gds): build/gds/raw/%.gds: cells/primitives/mirrors.tcl \
+		cells/primitives/resistors.tcl cells/primitives/build.tcl $(LIBRARY) | build
 	CELL=$* $(MAGIC) cells/primitives/build.tcl > build/$*.build.log 2>&1 || \
 		{ cat build/$*.build.log; exit 1; }
 
-$(PRIMITIVES:%=build/gds/%.gds): | build
+# Magic's GDS lacks EXTBlock over rppd, so every layout passes through
+# this step before sign-off reads it
+build/gds/%.gds: build/gds/raw/%.gds lib/extblock.py
+	$(PYTHON_EXE) lib/extblock.py $< $@ --cell $*
+
+.PRECIOUS: build/gds/raw/%.gds
 build:
 	mkdir -p build
 
 # OWN CHECKS
 # No prerequisite on the layouts, so a planted fault in a built file stays
+# The check judges MOS gates, so the resistor strings are left out
 check-rings:
-	@status=0; for cell in $(PRIMITIVES); do \
+	@status=0; for cell in $(MIRRORS); do \
 		echo "$$cell:"; \
 		$(PYTHON_EXE) checks/guard_rings.py build/gds/$$cell.gds --cell $$cell || status=1; \
 	done; exit $$status

@@ -78,28 +78,76 @@ value error        every resistor string    -1 % to +1 %
                    test cell, tt ss ff
 =================  =======================  ============
 
+The bench hangs each string and its target from VDD and reads both
+currents, so the supply's value drops out of the ratio. The figures below
+are on the extracted netlists with wire resistance (``parasitics = "rc"``),
+from ``signoff run signoff/primitives.toml``
+(``build/signoff/primitives/spec/values.csv``), the run that ended SIGNOFF
+PASS with DRC and LVS clean. Every row is met.
+
+============  =========  =========  =========  =========
+Cell          tt (kohm)  tt (%)     ss (%)     ff (%)
+============  =========  =========  =========  =========
+rstring_20k   19.84      +0.344     +0.300     +0.404
+rstring_50k   49.74      +0.066     +0.053     +0.086
+============  =========  =========  =========  =========
+
+Where a unit's heads are wired, signoff gives the extracted rppd
+``postsim=1``, so the model leaves out its share for the contacts and
+Magic's contacts and vias take their place. The error is then mostly
+contact resistance. A 0.5 um head holds one contact of about 15 ohm
+against the 9 ohm that the model leaves out, and a 1.0 um head holds three,
+so the narrow units of ``rstring_20k`` carry about five times the error of
+``rstring_50k``. Each string also has a Via1 at each end in series.
+
+On the hand-written schematics the bench reads 0 % at every corner. The
+printed resistance was compared once with a hand value at tt from the
+kit's sheet resistance (260 ohm/sq, width w + 6 nm) and head resistance
+(35e-6 ohm m / w at each end). By hand the strings come to 20.003 and
+49.999 kohm, and the bench reads 19.776 and 49.707 kohm, 1.1 % and 0.6 %
+lower. Both match a width of w + 12 nm, because the model's own width
+offset (``xw``, 6 nm) adds to the 6 nm of its subcircuit.
+``tests/test_resistor_bench.py`` holds that comparison within 2 %, and runs
+the bench on stand-in strings with one unit too many and one too few, where
+the error must be +25 % and -25 % for four units, +10 % and -10 % for ten,
+within 5 % of the hand value.
+
 Test cells
 ----------
 
 Each mirror sits in its own guard ring with its rail tapped onto the ring,
-and every port is labelled on Metal2 at the left edge.
+and every port is labelled on Metal2 at the left edge. Each resistor string
+sits in a p+ ring on VSS with both end dummies tied to the ring. Its ends
+and taps are labelled on Metal2 at the nearer of the bottom and top edges,
+and VSS at the left edge.
 
-==================  =====  ===========  ===========  =======================
-Cell                Type   Finger W/L   Ratio        Row
-==================  =====  ===========  ===========  =======================
-nmirror_1_4_w1      NMOS   1.0 / 1.0    1:4          ``DABBBBD``, reference
-                                                     at the row end
-nmirror_1_4_w2      NMOS   2.0 / 1.0    1:4          as above
-ncascode_1_1_2_w1   NMOS   1.0 / 1.0,   1:1:2        ``DCABCD``, cascode row
-                           cascode 0.5               with the same order
-ncascode_1_1_2_w2   NMOS   2.0 / 1.0    1:1:2        as above
-pmirror_1_4_w1      PMOS   1.0 / 1.0    1:4          ``DBBABBD``, centred
-                                                     reference, one break
-pmirror_1_4_w2      PMOS   2.0 / 1.0    1:4          as above
-==================  =====  ===========  ===========  =======================
+==================  =====  ============  ===========  =======================
+Cell                Type   Unit W/L      Ratio        Row
+==================  =====  ============  ===========  =======================
+nmirror_1_4_w1      NMOS   1.0 / 1.0     1:4          ``DABBBBD``, reference
+                                                      at the row end
+nmirror_1_4_w2      NMOS   2.0 / 1.0     1:4          as above
+ncascode_1_1_2_w1   NMOS   1.0 / 1.0,    1:1:2        ``DCABCD``, cascode row
+                           cascode 0.5                with the same order
+ncascode_1_1_2_w2   NMOS   2.0 / 1.0     1:1:2        as above
+pmirror_1_4_w1      PMOS   1.0 / 1.0     1:4          ``DBBABBD``, centred
+                                                      reference, one break
+pmirror_1_4_w2      PMOS   2.0 / 1.0     1:4          as above
+rstring_20k         rppd   0.5 / 9.46    4 in series  one dummy each side,
+                                                      about 20 kohm
+rstring_50k         rppd   1.0 / 19.075  10 in        as above, about
+                                         series       50 kohm, taps T1 after
+                                                      3 units, T2 after 6
+==================  =====  ============  ===========  =======================
 
 The ``{1 4}`` NMOS cells prove the case where the strip shared with an end
 dummy is a drain: the dummy's gate, source and drain sit on IN, so LVS drops
 it as a shorted device. The PMOS cells prove a diffusion break, which the
 row puts in where a one-finger reference between output fingers cannot share
 a strip with both neighbours.
+
+The two resistor strings prove the generator at one and at three contacts a
+head, and ``rstring_50k`` proves a tap on a top link (T1) and on a bottom
+link (T2). Each dummy has both heads on its net, so LVS drops it as a
+shorted device. Units stand Sal.c + Sal.d (0.40 um) apart, so the SalBlock
+and the EXTBlock of a string each merge into one rectangle.

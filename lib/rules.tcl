@@ -14,9 +14,14 @@ namespace eval aitbias {
         Gat.a1   0.13  "5.8 GatPoly"
         Gat.a2   0.13  "5.8 GatPoly"
         Gat.c    0.18  "5.8 GatPoly"
+        pSD.c1   0.03  "5.10 pSD"
         pSD.j    0.30  "5.10 pSD"
+        EXTB.c   0.31  "5.12 EXTBlock"
+        Sal.c    0.20  "5.13 SalBlock"
+        Sal.d    0.20  "5.13 SalBlock"
         Cnt.a    0.16  "5.14 Cont"
         Cnt.c    0.07  "5.14 Cont"
+        Cnt.d    0.07  "5.14 Cont"
         Cnt.f    0.11  "5.14 Cont"
         M1.a     0.16  "5.16 Metal1"
         M1.c1    0.05  "5.16 Metal1"
@@ -24,6 +29,11 @@ namespace eval aitbias {
         Mn.c     0.005 "5.17 Metal(n=2-5)"
         V1.a     0.19  "5.19 Via1"
         V1.c1    0.05  "5.19 Via1"
+        Rppd.a   0.50  "6.3 Rppd"
+        Rppd.b   0.18  "6.3 Rppd"
+        Rppd.c   0.20  "6.3 Rppd"
+        Rppd.d   0.18  "6.3 Rppd"
+        Rppd.e   0.50  "6.3 Rppd"
     } {
         set rule($name) [list $value $section]
     }

@@ -90,6 +90,42 @@ foreach {id arguments expected} {
     } -result [list 1 "aitbias::guard_ring: $expected" 1]
 }
 
+# RESISTOR_STRING PARAMETERS
+foreach {id arguments expected} {
+    1  {w 0.5 l 9.46 units 0}                {units = '0' must be a whole number of at least 1}
+    2  {w 0.5 l 9.46 units 2.5}              {units = '2.5' must be a whole number of at least 1}
+    3  {w 0.45 l 9.46 units 4}               {w = 0.45 is under 0.5 um (Rppd.a, SG13G2 Layout Rules section 6.3 Rppd)}
+    4  {w -1 l 9.46 units 4}                 {w = -1 is under 0.5 um (Rppd.a, SG13G2 Layout Rules section 6.3 Rppd)}
+    5  {w 0.5 l 0.495 units 4}               {l = 0.495 is under 0.5 um (Rppd.e, SG13G2 Layout Rules section 6.3 Rppd)}
+    6  {w 0.5013 l 9.46 units 4}             {w = 0.5013 is off the 5 nm grid (grid, SG13G2 Layout Rules section 3.1 Grid Rules)}
+    7  {w 0.5 l 9.4625 units 4}              {l = 9.4625 is off the 5 nm grid (grid, SG13G2 Layout Rules section 3.1 Grid Rules)}
+    8  {w 0.5 l abc units 4}                 {l = 'abc' is not a number}
+    9  {w 0.5u l 9.46 units 4}               {w = '0.5u' is not a number}
+    10 {w 0.5 l 9.46 units 4 taps {4 T}}     {taps: 4 is outside the string of 4 (a tap sits between two units)}
+    11 {w 0.5 l 9.46 units 4 taps {0 T}}     {taps: 0 is outside the string of 4 (a tap sits between two units)}
+    12 {w 0.5 l 9.46 units 1 taps {1 T}}     {taps: 1 is outside the string of 1 (a tap sits between two units)}
+    13 {w 0.5 l 9.46 units 4 taps {two T}}   {taps: 'two' is not a whole number of units}
+    14 {w 0.5 l 9.46 units 4 taps {2}}       {taps = '2' must be pairs of a unit count and a net}
+    15 {w 0.5 l 9.46 units 4 taps {2 T 2 U}} {taps: 2 is tapped twice}
+    16 {w 0.5 l 9.46 units 4 taps {2 T-1}}   {taps 2 = 'T-1' is not a net name}
+    17 {w 0.5 l 9.46 units 4 ends {A 2B}}    {ends = '2B' is not a net name}
+    18 {w 0.5 l 9.46 units 4 ends {A}}       {ends = 'A' must name two nets, the first and the last end}
+    19 {w 0.5 l 9.46 units 4 dummy_net V+}   {dummy_net = 'V+' is not a net name}
+    20 {w 0.5 l 9.46 units 4 taps {2 A}}     {net A is given to more than one terminal}
+    21 {w 0.5 l 9.46 units 4 ends {VSS B}}   {net VSS is given to more than one terminal}
+    22 {w 0.5 l 9.46 units 4 dummies -1}     {dummies = '-1' must be a whole number of at least 0}
+    23 {w 0.5 l 9.46 units 4 space 1}        {unknown option 'space' (known: name, w, l, units, taps, dummies, dummy_net, ends)}
+    24 {w 0.5 l 9.46}                        {option 'units' is required}
+} {
+    test resistor_string-bad-$id "resistor_string refuses $expected" -body {
+        refused [list aitbias::resistor_string name bad_string {*}$arguments] bad_string
+    } -result [list 1 "aitbias::resistor_string: $expected" 1]
+}
+
+test resistor_string-bad-name "resistor_string refuses a bad cell name" -body {
+    refused {aitbias::resistor_string name r-1 w 0.5 l 9.46 units 4} r-1
+} -result {1 {aitbias::resistor_string: name = 'r-1' is not a cell name (a letter, then letters, digits or _)} 1}
+
 # ROUTE PARAMETERS
 aitbias::new_cell route_scratch
 foreach {id command expected} {
@@ -167,6 +203,56 @@ test guard_ring-outline "a PMOS ring sits in NWell on VDD" -body {
     set ring [aitbias::guard_ring name ring_p type pmos box {0 0 2 2}]
     list [dict get $ring net] [dict get $ring inner] [dict get $ring outer] [dict get $ring outline]
 } -result {VDD {-0.500 -0.500 2.500 2.500} {-0.860 -0.860 2.860 2.860} {-1.100 -1.100 3.100 3.100}}
+
+# RESISTOR STRINGS
+proc on_grid {points} {
+    set result 1
+    foreach point $points {
+        foreach value $point {
+            set result [expr {$result && abs($value / 0.005 - round($value / 0.005)) < 1e-6}]
+        }
+    }
+    return $result
+}
+
+test resistor_string-even "an even string ends at the bottom, one dummy each side" -body {
+    set string [aitbias::resistor_string name rs_even w 0.5 l 9.46 units 4]
+    list [dict get $string width] [dict get $string height] [dict get $string pitch] \
+        [dict get $string terminals] [dict get $string dummy_net] [dict get $string dummy_terminals] \
+        [dict get $string bodies] [dict get $string ring_clearance] \
+        [file exists [file join $aitbias::outdir rs_even.mag]]
+} -result {5.360 10.680 0.900 {A {1.330 0.330} B {4.030 0.330}} VSS {{0.430 5.340} {4.930 5.340}} {0.180 0.180 5.180 10.500} 0.520 1}
+
+test resistor_string-taps "taps after an odd count sit on top links, after an even count on bottom links" -body {
+    set string [aitbias::resistor_string name rs_taps w 1.0 l 19.075 units 10 taps {3 T1 6 T2}]
+    set terminals [dict get $string terminals]
+    list [dict get $string width] [dict get $string height] \
+        [lsort [dict keys $terminals]] [dict get $terminals A] [dict get $terminals B] \
+        [dict get $terminals T1] [dict get $terminals T2]
+} -result {16.760 20.295 {A B T1 T2} {2.080 0.330} {14.680 0.330} {5.580 19.965} {9.780 0.330}}
+
+test resistor_string-odd "an odd string without dummies ends at the top" -body {
+    set string [aitbias::resistor_string name rs_odd w 0.5 l 2 units 3 dummies 0 ends {P N}]
+    list [dict get $string width] [dict get $string height] [dict get $string terminals] \
+        [dict get $string dummy_terminals]
+} -result {2.660 3.220 {P {0.430 0.330} N {2.230 2.890}} {}}
+
+test resistor_string-one-unit "a single unit runs from its bottom head to its top head" -body {
+    set string [aitbias::resistor_string name rs_one w 0.5 l 0.5 units 1 dummies 0]
+    dict get $string terminals
+} -result {A {0.430 0.330} B {0.430 1.390}}
+
+test resistor_string-two-dummies "with two dummies a side the landings sit on the outer dummies" -body {
+    set string [aitbias::resistor_string name rs_dummies w 0.5 l 4 units 2 dummies 2 dummy_net GND]
+    list [dict get $string width] [dict get $string terminals] [dict get $string dummy_net] \
+        [dict get $string dummy_terminals]
+} -result {5.360 {A {2.230 0.330} B {3.130 0.330}} GND {{0.430 2.610} {4.930 2.610}}}
+
+test resistor_string-grid "an odd multiple of 5 nm in W still puts every terminal on the grid" -body {
+    set string [aitbias::resistor_string name rs_grid w 0.505 l 3.335 units 3 taps {1 T}]
+    list [on_grid [dict values [dict get $string terminals]]] [on_grid [dict get $string dummy_terminals]] \
+        [on_grid [list [dict get $string bodies]]] [dict get $string height]
+} -result {1 1 1 4.555}
 
 set failed $tcltest::numTests(Failed)
 set total $tcltest::numTests(Total)

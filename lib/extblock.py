@@ -1,0 +1,135 @@
+import argparse
+import os
+import shutil
+import sys
+import tempfile
+
+import klayout.db as db
+
+GATPOLY = (5, 0)
+NSD = (7, 0)
+NSD_BLOCK = (7, 21)
+PSD = (14, 0)
+SALBLOCK = (28, 0)
+EXTBLOCK = (111, 0)
+POLYRES = (128, 0)
+
+ENCLOSURE = 0.18  # Rppd.d, SG13G2 Layout Rules section 6.3 Rppd
+SPACE = 0.31  # EXTB.b, SG13G2 Layout Rules section 5.12 EXTBlock
+
+GDS_HEADER = b"\x00\x06\x00\x02"  # first record of every GDSII stream
+
+
+def load(path, cell_name):
+    if not os.path.isfile(path):
+        raise RuntimeError(f"no such file: {path}")
+    with open(path, "rb") as stream:
+        if stream.read(4) != GDS_HEADER:
+            raise RuntimeError(f"not a GDSII file: {path}")
+
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise RuntimeError(f"cannot read {path}: {error}") from None
+
+    if cell_name:
+        top = layout.cell(cell_name)
+        if top is None:
+            raise RuntimeError(f"no cell {cell_name} in {path}")
+    else:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            names = ", ".join(cell.name for cell in tops) or "none"
+            raise RuntimeError(f"need exactly one top cell in {path}, found {names}; use --cell")
+        top = tops[0]
+    return layout, top
+
+
+def region(layout, cell, layer, local=False):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    if local:
+        return db.Region(cell.shapes(index))
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+def bodies(layout, cell, drawn):
+    """rppd bodies under cell as the kit's LVS deck finds them, less the EXTBlock that is missing."""
+    found = drawn & region(layout, cell, PSD) & region(layout, cell, SALBLOCK)
+    return found - (region(layout, cell, NSD) | region(layout, cell, NSD_BLOCK))
+
+
+def closed(blocks, layout):
+    # Gaps under EXTB.b between neighbours are filled
+    close = round(SPACE / 2 / layout.dbu)
+    return blocks.sized(close).sized(-close)
+
+
+def covering(layout, cell, found):
+    # Rppd.d wants the whole poly of each resistor enclosed, heads too
+    poly = (region(layout, cell, GATPOLY) | region(layout, cell, POLYRES)).merged()
+    return closed(poly.interacting(found).sized(round(ENCLOSURE / layout.dbu)), layout)
+
+
+def add_blocks(layout, top):
+    """Add EXTBlock over every rppd under top; return the number of shapes added."""
+    extblock = layout.layer(*EXTBLOCK)
+    added = 0
+
+    # Each body's block goes into the cell that draws it, since Magic reads
+    # a device only from layers that share a cell
+    for index in [top.cell_index(), *top.called_cells()]:
+        cell = layout.cell(index)
+        found = bodies(layout, cell, region(layout, cell, POLYRES, local=True))
+        if not found.is_empty():
+            blocks = covering(layout, cell, found)
+            cell.shapes(extblock).insert(blocks)
+            added += blocks.count()
+
+    # Bodies whose layers lie in different cells, and gaps between blocks
+    # of different cells, are seen only flat and go into the top cell
+    flat = region(layout, top, EXTBLOCK)
+    missing = bodies(layout, top, region(layout, top, POLYRES)) - flat
+    if not added and missing.is_empty():
+        return 0
+    more = covering(layout, top, missing) if not missing.is_empty() else db.Region()
+    more = (closed(flat | more, layout) - flat).merged()
+    top.shapes(extblock).insert(more)
+    return added + more.count()
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Add EXTBlock (111/0) over every rppd in a GDS that Magic wrote.")
+    parser.add_argument("source")
+    parser.add_argument("target")
+    parser.add_argument("--cell", help="top cell (default: the only top cell)")
+    arguments = parser.parse_args()
+
+    try:
+        layout, top = load(arguments.source, arguments.cell)
+        added = add_blocks(layout, top)
+        folder = os.path.dirname(os.path.abspath(arguments.target))
+        os.makedirs(folder, exist_ok=True)
+        # The target appears whole or not at all, so make never sees a half-written file
+        handle, partial = tempfile.mkstemp(suffix=".gds", dir=folder)
+        os.close(handle)
+        try:
+            if added:
+                layout.write(partial)
+            else:
+                shutil.copyfile(arguments.source, partial)
+            os.replace(partial, arguments.target)
+        finally:
+            if os.path.exists(partial):
+                os.remove(partial)
+    except Exception as error:
+        print(f"extblock: error: {error}", file=sys.stderr)
+        return 2
+    print(f"extblock: {top.name}: {added} EXTBlock shapes added")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,190 @@
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "bench" / "primitives" / "resistor.spice"
+CASES = ROOT / "tests" / "cases"
+SCHEMATICS = [ROOT / "cells" / "primitives" / f"{cell}.spice" for cell in ("rstring_20k", "rstring_50k")]
+CELLS = ["rstring_20k", "rstring_50k"]
+FIGURES = {f"{cell}_{name}" for cell in CELLS for name in ("kohm", "err_pct")}
+
+UNIT_TOLERANCE = 0.01  # percentage points
+MISSIZED_TOLERANCE = 0.05  # of the hand value
+SHEET_TOLERANCE = 0.02  # of the hand value from the sheet and head resistance
+
+# rppd at typ, from the kit's resistor models
+SHEET_RESISTANCE = 260.0  # ohm per square
+WIDTH_OFFSET = 0.006  # um
+HEAD_RESISTANCE = 35e-6  # ohm m, divided by the width, at each end
+
+FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:[\d.]+(?:e[-+]?\d+)?|nan|inf))\s*$", re.IGNORECASE)
+ERROR_LINE = re.compile(r"^\s*(fatal\s+)?error\b|simulation\(s\) aborted", re.IGNORECASE)
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(u?)", text.lower())
+    if not match:
+        raise AssertionError(f"cannot read the size {text}")
+    return float(match[1]) * (1 if match[2] else 1e6)
+
+
+def units(*paths):
+    """rppd units of every subcircuit in the files, as a list of (w, l) in um."""
+    cells = {}
+    current = None
+    for path in paths:
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = cells.setdefault(words[1], [])
+            elif keyword == ".ends":
+                current = None
+            elif current is not None and keyword.startswith("x") and "rppd" in words:
+                sizes = dict(word.lower().split("=", 1) for word in words if "=" in word)
+                current.append((number(sizes["w"]), number(sizes["l"])))
+    return cells
+
+
+def hand_kohm(string):
+    return sum(SHEET_RESISTANCE * length / (width + WIDTH_OFFSET) + 2 * HEAD_RESISTANCE / (width * 1e-6)
+               for width, length in string) / 1000
+
+
+def build_deck(bench_text):
+    title, _, body = bench_text.partition("\n")
+    header = [title, ".lib cornerRES.lib res_typ", ".param vdd=1.2", ".include standins.spice"]
+    return "\n".join(header) + "\n" + body
+
+
+def simulate(*standins):
+    """Run the bench on stand-in files, return (exit code, figures, error lines, log)."""
+    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    with tempfile.TemporaryDirectory(prefix="resistor_bench_") as folder:
+        folder = Path(folder)
+        shutil.copy(spiceinit, folder / ".spiceinit")
+        with open(folder / ".spiceinit", "a") as init:
+            init.write("\nset num_threads=1\n")
+        (folder / "standins.spice").write_text("\n".join(path.read_text() for path in standins))
+        (folder / "resistor.spice").write_text(build_deck(BENCH.read_text()))
+
+        environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        result = subprocess.run(["ngspice", "-b", "resistor.spice"], cwd=folder, env=environment,
+                                capture_output=True, text=True)
+
+    log = result.stdout + result.stderr
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            name, value = match.groups()
+            if name in figures:
+                raise AssertionError(f"{name} printed twice\n{log}")
+            figures[name] = float(value)
+    errors = [line for line in log.splitlines() if ERROR_LINE.search(line)]
+    return result.returncode, figures, errors, log
+
+
+class ResistorBenchTest(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        if shutil.which("ngspice") is None:
+            raise RuntimeError("ngspice is not on PATH")
+        if "PDK_ROOT" not in os.environ:
+            raise RuntimeError("PDK_ROOT is not set")
+        for path in [BENCH, *SCHEMATICS]:
+            if not path.is_file():
+                raise RuntimeError(f"{path} is missing")
+        cls.schematic = units(*SCHEMATICS)
+
+    # BENCH TEXT
+    def test_bench_leaves_models_supply_and_cells_to_signoff(self):
+        lines = BENCH.read_text().splitlines()
+        self.assertFalse(lines[0].lstrip().startswith("."), "the first line must be a title")
+        for line in lines[1:]:
+            words = line.lower().split()
+            if not words:
+                continue
+            self.assertNotIn(words[0], (".lib", ".include", ".subckt", ".temp"), line)
+            self.assertFalse(words[0] == ".param" and "vdd" in line.lower(), line)
+
+    def test_target_units_are_the_drawn_ones(self):
+        # The bench's target instances, counted by their size, against the schematics
+        target = sorted(units_in_bench())
+        drawn = sorted(unit for cell in CELLS for unit in self.schematic[cell])
+        self.assertEqual(target, drawn)
+
+    # HAND CALCULATION
+    def check_against_hand(self, case_name):
+        standins = units(CASES / case_name)
+        code, figures, errors, log = simulate(CASES / case_name)
+        self.assertEqual(code, 0, log)
+        self.assertEqual(errors, [], log)
+        self.assertEqual(set(figures), FIGURES, log)
+
+        hand = {}
+        for cell in CELLS:
+            self.assertEqual(set(standins[cell]), set(self.schematic[cell]), f"{case_name}: {cell} unit size")
+            hand[cell] = (len(standins[cell]) - len(self.schematic[cell])) / len(self.schematic[cell]) * 100
+            tolerance = max(UNIT_TOLERANCE, MISSIZED_TOLERANCE * abs(hand[cell]))
+            with self.subTest(cell=cell):
+                self.assertAlmostEqual(figures[f"{cell}_err_pct"], hand[cell], delta=tolerance,
+                                       msg=f"{case_name}: hand value {hand[cell]:+.3f} %")
+        return hand
+
+    def test_right_units_read_zero(self):
+        hand = self.check_against_hand("resistor_unit.spice")
+        self.assertEqual(set(hand.values()), {0.0})
+
+    def test_one_unit_too_many(self):
+        hand = self.check_against_hand("resistor_plus_one.spice")
+        self.assertEqual(hand, {"rstring_20k": 25.0, "rstring_50k": 10.0})
+
+    def test_one_unit_too_few(self):
+        hand = self.check_against_hand("resistor_minus_one.spice")
+        self.assertEqual(hand, {"rstring_20k": -25.0, "rstring_50k": -10.0})
+
+    def test_schematic_against_sheet_resistance(self):
+        code, figures, errors, log = simulate(*SCHEMATICS)
+        self.assertEqual(code, 0, log)
+        self.assertEqual(errors, [], log)
+        for cell in CELLS:
+            hand = hand_kohm(self.schematic[cell])
+            with self.subTest(cell=cell):
+                self.assertAlmostEqual(figures[f"{cell}_kohm"], hand, delta=SHEET_TOLERANCE * hand,
+                                       msg=f"hand value {hand:.3f} kohm")
+                self.assertAlmostEqual(figures[f"{cell}_err_pct"], 0.0, delta=UNIT_TOLERANCE)
+
+    # RUNS THAT MUST FAIL
+    def check_fails(self, case_name):
+        code, figures, errors, log = simulate(CASES / case_name)
+        self.assertEqual(figures, {}, log)
+        self.assertTrue(code != 0 or errors, log)
+
+    def test_missing_cell_fails(self):
+        self.check_fails("resistor_missing_cell.spice")
+
+    def test_garbled_netlist_fails(self):
+        self.check_fails("resistor_garbled.spice")
+
+
+def units_in_bench():
+    found = []
+    for line in BENCH.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and "rppd" in words:
+            sizes = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            found.append((number(sizes["w"]), number(sizes["l"])))
+    return found
+
+
+if __name__ == "__main__":
+    unittest.main()

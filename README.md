@@ -12,7 +12,8 @@ The library is proved on a MOS-only self-biased current reference (`iref`), whic
 | `aitbias::mirror` | a current mirror from a ratio list (`{1 4}`, `{1 1 2}`), interdigitated, with end dummies and an optional cascode row | built |
 | `aitbias::guard_ring` | a closed p+ ring on VSS around NMOS, or an n+ ring in NWell on VDD around PMOS | built |
 | `aitbias::route` | straps, via stacks and pin labels on Metal2 | built |
-| `aitbias::diffpair`, `aitbias::resistor_string`, `aitbias::cap_array` | common-centroid pairs, rppd strings, cap_cmim arrays | not built yet |
+| `aitbias::resistor_string` | equal rppd units in series, side by side, with end dummies tied to one net, Metal1 links alternately at top and bottom, and taps between units | built |
+| `aitbias::diffpair`, `aitbias::cap_array` | common-centroid pairs, cap_cmim arrays | not built yet |
 
 Rules come from `lib/rules.tcl`, one entry a rule with its section of the SG13G2 Layout Rules. A bad parameter stops a generator with a message that names the parameter and the rule, before anything is drawn:
 
@@ -25,6 +26,8 @@ A mirror in its ring, as in `cells/primitives/mirrors.tcl`:
     set core [aitbias::mirror name m14 type nmos w 1.0 l 1.0 ratio {1 4} order ABBBB]
     set ring [aitbias::guard_ring name m14_ring type nmos \
         box [list 0 0 [dict get $core width] [dict get $core height]]]
+
+Magic writes rppd without the EXTBlock layer (111/0), so its GDS goes to `build/gds/raw/` and `lib/extblock.py` adds EXTBlock over every rppd on the way to `build/gds/`, which is what sign-off and the own checks read.
 
 The library's own datasheet, with the limits of its test cells, is in `doc/primitives.rst`. The plan's review findings and where each is covered are in `doc/design_review.rst`.
 
