@@ -111,10 +111,12 @@ First review
      - medium
      - A KLayout Python step in the build adds 111/0 over every rppd body.
        Resistors use ``bar 0`` and MIMs ``guard 0``.
-     - Partly. DRC and LVS of the resistor string test cells
-       ``rstring_20k`` and ``rstring_50k`` in ``signoff/primitives.toml``,
-       and of ``loop1`` in ``signoff/iref.toml``. The MIM array is not
-       built yet.
+     - Partly. ``lib/extblock.py`` with ``tests/test_extblock.py``, and
+       LVS of the resistor string test cells ``rstring_20k`` and
+       ``rstring_50k`` in ``signoff/primitives.toml`` and of ``loop1`` in
+       ``signoff/iref.toml``. Without the step, the kit's DRC decks report
+       nothing on our strings, but Magic reads no rppd back from the GDS,
+       so LVS is what catches it. The MIM array is not built yet.
    * - R9
      - The resistors need about 430 kohm, 29 x 24 um, where the plan
        allowed 12 x 12 um.
