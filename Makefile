@@ -9,17 +9,27 @@ MIRRORS = nmirror_1_4_w1 nmirror_1_4_w2 ncascode_1_1_2_w1 ncascode_1_1_2_w2 \
 	pmirror_1_4_w1 pmirror_1_4_w2
 STRINGS = rstring_20k rstring_50k
 PRIMITIVES = $(MIRRORS) $(STRINGS)
+IREF_CELLS = loop1
 LIBRARY = $(wildcard lib/*.tcl)
-CONFIGS = primitives iref
+NGSPICE = PDK=ihp-sg13g2 ngspice -b
 
-.PHONY: all test unit check-rings signoff pending clean
+# Verdict each configuration must end with: the library is signed off, the
+# reference block is still being built
+CONFIGS = primitives:PASS iref:OPEN
 
-all: $(PRIMITIVES:%=build/gds/%.gds)
+.PHONY: all test unit check-rings signoff pending study clean
+
+all: $(PRIMITIVES:%=build/gds/%.gds) $(IREF_CELLS:%=build/gds/%.gds)
 
 # LAYOUTS
 $(PRIMITIVES:%=build/gds/raw/%.gds): build/gds/raw/%.gds: cells/primitives/mirrors.tcl \
 		cells/primitives/resistors.tcl cells/primitives/build.tcl $(LIBRARY) | build
 	CELL=$* $(MAGIC) cells/primitives/build.tcl > build/$*.build.log 2>&1 || \
+		{ cat build/$*.build.log; exit 1; }
+
+$(IREF_CELLS:%=build/gds/raw/%.gds): build/gds/raw/%.gds: cells/iref/%.tcl cells/iref/build.tcl \
+		$(LIBRARY) | build
+	CELL=$* $(MAGIC) cells/iref/build.tcl > build/$*.build.log 2>&1 || \
 		{ cat build/$*.build.log; exit 1; }
 
 # Magic's GDS lacks EXTBlock over rppd, so every layout passes through
@@ -33,9 +43,9 @@ build:
 
 # OWN CHECKS
 # No prerequisite on the layouts, so a planted fault in a built file stays
-# The check judges MOS gates, so the resistor strings are left out
+# The check judges MOS gates, so the resistor test cells are left out
 check-rings:
-	@status=0; for cell in $(MIRRORS); do \
+	@status=0; for cell in $(MIRRORS) $(IREF_CELLS); do \
 		echo "$$cell:"; \
 		$(PYTHON_EXE) checks/guard_rings.py build/gds/$$cell.gds --cell $$cell || status=1; \
 	done; exit $$status
@@ -53,18 +63,32 @@ unit:
 	tests/run
 
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
+	@status=0; for entry in $(CONFIGS); do \
+		config=$${entry%%:*}; expected=$${entry#*:}; \
 		start=$$(date +%s); \
 		signoff run signoff/$$config.toml > build/signoff-$$config.log 2>&1; \
 		tail -n 40 build/signoff-$$config.log; \
 		echo "signoff $$config: $$(( $$(date +%s) - start )) s"; \
 		last=$$(tail -n 1 build/signoff-$$config.log); \
-		case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+		case "$$last" in \
+			"SIGNOFF PASS"*) ;; \
+			"SIGNOFF OPEN"*) [ "$$expected" = OPEN ] || status=1 ;; \
+			*) status=1 ;; \
+		esac; \
 	done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# STUDIES
+# Design studies of doc/iref.rst; not part of the tests
+study: | build
+	mkdir -p build/study
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/study/
+	cd build/study && $(NGSPICE) ../../bench/iref/study/stage_diode.spice
+	$(PYTHON_EXE) bench/iref/study/loop1.py sizes
+	$(PYTHON_EXE) bench/iref/study/loop1.py startup
 
 clean:
 	rm -rf build

@@ -86,7 +86,7 @@ Sizing study
 
 The loop was sized on the kit's models at the five corners of the
 specification, each swept over -20, 27 and 100 C and 1.08 to 1.32 V
-(``JOBS=2 python3 bench/iref/study/loop1.py sizes``). The line figure is the
+(``bench/iref/study/loop1.py sizes``, run by ``make study``). The line figure is the
 box slope of I1 over the supply, the drift the box drift over -20 to
 100 C, both as the specification defines them for IREF. Selected rows at tt
 are given below; the script prints all five corners.
@@ -194,7 +194,7 @@ The injector must stay weak against the loop. While it feeds NG, it raises
 M1's current and with it MS2's, so a strong injector can hold DET low and
 itself on, a second steady state. An operating point with DET forced low
 first (``.nodeset``) shows whether that state exists
-(``JOBS=2 python3 bench/iref/study/loop1.py startup``, 90 operating points:
+(``bench/iref/study/loop1.py startup``, run by ``make study``, 90 operating points:
 five corners, three temperatures, three supplies, each from a free start
 and from DET held low).
 
@@ -228,7 +228,7 @@ ideal copies of 2.5 I1, both the planned stage (R_T from VDD, M16's gate at
 its lower end) and the withdrawn one with a diode MD in series with R_T,
 MD matched to M16 in current density. Both were set to the same drop of
 0.64 V at 27 C and the same I_T of about 2 uA (tt, 1.2 V,
-``bench/iref/study/stage_diode.spice``).
+``bench/iref/study/stage_diode.spice``, run by ``make study``).
 
 .. list-table::
    :header-rows: 1
