@@ -1,0 +1,360 @@
+# Loop 1 of the reference with its start-up and R1, in one ring of each type
+
+namespace eval iref {
+    namespace path ::aitbias
+
+    variable gap 0.30          ;# between cells, Metal2 track to track
+    variable clearance 0.30    ;# ring to its contents, pSD.j
+    variable well_to_tap 0.24  ;# NWell to the substrate ring, NW.f
+    variable cut_pitch 0.42    ;# drawn via cut 0.20 plus V1.b and V2.b
+    variable pad 0.38          ;# via pad of aitbias::route::via
+    variable wide 0.80         ;# a strap that holds two cuts across it
+    variable ring_width 0.36
+
+    # PLACEMENT
+
+    # Where DEVICE goes, turned by ORIENTATION (0, 90v for the transpose,
+    # 270 for a quarter turn to the left), the lower left of its box at (x, y)
+    proc spot {device orientation x y} {
+        if {$orientation ni {0 90v 270}} {
+            error "iref::spot: orientation $orientation is not used here"
+        }
+        set width [dict get $device width]
+        set height [dict get $device height]
+        if {$orientation eq "0"} {
+            set size [list $width $height]
+        } else {
+            set size [list $height $width]
+        }
+        return [dict create cell [dict get $device cell] orientation $orientation \
+            x [snap $x] y [snap $y] height $height size $size]
+    }
+
+    proc put {placement} {
+        set ox [dict get $placement x]
+        set oy [dict get $placement y]
+        if {[dict get $placement orientation] eq "270"} {
+            set ox [snap [expr {$ox + [dict get $placement height]}]]
+        }
+        magic::box values ${ox}um ${oy}um ${ox}um ${oy}um
+        magic::getcell [dict get $placement cell] [dict get $placement orientation] child 0 0
+    }
+
+    # A point of a placed cell, from its own frame into the parent's
+    proc at {placement px py} {
+        set x [dict get $placement x]
+        set y [dict get $placement y]
+        switch -- [dict get $placement orientation] {
+            0 {
+                return [list [snap [expr {$x + $px}]] [snap [expr {$y + $py}]]]
+            }
+            90v {
+                return [list [snap [expr {$x + $py}]] [snap [expr {$y + $px}]]]
+            }
+            270 {
+                set height [dict get $placement height]
+                return [list [snap [expr {$x + $height - $py}]] [snap [expr {$y + $px}]]]
+            }
+        }
+    }
+
+    proc right {placement} {
+        return [snap [expr {[dict get $placement x] + [lindex [dict get $placement size] 0]}]]
+    }
+
+    proc top {placement} {
+        return [snap [expr {[dict get $placement y] + [lindex [dict get $placement size] 1]}]]
+    }
+
+    # Tracks of a generator's dict as straight lines in the parent,
+    # each {net x1 y1 x2 y2}
+    proc lines {device placement {net ""}} {
+        set result {}
+        foreach track [dict get $device tracks] {
+            if {$net ne "" && [dict get $track net] ne $net} {
+                continue
+            }
+            set y [dict get $track y]
+            set from [at $placement [dict get $track x1] $y]
+            set to [at $placement [dict get $track x2] $y]
+            lappend result [list [dict get $track net] {*}$from {*}$to]
+        }
+        return $result
+    }
+
+    # Height of the one track of NET (horizontal placements only)
+    proc track_y {device placement net {side ""}} {
+        foreach track [dict get $device tracks] {
+            if {[dict get $track net] eq $net && ($side eq "" || [dict get $track side] eq $side)} {
+                return [lindex [at $placement 0 [dict get $track y]] 1]
+            }
+        }
+        error "iref::track_y: no track of $net in [dict get $device cell]"
+    }
+
+    # ROUTING
+
+    # Two via stacks at (x, y) and one cut pitch away towards DIRECTION
+    # (+x, -x, +y, -y), with their pads joined on every metal
+    proc pair {x y from to direction} {
+        variable cut_pitch
+        variable pad
+        set step [expr {[string index $direction 0] eq "-" ? -$cut_pitch : $cut_pitch}]
+        if {[string index $direction 1] eq "x"} {
+            set second [list [snap [expr {$x + $step}]] $y]
+        } else {
+            set second [list $x [snap [expr {$y + $step}]]]
+        }
+        aitbias::route::via $x $y $from $to
+        aitbias::route::via {*}$second $from $to
+        set metals $aitbias::route::metals
+        foreach level [lrange $metals [lsearch $metals $from] [lsearch $metals $to]] {
+            aitbias::route::strap $level $pad [list [list $x $y] $second]
+        }
+    }
+
+    proc wire {layer width args} {
+        aitbias::route::strap $layer $width $args
+    }
+
+    # CELL
+
+    proc loop1 {} {
+        variable gap
+        variable clearance
+        variable well_to_tap
+        variable cut_pitch
+        variable pad
+        variable wide
+        variable ring_width
+        set track $aitbias::track_width
+        set pitch $aitbias::track_pitch
+        set inset [expr {($wide - $pad) / 2}]
+
+        # DEVICES
+        set w 4.0
+        set l 2.0
+        set mirror [mirror name loop1_mirror type pmos w $w l $l ratio {1 1 1} units 2 \
+            order ACCBBA in PG outs {NG I1}]
+        set outer [mos_row name loop1_pair_outer type nmos w $w l $l pattern DBBBD \
+            nets {B {d PG g NG s S2}}]
+        set centre [mos_row name loop1_pair_centre type nmos w $w l $l pattern DBABD \
+            nets {A {d NG g NG s VSS} B {d PG g NG s S2}}]
+        set detector [mos_row name loop1_ms1 type pmos w 1 l 10 pattern A \
+            nets {A {d DET g PG s VDD}}]
+        set pulldown [mos_row name loop1_ms2 type nmos w 0.3 l 12 pattern A \
+            nets {A {d DET g NG s VSS}}]
+        set injector [mos_row name loop1_ms3 type pmos w 0.3 l 10 pattern A \
+            nets {A {d NG g DET s VDD}}]
+        # The string will not take VSS for an end as well as for its
+        # dummies, so the low end is named apart and joined to VSS here
+        set string [resistor_string name loop1_r1 w 0.5 l 10 units 6 ends {LOW S2} \
+            dummy_net VSS]
+
+        # NMOS BAND
+        # R1 and the pull-down stand on the bottom of the substrate ring,
+        # the pair above them as three columns of the rows turned on their side
+        set inner [expr {$ring_width + $clearance}]
+        set margin [lindex [dict get $string bodies] 0]
+        set string_inset [expr {[dict get $string ring_clearance] - $clearance - $margin}]
+        set string_at [spot $string 270 [snap [expr {$inner + $string_inset}]] \
+            [snap [expr {$inner + $string_inset}]]]
+        set pulldown_at [spot $pulldown 0 [snap [expr {[right $string_at] + $gap}]] $inner]
+
+        set pair_bottom [snap [expr {max([top $string_at], [top $pulldown_at]) + $gap}]]
+        set offset [expr {([dict get $centre width] - [dict get $outer width]) / 2.0}]
+        set left_at [spot $outer 90v $inner [snap [expr {$pair_bottom + $offset}]]]
+        set centre_at [spot $centre 90v [snap [expr {[right $left_at] + $gap}]] $pair_bottom]
+
+        # The right column is the left one mirrored, and stands where the
+        # channels of both lie symmetric about M1's, so the centroid of M2 in x
+        # falls on M1 although the centre column carries more tracks on its left
+        set channel [expr {[lindex [dict get $centre active] 1] + [rule Gat.c] + $w / 2}]
+        set m1_x [expr {[dict get $centre_at x] + $channel}]
+        set right_x [snap [expr {2 * $m1_x - [dict get $left_at x] - [dict get $outer height]}]]
+        if {$right_x < [right $centre_at] + $gap} {
+            error "iref::loop1: no room for the right column of the pair"
+        }
+        set right_at [spot $outer 270 $right_x [snap [expr {$pair_bottom + $offset}]]]
+
+        set nbox [list $inner $inner \
+            [snap [expr {max([right $right_at], [right $pulldown_at])}]] [top $centre_at]]
+        set pring [guard_ring name loop1_pring type nmos box $nbox width $ring_width \
+            clearance $clearance]
+        lassign [dict get $pring outline] px1 py1 px2 py2
+        lassign [dict get $pring centre] - - pcx2 -
+
+        # PMOS BAND
+        # One n+ ring above: the mirror, then the injector and the detector
+        set well [rule NW.e]
+        set pbottom [snap [expr {$py2 + $well_to_tap + $well + $ring_width + $clearance}]]
+        set pleft [snap [expr {$well + $ring_width + $clearance}]]
+        set mirror_at [spot $mirror 0 $pleft $pbottom]
+        set startup_y [snap [expr {[top $mirror_at] + $gap}]]
+        set injector_at [spot $injector 0 $pleft $startup_y]
+        set detector_at [spot $detector 0 [snap [expr {[right $injector_at] + $gap}]] $startup_y]
+
+        set pbox [list $pleft $pbottom \
+            [snap [expr {max([right $mirror_at], [right $detector_at])}]] [top $detector_at]]
+        set nring [guard_ring name loop1_nring type pmos box $pbox width $ring_width \
+            clearance $clearance]
+        lassign [dict get $nring centre] ncx1 - ncx2 -
+
+        new_cell loop1
+        foreach placement [list $string_at $pulldown_at $left_at $centre_at $right_at \
+            $mirror_at $injector_at $detector_at] {
+            put $placement
+        }
+        place loop1_pring 0 0
+        place loop1_nring 0 0
+
+        # PAIR TRACKS
+        set columns {}
+        foreach placement [list $left_at $centre_at $right_at] device [list $outer $centre $outer] {
+            lappend columns {*}[lines $device $placement]
+        }
+        set column_top [expr {min([top $left_at], [top $right_at])}]
+        set column_bottom [expr {max([dict get $left_at y], [dict get $right_at y])}]
+        set pg_y [snap [expr {$column_top - $pitch}]]
+        set s2_y [snap [expr {$column_bottom + $pitch}]]
+
+        # PG trunk across the top of the columns
+        set xs {}
+        foreach line $columns {
+            lassign $line net x
+            if {$net eq "PG"} {
+                pair $x [snap [expr {$pg_y - $cut_pitch / 2}]] metal2 metal3 +y
+                lappend xs $x
+            }
+        }
+        set xs [lsort -real $xs]
+        wire metal3 $wide [list [snap [expr {[lindex $xs 0] + $inset}]] $pg_y] \
+            [list [snap [expr {[lindex $xs end] - $inset}]] $pg_y]
+
+        # S2 trunk across the bottom, down to the top end of R1
+        lassign [at $string_at {*}[dict get $string terminals S2]] s2x s2y
+        set xs [list $s2x]
+        foreach line $columns {
+            lassign $line net x
+            if {$net eq "S2"} {
+                lappend xs $x
+            }
+        }
+        foreach x $xs {
+            pair $x [snap [expr {$s2_y - $cut_pitch / 2}]] metal2 metal3 +y
+        }
+        set xs [lsort -real $xs]
+        wire metal3 $wide [list [snap [expr {[lindex $xs 0] + $inset}]] $s2_y] \
+            [list [snap [expr {[lindex $xs end] - $inset}]] $s2_y]
+        wire metal2 $track [list $s2x $s2y] [list $s2x $s2_y]
+
+        # NG tracks straight up into the mirror's NG track, the last one
+        # also down onto the pull-down's gate
+        set mirror_ng [track_y $mirror $mirror_at NG]
+        set ng_xs {}
+        foreach line $columns {
+            lassign $line net x y1 - y2
+            if {$net eq "NG"} {
+                wire metal2 $track [list $x $y2] [list $x $mirror_ng]
+                lappend ng_xs $x
+            }
+        }
+        set ng_last [lindex [lsort -real $ng_xs] end]
+        set pulldown_ng [track_y $pulldown $pulldown_at NG]
+        foreach line $columns {
+            lassign $line net x y1
+            if {$net eq "NG" && $x == $ng_last} {
+                wire metal2 $track [list $x $y1] [list $x $pulldown_ng]
+            }
+        }
+        wire metal2 $track [list [dict get $mirror_at x] $mirror_ng] [list $ng_last $mirror_ng]
+
+        # Source of M1 onto the ring above it
+        set ring_top [snap [expr {$py2 - $pad / 2}]]
+        foreach line $columns {
+            lassign $line net x y1 - y2
+            if {$net eq "VSS"} {
+                wire metal2 $track [list $x $y2] [list $x $ring_top]
+                pair $x $ring_top metal1 metal2 +x
+            }
+        }
+
+        # MIRROR
+        # PG rises on Metal3 from the trunk through both PG tracks of the
+        # mirror to the gate of MS1
+        set pg_x [snap [expr {([dict get $detector_at x] + [dict get $mirror_at x] \
+            + [dict get $mirror width]) / 2.0}]]
+        set detector_pg [track_y $detector $detector_at PG]
+        wire metal3 $wide [list $pg_x $pg_y] [list $pg_x $detector_pg]
+        foreach y [list [track_y $mirror $mirror_at PG below] [track_y $mirror $mirror_at PG above] \
+            $detector_pg] {
+            pair [snap [expr {$pg_x - $cut_pitch / 2}]] $y metal2 metal3 +x
+        }
+
+        # Rails and outputs to the left edge, VDD onto both sides of the ring
+        set mirror_vdd [track_y $mirror $mirror_at VDD]
+        set edge [snap [expr {$track / 2}]]
+        foreach net {VDD I1 NG} {
+            set y [track_y $mirror $mirror_at $net]
+            wire metal2 $track [list $edge $y] [list [dict get $mirror_at x] $y]
+        }
+        wire metal2 $track [list [dict get $mirror_at x] $mirror_vdd] [list $ncx2 $mirror_vdd]
+        pair $ncx1 $mirror_vdd metal1 metal2 +x
+        pair $ncx2 $mirror_vdd metal1 metal2 -x
+
+        # START-UP
+        # NG on Metal3 from the mirror up to the drain of MS3
+        set injector_ng [track_y $injector $injector_at NG]
+        set ng_x [snap [expr {[dict get $injector_at x] + [dict get $injector width] / 2.0}]]
+        wire metal3 $wide [list $ng_x $mirror_ng] [list $ng_x $injector_ng]
+        foreach y [list $mirror_ng $injector_ng] {
+            pair [snap [expr {$ng_x - $cut_pitch / 2}]] $y metal2 metal3 +x
+        }
+
+        # Sources of MS1 and MS3 onto the ring
+        set startup_vdd [track_y $injector $injector_at VDD]
+        wire metal2 $track [list $ncx1 $startup_vdd] [list $ncx2 $startup_vdd]
+        pair $ncx1 $startup_vdd metal1 metal2 +x
+        pair $ncx2 $startup_vdd metal1 metal2 -x
+
+        # DET down the right side of the block on Metal3, over the substrate ring
+        set det_x $pcx2
+        set det_ys {}
+        foreach device [list $injector $detector $pulldown] placement [list $injector_at $detector_at $pulldown_at] {
+            set y [track_y $device $placement DET]
+            wire metal2 $track [list [right $placement] $y] [list $det_x $y]
+            lappend det_ys $y
+        }
+        wire metal3 $track [list $det_x [lindex $det_ys 2]] [list $det_x [lindex $det_ys 0]]
+        pair $det_x [lindex $det_ys 0] metal2 metal3 -y
+        pair $det_x [lindex $det_ys 1] metal2 metal3 -y
+        pair $det_x [lindex $det_ys 2] metal2 metal3 -y
+
+        # R1 AND THE PULL-DOWN TO VSS
+        set ring_bottom [snap [expr {$py1 + $pad / 2}]]
+        set ring_left [snap [expr {$px1 + $pad / 2}]]
+        lassign [at $string_at {*}[dict get $string terminals LOW]] lowx lowy
+        set pulldown_vss [track_y $pulldown $pulldown_at VSS]
+        wire metal2 $track [list $lowx $lowy] [list $lowx $ring_bottom]
+        wire metal2 $track [list $lowx $pulldown_vss] [list [dict get $pulldown_at x] $pulldown_vss]
+        pair $lowx $ring_bottom metal1 metal2 -x
+
+        lassign [dict get $string dummy_terminals] first last
+        lassign [at $string_at {*}$first] bx by
+        wire metal2 $track [list $bx $by] [list $bx $ring_bottom]
+        pair $bx $ring_bottom metal1 metal2 -x
+        lassign [at $string_at {*}$last] tx ty
+        wire metal2 $track [list $edge $ty] [list $tx $ty]
+        pair $ring_left $ty metal1 metal2 -y
+
+        # PINS
+        foreach net {VDD I1 NG} {
+            aitbias::route::pin $net 0.10 [track_y $mirror $mirror_at $net]
+        }
+        aitbias::route::pin VSS 0.10 $ty
+
+        save_cell loop1
+        return [dict create cell loop1 width [snap [expr {max($px2, [lindex [dict get $nring outline] 2])}]] \
+            height [lindex [dict get $nring outline] 3]]
+    }
+}
