@@ -7,7 +7,7 @@ FIGURES = {"i1_ua", "line_pct_per_v", "drift_ppm_per_c"}
 
 # rppd at res_typ, from the kit's resistor model: sheet, effective width, head
 SHEET = 260.0
-WIDTH_OFFSET = 0.006
+WIDTH_OFFSET = 0.012  # the rppd subcircuit adds 6 nm and its model adds 6 nm more
 HEAD = 35.0  # ohm um, each end
 TC1, TC2, TC1_HEAD = 170e-6, 0.4e-6, -950e-6
 
@@ -42,7 +42,7 @@ class Loop1BenchTest(unittest.TestCase):
     def test_resistor_against_hand(self):
         figures = self.run_case("loop1_resistor.spice")
         self.assertAlmostEqual(figures["i1_ua"], 0.9 / rppd(0.5, 10, 27) * 1e6,
-                               delta=0.03 * figures["i1_ua"])
+                               delta=0.01 * figures["i1_ua"])
         self.assertAlmostEqual(figures["line_pct_per_v"], 0.24 / 0.9 / 0.24 * 100, delta=0.5)
         hand = box_drift([0.9 / rppd(0.5, 10, temp) for temp in TEMPERATURES])
         self.assertAlmostEqual(figures["drift_ppm_per_c"], hand, delta=0.05 * hand)

@@ -15,11 +15,11 @@ FIGURES = {f"{cell}_{name}" for cell in CELLS for name in ("kohm", "err_pct")}
 
 UNIT_TOLERANCE = 0.01  # percentage points
 MISSIZED_TOLERANCE = 0.05  # of the hand value
-SHEET_TOLERANCE = 0.02  # of the hand value from the sheet and head resistance
+SHEET_TOLERANCE = 0.01  # of the hand value from the sheet and head resistance
 
 # rppd at typ, from the kit's resistor models
 SHEET_RESISTANCE = 260.0  # ohm per square
-WIDTH_OFFSET = 0.006  # um
+WIDTH_OFFSET = 0.012  # um, 6 nm in the rppd subcircuit and 6 nm more in its model
 HEAD_RESISTANCE = 35e-6  # ohm m, divided by the width, at each end
 
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:[\d.]+(?:e[-+]?\d+)?|nan|inf))\s*$", re.IGNORECASE)

@@ -1,5 +1,9 @@
 Loop 1 current, line slope and drift
 
+* The default reltol lets each point of a sweep move by 0.1 %, a good part
+* of a box slope
+.options reltol=1e-5
+
 Vdd vdd 0 {vdd}
 Xdut vdd 0 i1 ng loop1
 

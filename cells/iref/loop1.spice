@@ -22,4 +22,7 @@ XR1F R1E VSS VSS rppd w=0.5u l=10u
 XMS1 DET PG VDD VDD sg13_lv_pmos w=1u l=10u ng=1
 XMS2 DET NG VSS VSS sg13_lv_nmos w=0.3u l=12u ng=1
 XMS3 NG DET VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
+
+* Holds DET low while the supply ramps, against the injector's gate
+XMC VSS DET VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 .ends loop1

@@ -146,6 +146,8 @@ namespace eval iref {
             nets {A {d DET g NG s VSS}}]
         set injector [mos_row name loop1_ms3 type pmos w 0.3 l 10 pattern A \
             nets {A {d NG g DET s VDD}}]
+        set hold [mos_row name loop1_mc type nmos w 1 l 2 pattern A \
+            nets {A {d VSS g DET s VSS}}]
         # The string will not take VSS for an end as well as for its
         # dummies, so the low end is named apart and joined to VSS here
         set string [resistor_string name loop1_r1 w 0.5 l 10 units 6 ends {LOW S2} \
@@ -160,8 +162,9 @@ namespace eval iref {
         set string_at [spot $string 270 [snap [expr {$inner + $string_inset}]] \
             [snap [expr {$inner + $string_inset}]]]
         set pulldown_at [spot $pulldown 0 [snap [expr {[right $string_at] + $gap}]] $inner]
+        set hold_at [spot $hold 0 [dict get $pulldown_at x] [snap [expr {[top $pulldown_at] + $gap}]]]
 
-        set pair_bottom [snap [expr {max([top $string_at], [top $pulldown_at]) + $gap}]]
+        set pair_bottom [snap [expr {max([top $string_at], [top $hold_at]) + $gap}]]
         set offset [expr {([dict get $centre width] - [dict get $outer width]) / 2.0}]
         set left_at [spot $outer 90v $inner [snap [expr {$pair_bottom + $offset}]]]
         set centre_at [spot $centre 90v [snap [expr {[right $left_at] + $gap}]] $pair_bottom]
@@ -178,7 +181,7 @@ namespace eval iref {
         set right_at [spot $outer 270 $right_x [snap [expr {$pair_bottom + $offset}]]]
 
         set nbox [list $inner $inner \
-            [snap [expr {max([right $right_at], [right $pulldown_at])}]] [top $centre_at]]
+            [snap [expr {max([right $right_at], [right $pulldown_at], [right $hold_at])}]] [top $centre_at]]
         set pring [guard_ring name loop1_pring type nmos box $nbox width $ring_width \
             clearance $clearance]
         lassign [dict get $pring outline] px1 py1 px2 py2
@@ -201,7 +204,7 @@ namespace eval iref {
         lassign [dict get $nring centre] ncx1 - ncx2 -
 
         new_cell loop1
-        foreach placement [list $string_at $pulldown_at $left_at $centre_at $right_at \
+        foreach placement [list $string_at $pulldown_at $hold_at $left_at $centre_at $right_at \
             $mirror_at $injector_at $detector_at] {
             put $placement
         }
@@ -260,6 +263,9 @@ namespace eval iref {
             }
         }
         set ng_last [lindex [lsort -real $ng_xs] end]
+        if {$ng_last < [right $hold_at] + $gap + $track} {
+            error "iref::loop1: NG on its way to the pull-down would cross the hold capacitor"
+        }
         set pulldown_ng [track_y $pulldown $pulldown_at NG]
         foreach line $columns {
             lassign $line net x y1
@@ -326,6 +332,18 @@ namespace eval iref {
             lappend det_ys $y
         }
         wire metal3 $track [list $det_x [lindex $det_ys 2]] [list $det_x [lindex $det_ys 0]]
+
+        # Hold capacitor: DET over the NG riser on Metal3, its channel's
+        # strips down to the pull-down's source on Metal3
+        set hold_det [track_y $hold $hold_at DET]
+        set hold_det_x [snap [expr {[right $hold_at] - $pad / 2}]]
+        pair [snap [expr {$hold_det_x - $cut_pitch}]] $hold_det metal2 metal3 +x
+        wire metal3 $track [list $hold_det_x $hold_det] [list $det_x $hold_det]
+        set hold_vss [track_y $hold $hold_at VSS]
+        set hold_vss_x [snap [expr {[dict get $hold_at x] + $pad / 2}]]
+        wire metal3 $track [list $hold_vss_x $hold_vss] [list $hold_vss_x [track_y $pulldown $pulldown_at VSS]]
+        pair $hold_vss_x $hold_vss metal2 metal3 +x
+        pair $hold_vss_x [track_y $pulldown $pulldown_at VSS] metal2 metal3 +x
         pair $det_x [lindex $det_ys 0] metal2 metal3 -y
         pair $det_x [lindex $det_ys 1] metal2 metal3 -y
         pair $det_x [lindex $det_ys 2] metal2 metal3 -y
