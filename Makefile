@@ -89,6 +89,7 @@ study: | build
 	cd build/study && $(NGSPICE) ../../bench/iref/study/stage_diode.spice
 	$(PYTHON_EXE) bench/iref/study/loop1.py sizes
 	$(PYTHON_EXE) bench/iref/study/loop1.py startup
+	$(PYTHON_EXE) bench/iref/study/loop1.py hold
 
 clean:
 	rm -rf build

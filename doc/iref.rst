@@ -58,6 +58,11 @@ so the subtractor can take it without a second mirror.
      - 0.3 / 10
      - 1
      - injector from VDD into NG, gate on DET
+   * - MC
+     - sg13_lv_nmos
+     - 1 / 2
+     - 1
+     - hold capacitor, gate on DET, channel on VSS
 
 Ports
 ~~~~~
@@ -219,6 +224,50 @@ and from DET held low).
 
 The built loop has a 10 um injector and a 12 um pull-down.
 
+The ratio that holds DET high once the loop runs holds it high in the zero
+state as well, because at leakage levels both copies still scale with the
+loop's current. The detector therefore only works if DET starts low, and
+it must stay low while the supply ramps. Without help it does not: the
+injector's gate is coupled to its channel, which sits at VDD, and MS1
+passes a share of the current that charges PG through M4, so DET follows
+the supply. At ss, -20 C, with a 1 us ramp to 1.08 V, DET reached 1.01 V
+at the end of the ramp, the injector never turned on, and the loop grew
+from its own leakage instead, reaching 1 % of its final value 3.6 us after
+the ramp. The zero state is not a steady state of this loop (an operating
+point started from NG at 0 V and PG and DET at VDD converges to the running
+state, because the loop gain exceeds one at low current), but the start-up
+must not rely on leakage. MC, an NMOS capacitor from DET to VSS, holds DET
+low during the ramp. It must stay small, since DET then charges with only
+the difference of MS1 and MS2 once the loop runs, and the injector adds to
+the loop current until it is off
+(``bench/iref/study/loop1.py hold``, run by ``make study``, schematic,
+every corner at -20 and 100 C and at 1.08 and 1.32 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - MC W/L (um)
+     - Worst start-up after a 1 us ramp (us)
+     - At
+   * - none
+     - 3.63
+     - ss, -20 C, 1.08 V
+   * - 1 / 2
+     - 0.97
+     - ff, -20 C, 1.32 V
+   * - 1 / 4
+     - 2.40
+     - ff, -20 C, 1.32 V
+   * - 2 / 4
+     - 5.40
+     - ff, -20 C, 1.32 V
+   * - 4 / 4
+     - 11.95
+     - ff, -20 C, 1.32 V
+
+The built loop has MC at 1 / 2. MC's gate leakage pulls DET slightly below
+VDD once the loop runs, which the injector's leakage row covers.
+
 The diode in series with R_T
 ----------------------------
 
@@ -245,3 +294,129 @@ MD matched to M16 in current density. Both were set to the same drop of
 With MD, I_T rises exactly as fast as its input, so subtracting it cannot
 cancel any drift. The planned stage rises four times faster. The case held
 for the withdrawn plan and does not hold for the current one.
+
+Layout
+~~~~~~
+
+Loop 1 is drawn from the library's generators only
+(``cells/iref/loop1.tcl``) and measures 25.78 x 35.21 um including its two
+rings. The PMOS mirror (order ``ACCBBA``), the injector and the detector
+stand in one n+ ring on VDD at the top. The NMOS pair stands below in a p+
+ring on VSS as three columns of the rows ``DBBBD``, ``DBABD`` and ``DBBBD``
+turned on their side, placed so that the centroid of M2 falls on M1. R1,
+the pull-down and MC stand at the bottom of the same ring. The pins VDD,
+VSS, I1 and NG are on Metal2 at the left edge, and routing uses Metal1 to
+Metal3. The cell is clean in the kit's DRC deck and matches its schematic
+in LVS with sizes (``signoff run signoff/iref.toml``), and the guard ring
+check finds every device in a ring of the right type.
+
+Known weaknesses of the layout, left for the matching repair of the
+library: M1 is a one-finger island between diffusion breaks, while M2's
+fingers sit in five-finger and two-finger diffusions, so the stress of the
+two devices differs, which no bench can show because the kit's models take
+no stress parameters. The generators land every strip, gate and resistor
+head on a single cut.
+
+Characterisation
+~~~~~~~~~~~~~~~~
+
+The figures below are on the extracted netlist with wire resistance, from
+``signoff run signoff/iref.toml`` (``build/signoff/iref/spec/values.csv``,
+rows ``loop1_current``, ``loop1_line`` and ``loop1_drift``, bench
+``bench/iref/loop1.spice``). The I1 copy's drain is held at V(NG), where
+the loop's own mirror drain sits. Each corner is run at -20, 27 and 100 C
+and at 1.08, 1.2 and 1.32 V, not only at its own supply and temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - I1 at 27 C, 1.2 V (uA)
+     - I1 range (uA)
+     - Line at -20 / 27 / 100 C (%/V)
+     - Drift at 1.08 / 1.2 / 1.32 V (ppm/C)
+   * - tt
+     - 3.151
+     - 2.52 to 4.18
+     - 31.2 / 29.6 / 27.2
+     - 3634 / 3589 / 3554
+   * - ss
+     - 2.747
+     - 2.19 to 3.66
+     - 34.2 / 32.3 / 29.7
+     - 3677 / 3627 / 3587
+   * - ff
+     - 3.642
+     - 2.93 to 4.82
+     - 28.6 / 27.1 / 25.0
+     - 3612 / 3573 / 3541
+   * - sf
+     - 3.170
+     - 2.54 to 4.21
+     - 31.1 / 29.5 / 27.1
+     - 3652 / 3608 / 3573
+   * - fs
+     - 3.128
+     - 2.51 to 4.15
+     - 31.3 / 29.6 / 27.3
+     - 3621 / 3577 / 3542
+
+At 27 C and 1.2 V the extracted loop reads 0.30 to 0.38 % below the
+schematic at every corner (``signoff sim signoff/iref.toml loop1
+--schematic``), which is the resistance the extraction adds to R1's path:
+its contacts and wiring. Its line slope and
+drift are the loop's own and are cancelled later, by loop 2 and the
+temperature stage. They are printed as stretch rows and gate nothing.
+
+Start-up
+~~~~~~~~
+
+The start-up bench (``bench/iref/startup.spice``) holds loop 1 alone until
+the block exists. It runs an operating point at the supply first, then
+ramps VDD from 0 in 1 us, 10 us, 100 us or 1 ms and holds it for 50 us. The
+run is void when I1 at the operating point lies outside the loop's own
+range, 1.75 to 5.8 uA, or the end of the transient differs from it by more
+than 1 %. The figures below are on the extracted netlist, from
+``signoff run signoff/iref.toml`` (rows ``loop1_startup_time`` and
+``startup_leak``), at the five corners, -20 and 100 C and 1.08 and 1.32 V.
+No run was void, and the loop never stayed at zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -20 C, 1.08 V (us)
+     - -20 C, 1.32 V (us)
+     - 100 C, 1.08 V (us)
+     - 100 C, 1.32 V (us)
+   * - tt
+     - 0.27
+     - 0.51
+     - 0.05
+     - 0.05
+   * - ss
+     - 0.27
+     - 0.38
+     - 0.05
+     - 0.06
+   * - ff
+     - 0.49
+     - 1.06
+     - 0.04
+     - 0.05
+   * - sf
+     - 0.23
+     - 0.34
+     - 0.04
+     - 0.05
+   * - fs
+     - 0.40
+     - 0.96
+     - 0.05
+     - 0.06
+
+These are the 1 us ramps. With ramps of 10 us, 100 us and 1 ms the loop is
+within 1 % by the end of the ramp in all 60 runs and reads 0. Every run is
+under the block's limit of 10 us. The injector's current once running is
+0.28 nA at most (ff, 100 C, 1.32 V), against the project's own limit of
+0.1 uA (row ``startup_leak``).

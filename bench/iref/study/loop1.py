@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop 1 sizing study on the kit's models: sizes, and start-up states."""
+"""Loop 1 sizing study on the kit's models: sizes, start-up states, hold capacitor."""
 import argparse
 import os
 import re
@@ -28,8 +28,11 @@ SIZES = [
 # injector L, pull-down L (detector copy 1/10 and injector W 0.3 um fixed)
 STARTUPS = [(4, 12), (10, 12), (10, 24), (20, 12)]
 
+# hold capacitor on DET, W and L of an NMOS with its channel on VSS
+HOLDS = [None, (1, 2), (1, 4), (2, 4), (4, 4)]
 
-def loop(m1_w, m1_l, k, units, p_w, p_l, injector_l=10, pulldown_l=12):
+
+def loop(m1_w, m1_l, k, units, p_w, p_l, injector_l=10, pulldown_l=12, hold=None):
     resistors = []
     node = "S2"
     for unit in range(units):
@@ -47,17 +50,18 @@ def loop(m1_w, m1_l, k, units, p_w, p_l, injector_l=10, pulldown_l=12):
         "XMS1 DET PG VDD VDD sg13_lv_pmos w=1u l=10u ng=1",
         f"XMS2 DET NG VSS VSS sg13_lv_nmos w=0.3u l={pulldown_l}u ng=1",
         f"XMS3 NG DET VDD VDD sg13_lv_pmos w=0.3u l={injector_l}u ng=1",
+        f"XMC VSS DET VSS VSS sg13_lv_nmos w={hold[0]}u l={hold[1]}u ng=1" if hold else "",
         ".ends loop",
     ])
 
 
-def run(cell, corner, temp, control, extra=""):
+def run(cell, corner, temp, control, extra="", supply="Vdd vdd 0 {vdd}"):
     process, resistor = CORNERS[corner]
     deck = "\n".join([
         "loop 1 study",
         f".lib cornerMOSlv.lib mos_{process}", f".lib cornerRES.lib res_{resistor}",
         f".temp {temp}", ".param vdd=1.2", cell,
-        "Vdd vdd 0 {vdd}", "Xdut vdd 0 i1 ng loop", "Ehold hold 0 ng 0 1", "Vi1 hold i1 0", extra,
+        supply, "Xdut vdd 0 i1 ng loop", "Ehold hold 0 ng 0 1", "Vi1 hold i1 0", extra,
         ".control", "set num_threads=1", control, ".endc", ".end", ""])
     with tempfile.TemporaryDirectory(prefix="loop1_study_") as folder:
         shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
@@ -120,9 +124,32 @@ def startup():
         print(f"| {injector_l} | {pulldown_l} | {len(jobs)} | {names} |")
 
 
+def hold():
+    # Settling after a 1 us ramp, as the start-up bench measures it
+    control = "\n".join([
+        "op", "let iop = -i(vi1)", "set level = $&iop", "tran 5n 20u 0 20n", "let error = abs(-i(vi1) / $level - 1)",
+        "meas tran settled when error = 0.01 cross=last", "let startup_us = (settled - 1u) * 1e6 * (settled gt 1u)",
+        "print startup_us"])
+    conditions = [(corner, temp, vdd) for corner in CORNERS for temp in (-20, 100) for vdd in (1.08, 1.32)]
+    print("| hold capacitor W/L | worst start-up after a 1 us ramp (us) | at |")
+    print("|---|---|---|")
+    for size in HOLDS:
+        cell = loop(4, 2, 8, 6, 8, 2, hold=size)
+
+        def settle(condition):
+            corner, temp, vdd = condition
+            return run(cell, corner, temp, control, supply=f"Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})")["startup_us"]
+
+        with ThreadPoolExecutor(int(os.environ.get("JOBS", "2"))) as pool:
+            results = list(pool.map(settle, conditions))
+        worst, where = max(zip(results, conditions))
+        name = "none" if size is None else f"{size[0]}/{size[1]}"
+        print(f"| {name} | {worst:.2f} | {where[0]} {where[1]} C {where[2]} V |")
+
+
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("part", choices=["sizes", "startup"])
+    parser.add_argument("part", choices=["sizes", "startup", "hold"])
     if "PDK_ROOT" not in os.environ:
         sys.exit("PDK_ROOT is not set")
-    {"sizes": sizes, "startup": startup}[parser.parse_args().part]()
+    {"sizes": sizes, "startup": startup, "hold": hold}[parser.parse_args().part]()
