@@ -22,14 +22,10 @@ CONFIGS = primitives:PASS iref:OPEN
 all: $(PRIMITIVES:%=build/gds/%.gds) $(IREF_CELLS:%=build/gds/%.gds)
 
 # LAYOUTS
-$(PRIMITIVES:%=build/gds/raw/%.gds): build/gds/raw/%.gds: cells/primitives/mirrors.tcl \
-		cells/primitives/resistors.tcl cells/primitives/build.tcl $(LIBRARY) | build
-	CELL=$* $(MAGIC) cells/primitives/build.tcl > build/$*.build.log 2>&1 || \
-		{ cat build/$*.build.log; exit 1; }
-
-$(IREF_CELLS:%=build/gds/raw/%.gds): build/gds/raw/%.gds: cells/iref/%.tcl cells/iref/build.tcl \
-		$(LIBRARY) | build
-	CELL=$* $(MAGIC) cells/iref/build.tcl > build/$*.build.log 2>&1 || \
+CELL_SCRIPTS = cells/build.tcl $(wildcard cells/primitives/*.tcl cells/iref/*.tcl)
+$(PRIMITIVES:%=build/gds/raw/%.gds) $(IREF_CELLS:%=build/gds/raw/%.gds): build/gds/raw/%.gds: \
+		$(CELL_SCRIPTS) $(LIBRARY) | build
+	CELL=$* $(MAGIC) cells/build.tcl > build/$*.build.log 2>&1 || \
 		{ cat build/$*.build.log; exit 1; }
 
 # Magic's GDS lacks EXTBlock over rppd, so every layout passes through

@@ -1,23 +1,25 @@
-# Build one cell of the reference block: CELL from the environment, layout
-# into build/mag and build/gds/raw, extracted netlist into build/spice
+# Build one cell: CELL from the environment, layout into build/mag and
+# build/gds/raw, extracted netlist into build/spice
 
 lappend auto_path [file join [pwd] lib]
 package require aitbias
+foreach script [lsort [glob cells/primitives/*.tcl cells/iref/*.tcl]] {
+    source $script
+}
 
 set name [expr {[info exists env(CELL)] ? $env(CELL) : ""}]
 if {[catch {
     if {$name eq ""} {
         error "CELL names no cell"
+    } elseif {[dict exists $primitives::cells $name]} {
+        primitives::build $name
+    } elseif {[dict exists $primitives::strings $name]} {
+        primitives::build_string $name
+    } elseif {[info commands ::iref::$name] ne ""} {
+        iref::$name
+    } else {
+        error "no test cell $name in cells/primitives and no generator iref::$name in cells/iref"
     }
-    foreach script [lsort [glob cells/iref/*.tcl]] {
-        if {[file tail $script] ne "build.tcl"} {
-            source $script
-        }
-    }
-    if {[info commands ::iref::$name] eq ""} {
-        error "no generator iref::$name in cells/iref"
-    }
-    iref::$name
     magic::load $name
     file mkdir build/gds/raw build/spice build/ext/$name
     magic::gds write build/gds/raw/$name.gds
