@@ -29,12 +29,14 @@ A mirror in its ring, as in `cells/primitives/mirrors.tcl`:
 
 Magic writes rppd without the EXTBlock layer (111/0), so its GDS goes to `build/gds/raw/` and `lib/extblock.py` adds EXTBlock over every rppd on the way to `build/gds/`, which is what sign-off and the own checks read.
 
-The library's own datasheet, with the limits of its test cells, is in `doc/primitives.rst`. The plan's review findings and where each is covered are in `doc/design_review.rst`.
+The library's own datasheet, with the limits of its test cells, is in `doc/primitives.rst`. The reference block's design notes, with the studies behind each part and its figures after extraction, are in `doc/iref.rst`. The plan's review findings and where each is covered are in `doc/design_review.rst`.
 
 ## Set-up on a fresh machine
 
     make          # every layout and netlist into build/
     make test     # own tests, the guard ring check, signoff run on every configuration, then the open items
+
+`make test` fails unless `signoff/primitives.toml` ends SIGNOFF PASS and `signoff/iref.toml` ends SIGNOFF PASS or SIGNOFF OPEN. `make study` reruns the design studies of `doc/iref.rst` on the schematics; it is not part of the tests.
 
 `.ci/run` does the same with an empty HOME, and installs what a fresh machine lacks first.
 
@@ -47,16 +49,17 @@ The project's sign-off is `signoff`, a tool the project needs that is already in
 | Configuration | Holds | Expected now |
 |---|---|---|
 | `signoff/primitives.toml` | the generator test cells and the library's datasheet rows | SIGNOFF PASS |
-| `signoff/iref.toml` | the reference block, with the locked specification `signoff/iref.limits.toml` | SIGNOFF OPEN, the block is not built yet |
+| `signoff/iref.toml` | the reference block, with the locked specification `signoff/iref.limits.toml`, and its parts as they are built: loop 1 now, with its own rows for current, start-up time and injector leakage | SIGNOFF OPEN: loop 1 passes DRC, LVS and its own rows, and the block's rows stay open until it is built |
 
 ## Repository layout
 
 | Path | Holds |
 |---|---|
 | `lib/` | the Tcl package `aitbias` |
+| `cells/build.tcl` | builds one cell of either folder below |
 | `cells/primitives/` | test cells of each generator, with hand-written netlists |
-| `cells/iref/` | the reference block (not built yet) |
-| `bench/` | ngspice testbenches |
+| `cells/iref/` | the reference block's parts, each a hand-written netlist and an assembly script (loop 1 so far) |
+| `bench/` | ngspice testbenches; `bench/iref/study/` holds the design studies |
 | `checks/` | own layout checks (`guard_rings.py`) |
 | `signoff/` | configurations, the locked limits, `pending` |
 | `tests/` | own tests, `cases/` (own inputs), `faults/` (deliberate test bugs) |
