@@ -264,9 +264,19 @@ every corner at -20 and 100 C and at 1.08 and 1.32 V).
    * - 4 / 4
      - 11.95
      - ff, -20 C, 1.32 V
+   * - none, and no injector
+     - 3.82
+     - ss, -20 C, 1.08 V
 
 The built loop has MC at 1 / 2. MC's gate leakage pulls DET slightly below
 VDD once the loop runs, which the injector's leakage row covers.
+
+The last row shows a limit of the start-up row. With no injector at all,
+the loop in the kit's models still grows from its own leakage to within
+1 % of its current 3.82 us after a 1 us ramp, inside the limit of 10 us.
+On loop 1 alone, the row therefore cannot tell a working start-up from a
+missing one. The block's fault that removes loop 2's start-up may meet the
+same limit, and must be shown to be caught when it is built.
 
 The diode in series with R_T
 ----------------------------

@@ -28,8 +28,9 @@ SIZES = [
 # injector L, pull-down L (detector copy 1/10 and injector W 0.3 um fixed)
 STARTUPS = [(4, 12), (10, 12), (10, 24), (20, 12)]
 
-# hold capacitor on DET, W and L of an NMOS with its channel on VSS
-HOLDS = [None, (1, 2), (1, 4), (2, 4), (4, 4)]
+# hold capacitor on DET, W and L of an NMOS with its channel on VSS; the
+# last entry takes the injector out as well, to see the loop start alone
+HOLDS = [None, (1, 2), (1, 4), (2, 4), (4, 4), "no injector"]
 
 
 def loop(m1_w, m1_l, k, units, p_w, p_l, injector_l=10, pulldown_l=12, hold=None):
@@ -49,7 +50,7 @@ def loop(m1_w, m1_l, k, units, p_w, p_l, injector_l=10, pulldown_l=12, hold=None
         *resistors,
         "XMS1 DET PG VDD VDD sg13_lv_pmos w=1u l=10u ng=1",
         f"XMS2 DET NG VSS VSS sg13_lv_nmos w=0.3u l={pulldown_l}u ng=1",
-        f"XMS3 NG DET VDD VDD sg13_lv_pmos w=0.3u l={injector_l}u ng=1",
+        f"XMS3 NG DET VDD VDD sg13_lv_pmos w=0.3u l={injector_l}u ng=1" if injector_l else "",
         f"XMC VSS DET VSS VSS sg13_lv_nmos w={hold[0]}u l={hold[1]}u ng=1" if hold else "",
         ".ends loop",
     ])
@@ -134,7 +135,10 @@ def hold():
     print("| hold capacitor W/L | worst start-up after a 1 us ramp (us) | at |")
     print("|---|---|---|")
     for size in HOLDS:
-        cell = loop(4, 2, 8, 6, 8, 2, hold=size)
+        if size == "no injector":
+            cell = loop(4, 2, 8, 6, 8, 2, injector_l=None)
+        else:
+            cell = loop(4, 2, 8, 6, 8, 2, hold=size)
 
         def settle(condition):
             corner, temp, vdd = condition
@@ -143,7 +147,7 @@ def hold():
         with ThreadPoolExecutor(int(os.environ.get("JOBS", "2"))) as pool:
             results = list(pool.map(settle, conditions))
         worst, where = max(zip(results, conditions))
-        name = "none" if size is None else f"{size[0]}/{size[1]}"
+        name = {None: "none", "no injector": "none, and no injector"}.get(size) or f"{size[0]}/{size[1]}"
         print(f"| {name} | {worst:.2f} | {where[0]} {where[1]} C {where[2]} V |")
 
 
