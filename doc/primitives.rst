@@ -102,12 +102,13 @@ so the narrow units of ``rstring_20k`` carry about five times the error of
 
 On the hand-written schematics the bench reads 0 % at every corner. The
 printed resistance was compared once with a hand value at tt from the
-kit's sheet resistance (260 ohm/sq, width w + 6 nm) and head resistance
-(35e-6 ohm m / w at each end). By hand the strings come to 20.003 and
-49.999 kohm, and the bench reads 19.776 and 49.707 kohm, 1.1 % and 0.6 %
-lower. Both match a width of w + 12 nm, because the model's own width
-offset (``xw``, 6 nm) adds to the 6 nm of its subcircuit.
-``tests/test_resistor_bench.py`` holds that comparison within 2 %, and runs
+kit's sheet resistance (260 ohm/sq) and head resistance (35e-6 ohm m / w
+at each end). With the width taken as w + 6 nm, as the rppd subcircuit
+gives it, the strings come to 20.003 and 49.999 kohm, and the bench reads
+19.776 and 49.707 kohm, 1.1 % and 0.6 % lower. Both match a width of
+w + 12 nm, because the model's own width offset (``xw``, 6 nm) adds to the
+6 nm of its subcircuit. ``tests/test_resistor_bench.py`` takes w + 12 nm
+and holds that comparison within 1 %, and runs
 the bench on stand-in strings with one unit too many and one too few, where
 the error must be +25 % and -25 % for four units, +10 % and -10 % for ten,
 within 5 % of the hand value.
