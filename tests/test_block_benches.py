@@ -1,12 +1,8 @@
-import os
-import re
-import shutil
-import subprocess
 import tempfile
 import unittest
 from pathlib import Path
 
-from spice_bench import ROOT, check_environment, simulate
+from spice_bench import ROOT, bench_faults, check_environment, run_deck, simulate
 
 BENCHES = {name: ROOT / "bench" / "iref" / f"{name}.spice" for name in ("op", "line", "drift", "compliance")}
 FIGURES = {
@@ -37,9 +33,6 @@ RESISTOR_COPY = (0.5, 230)
 
 SUPPLIES = [1.08 + 0.01 * step for step in range(25)]
 TEMPERATURES = range(-20, 101, 5)
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
-POINT_LINE = re.compile(rf"^\s*(operating|supply|warm)(\d*)\s*=\s*({NUMBER})\s*$", re.IGNORECASE)
 
 
 def rppd_parts(size, corner):
@@ -99,24 +92,14 @@ def loaded_resistor_hand(corner):
         ".end",
         ""])
 
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    with tempfile.TemporaryDirectory(prefix="block_hand_") as folder:
-        folder = Path(folder)
-        shutil.copy(spiceinit, folder / ".spiceinit")
-        with open(folder / ".spiceinit", "a") as init:
-            init.write("\nset num_threads=1\n")
-        (folder / "hand.spice").write_text(text)
-        environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-        result = subprocess.run(["ngspice", "-b", "hand.spice"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=600)
-
-    log = result.stdout + result.stderr
-    points = {"operating": [], "supply": [], "warm": []}
-    for match in filter(None, map(POINT_LINE.match, result.stdout.splitlines())):
-        points[match[1].lower()].append(float(match[3]))
-    if result.returncode != 0 or [len(points[name]) for name in points] != [1, 25, 25]:
-        raise AssertionError(f"the hand reference did not run\n{log}")
-    return points
+    names = {"operating": ["operating"],
+             "supply": [f"supply{step}" for step in range(len(SUPPLIES))],
+             "warm": [f"warm{step}" for step in range(len(TEMPERATURES))]}
+    points = [point for group in names.values() for point in group]
+    run = run_deck(text, names=points)
+    if not run.clean or set(run.figures) != set(points):
+        raise AssertionError(f"the hand reference did not run\n{run.log}")
+    return {name: [run.figures[point] for point in group] for name, group in names.items()}
 
 
 class BlockBenchCase(unittest.TestCase):
@@ -130,11 +113,10 @@ class BlockBenchCase(unittest.TestCase):
         """Figures of a run that must be valid, at a corner of the specification."""
         temp, corner_vdd = CORNERS[corner]
         vdd = corner_vdd if vdd is None else vdd
-        code, figures, errors, log = simulate(BENCHES[bench], case_name, corner, temp, {"vdd": vdd})
-        self.assertEqual(code, 0, log)
-        self.assertEqual(errors, [], log)
-        self.assertEqual(set(figures), FIGURES[bench], log)
-        return figures
+        run = simulate(BENCHES[bench], case_name, corner, temp, {"vdd": vdd}, names=FIGURES[bench])
+        self.assertTrue(run.clean, run.log)
+        self.assertEqual(set(run.figures), FIGURES[bench], run.log)
+        return run.figures
 
     def assertExact(self, value, hand, msg=None):
         self.assertAlmostEqual(value, hand, delta=EXACT * abs(hand) + 1e-9, msg=msg)
@@ -148,15 +130,8 @@ class BenchTextTest(BlockBenchCase):
     def test_benches_leave_models_supply_and_cells_to_signoff(self):
         for name, bench in BENCHES.items():
             with self.subTest(bench=name):
+                self.assertEqual(bench_faults(bench), [])
                 lines = bench.read_text().splitlines()
-                self.assertFalse(lines[0].lstrip()[:1] in (".", "*", ""), "the first line must be a title")
-                for line in lines[1:]:
-                    words = line.lower().split()
-                    if not words:
-                        continue
-                    self.assertNotIn(words[0], (".lib", ".include", ".subckt", ".temp"), line)
-                    if words[0] == ".param":
-                        self.assertNotRegex(line.lower(), r"\bvdd\s*=", line)
                 instances = [line.split() for line in lines if line.lower().startswith("xdut")]
                 self.assertEqual(instances, [["Xdut", "vdd", "0", "iref_pin", "iref"]])
 
@@ -318,11 +293,12 @@ class FailingRunTest(BlockBenchCase):
     def check_fails(self, bench, case_name, missing=None, corner="tt", bench_path=None):
         """A run that must print none of the missing figures, with an error or a failed measure."""
         temp, vdd = CORNERS[corner]
-        code, figures, errors, log = simulate(bench_path or BENCHES[bench], case_name, corner, temp, {"vdd": vdd})
+        run = simulate(bench_path or BENCHES[bench], case_name, corner, temp, {"vdd": vdd},
+                       names=FIGURES[bench])
         missing = FIGURES[bench] if missing is None else missing
-        self.assertEqual(set(figures) & missing, set(), log)
-        self.assertTrue(code != 0 or errors, log)
-        return figures, errors, log
+        self.assertEqual(set(run.figures) & missing, set(), run.log)
+        self.assertFalse(run.clean, run.log)
+        return run
 
     def test_missing_cell_fails(self):
         for bench in BENCHES:
@@ -344,8 +320,8 @@ class FailingRunTest(BlockBenchCase):
         self.check_fails("drift", "iref_fails_hot.spice")
 
     def test_pin_high_without_solution_leaves_no_high_figure(self):
-        figures, _, log = self.check_fails("compliance", "iref_fails_pin_high.spice", {"iref_high_ua"})
-        self.assertExact(figures.get("iref_low_ua", 0), 10 * 0.6 ** 0.5, msg=log)
+        run = self.check_fails("compliance", "iref_fails_pin_high.spice", {"iref_high_ua"})
+        self.assertExact(run.figures.get("iref_low_ua", 0), 10 * 0.6 ** 0.5, msg=run.log)
 
     def test_pin_low_without_solution_leaves_no_low_figure(self):
         self.check_fails("compliance", "iref_fails_pin_low.spice", {"iref_low_ua"})
@@ -359,10 +335,8 @@ class FailingRunTest(BlockBenchCase):
                 with tempfile.TemporaryDirectory(prefix="block_short_") as folder:
                     short_bench = Path(folder) / f"{bench}.spice"
                     short_bench.write_text(text.replace(sweep, short))
-                    _, errors, log = self.check_fails(bench, "iref_fixed.spice", bench_path=short_bench)
-                figure = next(iter(FIGURES[bench]))
-                self.assertTrue(errors, log)
-                self.assertTrue(all(figure in line for line in errors), log)
+                    run = self.check_fails(bench, "iref_fixed.spice", bench_path=short_bench)
+                self.assertEqual((run.failed, run.errors), (list(FIGURES[bench]), []), run.log)
 
 
 if __name__ == "__main__":

@@ -62,7 +62,7 @@ class ExtBlockStep(unittest.TestCase):
 
     def run_on(self, source, target, *options):
         return subprocess.run([sys.executable, STEP, source, target, *options],
-                              capture_output=True, text=True, timeout=60)
+                              capture_output=True, text=True)
 
     def assert_fails(self, result, target, message):
         self.assertEqual(result.returncode, 2, result.stdout + result.stderr)

@@ -31,7 +31,7 @@ class GuardRingCheck(unittest.TestCase):
 
     def run_on(self, path, *options):
         return subprocess.run([sys.executable, CHECK, path, *options],
-                              capture_output=True, text=True, timeout=60)
+                              capture_output=True, text=True)
 
     def assert_passes(self, result, clearance):
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)

@@ -32,11 +32,10 @@ class Loop1BenchTest(unittest.TestCase):
         check_environment(BENCH)
 
     def run_case(self, case_name, **options):
-        code, figures, errors, log = simulate(BENCH, case_name, **options)
-        self.assertEqual(code, 0, log)
-        self.assertEqual(errors, [], log)
-        self.assertEqual(set(figures), FIGURES, log)
-        return figures
+        run = simulate(BENCH, case_name, names=FIGURES, **options)
+        self.assertTrue(run.clean, run.log)
+        self.assertEqual(set(run.figures), FIGURES, run.log)
+        return run.figures
 
     # HAND VALUES
     def test_resistor_against_hand(self):
@@ -67,9 +66,9 @@ class Loop1BenchTest(unittest.TestCase):
 
     # RUNS THAT MUST FAIL
     def check_fails(self, case_name):
-        code, figures, errors, log = simulate(BENCH, case_name)
-        self.assertFalse(FIGURES <= set(figures), log)
-        self.assertTrue(code != 0 or errors, log)
+        run = simulate(BENCH, case_name, names=FIGURES)
+        self.assertFalse(FIGURES <= set(run.figures), run.log)
+        self.assertFalse(run.clean, run.log)
 
     def test_missing_cell_fails(self):
         self.check_fails("loop1_missing_cell.spice")

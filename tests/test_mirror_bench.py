@@ -1,14 +1,8 @@
-import os
-import re
-import shutil
-import subprocess
-import tempfile
 import unittest
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from spice_bench import CASES, ROOT, bench_faults, check_environment, simulate
+
 BENCH = ROOT / "bench" / "primitives" / "mirror.spice"
-CASES = ROOT / "tests" / "cases"
 
 # figure: cell, reference (drain, lower drain), output (drain, lower drain), claimed ratio
 FIGURES = {
@@ -24,9 +18,6 @@ FIGURES = {
 
 UNIT_TOLERANCE = 0.01  # percentage points; a hold gain of 0.9 moves a figure by 0.26
 MISSIZED_TOLERANCE = 0.05  # of the hand value
-
-FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:[\d.]+(?:e[-+]?\d+)?|nan|inf))\s*$", re.IGNORECASE)
-ERROR_LINE = re.compile(r"^\s*(fatal\s+)?error\b|simulation\(s\) aborted", re.IGNORECASE)
 
 
 def standin_devices(path):
@@ -67,76 +58,29 @@ def hand_error(devices, reference, output, ratio):
     return (output_fingers / (ratio * reference_fingers) - 1) * 100
 
 
-def build_deck(bench_text):
-    title, _, body = bench_text.partition("\n")
-    header = [title, ".lib cornerMOSlv.lib mos_tt", ".param vdd=1.2", ".include standins.spice"]
-    return "\n".join(header) + "\n" + body
-
-
-def simulate(case_name):
-    """Run the bench with one stand-in file, return (exit code, figures, error lines, log)."""
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    with tempfile.TemporaryDirectory(prefix="mirror_bench_") as folder:
-        folder = Path(folder)
-        shutil.copy(spiceinit, folder / ".spiceinit")
-        with open(folder / ".spiceinit", "a") as init:
-            init.write("\nset num_threads=1\n")
-        shutil.copy(CASES / case_name, folder / "standins.spice")
-        (folder / "mirror.spice").write_text(build_deck(BENCH.read_text()))
-
-        environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-        result = subprocess.run(["ngspice", "-b", "mirror.spice"], cwd=folder, env=environment,
-                                capture_output=True, text=True)
-
-    log = result.stdout + result.stderr
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            name, value = match.groups()
-            if name in figures:
-                raise AssertionError(f"{name} printed twice\n{log}")
-            figures[name] = float(value)
-    errors = [line for line in log.splitlines() if ERROR_LINE.search(line)]
-    return result.returncode, figures, errors, log
-
-
 class MirrorBenchTest(unittest.TestCase):
 
     @classmethod
     def setUpClass(cls):
-        if shutil.which("ngspice") is None:
-            raise RuntimeError("ngspice is not on PATH")
-        if "PDK_ROOT" not in os.environ:
-            raise RuntimeError("PDK_ROOT is not set")
-        if not BENCH.is_file():
-            raise RuntimeError(f"{BENCH} is missing")
+        check_environment(BENCH)
 
     # BENCH TEXT
     def test_bench_leaves_models_supply_and_cells_to_signoff(self):
-        lines = BENCH.read_text().splitlines()
-        self.assertFalse(lines[0].lstrip().startswith("."), "the first line must be a title")
-        for line in lines[1:]:
-            words = line.lower().split()
-            if not words:
-                continue
-            self.assertNotIn(words[0], (".lib", ".include", ".subckt", ".temp"), line)
-            self.assertFalse(words[0] == ".param" and "vdd" in line.lower(), line)
+        self.assertEqual(bench_faults(BENCH), [])
 
     # HAND CALCULATION
     def check_against_hand(self, case_name):
         devices = standin_devices(CASES / case_name)
-        code, figures, errors, log = simulate(case_name)
-        self.assertEqual(code, 0, log)
-        self.assertEqual(errors, [], log)
-        self.assertEqual(set(figures), set(FIGURES), log)
+        run = simulate(BENCH, case_name, names=FIGURES)
+        self.assertTrue(run.clean, run.log)
+        self.assertEqual(set(run.figures), set(FIGURES), run.log)
 
         hand = {}
         for name, (cell, reference, output, ratio) in FIGURES.items():
             hand[name] = hand_error(devices[cell], reference, output, ratio)
             tolerance = max(UNIT_TOLERANCE, MISSIZED_TOLERANCE * abs(hand[name]))
             with self.subTest(figure=name):
-                self.assertAlmostEqual(figures[name], hand[name], delta=tolerance,
+                self.assertAlmostEqual(run.figures[name], hand[name], delta=tolerance,
                                        msg=f"{case_name}: hand value {hand[name]:+.3f} %")
         return hand
 
@@ -162,9 +106,9 @@ class MirrorBenchTest(unittest.TestCase):
 
     # RUNS THAT MUST FAIL
     def check_fails(self, case_name):
-        code, figures, errors, log = simulate(case_name)
-        self.assertEqual(figures, {}, log)
-        self.assertTrue(code != 0 or errors, log)
+        run = simulate(BENCH, case_name, names=FIGURES)
+        self.assertEqual(run.figures, {}, run.log)
+        self.assertFalse(run.clean, run.log)
 
     def test_missing_cell_fails(self):
         self.check_fails("mirror_missing_cell.spice")

@@ -1,14 +1,9 @@
-import os
 import re
-import shutil
-import subprocess
-import tempfile
 import unittest
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from spice_bench import CASES, ROOT, bench_faults, check_environment, simulate
+
 BENCH = ROOT / "bench" / "primitives" / "resistor.spice"
-CASES = ROOT / "tests" / "cases"
 SCHEMATICS = [ROOT / "cells" / "primitives" / f"{cell}.spice" for cell in ("rstring_20k", "rstring_50k")]
 CELLS = ["rstring_20k", "rstring_50k"]
 FIGURES = {f"{cell}_{name}" for cell in CELLS for name in ("kohm", "err_pct")}
@@ -21,9 +16,6 @@ SHEET_TOLERANCE = 0.01  # of the hand value from the sheet and head resistance
 SHEET_RESISTANCE = 260.0  # ohm per square
 WIDTH_OFFSET = 0.012  # um, 6 nm in the rppd subcircuit and 6 nm more in its model
 HEAD_RESISTANCE = 35e-6  # ohm m, divided by the width, at each end
-
-FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:[\d.]+(?:e[-+]?\d+)?|nan|inf))\s*$", re.IGNORECASE)
-ERROR_LINE = re.compile(r"^\s*(fatal\s+)?error\b|simulation\(s\) aborted", re.IGNORECASE)
 
 
 def number(text):
@@ -58,63 +50,16 @@ def hand_kohm(string):
                for width, length in string) / 1000
 
 
-def build_deck(bench_text):
-    title, _, body = bench_text.partition("\n")
-    header = [title, ".lib cornerRES.lib res_typ", ".param vdd=1.2", ".include standins.spice"]
-    return "\n".join(header) + "\n" + body
-
-
-def simulate(*standins):
-    """Run the bench on stand-in files, return (exit code, figures, error lines, log)."""
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    with tempfile.TemporaryDirectory(prefix="resistor_bench_") as folder:
-        folder = Path(folder)
-        shutil.copy(spiceinit, folder / ".spiceinit")
-        with open(folder / ".spiceinit", "a") as init:
-            init.write("\nset num_threads=1\n")
-        (folder / "standins.spice").write_text("\n".join(path.read_text() for path in standins))
-        (folder / "resistor.spice").write_text(build_deck(BENCH.read_text()))
-
-        environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-        result = subprocess.run(["ngspice", "-b", "resistor.spice"], cwd=folder, env=environment,
-                                capture_output=True, text=True)
-
-    log = result.stdout + result.stderr
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            name, value = match.groups()
-            if name in figures:
-                raise AssertionError(f"{name} printed twice\n{log}")
-            figures[name] = float(value)
-    errors = [line for line in log.splitlines() if ERROR_LINE.search(line)]
-    return result.returncode, figures, errors, log
-
-
 class ResistorBenchTest(unittest.TestCase):
 
     @classmethod
     def setUpClass(cls):
-        if shutil.which("ngspice") is None:
-            raise RuntimeError("ngspice is not on PATH")
-        if "PDK_ROOT" not in os.environ:
-            raise RuntimeError("PDK_ROOT is not set")
-        for path in [BENCH, *SCHEMATICS]:
-            if not path.is_file():
-                raise RuntimeError(f"{path} is missing")
+        check_environment(BENCH, *SCHEMATICS)
         cls.schematic = units(*SCHEMATICS)
 
     # BENCH TEXT
     def test_bench_leaves_models_supply_and_cells_to_signoff(self):
-        lines = BENCH.read_text().splitlines()
-        self.assertFalse(lines[0].lstrip().startswith("."), "the first line must be a title")
-        for line in lines[1:]:
-            words = line.lower().split()
-            if not words:
-                continue
-            self.assertNotIn(words[0], (".lib", ".include", ".subckt", ".temp"), line)
-            self.assertFalse(words[0] == ".param" and "vdd" in line.lower(), line)
+        self.assertEqual(bench_faults(BENCH), [])
 
     def test_target_units_are_the_drawn_ones(self):
         # The bench's target instances, counted by their size, against the schematics
@@ -125,10 +70,9 @@ class ResistorBenchTest(unittest.TestCase):
     # HAND CALCULATION
     def check_against_hand(self, case_name):
         standins = units(CASES / case_name)
-        code, figures, errors, log = simulate(CASES / case_name)
-        self.assertEqual(code, 0, log)
-        self.assertEqual(errors, [], log)
-        self.assertEqual(set(figures), FIGURES, log)
+        run = simulate(BENCH, case_name, names=FIGURES)
+        self.assertTrue(run.clean, run.log)
+        self.assertEqual(set(run.figures), FIGURES, run.log)
 
         hand = {}
         for cell in CELLS:
@@ -136,7 +80,7 @@ class ResistorBenchTest(unittest.TestCase):
             hand[cell] = (len(standins[cell]) - len(self.schematic[cell])) / len(self.schematic[cell]) * 100
             tolerance = max(UNIT_TOLERANCE, MISSIZED_TOLERANCE * abs(hand[cell]))
             with self.subTest(cell=cell):
-                self.assertAlmostEqual(figures[f"{cell}_err_pct"], hand[cell], delta=tolerance,
+                self.assertAlmostEqual(run.figures[f"{cell}_err_pct"], hand[cell], delta=tolerance,
                                        msg=f"{case_name}: hand value {hand[cell]:+.3f} %")
         return hand
 
@@ -153,21 +97,20 @@ class ResistorBenchTest(unittest.TestCase):
         self.assertEqual(hand, {"rstring_20k": -25.0, "rstring_50k": -10.0})
 
     def test_schematic_against_sheet_resistance(self):
-        code, figures, errors, log = simulate(*SCHEMATICS)
-        self.assertEqual(code, 0, log)
-        self.assertEqual(errors, [], log)
+        run = simulate(BENCH, SCHEMATICS, names=FIGURES)
+        self.assertTrue(run.clean, run.log)
         for cell in CELLS:
             hand = hand_kohm(self.schematic[cell])
             with self.subTest(cell=cell):
-                self.assertAlmostEqual(figures[f"{cell}_kohm"], hand, delta=SHEET_TOLERANCE * hand,
+                self.assertAlmostEqual(run.figures[f"{cell}_kohm"], hand, delta=SHEET_TOLERANCE * hand,
                                        msg=f"hand value {hand:.3f} kohm")
-                self.assertAlmostEqual(figures[f"{cell}_err_pct"], 0.0, delta=UNIT_TOLERANCE)
+                self.assertAlmostEqual(run.figures[f"{cell}_err_pct"], 0.0, delta=UNIT_TOLERANCE)
 
     # RUNS THAT MUST FAIL
     def check_fails(self, case_name):
-        code, figures, errors, log = simulate(CASES / case_name)
-        self.assertEqual(figures, {}, log)
-        self.assertTrue(code != 0 or errors, log)
+        run = simulate(BENCH, case_name, names=FIGURES)
+        self.assertEqual(run.figures, {}, run.log)
+        self.assertFalse(run.clean, run.log)
 
     def test_missing_cell_fails(self):
         self.check_fails("resistor_missing_cell.spice")

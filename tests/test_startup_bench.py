@@ -1,15 +1,9 @@
-import dataclasses
-import os
-import re
-import shutil
-import subprocess
-import tempfile
 import unittest
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from spice_bench import ROOT, bench_faults, build_deck, check_environment, run_deck
+
 BENCH = ROOT / "bench" / "iref" / "startup.spice"
-CASES = ROOT / "tests" / "cases"
+STANDIN = "standin.spice"
 
 FIGURES = ("startup_us", "startup_leak_ua")
 RAMPS = ("10u", "1m")
@@ -19,31 +13,15 @@ INJECTOR_TOLERANCE = 0.01
 MAX_TIME_POINTS = 4000
 MAX_STEP_AFTER_RAMP = 60e-9  # seconds
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
-FIGURE_LINE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$", re.IGNORECASE)
-FAILED_MEASURE = re.compile(r"^\s*(?:error:\s*measure\s+(\w+)|meas\w*\s+tran\s+(\w+)\b.*failed!)", re.IGNORECASE)
-ERROR_LINE = re.compile(r"^\s*((fatal\s+)?error\b|error:)|simulation\(s\) aborted|interrupted due to error|"
-                        r"timestep too small|no such command|is not a valid|undefined parameter|unable to open|"
-                        r"warning from checkvalid|too (few|many) parameters", re.IGNORECASE)
-DEVICE_LINE = re.compile(rf"^\s*@n\.xdut\.xinj\.nsg13_lv_pmos\[(\w+)\]\s*=\s*({NUMBER})\s*$", re.IGNORECASE)
+INJECTOR = {quantity: f"@n.xdut.xinj.nsg13_lv_pmos[{quantity}]" for quantity in ("ide", "ids")}
 
 
-@dataclasses.dataclass
-class Run:
-    code: int
-    figures: dict
-    failed: list
-    errors: list
-    log: str
+def valid(run):
+    return run.clean and set(FIGURES) <= set(run.figures)
 
-    @property
-    def valid(self):
-        return self.code == 0 and not self.errors and not self.failed and set(FIGURES) <= set(self.figures)
 
-    @property
-    def void(self):
-        return (self.code == 0 and not self.errors and self.failed == ["startup_us"]
-                and "startup_us" not in self.figures)
+def void(run):
+    return run.code == 0 and not run.errors and run.failed == ["startup_us"] and "startup_us" not in run.figures
 
 
 def bench_parameters():
@@ -51,110 +29,50 @@ def bench_parameters():
     return [line for line in BENCH.read_text().splitlines() if line.lower().startswith(".param")]
 
 
-def build_deck(bench_text, ramp):
-    title, _, body = bench_text.partition("\n")
-    header = [title, ".lib cornerMOSlv.lib mos_tt", f".param vdd=1.2 ramp={ramp}", ".include standin.spice"]
-    return "\n".join(header) + "\n" + body
-
-
-def ngspice(deck_text, case_name):
-    """Run one deck in its own folder, return (exit code, log)."""
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    with tempfile.TemporaryDirectory(prefix="startup_bench_") as folder:
-        folder = Path(folder)
-        shutil.copy(spiceinit, folder / ".spiceinit")
-        with open(folder / ".spiceinit", "a") as init:
-            init.write("\nset num_threads=1\n")
-        shutil.copy(CASES / case_name, folder / "standin.spice")
-        (folder / "deck.spice").write_text(deck_text)
-        environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-        result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment,
-                                capture_output=True, text=True)
-    return result.returncode, result.stdout + result.stderr
-
-
 def simulate(case_name, ramp, appended=""):
-    text = build_deck(BENCH.read_text(), ramp)
+    text = build_deck(BENCH.read_text(), parameters={"ramp": ramp}, standin=STANDIN)
     if appended:
         text = text.replace("\n.end\n", "\n" + appended + "\n.end\n")
-    code, log = ngspice(text, case_name)
-
-    figures, failed, errors = {}, [], []
-    for line in log.splitlines():
-        measure = FAILED_MEASURE.match(line)
-        if measure:
-            name = (measure[1] or measure[2]).lower()
-            failed += [name] * (name not in failed)
-            continue
-        if ERROR_LINE.search(line):
-            errors.append(line)
-            continue
-        match = FIGURE_LINE.match(line)
-        if match:
-            name = match[1].lower()
-            if name in figures:
-                raise AssertionError(f"{name} printed twice\n{log}")
-            figures[name] = float(match[2])
-        elif any(re.match(rf"\s*{name}\b", line, re.IGNORECASE) for name in FIGURES):
-            raise AssertionError(f"unparsed figure line: {line!r}\n{log}")
-    return Run(code, figures, failed, errors, log)
+    return run_deck(text, case_name, STANDIN, names=FIGURES)
 
 
 def kit_injector_current(case_name):
     """Drain and channel current of the stand-in's own injector at the operating point, in uA."""
     text = "\n".join([
         "Injector of the stand-in at its operating point",
-        ".lib cornerMOSlv.lib mos_tt",
-        ".param vdd=1.2 ramp=10u",
         *bench_parameters(),
-        ".include standin.spice",
         "Vdd vdd 0 {vdd}",
         "Xdut vdd 0 i1 ng loop1",
         "Vhold i1 0 0.4",
         ".control",
         "op",
-        "print @n.xdut.xinj.nsg13_lv_pmos[ide]",
-        "print @n.xdut.xinj.nsg13_lv_pmos[ids]",
+        *[f"print {name}" for name in INJECTOR.values()],
         ".endc",
         ".end",
         ""])
-    code, log = ngspice(text, case_name)
-    errors = [line for line in log.splitlines() if ERROR_LINE.search(line)]
-    currents = {match[1].lower(): float(match[2]) * 1e6 for match in map(DEVICE_LINE.match, log.splitlines()) if match}
-    if code != 0 or errors or set(currents) != {"ide", "ids"}:
-        raise AssertionError(f"the kit injector was not read\n{log}")
-    return currents
+    deck = build_deck(text, parameters={"ramp": "10u"}, standin=STANDIN)
+    run = run_deck(deck, case_name, STANDIN, names=INJECTOR.values())
+    if not run.clean or set(run.figures) != set(INJECTOR.values()):
+        raise AssertionError(f"the kit injector was not read\n{run.log}")
+    return {quantity: run.figures[name] * 1e6 for quantity, name in INJECTOR.items()}
 
 
 class StartupBenchTest(unittest.TestCase):
 
     @classmethod
     def setUpClass(cls):
-        if shutil.which("ngspice") is None:
-            raise RuntimeError("ngspice is not on PATH")
-        if "PDK_ROOT" not in os.environ:
-            raise RuntimeError("PDK_ROOT is not set")
-        if not BENCH.is_file():
-            raise RuntimeError(f"{BENCH} is missing")
+        check_environment(BENCH)
 
     # BENCH TEXT
     def test_bench_leaves_models_supply_ramp_and_cells_to_signoff(self):
-        lines = BENCH.read_text().splitlines()
-        self.assertFalse(lines[0].lstrip().startswith("."), "the first line must be a title")
-        for line in lines[1:]:
-            words = line.lower().split()
-            if not words:
-                continue
-            self.assertNotIn(words[0], (".lib", ".include", ".subckt", ".temp"), line)
-            if words[0] == ".param":
-                self.assertNotRegex(line.lower(), r"\b(vdd|ramp)\s*=", line)
+        self.assertEqual(bench_faults(BENCH, ("vdd", "ramp")), [])
 
     # SETTLING TIME
     def check_settles(self, case_name, hand, ramps=RAMPS):
         for ramp in ramps:
             with self.subTest(case=case_name, ramp=ramp):
                 run = simulate(case_name, ramp)
-                self.assertTrue(run.valid, run.log)
+                self.assertTrue(valid(run), run.log)
                 if hand == 0:
                     self.assertEqual(run.figures["startup_us"], 0.0, run.log)
                 else:
@@ -187,7 +105,7 @@ class StartupBenchTest(unittest.TestCase):
         for ramp in RAMPS:
             with self.subTest(case=case_name, ramp=ramp):
                 run = simulate(case_name, ramp)
-                self.assertTrue(run.void, run.log)
+                self.assertTrue(void(run), run.log)
 
     def test_loop_stuck_in_transient_is_void(self):
         self.check_void("startup_stuck.spice")
@@ -224,7 +142,7 @@ class StartupBenchTest(unittest.TestCase):
             case_name = f"startup_injector_{state}.spice"
             with self.subTest(state=state):
                 run = simulate(case_name, "10u")
-                self.assertTrue(run.valid, run.log)
+                self.assertTrue(valid(run), run.log)
                 kit = kit_injector_current(case_name)
                 leaks[state] = run.figures["startup_leak_ua"]
                 self.assertAlmostEqual(leaks[state], kit["ide"], delta=INJECTOR_TOLERANCE * kit["ide"], msg=f"{kit}")
@@ -246,7 +164,7 @@ class StartupBenchTest(unittest.TestCase):
         for ramp in ALL_RAMPS:
             with self.subTest(ramp=ramp):
                 run = simulate("startup_settle_after.spice", ramp, appended)
-                self.assertTrue(run.valid, run.log)
+                self.assertTrue(valid(run), run.log)
                 self.assertLessEqual(run.figures["time_points"], MAX_TIME_POINTS, run.log)
                 self.assertLessEqual(run.figures["step_after_ramp"], MAX_STEP_AFTER_RAMP, run.log)
 
