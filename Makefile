@@ -30,7 +30,7 @@ $(PRIMITIVES:%=build/gds/raw/%.gds) $(IREF_CELLS:%=build/gds/raw/%.gds): build/g
 
 # Magic's GDS lacks EXTBlock over rppd, so every layout passes through
 # this step before sign-off reads it
-build/gds/%.gds: build/gds/raw/%.gds lib/extblock.py
+build/gds/%.gds: build/gds/raw/%.gds lib/extblock.py lib/gds_file.py
 	$(PYTHON_EXE) lib/extblock.py $< $@ --cell $*
 
 .PRECIOUS: build/gds/raw/%.gds

@@ -4,6 +4,9 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "lib"))
+import gds_file  # noqa: E402
+
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
@@ -15,30 +18,9 @@ NWELL = (31, 0)
 METAL1_LABELS = [(8, 25), (8, 2)]
 METAL2_LABELS = [(10, 25), (10, 2)]
 
-GDS_HEADER = b"\x00\x06\x00\x02"  # first record of every GDSII stream
-
 
 def load_top(path, cell_name):
-    if not os.path.isfile(path):
-        raise RuntimeError(f"no such file: {path}")
-    with open(path, "rb") as stream:
-        if stream.read(4) != GDS_HEADER:
-            raise RuntimeError(f"not a GDSII file: {path}")
-
-    layout = db.Layout()
-    layout.read(path)
-
-    if cell_name:
-        top = layout.cell(cell_name)
-        if top is None:
-            raise RuntimeError(f"no cell {cell_name} in {path}")
-    else:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            names = ", ".join(cell.name for cell in tops) or "none"
-            raise RuntimeError(f"need exactly one top cell, found {names}; use --cell")
-        top = tops[0]
-
+    layout, top = gds_file.load(path, cell_name)
     top.flatten(True)
     return layout, top
 

@@ -6,6 +6,8 @@ import tempfile
 
 import klayout.db as db
 
+import gds_file
+
 GATPOLY = (5, 0)
 NSD = (7, 0)
 NSD_BLOCK = (7, 21)
@@ -16,35 +18,6 @@ POLYRES = (128, 0)
 
 ENCLOSURE = 0.18  # Rppd.d, SG13G2 Layout Rules section 6.3 Rppd
 SPACE = 0.31  # EXTB.b, SG13G2 Layout Rules section 5.12 EXTBlock
-
-GDS_HEADER = b"\x00\x06\x00\x02"  # first record of every GDSII stream
-
-
-def load(path, cell_name):
-    if not os.path.isfile(path):
-        raise RuntimeError(f"no such file: {path}")
-    with open(path, "rb") as stream:
-        if stream.read(4) != GDS_HEADER:
-            raise RuntimeError(f"not a GDSII file: {path}")
-
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise RuntimeError(f"cannot read {path}: {error}") from None
-
-    if cell_name:
-        top = layout.cell(cell_name)
-        if top is None:
-            raise RuntimeError(f"no cell {cell_name} in {path}")
-    else:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            names = ", ".join(cell.name for cell in tops) or "none"
-            raise RuntimeError(f"need exactly one top cell in {path}, found {names}; use --cell")
-        top = tops[0]
-    return layout, top
-
 
 def region(layout, cell, layer, local=False):
     index = layout.find_layer(*layer)
@@ -108,7 +81,7 @@ def main():
     arguments = parser.parse_args()
 
     try:
-        layout, top = load(arguments.source, arguments.cell)
+        layout, top = gds_file.load(arguments.source, arguments.cell)
         added = add_blocks(layout, top)
         folder = os.path.dirname(os.path.abspath(arguments.target))
         os.makedirs(folder, exist_ok=True)
