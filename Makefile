@@ -86,6 +86,7 @@ study: | build
 	$(PYTHON_EXE) bench/iref/study/loop1.py sizes
 	$(PYTHON_EXE) bench/iref/study/loop1.py startup
 	$(PYTHON_EXE) bench/iref/study/loop1.py hold
+	$(PYTHON_EXE) bench/iref/study/loop1.py headroom
 
 clean:
 	rm -rf build

@@ -175,10 +175,39 @@ on loop 1 alone, is set 20 % beyond these ends, 1.75 to 5.8 uA. The row
 Headroom
 ~~~~~~~~
 
-At ss, -20 C and 1.08 V the PMOS diode takes 0.51 V and NG sits at 0.34 V.
-M2 keeps a drain-source voltage of 0.44 V against a saturation voltage of
-0.10 V, and M3 0.72 V against 0.16 V, so both stay saturated at the worst
-corner of the stack. At ff, 100 C and 1.32 V the margins are wider.
+The schematic's operating points at both ends of the stack
+(``bench/iref/study/loop1.py headroom``, run by ``make study``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - NG (V)
+     - PG (V)
+     - M2 Vds / Vdsat (V)
+     - M3 Vds / Vdsat (V)
+     - M4 Vsg (V)
+   * - ss, -20 C, 1.08 V
+     - 0.343
+     - 0.574
+     - 0.500 / 0.094
+     - 0.737 / 0.127
+     - 0.506
+   * - tt, 27 C, 1.2 V
+     - 0.299
+     - 0.733
+     - 0.635 / 0.111
+     - 0.901 / 0.157
+     - 0.467
+   * - ff, 100 C, 1.32 V
+     - 0.258
+     - 0.897
+     - 0.761 / 0.139
+     - 1.062 / 0.204
+     - 0.423
+
+M2 and M3 stay saturated with at least 0.4 V to spare at the worst corner
+of the stack, ss and -20 C at 1.08 V, where the PMOS diode takes 0.51 V.
 
 Start-up
 ~~~~~~~~

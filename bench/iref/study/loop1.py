@@ -151,9 +151,24 @@ def hold():
         print(f"| {name} | {worst:.2f} | {where[0]} {where[1]} C {where[2]} V |")
 
 
+def headroom():
+    # Drain-source and saturation voltages of M2 and M3 at both ends of the stack
+    quantities = "vds vdss vgs".split()
+    lines = ["op", "let ng = v(ng)", "let pg = v(xdut.pg)", "print ng pg"]
+    for device, model in (("xm2", "nsg13_lv_nmos"), ("xm3", "nsg13_lv_pmos"), ("xm4", "nsg13_lv_pmos")):
+        for quantity in quantities:
+            lines += [f"let {device}_{quantity} = @n.xdut.{device}.{model}[{quantity}]", f"print {device}_{quantity}"]
+    print("| corner | T (C) | VDD (V) | NG (V) | PG (V) | M2 Vds / Vdsat (V) | M3 Vds / Vdsat (V) | M4 Vgs (V) |")
+    print("|---|---|---|---|---|---|---|---|")
+    for corner, temp, vdd in (("ss", -20, 1.08), ("ff", 100, 1.32), ("tt", 27, 1.2)):
+        f = run(loop(4, 2, 8, 6, 8, 2, hold=(1, 2)), corner, temp, "\n".join(lines), supply=f"Vdd vdd 0 {vdd}")
+        print(f"| {corner} | {temp} | {vdd} | {f['ng']:.3f} | {f['pg']:.3f} | {abs(f['xm2_vds']):.3f} / "
+              f"{abs(f['xm2_vdss']):.3f} | {abs(f['xm3_vds']):.3f} / {abs(f['xm3_vdss']):.3f} | {abs(f['xm4_vgs']):.3f} |")
+
+
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("part", choices=["sizes", "startup", "hold"])
+    parser.add_argument("part", choices=["sizes", "startup", "hold", "headroom"])
     if "PDK_ROOT" not in os.environ:
         sys.exit("PDK_ROOT is not set")
-    {"sizes": sizes, "startup": startup, "hold": hold}[parser.parse_args().part]()
+    {"sizes": sizes, "startup": startup, "hold": hold, "headroom": headroom}[parser.parse_args().part]()
