@@ -59,6 +59,52 @@ four, +50 % for three against two, -50 % for two against four, for NMOS and
 PMOS mirrors. The bench agrees within 0.01 points at zero and within 5 % of
 the hand value otherwise.
 
+Mirror ratio sigma
+------------------
+
+A second row holds the random part of the ratio error: the sigma of the same
+figure over 30 mismatch samples with fixed seeds at tt. Its limit was set
+from a hand estimate before the first mismatch run, as 1.4 times the
+estimate rounded up to two figures. The sample sigma of 30 draws spreads by
+about 1/sqrt(58), or 13 %, so 1.4 is about three of those, and the chance of
+one row failing with an exact estimate is about 0.15 %.
+
+The estimate takes the kit's mismatch model as it reaches the extracted
+netlist, where every finger is a separate instance that draws its own
+values:
+
+- threshold, A_VT / sqrt(W L) with A_VT = 3.9 mV um (NMOS) and 2.2 mV um
+  (PMOS), times gm/Id
+- current factor, A_U / sqrt(W L) with A_U = 0.5 % um (NMOS) and
+  0.33 % um (PMOS)
+- width and length, 4 nm and 2 nm on each finger against its effective W
+  and L
+
+A device of N fingers has the finger sigma over sqrt(N), and the ratio sigma
+is the root sum of squares of the reference's and the output's. gm/Id is
+taken from one nominal operating point of the schematic cells with the
+bench's 10 uA. The threshold term is 90 % or more of every finger sigma. The
+cascode row moves the lower drains by about 0.8 dVt and adds at most 0.3 %
+of the sigma, so it is left out of the limits.
+
+==================  ======  =====  ===========  ===========  =========
+Cell                Output  gm/Id  Finger (%)   Hand sigma   Limit,
+                            (1/V)               (%)          max (%)
+==================  ======  =====  ===========  ===========  =========
+nmirror_1_4_w1      OUT     10.1   4.00         3.17         4.5
+nmirror_1_4_w2      OUT     13.2   3.67         2.90         4.1
+ncascode_1_1_2_w1   OUT1    12.9   5.09         3.61         5.1
+ncascode_1_1_2_w1   OUT2    12.9   5.09         3.12         4.4
+ncascode_1_1_2_w2   OUT1    16.6   4.59         3.25         4.6
+ncascode_1_1_2_w2   OUT2    16.6   4.59         2.82         4.0
+pmirror_1_4_w1      OUT     5.8    1.39         1.10         1.6
+pmirror_1_4_w2      OUT     7.8    1.27         1.00         1.5
+==================  ======  =====  ===========  ===========  =========
+
+The reference of every cell has two fingers (four in the cascode cells) and
+sets most of the sigma, as a mirror's reference does when the output is
+four times larger.
+
 Resistor string value error
 ---------------------------
 
