@@ -87,12 +87,12 @@ First review
        the schematic does not list.
      - medium
      - A dummy's gate, source and drain are tied to the net of the strip it
-       shares, or the row ends in a diffusion break. ``aitbias::mos_row``
+       shares, and a break gets a dummy on each side. ``aitbias::mos_row``
        does this for every pattern.
-     - Partly. LVS of ``nmirror_1_4_w1`` and ``nmirror_1_4_w2`` (reference
-       at the row end, its dummy on IN) and of the PMOS mirrors (centred
-       reference with a diffusion break) in ``signoff/primitives.toml``, and
-       the generator tests ``mos_row-end-reference`` and ``mos_row-break``.
+     - Partly. LVS of every mirror test cell and of ``loop1`` in
+       ``signoff/primitives.toml`` and ``signoff/iref.toml``, and the
+       generator tests ``mos_row-source-drain-source``, ``mos_row-break``,
+       ``mos_row-dummy-split`` and ``mos_row-dummy-between``.
        The ABBA pair and the degenerated pair come with
        ``aitbias::diffpair``, which is not built yet.
    * - R7

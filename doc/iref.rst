@@ -41,7 +41,7 @@ so the subtractor can take it without a second mirror.
    * - M3, M4, M5
      - sg13_lv_pmos
      - 8 / 2 each
-     - 2 each
+     - 4 each
      - M4 diode on PG, M3 into NG, M5 the copy to I1
    * - MS1
      - sg13_lv_pmos
@@ -94,7 +94,8 @@ specification, each swept over -20, 27 and 100 C and 1.08 to 1.32 V
 (``bench/iref/study/loop1.py sizes``, run by ``make study``). The line figure is the
 box slope of I1 over the supply, the drift the box drift over -20 to
 100 C, both as the specification defines them for IREF. Selected rows at tt
-are given below; the script prints all five corners.
+are given below; the script prints all five corners. Every PMOS is split
+into four fingers, as the mirror is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -111,55 +112,55 @@ are given below; the script prints all five corners.
      - 4
      - 8/2
      - 5.28
-     - 32.3 / 30.7 / 28.4
-     - 3740
+     - 32.1 / 30.5 / 28.2
+     - 3742
    * - 4/2
      - 8
      - 7
      - 8/2
      - 2.62
-     - 30.8 / 29.1 / 26.7
-     - 3600
+     - 30.6 / 28.9 / 26.5
+     - 3602
    * - 4/2
      - 8
      - 7
      - 8/4
      - 2.54
-     - 30.0 / 28.8 / 27.1
-     - 3564
+     - 29.8 / 28.6 / 26.9
+     - 3566
    * - 4/4
      - 8
      - 7
      - 8/4
-     - 3.06
-     - 26.2 / 24.9 / 23.0
-     - 3859
+     - 3.07
+     - 26.0 / 24.7 / 22.9
+     - 3861
    * - 4/2
      - 4
      - 4
      - 8/4
-     - 3.53
-     - 41.5 / 39.4 / 36.2
-     - 3655
+     - 3.54
+     - 41.2 / 39.1 / 35.9
+     - 3658
    * - 2/2
      - 8
      - 7
      - 8/4
-     - 3.11
-     - 30.6 / 29.3 / 27.3
-     - 3763
+     - 3.12
+     - 30.4 / 29.1 / 27.1
+     - 3765
    * - 4/2
      - 8
      - 6
      - 8/2
      - 3.16
-     - 31.2 / 29.6 / 27.2
-     - 3630
+     - 31.1 / 29.4 / 27.0
+     - 3632
 
 The last row is built. Its line slope is set by M2 and M3, whose drains see
 the whole supply step. The PMOS length hardly matters (8/2 against 8/4
 moves the slope by under 1 %/V), while a 4 um NMOS length brings it from
-29.6 to 24.9 %/V at the price of a pair twice as long. K1 = 4 raises the
+29.4 to 24.7 %/V at the price of a pair twice as long. K1 = 4 raises the
 slope to about 40 %/V, which is the lever that loop 2 will use, since its
 relative slope must be the larger one. Loop 1 stays at L = 2 um so that the
 pair fits beside loop 2 in the floorplan. The devices will be resized for
@@ -189,25 +190,25 @@ The schematic's operating points at both ends of the stack
      - M4 Vsg (V)
    * - ss, -20 C, 1.08 V
      - 0.343
-     - 0.574
-     - 0.500 / 0.094
-     - 0.737 / 0.127
-     - 0.506
+     - 0.577
+     - 0.503 / 0.094
+     - 0.737 / 0.126
+     - 0.503
    * - tt, 27 C, 1.2 V
-     - 0.299
-     - 0.733
-     - 0.635 / 0.111
-     - 0.901 / 0.157
-     - 0.467
+     - 0.300
+     - 0.736
+     - 0.639 / 0.111
+     - 0.900 / 0.156
+     - 0.464
    * - ff, 100 C, 1.32 V
-     - 0.258
-     - 0.897
-     - 0.761 / 0.139
-     - 1.062 / 0.204
-     - 0.423
+     - 0.259
+     - 0.903
+     - 0.767 / 0.139
+     - 1.061 / 0.202
+     - 0.417
 
 M2 and M3 stay saturated with at least 0.4 V to spare at the worst corner
-of the stack, ss and -20 C at 1.08 V, where the PMOS diode takes 0.51 V.
+of the stack, ss and -20 C at 1.08 V, where the PMOS diode takes 0.50 V.
 
 Start-up
 ~~~~~~~~
@@ -240,7 +241,8 @@ and from DET held low).
      - States with the injector held on
    * - 4
      - 12
-     - ff and fs at -20 C, 1.2 and 1.32 V
+     - ff and fs at -20 C, all supplies, and at 27 C, 1.32 V; tt at -20 C,
+       1.32 V
    * - 10
      - 12
      - none
@@ -260,8 +262,9 @@ it must stay low while the supply ramps. Without help it does not: the
 injector's gate is coupled to its channel, which sits at VDD, and MS1
 passes a share of the current that charges PG through M4, so DET follows
 the supply. At ss, -20 C, with a 1 us ramp to 1.08 V, DET reached 1.01 V
-at the end of the ramp, the injector never turned on, and the loop grew
-from its own leakage instead, reaching 1 % of its final value 3.6 us after
+at the end of the ramp (a run with two fingers a PMOS, before the mirror
+was redrawn), the injector never turned on, and the loop grew
+from its own leakage instead, reaching 1 % of its final value 3.7 us after
 the ramp. The zero state is not a steady state of this loop (an operating
 point started from NG at 0 V and PG and DET at VDD converges to the running
 state, because the loop gain exceeds one at low current), but the start-up
@@ -279,22 +282,22 @@ every corner at -20 and 100 C and at 1.08 and 1.32 V).
      - Worst start-up after a 1 us ramp (us)
      - At
    * - none
-     - 3.63
+     - 3.66
      - ss, -20 C, 1.08 V
    * - 1 / 2
-     - 0.97
+     - 2.22
      - ff, -20 C, 1.32 V
    * - 1 / 4
-     - 2.40
+     - 5.55
      - ff, -20 C, 1.32 V
    * - 2 / 4
-     - 5.40
+     - 13.10
      - ff, -20 C, 1.32 V
    * - 4 / 4
-     - 11.95
-     - ff, -20 C, 1.32 V
+     - 17.62
+     - fs, -20 C, 1.32 V
    * - none, and no injector
-     - 3.82
+     - 3.85
      - ss, -20 C, 1.08 V
 
 The built loop has MC at 1 / 2. MC's gate leakage pulls DET slightly below
@@ -302,7 +305,7 @@ VDD once the loop runs, which the injector's leakage row covers.
 
 The last row shows a limit of the start-up row. With no injector at all,
 the loop in the kit's models still grows from its own leakage to within
-1 % of its current 3.82 us after a 1 us ramp, inside the limit of 10 us.
+1 % of its current 3.85 us after a 1 us ramp, inside the limit of 10 us.
 On loop 1 alone, the row therefore cannot tell a working start-up from a
 missing one. The block's fault that removes loop 2's start-up may meet the
 same limit, and must be shown to be caught when it is built.
@@ -338,23 +341,34 @@ Layout
 ~~~~~~
 
 Loop 1 is drawn from the library's generators only
-(``cells/iref/loop1.tcl``) and measures 25.78 x 35.21 um including its two
-rings. The PMOS mirror (order ``ACCBBA``), the injector and the detector
-stand in one n+ ring on VDD at the top. The NMOS pair stands below in a p+
-ring on VSS as three columns of the rows ``DBBBD``, ``DBABD`` and ``DBBBD``
-turned on their side, placed so that the centroid of M2 falls on M1. R1,
-the pull-down and MC stand at the bottom of the same ring. The pins VDD,
-VSS, I1 and NG are on Metal2 at the left edge, and routing uses Metal1 to
-Metal3. The cell is clean in the kit's DRC deck and matches its schematic
-in LVS with sizes (``signoff run signoff/iref.toml``), and the guard ring
-check finds every device in a ring of the right type.
+(``cells/iref/loop1.tcl``) and measures 46.44 x 41.17 um including its two
+rings. The PMOS mirror is one row in common centroid, ``AABBCCCCBBAA`` with
+three dummies at each end (A is M4, B M3, C M5), in which the three devices
+share their centroid and differ in mean stress figure by 0.041 1/um. Two
+dummies a side would leave 0.067 1/um, over the library's limit. The
+injector and the detector stand above the mirror in the same n+ ring on
+VDD. The NMOS pair stands below in a p+ ring on VSS as three columns turned
+on their side: M2 as ``DBBBBD`` to the left and right of M1 as ``DAD``,
+placed so that the centroid of M2 falls on M1. R1, the pull-down and MC
+stand at the bottom of the same ring. The pins VDD, VSS, I1 and NG are on
+Metal2 at the left edge, and routing uses Metal1 to Metal3 with two cuts
+at every via. The cell is clean in the kit's DRC deck and matches its
+schematic in LVS with sizes (``signoff run signoff/iref.toml``), and the
+guard ring check finds every device in a ring of the right type.
 
-Known weaknesses of the layout, left for the matching repair of the
-library: M1 is a one-finger island between diffusion breaks, while M2's
-fingers sit in five-finger and two-finger diffusions, so the stress of the
-two devices differs, which no bench can show because the kit's models take
-no stress parameters. The generators land every strip, gate and resistor
-head on a single cut.
+The cell grew from 25.78 x 35.21 um when the generators took up the
+matching rules of the library (Generator library datasheet, section "Row
+and mirror drawing"). The mirror's twelve fingers and six dummies of 2 um
+length set the width, and the NMOS band leaves about 20 x 25 um empty at
+its right. The floorplan is to be redrawn with loop 2 in one block. The
+start-up devices match nothing and take end dummies 0.5 um long.
+
+Known weaknesses of the layout: M1 is a single finger, so its source lies
+on one side only, and it stands in its own island while M2's fingers stand
+in two four-finger islands. The two devices differ in mean stress figure
+(0.54 against 0.32 1/um), which no bench can show because the kit's models
+take no stress parameters. Resizing M1 and M2 for mismatch belongs to the
+loop 2 work.
 
 Characterisation
 ~~~~~~~~~~~~~~~~
@@ -375,32 +389,32 @@ and at 1.08, 1.2 and 1.32 V, not only at its own supply and temperature.
      - Line at -20 / 27 / 100 C (%/V)
      - Drift at 1.08 / 1.2 / 1.32 V (ppm/C)
    * - tt
-     - 3.151
-     - 2.52 to 4.18
-     - 31.2 / 29.6 / 27.2
-     - 3634 / 3589 / 3554
+     - 3.153
+     - 2.53 to 4.18
+     - 31.0 / 29.4 / 27.0
+     - 3636 / 3592 / 3557
    * - ss
-     - 2.747
+     - 2.748
      - 2.19 to 3.66
-     - 34.2 / 32.3 / 29.7
-     - 3677 / 3627 / 3587
+     - 34.0 / 32.1 / 29.5
+     - 3680 / 3629 / 3590
    * - ff
-     - 3.642
-     - 2.93 to 4.82
-     - 28.6 / 27.1 / 25.0
-     - 3612 / 3573 / 3541
+     - 3.645
+     - 2.94 to 4.82
+     - 28.4 / 26.9 / 24.8
+     - 3614 / 3575 / 3543
    * - sf
-     - 3.170
-     - 2.54 to 4.21
-     - 31.1 / 29.5 / 27.1
-     - 3652 / 3608 / 3573
+     - 3.173
+     - 2.54 to 4.22
+     - 30.9 / 29.2 / 26.9
+     - 3654 / 3610 / 3575
    * - fs
-     - 3.128
+     - 3.129
      - 2.51 to 4.15
-     - 31.3 / 29.6 / 27.3
-     - 3621 / 3577 / 3542
+     - 31.1 / 29.4 / 27.1
+     - 3624 / 3579 / 3544
 
-At 27 C and 1.2 V the extracted loop reads 0.30 to 0.38 % below the
+At 27 C and 1.2 V the extracted loop reads 0.33 to 0.41 % below the
 schematic at every corner (``signoff sim signoff/iref.toml loop1
 --schematic``), which is the resistance the extraction adds to R1's path:
 its contacts and wiring. Its line slope and
@@ -429,33 +443,33 @@ No run was void, and the loop never stayed at zero.
      - 100 C, 1.08 V (us)
      - 100 C, 1.32 V (us)
    * - tt
-     - 0.27
-     - 0.51
-     - 0.05
-     - 0.05
+     - 0.37
+     - 0.74
+     - 0.03
+     - 0.04
    * - ss
-     - 0.27
-     - 0.38
-     - 0.05
-     - 0.06
-   * - ff
+     - 0.45
      - 0.49
-     - 1.06
-     - 0.04
+     - 0.03
      - 0.05
-   * - sf
-     - 0.23
-     - 0.34
-     - 0.04
-     - 0.05
-   * - fs
-     - 0.40
-     - 0.96
-     - 0.05
+   * - ff
+     - 0.99
+     - 2.58
+     - 0.03
      - 0.06
+   * - sf
+     - 0.35
+     - 0.53
+     - 0.02
+     - 0.04
+   * - fs
+     - 0.49
+     - 1.52
+     - 0.03
+     - 0.05
 
 These are the 1 us ramps. With ramps of 10 us, 100 us and 1 ms the loop is
 within 1 % by the end of the ramp in all 60 runs and reads 0. Every run is
 under the block's limit of 10 us. The injector's current once running is
-0.28 nA at most (ff, 100 C, 1.32 V), against the project's own limit of
+0.37 nA at most (ff, 100 C, 1.32 V), against the project's own limit of
 0.1 uA (row ``startup_leak``).

@@ -31,14 +31,14 @@ The figures below are on the extracted netlists with wire resistance
 ==================  ======  =========  =========  =========
 Cell                Output  tt (%)     ss (%)     ff (%)
 ==================  ======  =========  =========  =========
-nmirror_1_4_w1      OUT     +0.027     +0.031     +0.021
-nmirror_1_4_w2      OUT     +0.026     +0.030     +0.020
-ncascode_1_1_2_w1   OUT1    -0.019     -0.022     -0.015
-ncascode_1_1_2_w1   OUT2    -0.026     -0.025     -0.026
-ncascode_1_1_2_w2   OUT1    -0.027     -0.030     -0.020
-ncascode_1_1_2_w2   OUT2    -0.027     -0.027     -0.027
-pmirror_1_4_w1      OUT     +0.017     +0.019     +0.015
-pmirror_1_4_w2      OUT     +0.019     +0.021     +0.017
+nmirror_1_4_w1      OUT     +0.039     +0.044     +0.032
+nmirror_1_4_w2      OUT     +0.042     +0.048     +0.034
+ncascode_1_1_2_w1   OUT1    -0.013     -0.014     -0.009
+ncascode_1_1_2_w1   OUT2    +0.007     +0.011     +0.001
+ncascode_1_1_2_w2   OUT1    -0.016     -0.018     -0.009
+ncascode_1_1_2_w2   OUT2    +0.006     +0.009     +0.003
+pmirror_1_4_w1      OUT     +0.024     +0.027     +0.021
+pmirror_1_4_w2      OUT     +0.027     +0.030     +0.024
 ==================  ======  =========  =========  =========
 
 On the hand-written schematics the same bench reads within 0.0013 % of
@@ -46,10 +46,9 @@ zero, so what remains is the drawn wiring. Note what the row does not show:
 
 - The kit's PSP models take no stress or well-proximity parameters from the
   extracted netlist, so an edge finger and an inner finger simulate alike.
-  A reference at the row end (``nmirror_1_4_*``) is therefore not penalised
-  here, though it would be on silicon.
-- Mismatch is not simulated, so the row says nothing about the random
-  ratio error, which dominates a 1 um by 1 um finger.
+  The generators avoid those effects by construction instead (section "Row
+  and mirror drawing").
+- Mismatch is not simulated in this row. The next row holds it.
 
 The ratio figure was compared once with a hand calculation from the finger
 counts. ``tests/test_mirror_bench.py`` runs the bench on stand-in cells
@@ -105,6 +104,33 @@ The reference of every cell has two fingers (four in the cascode cells) and
 sets most of the sigma, as a mirror's reference does when the output is
 four times larger.
 
+The measured sigma below is on the extracted netlists from
+``signoff run signoff/primitives.toml`` (``build/signoff/primitives/spec/values.csv``).
+Every row is met. Against the hand estimate the measurement reads 0.71 to
+1.13 times, 0.91 on average. A sample sigma of 30 draws spreads by 13 % at
+one sigma, so the lowest ratios lie a little over two of those below one.
+A factor of 2 either way, or a model that drew once for all fingers, would
+stand out clearly.
+
+==================  ======  ===========  ============  ======
+Cell                Output  Hand sigma   Measured      Ratio
+                            (%)          sigma (%)
+==================  ======  ===========  ============  ======
+nmirror_1_4_w1      OUT     3.17         2.27          0.72
+nmirror_1_4_w2      OUT     2.90         2.94          1.01
+ncascode_1_1_2_w1   OUT1    3.61         4.02          1.11
+ncascode_1_1_2_w1   OUT2    3.12         2.82          0.90
+ncascode_1_1_2_w2   OUT1    3.25         2.49          0.77
+ncascode_1_1_2_w2   OUT2    2.82         2.64          0.94
+pmirror_1_4_w1      OUT     1.10         0.78          0.71
+pmirror_1_4_w2      OUT     1.00         1.13          1.13
+==================  ======  ===========  ============  ======
+
+The samples draw per device instance, so a change of the layout that
+renumbers the extracted devices gives other draws with the same seeds. The
+first run, on the same devices with another numbering, read 3.91, 3.27,
+3.12 and 2.13 % for the four cascode outputs and the same for the others.
+
 Resistor string value error
 ---------------------------
 
@@ -134,8 +160,8 @@ PASS with DRC and LVS clean. Every row is met.
 ============  =========  =========  =========  =========
 Cell          tt (kohm)  tt (%)     ss (%)     ff (%)
 ============  =========  =========  =========  =========
-rstring_20k   19.84      +0.344     +0.300     +0.404
-rstring_50k   49.74      +0.066     +0.053     +0.086
+rstring_20k   19.83      +0.298     +0.259     +0.354
+rstring_50k   49.73      +0.048     +0.037     +0.067
 ============  =========  =========  =========  =========
 
 Where a unit's heads are wired, signoff gives the extracted rppd
@@ -143,8 +169,8 @@ Where a unit's heads are wired, signoff gives the extracted rppd
 Magic's contacts and vias take their place. The error is then mostly
 contact resistance. A 0.5 um head holds one contact of about 15 ohm
 against the 9 ohm that the model leaves out, and a 1.0 um head holds three,
-so the narrow units of ``rstring_20k`` carry about five times the error of
-``rstring_50k``. Each string also has a Via1 at each end in series.
+so the narrow units of ``rstring_20k`` carry about six times the error of
+``rstring_50k``. Each string also has two Via1 cuts at each end in series.
 
 On the hand-written schematics the bench reads 0 % at every corner. The
 printed resistance was compared once with a hand value at tt from the
@@ -159,39 +185,112 @@ the bench on stand-in strings with one unit too many and one too few, where
 the error must be +25 % and -25 % for four units, +10 % and -10 % for ten,
 within 5 % of the hand value.
 
+Row and mirror drawing
+----------------------
+
+The kit's models set the stress and well-proximity terms to zero, so no
+bench shows what the drawing does to a ratio. The generators avoid the
+known effects by construction and report what they drew.
+
+- **Diffusion ends.** ``aitbias::mos_row`` puts a dummy on each side of
+  every diffusion break and gives every island dummies at both ends (one by
+  default, ``dummies`` at the row ends). A dummy's gate is tied to the strip
+  on its side away from the devices by a Metal1 bar, so dummies take no
+  track.
+- **Stress figure.** For each device the row returns the mean over its
+  fingers of S = 1/(SA + L/2) + 1/(SB + L/2), where SA and SB run from the
+  gate edges to the ends of the island, with the device's centroid and the
+  number of fingers with the source on each side.
+- **Common centroid.** ``aitbias::mirror`` builds its order from pairs of
+  fingers of one device (source, drain, source), as a half mirrored about
+  the centre, so every device of a ratio list, tied entries included, has
+  its centroid at the row centre and as many sources on the left as on the
+  right. One device may hold an odd unit at the centre. Of all such halves
+  the one with the least spread of stress figure is drawn. The cascode row
+  stands each pair in an island of its own with a dummy at each end.
+- **Refusal.** The mirror refuses a row whose devices differ in mean S by
+  more than 0.05 1/um, or in centroid by more than a quarter of the finger
+  pitch, and names the devices and the figures. Two dummies at each end is
+  the default. At L = 1 um a 1:4 mirror needs three, since with two its
+  reference reads 0.059 1/um below the output.
+- **Well.** A PMOS row keeps 3 um of NWell beyond its outer real gates and
+  beyond its channel, the same on both sides (``well``).
+- **Landings.** Every strip, gate and jumper lands on its track with two
+  Via1 or Via2 cuts side by side, and a gate of 0.64 um or longer takes two
+  contacts. Gates shorter than 0.3 um are refused, because their
+  neighbour's riser leaves no room for a two-cut pad. Pads of neighbour
+  strips or gates of one net closer than a Metal1 space are drawn as one,
+  so their cuts fall in one array. A strip of a device narrower than
+  0.64 um holds one contact (the start-up devices of loop 1). No test cell
+  has gates under 0.5 um. Rows and a cascoded mirror at 0.30, 0.35, 0.40,
+  0.45 and 0.50 um were put through the kit's DRC deck once, outside the
+  build, and showed only the latch-up rule of a layout without substrate
+  ties.
+- **Rings.** Each test cell's ring stands at the same clearance on all four
+  sides of the Activ, at least 2 um and more where the mirror's Metal1 or
+  NWell needs it, and its rail is tapped onto both side arms with two-cut
+  vias.
+
+The stress figure was compared once with a hand calculation on the drawn
+row ``DAABD`` (w = 1, l = 1, generator test ``mos_row-stress-hand``): A has
+fingers with SA, SB of 1.72, 4.48 um and 3.10, 3.10 um, and B of 4.48,
+1.72 um, which gives 0.6034 and 0.6513 1/um. The generator returns the same
+to four places, and the centroids 3.11 and 5.18 um. A factor of 2 or a side
+taken from the wrong island end would change both.
+
+The figures of the test cells, as the generator returns them:
+
+==================  ========  ========  ========  ==========  ===========
+Cell                Row       Spread    Centroid  Ring        Area before
+                              of S      offset    clearance   / after
+                              (1/um)    (um)      (um)        (um2)
+==================  ========  ========  ========  ==========  ===========
+nmirror_1_4_w1      matched   0.0357    0         2.145       86 / 172
+nmirror_1_4_w2      matched   0.0357    0         2.145       100 / 200
+ncascode_1_1_2_w1   matched   0.0343    0         2.745       207 / 531
+\                   cascode   0         0
+ncascode_1_1_2_w2   matched   0.0343    0         2.745       236 / 611
+\                   cascode   0         0
+pmirror_1_4_w1      matched   0.0357    0         2.400       116 / 204
+pmirror_1_4_w2      matched   0.0357    0         2.400       132 / 233
+==================  ========  ========  ========  ==========  ===========
+
+The area before is the cells as they were drawn with one finger a unit,
+one dummy at each end and a ring 0.5 um out. The cascode cells grew most,
+because a 1:1:2 ratio with two tied entries needs four fingers a unit for a
+common centroid without breaks, so their device count went from 4 to 16
+fingers a row.
+
 Test cells
 ----------
 
-Each mirror sits in its own guard ring with its rail tapped onto the ring,
-and every port is labelled on Metal2 at the left edge. Each resistor string
-sits in a p+ ring on VSS with both end dummies tied to the ring. Its ends
-and taps are labelled on Metal2 at the nearer of the bottom and top edges,
-and VSS at the left edge.
+Each mirror sits in its own guard ring with its rail tapped onto both sides
+of the ring, and every port is labelled on Metal2 at the left edge. Each
+resistor string sits in a p+ ring on VSS with both end dummies tied to the
+ring. Its ends and taps are labelled on Metal2 at the nearer of the bottom
+and top edges, and VSS at the left edge.
 
-==================  =====  ============  ===========  =======================
-Cell                Type   Unit W/L      Ratio        Row
-==================  =====  ============  ===========  =======================
-nmirror_1_4_w1      NMOS   1.0 / 1.0     1:4          ``DABBBBD``, reference
-                                                      at the row end
+==================  =====  ============  ===========  ==========================
+Cell                Type   Finger W/L    Ratio        Row
+==================  =====  ============  ===========  ==========================
+nmirror_1_4_w1      NMOS   1.0 / 1.0     1:4          ``DDDBBBBAABBBBDDD``
 nmirror_1_4_w2      NMOS   2.0 / 1.0     1:4          as above
-ncascode_1_1_2_w1   NMOS   1.0 / 1.0,    1:1:2        ``DCABCD``, cascode row
-                           cascode 0.5                with the same order
+ncascode_1_1_2_w1   NMOS   1.0 / 1.0,    1:1:2        ``DDDCCAABBCCCCBBAACCDDD``,
+                           cascode 0.5                cascode row in pairs
 ncascode_1_1_2_w2   NMOS   2.0 / 1.0     1:1:2        as above
-pmirror_1_4_w1      PMOS   1.0 / 1.0     1:4          ``DBBABBD``, centred
-                                                      reference, one break
+pmirror_1_4_w1      PMOS   1.0 / 1.0     1:4          ``DDDBBBBAABBBBDDD``
 pmirror_1_4_w2      PMOS   2.0 / 1.0     1:4          as above
 rstring_20k         rppd   0.5 / 9.46    4 in series  one dummy each side,
                                                       about 20 kohm
 rstring_50k         rppd   1.0 / 19.075  10 in        as above, about
                                          series       50 kohm, taps T1 after
                                                       3 units, T2 after 6
-==================  =====  ============  ===========  =======================
+==================  =====  ============  ===========  ==========================
 
-The ``{1 4}`` NMOS cells prove the case where the strip shared with an end
-dummy is a drain: the dummy's gate, source and drain sit on IN, so LVS drops
-it as a shorted device. The PMOS cells prove a diffusion break, which the
-row puts in where a one-finger reference between output fingers cannot share
-a strip with both neighbours.
+The 1:4 cells have two fingers of reference and eight of output, the 1:1:2
+cells four, four and eight, so that every device reads source, drain,
+source in pairs. Each dummy has its gate, source and drain on one net, so
+LVS drops it as a shorted device.
 
 The two resistor strings prove the generator at one and at three contacts a
 head, and ``rstring_50k`` proves a tap on a top link (T1) and on a bottom

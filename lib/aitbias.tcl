@@ -92,10 +92,14 @@ namespace eval aitbias {
         magic::paint $layer
     }
 
+    # A cell of this name saved by an earlier build would be read back and
+    # painted over, so its file goes first
     proc new_cell {name} {
+        variable outdir
         if {$name in [magic::cellname list allcells]} {
             magic::cellname delete $name
         }
+        file delete [file join $outdir $name.mag]
         magic::load $name -silent
         magic::box values 0 0 0 0
     }

@@ -5,7 +5,7 @@ namespace eval aitbias {
     proc guard_ring {args} {
         set generator aitbias::guard_ring
         set options [options $generator {
-            name <required> type <required> box <required> width 0.36 clearance 0.50
+            name <required> type <required> box <required> width 0.36 clearance 2.0
         } $args]
         dict with options {}
 

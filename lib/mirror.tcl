@@ -1,16 +1,56 @@
-# Current mirror from a ratio list, with end dummies and an optional cascode row
+# Current mirror from a ratio list, in common centroid with end dummies and
+# an optional cascode row
 
 namespace eval aitbias {
 
     variable device_letters {A B C E F G H I J K L M N O P Q R S T U V W X Y Z}
+    variable stress_spread 0.05       ;# 1/um between the devices of a row
+    variable centroid_share 0.25      ;# of the finger pitch
+    variable orders_searched 20000
+
+    # Every distinct arrangement of a multiset of letters, in sorted order
+    proc arrangements {counts} {
+        set letters [lsort [dict keys $counts]]
+        set total [tcl::mathop::+ {*}[dict values $counts]]
+        if {$total == 0} {
+            return [list ""]
+        }
+        set result {}
+        foreach letter $letters {
+            if {[dict get $counts $letter] == 0} {
+                continue
+            }
+            set rest $counts
+            dict incr rest $letter -1
+            foreach tail [arrangements $rest] {
+                lappend result $letter$tail
+            }
+        }
+        return $result
+    }
+
+    proc arrangement_count {counts} {
+        set count 1.0
+        set placed 0
+        foreach value [dict values $counts] {
+            for {set index 1} {$index <= $value} {incr index} {
+                incr placed
+                set count [expr {$count * $placed / $index}]
+            }
+        }
+        return $count
+    }
 
     # Finger order that spreads every device's units over the row: unit j of
     # a device with r units sits at (j + 1/2) / r of the row
-    proc spread_units {ratio units} {
+    proc spread_units {ratio units {letters ""}} {
         variable device_letters
+        if {$letters eq ""} {
+            set letters [lrange $device_letters 0 [llength $ratio]-1]
+        }
         set total [tcl::mathop::+ {*}$ratio]
         set places {}
-        foreach count $ratio letter [lrange $device_letters 0 [llength $ratio]-1] {
+        foreach count $ratio letter $letters {
             for {set unit 0} {$unit < $count} {incr unit} {
                 lappend places [list [expr {($unit + 0.5) * $total / $count}] $letter]
             }
@@ -22,14 +62,137 @@ namespace eval aitbias {
         return $order
     }
 
+    # Mean stress figure of each device in one island of equal fingers of
+    # length L, with DUMMIES at each end
+    proc order_stress {order l dummies} {
+        set end [expr {[rule Cnt.c] + [rule Cnt.a] + [rule Cnt.f]}]
+        set pitch [expr {$l + 2 * [rule Cnt.f] + [rule Cnt.a]}]
+        set count [expr {[string length $order] + 2 * $dummies}]
+        set length [expr {2 * $end + $count * $l + ($count - 1) * ($pitch - $l)}]
+        set figures [dict create]
+        foreach letter [split $order ""] index [lsearch -all [split $order ""] *] {
+            set sa [expr {$end + ($index + $dummies) * $pitch}]
+            dict lappend figures $letter [stress $sa [expr {$length - $sa - $l}] $l]
+        }
+        set means [dict create]
+        dict for {letter values} $figures {
+            dict set means $letter [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+        }
+        return $means
+    }
+
+    proc spread {values} {
+        return [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+    }
+
+    # Finger order mirrored about the row centre, so that every device has
+    # its centroid there. Fingers go in pairs of one device, source, drain,
+    # source, so the row needs no break; one device may hold a lone finger
+    # at the centre, where it pairs with its image. Of all such orders the one
+    # with the least spread of stress figure wins.
+    proc centroid_order {generator ratio units l dummies letters} {
+        variable orders_searched
+        set pairs [dict create]
+        set centre ""
+        set odd {}
+        foreach count $ratio letter $letters {
+            set fingers [expr {$count * $units}]
+            if {$fingers % 2} {
+                fail $generator "ratio = '$ratio' with units $units: device $letter has $fingers fingers, and a mirrored order needs an even count; give an even number of units"
+            }
+            set half [expr {$fingers / 2}]
+            dict set pairs $letter [expr {$half / 2}]
+            if {$half % 2} {
+                lappend odd $letter
+            }
+        }
+        if {[llength $odd] > 1} {
+            fail $generator "ratio = '$ratio' with units $units: devices [join $odd { and }] each need the row centre for an odd unit, so no common-centroid order without diffusion breaks exists; give units [expr {2 * $units}]"
+        }
+        set centre [lindex $odd 0]
+
+        if {[arrangement_count $pairs] <= $orders_searched} {
+            set halves [arrangements $pairs]
+        } else {
+            set counts {}
+            set names {}
+            dict for {letter count} $pairs {
+                if {$count} {
+                    lappend counts $count
+                    lappend names $letter
+                }
+            }
+            set halves [list [spread_units $counts 1 $names]]
+        }
+        set best ""
+        foreach half $halves {
+            set doubled ""
+            foreach letter [split $half ""] {
+                append doubled $letter$letter
+            }
+            append doubled $centre
+            set order $doubled[string reverse $doubled]
+            set figure [spread [dict values [order_stress $order $l $dummies]]]
+            if {$best eq "" || $figure < $best - 1e-12} {
+                set best $figure
+                set chosen $order
+            }
+        }
+        return $chosen
+    }
+
+    # The order with a break after every pair of one device, so that each
+    # island of a row of separate sources is alike
+    proc paired_islands {order} {
+        set result ""
+        set run 0
+        set previous ""
+        foreach letter [split $order ""] {
+            if {$previous ne "" && ($letter ne $previous || $run == 2)} {
+                append result |
+                set run 0
+            }
+            append result $letter
+            incr run
+            set previous $letter
+        }
+        return $result
+    }
+
+    # Refusal of a row whose devices differ in stress or centroid
+    proc check_row {generator row label} {
+        variable stress_spread
+        variable centroid_share
+        set devices [dict get $row devices]
+        foreach key {stress centroid} {
+            set values {}
+            dict for {letter device} $devices {
+                lappend values [dict get $device $key] $letter
+            }
+            set sorted [lsort -real -stride 2 -index 0 $values]
+            lassign [lrange $sorted 0 1] low low_letter
+            lassign [lrange $sorted end-1 end] high high_letter
+            set difference [expr {$high - $low}]
+            if {$key eq "stress" && $difference > $stress_spread + 1e-9} {
+                return "$label: mean stress figure of $high_letter is [format %.4f $high] and of $low_letter [format %.4f $low] 1/um, [format %.4f $difference] apart, over $stress_spread 1/um (more end dummies bring them closer)"
+            }
+            set limit [expr {$centroid_share * [dict get $row pitch]}]
+            if {$key eq "centroid" && $difference > $limit + 1e-9} {
+                return "$label: centroid of $high_letter lies at [format %.4f $high] um and of $low_letter at [format %.4f $low] um, [format %.4f $difference] um apart, over a quarter of the [dict get $row pitch] um finger pitch"
+            }
+        }
+        return ""
+    }
+
     proc mirror {args} {
         variable device_letters
         variable track_pitch
         variable track_width
+        variable pair_pad
         set generator aitbias::mirror
         set options [options $generator {
             name <required> type <required> w <required> l <required> ratio <required>
-            units 1 order "" dummies 1 cascode_l "" in IN outs "" rail "" vcas VCAS
+            units 2 order "" dummies 2 cascode_l "" in IN outs "" rail "" vcas VCAS
         } $args]
         dict with options {}
 
@@ -52,19 +215,6 @@ namespace eval aitbias {
         check_count $generator units $units
         check_count $generator dummies $dummies 0
         set letters [lrange $device_letters 0 [llength $ratio]-1]
-        if {$order eq ""} {
-            set order [spread_units $ratio $units]
-        } else {
-            foreach count $ratio letter $letters {
-                set found [regexp -all $letter $order]
-                if {$found != $count * $units} {
-                    fail $generator "order = '$order' has $found fingers of $letter, the ratio asks for [expr {$count * $units}]"
-                }
-            }
-            if {![regexp "^\[[join $letters {}]\]+\$" $order]} {
-                fail $generator "order = '$order' has a letter outside [join $letters {, }]"
-            }
-        }
         if {$rail eq ""} {
             set rail [expr {$type eq "nmos" ? "VSS" : "VDD"}]
         }
@@ -85,9 +235,21 @@ namespace eval aitbias {
         }
         set contacted [expr {[rule Cnt.a] + 2 * [rule Cnt.c]}]
         check_min $generator w $w Cnt.c $contacted
+        if {$order eq ""} {
+            set order [centroid_order $generator $ratio $units $l $dummies $letters]
+        } else {
+            foreach count $ratio letter $letters {
+                set found [regexp -all $letter $order]
+                if {$found != $count * $units} {
+                    fail $generator "order = '$order' has $found fingers of $letter, the ratio asks for [expr {$count * $units}]"
+                }
+            }
+            if {![regexp "^\[[join $letters {}]\]+\$" $order]} {
+                fail $generator "order = '$order' has a letter outside [join $letters {, }]"
+            }
+        }
 
         # DEVICES
-        set pattern [string repeat D $dummies]$order[string repeat D $dummies]
         set drains [list $in {*}$outs]
         set lower {}
         set upper {}
@@ -100,10 +262,25 @@ namespace eval aitbias {
             }
         }
 
-        set rows [list [mos_row name ${name}_row type $type w $w l $l pattern $pattern nets $lower]]
+        # The cascode row has a source of its own for every device, so each
+        # pair stands in an island of its own with a dummy at each end
+        set rows [list [mos_row name ${name}_row type $type w $w l $l pattern $order \
+            nets $lower dummies $dummies]]
+        set labels [list "row"]
         if {$cascode_l ne ""} {
             lappend rows [mos_row name ${name}_cascode type $type w $w l $cascode_l \
-                pattern $pattern nets $upper]
+                pattern [paired_islands $order] nets $upper dummies 1]
+            lappend labels "cascode row"
+        }
+        foreach row $rows label $labels {
+            set problem [check_row $generator $row $label]
+            if {$problem ne ""} {
+                foreach made $rows {
+                    magic::cellname delete [dict get $made cell]
+                    file delete [file join $aitbias::outdir [dict get $made cell].mag]
+                }
+                fail $generator $problem
+            }
         }
 
         # PLACE ROWS
@@ -111,21 +288,40 @@ namespace eval aitbias {
         set y 0.0
         set row_width 0.0
         set tracks {}
-        set boxes {}
-        foreach row $rows {
+        set actives {}
+        set metals {}
+        set wells {}
+        set summaries {}
+        foreach row $rows label $labels {
             place [dict get $row cell] 0 $y
             foreach track [dict get $row tracks] {
                 dict set track y [snap [expr {[dict get $track y] + $y}]]
                 lappend tracks $track
             }
-            lassign [dict get $row active] ax1 ay1 ax2 ay2
-            lappend boxes [list $ax1 [expr {$ay1 + $y}] $ax2 [expr {$ay2 + $y}]]
+            foreach {key list} {active actives metal1 metals well wells} {
+                if {[llength [dict get $row $key]]} {
+                    lassign [dict get $row $key] x1 y1 x2 y2
+                    lappend $list [list $x1 [expr {$y1 + $y}] $x2 [expr {$y2 + $y}]]
+                }
+            }
+            set stresses {}
+            set centroids {}
+            dict for {letter device} [dict get $row devices] {
+                lappend stresses [dict get $device stress]
+                lappend centroids [dict get $device centroid]
+            }
+            lappend summaries [dict create label $label pattern [dict get $row pattern] \
+                devices [dict get $row devices] pitch [dict get $row pitch] \
+                stress_spread [format %.4f [spread $stresses]] \
+                centroid_spread [format %.4f [spread $centroids]]]
             set row_width [expr {max($row_width, [dict get $row width])}]
             set y [expr {$y + [dict get $row height] + $track_width}]
         }
         set height [expr {$y - $track_width}]
 
         # JOIN TRACKS OF ONE NET
+        # Jumpers stand a via pad and a Metal3 space apart
+        set jumper_pitch 0.80
         set jumper_x [expr {$row_width + 0.50}]
         set width $row_width
         set nets {}
@@ -153,9 +349,9 @@ namespace eval aitbias {
             }
             set ys [lsort -real $ys]
             route::strap metal3 $track_width [list [list $jumper_x [lindex $ys 0]] [list $jumper_x [lindex $ys end]]]
-            set reach($net) [snap [expr {$jumper_x + 0.19}]]
+            set reach($net) [snap [expr {$jumper_x + $pair_pad / 2}]]
             set width $reach($net)
-            set jumper_x [expr {$jumper_x + $track_pitch}]
+            set jumper_x [expr {$jumper_x + $jumper_pitch}]
         }
         set extended {}
         foreach track $tracks {
@@ -166,15 +362,22 @@ namespace eval aitbias {
         }
         save_cell $name
 
-        set xs {}
-        set ys {}
-        foreach box $boxes {
-            lappend xs [lindex $box 0] [lindex $box 2]
-            lappend ys [lindex $box 1] [lindex $box 3]
+        set boxes [dict create well {}]
+        foreach key {active metal1 well} list [list $actives $metals $wells] {
+            if {![llength $list]} {
+                continue
+            }
+            set xs {}
+            set ys {}
+            foreach box $list {
+                lappend xs [lindex $box 0] [lindex $box 2]
+                lappend ys [lindex $box 1] [lindex $box 3]
+            }
+            dict set boxes $key [lmap value [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+                [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]] {snap $value}]
         }
         return [dict create cell $name width [snap $width] height [snap $height] \
-            tracks $extended nets $nets pattern $pattern \
-            active [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
-                [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]]
+            tracks $extended nets $nets order $order pattern [dict get [lindex $rows 0] pattern] \
+            rows $summaries {*}$boxes]
     }
 }

@@ -5,26 +5,53 @@ namespace eval aitbias {
     variable track_pitch 0.60
     variable track_width 0.30
 
+    # Every strip and gate lands on its track with two Via1 cuts side by
+    # side. Their Metal1 pad clears a neighbour's riser only from this gate
+    # length up, and a strip across a diffusion break only with this gap.
+    variable pair_length 0.61
+    variable pair_pad 0.70
+    variable shortest_gate 0.30
+    variable break_gap 0.31
+
     proc check_net {generator name value} {
         if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
             fail $generator "$name = '$value' is not a net name"
         }
     }
 
+    # Length-of-diffusion stress figure of a finger whose gate edges lie SA
+    # and SB from the ends of its diffusion, in 1/um
+    proc stress {sa sb l} {
+        return [expr {1.0 / ($sa + $l / 2.0) + 1.0 / ($sb + $l / 2.0)}]
+    }
+
     # Orientation of every real finger, so that neighbours share a strip of
-    # one net wherever they can; the fewest diffusion breaks win
-    proc orient_fingers {real terminals} {
+    # one net wherever they can. The fewest diffusion breaks win, then the
+    # fewest drains at island ends, so that a unit reads source, drain,
+    # source. FREE holds the fingers that follow a break the pattern asks for.
+    proc orient_fingers {real terminals drains free} {
         set first [lindex $real 0]
-        set cost($first,0) 0
-        set cost($first,1) 0
+        foreach side {0 1} {
+            set left [lindex [dict get $terminals $first] $side 0]
+            set cost($first,$side) [expr {$left eq [dict get $drains $first]}]
+        }
         set previous $first
         foreach finger [lrange $real 1 end] {
+            set drain [dict get $drains $finger]
+            set drain_before [dict get $drains $previous]
             foreach side {0 1} {
                 set left [lindex [dict get $terminals $finger] $side 0]
                 set best ""
                 foreach before {0 1} {
                     set right [lindex [dict get $terminals $previous] $before 1]
-                    set total [expr {$cost($previous,$before) + ($right ne $left)}]
+                    set step 0
+                    if {$finger in $free || $right ne $left} {
+                        set step [expr {($right eq $drain_before) + ($left eq $drain)}]
+                        if {$finger ni $free} {
+                            incr step 1000
+                        }
+                    }
+                    set total [expr {$cost($previous,$before) + $step}]
                     if {$best eq "" || $total < $best} {
                         set best $total
                         set from($finger,$side) $before
@@ -35,7 +62,12 @@ namespace eval aitbias {
             set previous $finger
         }
 
-        set side [expr {$cost($previous,1) < $cost($previous,0)}]
+        set drain [dict get $drains $previous]
+        foreach side {0 1} {
+            set end($side) [expr {$cost($previous,$side) \
+                + ([lindex [dict get $terminals $previous] $side 1] eq $drain)}]
+        }
+        set side [expr {$end(1) < $end(0)}]
         set orientation [dict create]
         foreach finger [lreverse $real] {
             dict set orientation $finger $side
@@ -46,13 +78,21 @@ namespace eval aitbias {
         return $orientation
     }
 
+    proc dummy_finger {net length} {
+        return [dict create letter D left $net right $net gate $net length $length]
+    }
+
     proc mos_row {args} {
         variable track_pitch
         variable track_width
+        variable pair_length
+        variable pair_pad
+        variable shortest_gate
+        variable break_gap
         set generator aitbias::mos_row
         set options [options $generator {
             name <required> type <required> w <required> l <required>
-            pattern <required> nets <required>
+            pattern <required> nets <required> dummies 1 dummy_l "" well 3.0
         } $args]
         dict with options {}
 
@@ -62,9 +102,25 @@ namespace eval aitbias {
         check_min $generator w $w Act.a
         set contacted [expr {[rule Cnt.a] + 2 * [rule Cnt.c]}]
         check_min $generator w $w Cnt.c $contacted
-        check_min $generator l $l [expr {$type eq "nmos" ? "Gat.a1" : "Gat.a2"}]
-        if {![regexp {^[A-Z]+$} $pattern]} {
-            fail $generator "pattern = '$pattern' must be capital letters, one a finger (D for a dummy)"
+        set gate_rule [expr {$type eq "nmos" ? "Gat.a1" : "Gat.a2"}]
+        check_min $generator l $l $gate_rule
+        if {$l < $shortest_gate - 1e-9} {
+            fail $generator "l = $l is under [format %g $shortest_gate] um, the shortest gate that lands on its track with two cuts"
+        }
+        if {$dummy_l eq ""} {
+            set dummy_l $l
+        }
+        check_min $generator dummy_l $dummy_l $gate_rule
+        if {$dummy_l < $shortest_gate - 1e-9} {
+            fail $generator "dummy_l = $dummy_l is under [format %g $shortest_gate] um, the shortest gate that lands on its track with two cuts"
+        }
+        check_count $generator dummies $dummies 0
+        check_min $generator well $well NW.c
+        if {![regexp {^[A-Z|]+$} $pattern]} {
+            fail $generator "pattern = '$pattern' must be capital letters, one a finger (D for a dummy), and | for a diffusion break"
+        }
+        if {[regexp {^\||\|$|\|\|} $pattern]} {
+            fail $generator "pattern = '$pattern': a break | must sit between two fingers"
         }
         if {[catch {dict size $nets}]} {
             fail $generator "nets = '$nets' must be a dict of letter {d NET g NET s NET}"
@@ -80,7 +136,15 @@ namespace eval aitbias {
                 check_net $generator "nets $letter $terminal" $net
             }
         }
-        set letters [split $pattern ""]
+        set letters {}
+        set forced {}
+        foreach character [split $pattern ""] {
+            if {$character eq "|"} {
+                lappend forced [llength $letters]
+            } else {
+                lappend letters $character
+            }
+        }
         set real {}
         foreach letter $letters index [lsearch -all $letters *] {
             if {$letter eq "D"} {
@@ -97,33 +161,134 @@ namespace eval aitbias {
 
         # NETS OF EVERY STRIP
         set terminals [dict create]
+        set drains [dict create]
         foreach index $real {
             set device [dict get $nets [lindex $letters $index]]
             set source [dict get $device s]
             set drain [dict get $device d]
             dict set terminals $index [list [list $source $drain] [list $drain $source]]
-        }
-        set orientation [orient_fingers $real $terminals]
-        set fingers {}
-        foreach letter $letters index [lsearch -all $letters *] {
-            if {$letter ne "D"} {
-                set side [dict get $orientation $index]
-                lassign [lindex [dict get $terminals $index] $side] left right
-                set gate [dict get $nets $letter g]
-            } else {
-                if {$index > 0} {
-                    set left [dict get [lindex $fingers end] right]
-                } else {
-                    set next [lindex $real 0]
-                    set left [lindex [dict get $terminals $next] [dict get $orientation $next] 0]
-                }
-                set right $left
-                set gate $left
-            }
-            lappend fingers [dict create letter $letter left $left right $right gate $gate]
+            dict set drains $index [expr {$drain ne $source ? $drain : ""}]
         }
 
-        # GEOMETRY, ACTIV FROM y = 0
+        # A break the pattern asks for frees the next real finger, unless a
+        # real finger stands between
+        set free {}
+        foreach position $forced {
+            foreach index $real {
+                if {$index >= $position} {
+                    lappend free $index
+                    break
+                }
+            }
+        }
+        set orientation [orient_fingers $real $terminals $drains $free]
+        set sides [dict create]
+        foreach index $real {
+            dict set sides $index [lindex [dict get $terminals $index] [dict get $orientation $index]]
+        }
+
+        # Runs of dummies take the strip beside them; a run between two
+        # strips of different nets is split by a break
+        set fingers {}
+        set breaks {}
+        set count [llength $letters]
+        set index 0
+        while {$index < $count} {
+            set letter [lindex $letters $index]
+            if {$letter ne "D"} {
+                lassign [dict get $sides $index] left right
+                lappend fingers [dict create letter $letter left $left right $right \
+                    gate [dict get $nets $letter g] length $l]
+                if {$index + 1 in $forced} {
+                    lappend breaks [llength $fingers]
+                }
+                incr index
+                continue
+            }
+            set end $index
+            while {$end + 1 < $count && [lindex $letters $end+1] eq "D" && $end + 1 ni $forced} {
+                incr end
+            }
+            set before ""
+            if {$index > 0 && $index ni $forced && [lindex $letters $index-1] ne "D"} {
+                set before [lindex [dict get $sides [expr {$index - 1}]] 1]
+            }
+            set after ""
+            if {$end + 1 < $count && $end + 1 ni $forced} {
+                set after [lindex [dict get $sides [expr {$end + 1}]] 0]
+            }
+            if {$before eq "" && $after eq ""} {
+                # Dummies between two breaks: the nearest real finger's strip
+                set nearest [lindex $real 0]
+                foreach candidate $real {
+                    if {abs($candidate - $index) < abs($nearest - $index)} {
+                        set nearest $candidate
+                    }
+                }
+                set before [lindex [dict get $sides $nearest] [expr {$nearest < $index}]]
+            }
+            set run [expr {$end - $index + 1}]
+            if {$before eq "" || $before eq $after} {
+                set split 0
+                set before $after
+            } elseif {$after eq ""} {
+                set split $run
+            } else {
+                set split [expr {($run + 1) / 2}]
+            }
+            for {set position 0} {$position < $run} {incr position} {
+                if {$position == $split && $split > 0} {
+                    lappend breaks [llength $fingers]
+                }
+                lappend fingers [dummy_finger [expr {$position < $split ? $before : $after}] $dummy_l]
+            }
+            if {$end + 1 in $forced} {
+                lappend breaks [llength $fingers]
+            }
+            set index [expr {$end + 1}]
+        }
+
+        # ISLANDS
+        # A break falls wherever two neighbours disagree on their strip. Every
+        # island gets at least one dummy at each inner end and DUMMIES at the
+        # ends of the row.
+        set islands {}
+        set island {}
+        foreach finger $fingers position [lsearch -all $fingers *] {
+            if {[llength $island] && ($position in $breaks \
+                    || [dict get [lindex $island end] right] ne [dict get $finger left])} {
+                lappend islands $island
+                set island {}
+            }
+            lappend island $finger
+        }
+        lappend islands $island
+        set last [expr {[llength $islands] - 1}]
+        set padded {}
+        foreach island $islands number [lsearch -all $islands *] {
+            set need_left [expr {$number == 0 ? $dummies : 1}]
+            set need_right [expr {$number == $last ? $dummies : 1}]
+            set leading 0
+            while {$leading < [llength $island] && [dict get [lindex $island $leading] letter] eq "D"} {
+                incr leading
+            }
+            set trailing 0
+            while {$trailing < [llength $island] && [dict get [lindex $island end-$trailing] letter] eq "D"} {
+                incr trailing
+            }
+            set net [dict get [lindex $island 0] left]
+            for {} {$leading < $need_left} {incr leading} {
+                set island [linsert $island 0 [dummy_finger $net $dummy_l]]
+            }
+            set net [dict get [lindex $island end] right]
+            for {} {$trailing < $need_right} {incr trailing} {
+                lappend island [dummy_finger $net $dummy_l]
+            }
+            lappend padded $island
+        }
+        set islands $padded
+
+        # GEOMETRY, ACTIV FROM x = 0 BEFORE THE MARGINS
         set enclosure [rule Cnt.c]
         set cut [rule Cnt.a]
         set to_gate [rule Cnt.f]
@@ -131,36 +296,125 @@ namespace eval aitbias {
         set inner_strip [expr {2 * $to_gate + $cut}]
         set pad_gap 0.25
         set pad_height 0.30
-        set pad_width [expr {max($l, 0.30)}]
 
         set x 0.0
-        set segment_start 0.0
         set segments {}
-        set strips [list [list [expr {$x + $enclosure}] [dict get [lindex $fingers 0] left]]]
-        set x $end_strip
+        set strips {}
         set gates {}
-        set count [llength $fingers]
-        for {set index 0} {$index < $count} {incr index} {
-            set finger [lindex $fingers $index]
-            lappend gates [list $x [dict get $finger gate] [dict get $finger letter]]
-            set x [expr {$x + $l}]
-            set right [dict get $finger right]
-            lappend strips [list [expr {$x + $to_gate}] $right]
-            if {$index == $count - 1} {
-                set x [expr {$x + $end_strip}]
-                lappend segments [list $segment_start $x]
-            } elseif {$right ne [dict get [lindex $fingers $index+1] left]} {
-                set x [expr {$x + $end_strip}]
-                lappend segments [list $segment_start $x]
-                set x [expr {$x + [rule Act.b]}]
-                set segment_start $x
-                lappend strips [list [expr {$x + $enclosure}] [dict get [lindex $fingers $index+1] left]]
-                set x [expr {$x + $end_strip}]
-            } else {
-                set x [expr {$x + $inner_strip}]
+        set fingers {}
+        foreach island $islands {
+            if {[llength $segments]} {
+                set x [expr {$x + $break_gap}]
             }
+            set start $x
+            lappend strips [list [expr {$x + $enclosure}] [dict get [lindex $island 0] left]]
+            set x [expr {$x + $end_strip}]
+            set first_gate [llength $gates]
+            foreach finger $island position [lsearch -all $island *] {
+                set length [dict get $finger length]
+                set left_strip [expr {[llength $strips] - 1}]
+                lappend gates [list $x [dict get $finger gate] [dict get $finger letter] $length \
+                    $left_strip [expr {$left_strip + 1}]]
+                lappend fingers $finger
+                set x [expr {$x + $length}]
+                lappend strips [list [expr {$x + $to_gate}] [dict get $finger right]]
+                set x [expr {$x + ($position == [llength $island] - 1 ? $end_strip : $inner_strip)}]
+            }
+            lappend segments [list $start $x $first_gate [llength $gates]]
         }
         set row_length $x
+
+        # A dummy's gate is tied to the strip on its side away from the
+        # devices by a Metal1 bar at the pad, across its neighbour dummies;
+        # one with devices on both sides takes a track like a device's gate
+        set ties [dict create]
+        foreach segment $segments {
+            lassign $segment - - first after
+            for {set index $first} {$index < $after} {incr index} {
+                if {[lindex $gates $index 2] ne "D"} {
+                    continue
+                }
+                set before 0
+                for {set other $first} {$other < $index} {incr other} {
+                    incr before [expr {[lindex $gates $other 2] ne "D"}]
+                }
+                set beyond 0
+                for {set other [expr {$index + 1}]} {$other < $after} {incr other} {
+                    incr beyond [expr {[lindex $gates $other 2] ne "D"}]
+                }
+                if {$before && $beyond} {
+                    continue
+                }
+                lassign [lrange [lindex $gates $index] 4 5] left_strip right_strip
+                if {$before} {
+                    dict set ties $index [list $right_strip [expr {$index - 1}] $left_strip]
+                } else {
+                    dict set ties $index [list $left_strip [expr {$index + 1}] $right_strip]
+                }
+            }
+        }
+        set bars {}
+        set raised {}
+        dict for {index tie} $ties {
+            lassign $tie outer inner inner_side
+            set gx [lindex $gates $index 0]
+            set centre [expr {$gx + [lindex $gates $index 3] / 2.0}]
+            set from [expr {[lindex $strips $outer 0] + $cut / 2}]
+            set to $centre
+            if {[dict exists $ties $inner]} {
+                set to [expr {[lindex $strips $inner_side 0] + $cut / 2}]
+                lappend raised $inner_side
+            }
+            lappend bars [list [expr {min($from, $to)}] [expr {max($from, $to)}]]
+            lappend raised $outer
+        }
+
+        # STRESS AND CENTROIDS OF THE DEVICES
+        set real_left ""
+        set figures [dict create]
+        set centres [dict create]
+        set source_left [dict create]
+        set source_right [dict create]
+        foreach segment $segments {
+            lassign $segment start end first after
+            for {set index $first} {$index < $after} {incr index} {
+                lassign [lindex $gates $index] gx - letter length
+                if {$letter eq "D"} {
+                    continue
+                }
+                if {$real_left eq ""} {
+                    set real_left $gx
+                }
+                set real_right [expr {$gx + $length}]
+                set finger [lindex $fingers $index]
+                set source [dict get $nets $letter s]
+                set drain [dict get $nets $letter d]
+                dict lappend figures $letter [stress [expr {$gx - $start}] [expr {$end - $gx - $length}] $length]
+                dict lappend centres $letter [expr {$gx + $length / 2.0}]
+                if {$source ne $drain && [dict get $finger left] eq $source} {
+                    dict incr source_left $letter
+                } elseif {$source ne $drain} {
+                    dict incr source_right $letter
+                }
+            }
+        }
+
+        # MARGINS
+        # Strip pads reach past the Activ; a PMOS row keeps WELL of NWell
+        # beyond its outer real gates and its channel, the same on both sides
+        set overhang [expr {$pair_pad / 2 - $cut / 2 - $enclosure}]
+        set left_edge [expr {-$overhang}]
+        set right_edge [expr {$row_length + $overhang}]
+        set well_y 0.0
+        if {$type eq "pmos"} {
+            set margin [expr {max($well, $real_left + [rule NW.c], \
+                $row_length - $real_right + [rule NW.c])}]
+            set left_edge [expr {min($left_edge, $real_left - $margin)}]
+            set right_edge [expr {max($right_edge, $real_right + $margin)}]
+            set well_y $well
+        }
+        set x0 [expr {-$left_edge}]
+        set width [expr {$right_edge - $left_edge}]
 
         set strip_nets {}
         foreach strip $strips {
@@ -169,19 +423,17 @@ namespace eval aitbias {
             }
         }
         set gate_nets {}
-        foreach gate $gates {
-            if {[lindex $gate 1] ni $gate_nets} {
+        foreach gate $gates index [lsearch -all $gates *] {
+            if {![dict exists $ties $index] && [lindex $gate 1] ni $gate_nets} {
                 lappend gate_nets [lindex $gate 1]
             }
         }
 
-        set well [expr {$type eq "pmos" ? [rule NW.c] : 0.0}]
-        set x0 $well
-        set y0 [expr {$track_pitch * [llength $strip_nets]}]
+        set y0 [expr {max($track_pitch * [llength $strip_nets], $well_y)}]
         set first_below [expr {$y0 - 0.45}]
         set first_above [expr {$y0 + $w + $pad_gap + $pad_height + 0.40}]
-        set width [expr {$row_length + 2 * $well}]
-        set height [expr {$first_above + $track_pitch * ([llength $gate_nets] - 1) + $track_width / 2}]
+        set top_track [expr {$first_above + $track_pitch * ([llength $gate_nets] - 1)}]
+        set height [expr {max($top_track + $track_width / 2, $y0 + $w + $well_y)}]
 
         set tracks {}
         foreach net $strip_nets index [lsearch -all $strip_nets *] {
@@ -199,45 +451,81 @@ namespace eval aitbias {
         new_cell $name
         set diffusion [expr {$type eq "nmos" ? "ndiff" : "pdiff"}]
         set contact [expr {$type eq "nmos" ? "ndiffc" : "pdiffc"}]
-        set via_cut [expr {[rule V1.a] + 2 * [rule Mn.c]}]
-        set via_pad_x [expr {$via_cut + 2 * [rule Mn.c]}]
-        set via_pad_y [expr {[rule V1.a] + 2 * [rule V1.c1]}]
+        set pair_width [expr {[rule V1.a] + 2 * [rule Mn.c]}]
+        set pad_y [expr {[rule V1.a] + 2 * [rule V1.c1]}]
+        set double_contact [expr {2 * $cut + [rule Cnt.b]}]
 
         foreach segment $segments {
             lassign $segment start end
             paint $diffusion [expr {$x0 + $start}] $y0 [expr {$x0 + $end}] [expr {$y0 + $w}]
         }
         if {$type eq "pmos"} {
-            paint nwell 0 [expr {$y0 - $well}] $width [expr {$y0 + $w + $well}]
+            paint nwell [expr {$x0 + $real_left - $margin}] [expr {$y0 - $well}] \
+                [expr {$x0 + $real_right + $margin}] [expr {$y0 + $w + $well}]
         }
 
-        foreach gate $gates {
-            lassign $gate gx net
+        # Pads of neighbour gates on one track closer than a Metal1 space are
+        # drawn as one, so their cuts fall in one array
+        set pad_bottom [expr {$y0 + $w + $pad_gap}]
+        set pad_top [expr {$pad_bottom + $pad_height}]
+        set bridge [dict create]
+        foreach gate [lrange $gates 0 end-1] next [lrange $gates 1 end] index [lsearch -all [lrange $gates 1 end] *] {
+            set centre [expr {[lindex $gate 0] + [lindex $gate 3] / 2.0}]
+            set next_centre [expr {[lindex $next 0] + [lindex $next 3] / 2.0}]
+            if {![dict exists $ties $index] && ![dict exists $ties [expr {$index + 1}]] \
+                    && [lindex $gate 1] eq [lindex $next 1] \
+                    && $next_centre - $centre < $pair_pad + [rule M1.b]} {
+                dict set bridge $index [expr {$next_centre - $centre}]
+            }
+        }
+        foreach gate $gates index [lsearch -all $gates *] {
+            lassign $gate gx net - length
             set gx [expr {$x0 + $gx}]
-            set center [expr {$gx + $l / 2.0}]
-            set pad_bottom [expr {$y0 + $w + $pad_gap}]
-            set pad_top [expr {$pad_bottom + $pad_height}]
-            paint poly $gx [expr {$y0 - [rule Gat.c]}] [expr {$gx + $l}] $pad_bottom
+            set center [expr {$gx + $length / 2.0}]
+            set pad_width [expr {max($length, 0.30)}]
+            set contact_width [expr {$length >= $double_contact + 2 * [rule Cnt.d] - 1e-9 ? $double_contact : $cut}]
+            set riser [expr {max(0.30, $contact_width)}]
+            paint poly $gx [expr {$y0 - [rule Gat.c]}] [expr {$gx + $length}] $pad_bottom
             paint poly [expr {$center - $pad_width / 2}] $pad_bottom [expr {$center + $pad_width / 2}] $pad_top
-            paint metal1 [expr {$center - 0.15}] $pad_bottom [expr {$center + 0.15}] \
-                [expr {$track_y(gate,$net) + $via_pad_y / 2}]
-            paint polycont [expr {$center - $cut / 2}] [expr {$pad_bottom + 0.07}] \
-                [expr {$center + $cut / 2}] [expr {$pad_bottom + 0.07 + $cut}]
-            paint via1 [expr {$center - $via_cut / 2}] [expr {$track_y(gate,$net) - $via_cut / 2}] \
-                [expr {$center + $via_cut / 2}] [expr {$track_y(gate,$net) + $via_cut / 2}]
+            paint polycont [expr {$center - $contact_width / 2}] [expr {$pad_bottom + [rule Cnt.d]}] \
+                [expr {$center + $contact_width / 2}] [expr {$pad_bottom + [rule Cnt.d] + $cut}]
+            if {[dict exists $ties $index]} {
+                paint metal1 [expr {$center - $riser / 2}] $pad_bottom [expr {$center + $riser / 2}] $pad_top
+                continue
+            }
+            set ty $track_y(gate,$net)
+            set reach [expr {[dict exists $bridge $index] ? [dict get $bridge $index] : 0}]
+            paint metal1 [expr {$center - $riser / 2}] $pad_bottom [expr {$center + $riser / 2}] [expr {$ty + $pad_y / 2}]
+            paint metal1 [expr {$center - $pair_pad / 2}] [expr {$ty - $pad_y / 2}] \
+                [expr {$center + $reach + $pair_pad / 2}] [expr {$ty + $pad_y / 2}]
+            paint via1 [expr {$center - $pair_length / 2}] [expr {$ty - $pair_width / 2}] \
+                [expr {$center + $reach + $pair_length / 2}] [expr {$ty + $pair_width / 2}]
+        }
+        foreach bar $bars {
+            lassign $bar from to
+            paint metal1 [expr {$x0 + $from - $cut / 2}] $pad_bottom [expr {$x0 + $to + $cut / 2}] $pad_top
         }
 
-        foreach strip $strips {
+        set strip_bridge [dict create]
+        foreach strip [lrange $strips 0 end-1] next [lrange $strips 1 end] index [lsearch -all [lrange $strips 1 end] *] {
+            set gap [expr {[lindex $next 0] - [lindex $strip 0]}]
+            if {[lindex $strip 1] eq [lindex $next 1] && $gap < $pair_pad + [rule M1.b]} {
+                dict set strip_bridge $index $gap
+            }
+        }
+        foreach strip $strips index [lsearch -all $strips *] {
             lassign $strip cx net
             set cx [expr {$x0 + $cx}]
             set center [expr {$cx + $cut / 2}]
             set ty $track_y(strip,$net)
-            paint metal1 $cx [expr {$ty - $via_pad_y / 2}] [expr {$cx + $cut}] [expr {$y0 + $w - $enclosure + [rule M1.c1]}]
-            paint metal1 [expr {$center - $via_pad_x / 2}] [expr {$ty - $via_pad_y / 2}] \
-                [expr {$center + $via_pad_x / 2}] [expr {$ty + $via_pad_y / 2}]
+            set reach [expr {[dict exists $strip_bridge $index] ? [dict get $strip_bridge $index] : 0}]
+            set strip_top [expr {$index in $raised ? $pad_top : $y0 + $w - $enclosure + [rule M1.c1]}]
+            paint metal1 $cx [expr {$ty - $pad_y / 2}] [expr {$cx + $cut}] $strip_top
+            paint metal1 [expr {$center - $pair_pad / 2}] [expr {$ty - $pad_y / 2}] \
+                [expr {$center + $reach + $pair_pad / 2}] [expr {$ty + $pad_y / 2}]
             paint $contact $cx [expr {$y0 + $enclosure}] [expr {$cx + $cut}] [expr {$y0 + $w - $enclosure}]
-            paint via1 [expr {$center - $via_cut / 2}] [expr {$ty - $via_cut / 2}] \
-                [expr {$center + $via_cut / 2}] [expr {$ty + $via_cut / 2}]
+            paint via1 [expr {$center - $pair_length / 2}] [expr {$ty - $pair_width / 2}] \
+                [expr {$center + $reach + $pair_length / 2}] [expr {$ty + $pair_width / 2}]
         }
 
         foreach track $tracks {
@@ -246,9 +534,36 @@ namespace eval aitbias {
         }
         save_cell $name
 
-        set device_box [list 0.000 [snap [expr {$y0 - max($well, [rule Gat.c])}]] [snap $width] \
-            [snap [expr {$y0 + $w + $pad_gap + $pad_height}]]]
+        set devices [dict create]
+        dict for {letter values} $figures {
+            set centres_of [dict get $centres $letter]
+            dict set devices $letter [dict create \
+                fingers [llength $values] \
+                stress [format %.4f [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]] \
+                centroid [format %.4f [expr {$x0 + [tcl::mathop::+ {*}$centres_of] / [llength $centres_of]}]] \
+                source_left [expr {[dict exists $source_left $letter] ? [dict get $source_left $letter] : 0}] \
+                source_right [expr {[dict exists $source_right $letter] ? [dict get $source_right $letter] : 0}]]
+        }
+        set lowest [expr {$first_below - $track_pitch * ([llength $strip_nets] - 1) - $pad_y / 2}]
+        set metal1 [list [snap [expr {$x0 - $overhang}]] [snap $lowest] \
+            [snap [expr {$x0 + $row_length + $overhang}]] [snap [expr {$top_track + $pad_y / 2}]]]
+        set active [list [snap $x0] [snap $y0] [snap [expr {$x0 + $row_length}]] [snap [expr {$y0 + $w}]]]
+        set well_box {}
+        if {$type eq "pmos"} {
+            set well_box [list [snap [expr {$x0 + $real_left - $margin}]] [snap [expr {$y0 - $well}]] \
+                [snap [expr {$x0 + $real_right + $margin}]] [snap [expr {$y0 + $w + $well}]]]
+        }
+        set pattern_drawn ""
+        foreach island $islands {
+            if {$pattern_drawn ne ""} {
+                append pattern_drawn |
+            }
+            foreach finger $island {
+                append pattern_drawn [dict get $finger letter]
+            }
+        }
         return [dict create cell $name width [snap $width] height [snap $height] \
-            tracks $tracks fingers $fingers active $device_box]
+            tracks $tracks fingers $fingers active $active metal1 $metal1 well $well_box \
+            pitch [snap [expr {$l + $inner_strip}]] pattern $pattern_drawn devices $devices]
     }
 }

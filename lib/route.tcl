@@ -54,32 +54,42 @@ namespace eval aitbias::route {
         }
     }
 
-    # Via stack at (x, y) from metal FROM up to metal TO, with square pads
-    # large enough for the minimum area of Metal2 (Mn.d)
-    proc via {x y from to} {
+    # Via stack at (x, y) from metal FROM up to metal TO, two cuts side by
+    # side along ALONG (x or y) on every level
+    proc via {x y from to {along x}} {
         variable metals
         variable vias
         set generator aitbias::route::via
         check_point $generator point [list $x $y]
         check_metal $generator $from
         check_metal $generator $to
+        if {$along ni {x y}} {
+            fail $generator "along = '$along' must be x or y"
+        }
         set low [lsearch $metals $from]
         set high [lsearch $metals $to]
         if {$high <= $low} {
             fail $generator "from = $from must lie below to = $to"
         }
 
-        set pad 0.38
-        set cut [expr {[rule V1.a] + 2 * [rule Mn.c]}]
+        set long $::aitbias::pair_length
+        set short [expr {[rule V1.a] + 2 * [rule Mn.c]}]
+        set pad_long $::aitbias::pair_pad
+        set pad_short $::aitbias::track_width
+        if {$along eq "x"} {
+            set cut [list [expr {$long / 2}] [expr {$short / 2}]]
+            set pad [list [expr {$pad_long / 2}] [expr {$pad_short / 2}]]
+        } else {
+            set cut [list [expr {$short / 2}] [expr {$long / 2}]]
+            set pad [list [expr {$pad_short / 2}] [expr {$pad_long / 2}]]
+        }
+        lassign $cut cx cy
+        lassign $pad px py
         for {set level $low} {$level <= $high} {incr level} {
-            paint [lindex $metals $level] \
-                [expr {$x - $pad / 2}] [expr {$y - $pad / 2}] \
-                [expr {$x + $pad / 2}] [expr {$y + $pad / 2}]
+            paint [lindex $metals $level] [expr {$x - $px}] [expr {$y - $py}] [expr {$x + $px}] [expr {$y + $py}]
         }
         for {set level $low} {$level < $high} {incr level} {
-            paint [lindex $vias $level] \
-                [expr {$x - $cut / 2}] [expr {$y - $cut / 2}] \
-                [expr {$x + $cut / 2}] [expr {$y + $cut / 2}]
+            paint [lindex $vias $level] [expr {$x - $cx}] [expr {$y - $cy}] [expr {$x + $cx}] [expr {$y + $cy}]
         }
     }
 

@@ -29,15 +29,22 @@ foreach {id arguments expected} [list \
     5  [list type nmos w 1.0013 l 1.0 pattern AB nets $ab]   {w = 1.0013 is off the 5 nm grid (grid, SG13G2 Layout Rules section 3.1 Grid Rules)} \
     6  [list type nmos w 1.0 l abc pattern AB nets $ab]      {l = 'abc' is not a number} \
     7  [list type nmos w 1.0 l 1.0 pattern AXB nets $ab]     {pattern = 'AXB': letter X has no entry in nets} \
-    8  [list type nmos w 1.0 l 1.0 pattern ab nets $ab]      {pattern = 'ab' must be capital letters, one a finger (D for a dummy)} \
+    8  [list type nmos w 1.0 l 1.0 pattern ab nets $ab]      {pattern = 'ab' must be capital letters, one a finger (D for a dummy), and | for a diffusion break} \
     9  [list type nmos w 1.0 l 1.0 pattern DD nets $ab]      {pattern = 'DD' has no device, only dummies} \
     10 [list type nfet w 1.0 l 1.0 pattern AB nets $ab]      {type = 'nfet' must be nmos or pmos} \
     11 [list type nmos w 1.0 l 1.0 pattern AB nets {A {d IN s VSS} B {d OUT g IN s VSS}}] {nets: device A needs exactly d, g and s} \
     12 [list type nmos w 1.0 l 1.0 pattern AB nets {A {d IN g V+ s VSS} B {d OUT g IN s VSS}}] {nets A g = 'V+' is not a net name} \
     13 [list type nmos w 1.0 l 1.0 pattern AB nets {a b c}]  {nets = 'a b c' must be a dict of letter {d NET g NET s NET}} \
-    14 [list type nmos w 1.0 l 1.0 pattern AB nets $ab size 2] {unknown option 'size' (known: name, type, w, l, pattern, nets)} \
+    14 [list type nmos w 1.0 l 1.0 pattern AB nets $ab size 2] {unknown option 'size' (known: name, type, w, l, pattern, nets, dummies, dummy_l, well)} \
     15 [list type nmos w 1.0 pattern AB nets $ab]            {option 'l' is required} \
     16 [list type nmos w -1 l 1.0 pattern AB nets $ab]       {w = -1 is under 0.15 um (Act.a, SG13G2 Layout Rules section 5.5 Activ)} \
+    17 [list type nmos w 1.0 l 0.295 pattern AB nets $ab]    {l = 0.295 is under 0.3 um, the shortest gate that lands on its track with two cuts} \
+    18 [list type nmos w 1.0 l 1.0 dummy_l 0.295 pattern AB nets $ab] {dummy_l = 0.295 is under 0.3 um, the shortest gate that lands on its track with two cuts} \
+    19 [list type pmos w 1.0 l 1.0 well 0.305 pattern AB nets $ab] {well = 0.305 is under 0.31 um (NW.c, SG13G2 Layout Rules section 5.1 NWell)} \
+    20 [list type nmos w 1.0 l 1.0 dummies -1 pattern AB nets $ab] {dummies = '-1' must be a whole number of at least 0} \
+    21 [list type nmos w 1.0 l 1.0 pattern |AB nets $ab]     {pattern = '|AB': a break | must sit between two fingers} \
+    22 [list type nmos w 1.0 l 1.0 pattern AB| nets $ab]     {pattern = 'AB|': a break | must sit between two fingers} \
+    23 [list type nmos w 1.0 l 1.0 pattern A||B nets $ab]    {pattern = 'A||B': a break | must sit between two fingers} \
 ] {
     test mos_row-bad-$id "mos_row refuses $expected" -body {
         refused [list aitbias::mos_row name bad_row {*}$arguments] bad_row
@@ -58,13 +65,19 @@ foreach {id arguments expected} {
     6  {type nmos w 1.003 l 1.0 ratio {1 4}}         {w = 1.003 is off the 5 nm grid (grid, SG13G2 Layout Rules section 3.1 Grid Rules)}
     7  {type bjt w 1.0 l 1.0 ratio {1 4}}            {type = 'bjt' must be nmos or pmos}
     8  {type nmos w 1.0 l 1.0 ratio {1 4} cascode_l 0.1} {cascode_l = 0.1 is under 0.13 um (Gat.a1, SG13G2 Layout Rules section 5.8 GatPoly)}
-    9  {type nmos w 1.0 l 1.0 ratio {1 4} order AB}  {order = 'AB' has 1 fingers of B, the ratio asks for 4}
-    10 {type nmos w 1.0 l 1.0 ratio {1 4} order ABBBBZ} {order = 'ABBBBZ' has a letter outside A, B}
+    9  {type nmos w 1.0 l 1.0 ratio {1 4} order AB}  {order = 'AB' has 1 fingers of A, the ratio asks for 2}
+    10 {type nmos w 1.0 l 1.0 ratio {1 4} units 1 order ABBBBZ} {order = 'ABBBBZ' has a letter outside A, B}
     11 {type nmos w 1.0 l 1.0 ratio {1 4} units 0}   {units = '0' must be a whole number of at least 1}
     12 {type nmos w 1.0 l 1.0 ratio {1 4} dummies -1} {dummies = '-1' must be a whole number of at least 0}
     13 {type nmos w 1.0 l 1.0 ratio {1 1 2} outs OUT} {outs = 'OUT' must name 2 outputs}
     14 {type nmos w 1u l 1.0 ratio {1 4}}            {w = '1u' is not a number}
     15 {type pmos w 0.25 l 1.0 ratio {1 4}}          {w = 0.25 is under 0.3 um (Cnt.c, SG13G2 Layout Rules section 5.14 Cont)}
+    16 {type nmos w 1.0 l 1.0 ratio {1 1 2}}         {ratio = '1 1 2' with units 2: devices A and B each need the row centre for an odd unit, so no common-centroid order without diffusion breaks exists; give units 4}
+    17 {type nmos w 1.0 l 1.0 ratio {1 4} units 1}   {ratio = '1 4' with units 1: device A has 1 fingers, and a mirrored order needs an even count; give an even number of units}
+    18 {type nmos w 1.0 l 1.26 ratio {1 4}}          {row: mean stress figure of B is 0.2229 and of A 0.1728 1/um, 0.0501 apart, over 0.05 1/um (more end dummies bring them closer)}
+    19 {type nmos w 1.0 l 1.26 ratio {4 1}}          {row: mean stress figure of A is 0.2229 and of B 0.1728 1/um, 0.0501 apart, over 0.05 1/um (more end dummies bring them closer)}
+    20 {type nmos w 1.0 l 1.0 ratio {1 1} order AABB} {row: centroid of B lies at 7.2500 um and of A at 4.4900 um, 2.7600 um apart, over a quarter of the 1.380 um finger pitch}
+    21 {type nmos w 1.0 l 1.0 ratio {1 1} order BBAA} {row: centroid of A lies at 7.2500 um and of B at 4.4900 um, 2.7600 um apart, over a quarter of the 1.380 um finger pitch}
 } {
     test mirror-bad-$id "mirror refuses $expected" -body {
         refused [list aitbias::mirror name bad_mirror {*}$arguments] bad_mirror
@@ -142,6 +155,7 @@ foreach {id command expected} {
     11 {aitbias::route::pin 2IN 0 0}                         {aitbias::route::pin: name = '2IN' is not a net name}
     12 {aitbias::route::pin IN 0 0 metal7}                   {aitbias::route::pin: layer = 'metal7' must be one of metal1, metal2, metal3}
     13 {aitbias::route::strap metal3 0.3 {{0 0} {0 1} {1 1.5}}} {aitbias::route::strap: points: segment 0 1 to 1 1.5 is not horizontal or vertical}
+    14 {aitbias::route::via 0 0 metal1 metal2 z}             {aitbias::route::via: along = 'z' must be x or y}
 } {
     test route-bad-$id "route refuses $expected" -body {
         magic::select top cell
@@ -150,27 +164,51 @@ foreach {id command expected} {
     } -result [list 1 $expected 1]
 }
 
-# ROW ORIENTATION AND DUMMIES
-test mos_row-end-reference "one-finger reference at the row end shares its drain with the dummy" -body {
-    set row [aitbias::mos_row name row_end type nmos w 1 l 1 pattern DABBBBD nets $ab]
+# ROW ORIENTATION, DUMMIES AND ISLANDS
+proc drawn {row} {
     set strips {}
     foreach finger [dict get $row fingers] {
         lappend strips [dict get $finger letter][dict get $finger left]/[dict get $finger right]/[dict get $finger gate]
     }
-    set strips
-} -result {DIN/IN/IN AIN/VSS/IN BVSS/OUT/IN BOUT/VSS/IN BVSS/OUT/IN BOUT/VSS/IN DVSS/VSS/VSS}
+    return $strips
+}
 
-test mos_row-break "a centred one-finger reference needs one diffusion break" -body {
+test mos_row-shortest "the shortest gate and dummy, and the least well, are taken" -body {
+    set row [aitbias::mos_row name row_short type pmos w 1 l 0.30 dummy_l 0.30 well 0.31 pattern AB \
+        nets {A {d IN g IN s VDD} B {d OUT g IN s VDD}}]
+    dict get $row pattern
+} -result DABD
+
+test mos_row-source-drain-source "a pair of one device reads source, drain, source with a dummy on the source at each end" -body {
+    set row [aitbias::mos_row name row_pair type nmos w 1 l 1 pattern AA nets $ab]
+    list [dict get $row pattern] [drawn $row]
+} -result {DAAD {DVSS/VSS/VSS AVSS/IN/IN AIN/VSS/IN DVSS/VSS/VSS}}
+
+test mos_row-break "a lone reference between output fingers gets one break with a dummy each side" -body {
     set row [aitbias::mos_row name row_break type nmos w 1 l 1 pattern BBABB nets $ab]
-    set breaks 0
-    set fingers [dict get $row fingers]
-    foreach left [lrange $fingers 0 end-1] right [lrange $fingers 1 end] {
-        incr breaks [expr {[dict get $left right] ne [dict get $right left]}]
+    set islands [split [dict get $row pattern] |]
+    set ends 1
+    foreach island $islands {
+        set ends [expr {$ends && [string index $island 0] eq "D" && [string index $island end] eq "D"}]
     }
-    list $breaks [file exists [file join $aitbias::outdir row_break.mag]]
-} -result {1 1}
+    list [llength $islands] $ends [file exists [file join $aitbias::outdir row_break.mag]]
+} -result {2 1 1}
 
-test mos_row-tracks "strip nets below, gate nets above with the end dummy on OUT, on the 5 nm grid" -body {
+test mos_row-forced-break "a break in the pattern splits one device into two islands" -body {
+    dict get [aitbias::mos_row name row_forced type nmos w 1 l 1 pattern AA|AA nets $ab] pattern
+} -result {DAAD|DAAD}
+
+test mos_row-dummy-split "a dummy between strips of two nets takes the first and the second gets one of its own" -body {
+    set row [aitbias::mos_row name row_split type nmos w 1 l 1 pattern ADB \
+        nets {A {d X g G s Y} B {d P g G s Q}}]
+    dict get $row pattern
+} -result {DAD|DBD}
+
+test mos_row-end-dummies "DUMMIES sets the dummies at the row ends, one stands at each inner break" -body {
+    dict get [aitbias::mos_row name row_ends type nmos w 1 l 1 pattern AA|AA dummies 3 nets $ab] pattern
+} -result {DDDAAD|DAADDD}
+
+test mos_row-dummy-ties "dummy gates take no track; only the devices' gate nets do" -body {
     set row [aitbias::mos_row name row_tracks type pmos w 2 l 0.5 pattern DABD nets {A {d IN g IN s VDD} B {d OUT g IN s VDD}}]
     set result {}
     foreach track [dict get $row tracks] {
@@ -179,30 +217,107 @@ test mos_row-tracks "strip nets below, gate nets above with the end dummy on OUT
             [expr {abs($y / 0.005 - round($y / 0.005)) < 1e-6}]
     }
     set result
-} -result {IN below 1 VDD below 1 OUT below 1 IN above 1 OUT above 1}
+} -result {IN below 1 VDD below 1 OUT below 1 IN above 1}
+
+test mos_row-dummy-between "a dummy with devices on both sides takes a track" -body {
+    set row [aitbias::mos_row name row_between type nmos w 1 l 1 pattern AADAA nets $ab]
+    set nets {}
+    foreach track [dict get $row tracks] {
+        if {[dict get $track side] eq "above"} {
+            lappend nets [dict get $track net]
+        }
+    }
+    set nets
+} -result {IN VSS}
+
+# The hand figure of row DAABD at w = 1, l = 1: fingers stand 1.38 um apart
+# from 0.34 um inside the island, which ends at 7.20 um. A1 has SA 1.72 and SB
+# 4.48, A2 3.10 and 3.10, B 4.48 and 1.72, so S(A) = (0.65125 + 0.55556) / 2
+# and S(B) = 1/2.22 + 1/4.98. Centroids are 0.20 um in from the cell edge.
+test mos_row-stress-hand "stress figure and centroid against the hand figures" -body {
+    set row [aitbias::mos_row name row_hand type nmos w 1 l 1 pattern AAB nets $ab]
+    set devices [dict get $row devices]
+    list [dict get $row pattern] \
+        [format %.4f [expr {(1 / 2.22 + 1 / 4.98 + 2 / 3.60) / 2}]] [dict get $devices A stress] \
+        [format %.4f [expr {1 / 2.22 + 1 / 4.98}]] [dict get $devices B stress] \
+        [dict get $devices A centroid] [dict get $devices B centroid]
+} -result {DAABD 0.6034 0.6034 0.6513 0.6513 3.1100 5.1800}
+
+test mos_row-source-sides "one finger has its source on one side, a source-drain-source pair on both" -body {
+    set row [aitbias::mos_row name row_sides type nmos w 1 l 1 pattern AAB nets $ab]
+    set result {}
+    dict for {letter device} [dict get $row devices] {
+        lappend result $letter [dict get $device source_left] [dict get $device source_right]
+    }
+    set result
+} -result {A 1 1 B 1 0}
+
+test mos_row-well "a PMOS row keeps its well margin beyond the outer real gates and the channel, equal on both sides" -body {
+    set row [aitbias::mos_row name row_well type pmos w 1 l 1 pattern AAB nets {A {d IN g IN s VDD} B {d OUT g IN s VDD}}]
+    lassign [dict get $row well] wx1 wy1 wx2 wy2
+    lassign [dict get $row active] ax1 ay1 ax2 ay2
+    set first [expr {$ax1 + 0.34 + 1.38}]
+    set last [expr {$ax1 + 0.34 + 3 * 1.38 + 1.0}]
+    list [format %.3f [expr {$first - $wx1}]] [format %.3f [expr {$wx2 - $last}]] \
+        [format %.3f [expr {$ay1 - $wy1}]] [format %.3f [expr {$wy2 - $ay2}]]
+} -result {3.000 3.000 3.000 3.000}
 
 # MIRROR ORDER
-test mirror-spread-1-4 "1:4 spreads the reference into the middle" -body {
-    aitbias::spread_units {1 4} 1
-} -result BBABB
-
-test mirror-spread-1-1-2 "1:1:2 is interdigitated" -body {
-    aitbias::spread_units {1 1 2} 1
-} -result CABC
-
-test mirror-spread-units "two fingers a unit keep the drains paired" -body {
-    aitbias::spread_units {1 4} 2
+test mirror-order-1-4 "1:4 in pairs mirrored about the centre puts the reference's pair there" -body {
+    aitbias::centroid_order mirror {1 4} 2 1.0 3 {A B}
 } -result BBBBAABBBB
 
-test mirror-cascode-nets "a cascoded mirror joins every net to one terminal list" -body {
-    set mirror [aitbias::mirror name casc type nmos w 1 l 1 ratio {1 1 2} cascode_l 0.5]
-    lsort [dict get $mirror nets]
-} -result {IN OUT1 OUT2 VCAS VSS XA XB XC}
+test mirror-order-centroid "tied entries of 1:1:2 share the row centre with C" -body {
+    set mirror [aitbias::mirror name tied type nmos w 1 l 1 ratio {1 1 2} units 4 dummies 3]
+    set row [lindex [dict get $mirror rows] 0]
+    set result [list [dict get $row centroid_spread] [expr {[dict get $row stress_spread] <= 0.05}]]
+    foreach letter [lsort [dict keys [dict get $row devices]]] {
+        set device [dict get $row devices $letter]
+        lappend result $letter [dict get $device fingers] [dict get $device source_left] [dict get $device source_right]
+    }
+    set result
+} -result {0.0000 1 A 4 2 2 B 4 2 2 C 8 4 4}
 
-test guard_ring-outline "a PMOS ring sits in NWell on VDD" -body {
+test mirror-order-one-odd "one device with an odd unit takes the centre" -body {
+    dict get [aitbias::mirror name one_odd type nmos w 1 l 2 ratio {2 1 2} dummies 3] order
+} -result {AACCBBCCAA}
+
+test mirror-stress-inside "1:4 at l = 1.265 lies just inside the stress limit" -body {
+    set mirror [aitbias::mirror name inside type nmos w 1 l 1.265 ratio {1 4}]
+    dict get [lindex [dict get $mirror rows] 0] stress_spread
+} -result 0.0499
+
+test mirror-cascode-nets "a cascoded mirror joins every net to one terminal list" -body {
+    set mirror [aitbias::mirror name casc type nmos w 1 l 1 ratio {1 1 2} units 4 dummies 3 cascode_l 0.5]
+    list [lsort [dict get $mirror nets]] [dict get [lindex [dict get $mirror rows] 1] stress_spread]
+} -result {{IN OUT1 OUT2 VCAS VSS XA XB XC} 0.0000}
+
+# The refusal itself, on figures placed just inside and just past each limit
+proc judged {a b key} {
+    set row [dict create pitch 1.000 devices [dict create \
+        A [dict create stress 0.1 centroid 5.0] B [dict create stress 0.1 centroid 5.0]]]
+    dict set row devices A $key $a
+    dict set row devices B $key $b
+    aitbias::check_row mirror $row row
+}
+foreach {id key a b expected} {
+    1 stress   0.1000 0.1499 {}
+    2 stress   0.1000 0.1501 {row: mean stress figure of B is 0.1501 and of A 0.1000 1/um, 0.0501 apart, over 0.05 1/um (more end dummies bring them closer)}
+    3 stress   0.1501 0.1000 {row: mean stress figure of A is 0.1501 and of B 0.1000 1/um, 0.0501 apart, over 0.05 1/um (more end dummies bring them closer)}
+    4 centroid 5.0000 5.2499 {}
+    5 centroid 5.0000 5.2501 {row: centroid of B lies at 5.2501 um and of A at 5.0000 um, 0.2501 um apart, over a quarter of the 1.000 um finger pitch}
+    6 centroid 5.2501 5.0000 {row: centroid of A lies at 5.2501 um and of B at 5.0000 um, 0.2501 um apart, over a quarter of the 1.000 um finger pitch}
+    7 centroid 5.2499 5.0000 {}
+} {
+    test mirror-limit-$id "mirror judges $key $a against $b" -body {
+        judged $a $b $key
+    } -result $expected
+}
+
+test guard_ring-outline "a PMOS ring sits in NWell on VDD, 2 um from its box by default" -body {
     set ring [aitbias::guard_ring name ring_p type pmos box {0 0 2 2}]
     list [dict get $ring net] [dict get $ring inner] [dict get $ring outer] [dict get $ring outline]
-} -result {VDD {-0.500 -0.500 2.500 2.500} {-0.860 -0.860 2.860 2.860} {-1.100 -1.100 3.100 3.100}}
+} -result {VDD {-2.000 -2.000 4.000 4.000} {-2.360 -2.360 4.360 4.360} {-2.600 -2.600 4.600 4.600}}
 
 # RESISTOR STRINGS
 proc on_grid {points} {

@@ -2,9 +2,9 @@
 .subckt loop1 VDD VSS I1 NG
 
 * PMOS MIRROR: DIODE, LOOP SIDE, COPY OF I1
-XM4 PG PG VDD VDD sg13_lv_pmos w=8u l=2u ng=2
-XM3 NG PG VDD VDD sg13_lv_pmos w=8u l=2u ng=2
-XM5 I1 PG VDD VDD sg13_lv_pmos w=8u l=2u ng=2
+XM4 PG PG VDD VDD sg13_lv_pmos w=8u l=2u ng=4
+XM3 NG PG VDD VDD sg13_lv_pmos w=8u l=2u ng=4
+XM5 I1 PG VDD VDD sg13_lv_pmos w=8u l=2u ng=4
 
 * NMOS PAIR, K1 = 8
 XM1 NG NG VSS VSS sg13_lv_nmos w=4u l=2u ng=1

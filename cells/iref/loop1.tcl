@@ -94,22 +94,16 @@ namespace eval iref {
 
     # ROUTING
 
-    # Two via stacks at (x, y) and one cut pitch away towards DIRECTION
-    # (+x, -x, +y, -y), with their pads joined on every metal
+    # Two cuts a level from (x, y) to one cut pitch away towards DIRECTION
+    # (+x, -x, +y, -y)
     proc pair {x y from to direction} {
         variable cut_pitch
-        variable pad
-        set step [expr {[string index $direction 0] eq "-" ? -$cut_pitch : $cut_pitch}]
-        if {[string index $direction 1] eq "x"} {
-            set second [list [snap [expr {$x + $step}]] $y]
+        set step [expr {[string index $direction 0] eq "-" ? -$cut_pitch / 2 : $cut_pitch / 2}]
+        set axis [string index $direction 1]
+        if {$axis eq "x"} {
+            aitbias::route::via [snap [expr {$x + $step}]] $y $from $to x
         } else {
-            set second [list $x [snap [expr {$y + $step}]]]
-        }
-        aitbias::route::via $x $y $from $to
-        aitbias::route::via {*}$second $from $to
-        set metals $aitbias::route::metals
-        foreach level [lrange $metals [lsearch $metals $from] [lsearch $metals $to]] {
-            aitbias::route::strap $level $pad [list [list $x $y] $second]
+            aitbias::route::via $x [snap [expr {$y + $step}]] $from $to y
         }
     }
 
@@ -134,19 +128,22 @@ namespace eval iref {
         # DEVICES
         set w 4.0
         set l 2.0
-        set mirror [mirror name loop1_mirror type pmos w $w l $l ratio {1 1 1} units 2 \
-            order ACCBBA in PG outs {NG I1}]
-        set outer [mos_row name loop1_pair_outer type nmos w $w l $l pattern DBBBD \
+        set mirror [mirror name loop1_mirror type pmos w [expr {$w / 2}] l $l ratio {1 1 1} units 4 dummies 3 \
+            in PG outs {NG I1}]
+        set outer [mos_row name loop1_pair_outer type nmos w $w l $l pattern BBBB \
             nets {B {d PG g NG s S2}}]
-        set centre [mos_row name loop1_pair_centre type nmos w $w l $l pattern DBABD \
-            nets {A {d NG g NG s VSS} B {d PG g NG s S2}}]
-        set detector [mos_row name loop1_ms1 type pmos w 1 l 10 pattern A \
+        set centre [mos_row name loop1_pair_centre type nmos w $w l $l pattern A \
+            nets {A {d NG g NG s VSS}}]
+
+        # The start-up devices match nothing, so their end dummies are short
+        set short 0.5
+        set detector [mos_row name loop1_ms1 type pmos w 1 l 10 pattern A dummy_l $short \
             nets {A {d DET g PG s VDD}}]
-        set pulldown [mos_row name loop1_ms2 type nmos w 0.3 l 12 pattern A \
+        set pulldown [mos_row name loop1_ms2 type nmos w 0.3 l 12 pattern A dummy_l $short \
             nets {A {d DET g NG s VSS}}]
-        set injector [mos_row name loop1_ms3 type pmos w 0.3 l 10 pattern A \
+        set injector [mos_row name loop1_ms3 type pmos w 0.3 l 10 pattern A dummy_l $short \
             nets {A {d NG g DET s VDD}}]
-        set hold [mos_row name loop1_mc type nmos w 1 l 2 pattern A \
+        set hold [mos_row name loop1_mc type nmos w 1 l 2 pattern A dummy_l $short \
             nets {A {d VSS g DET s VSS}}]
         # The string will not take VSS for an end as well as for its
         # dummies, so the low end is named apart and joined to VSS here
@@ -162,26 +159,61 @@ namespace eval iref {
         set string_at [spot $string 270 [snap [expr {$inner + $string_inset}]] \
             [snap [expr {$inner + $string_inset}]]]
         set pulldown_at [spot $pulldown 0 [snap [expr {[right $string_at] + $gap}]] $inner]
-        set hold_at [spot $hold 0 [dict get $pulldown_at x] [snap [expr {[top $pulldown_at] + $gap}]]]
+        set hold_at [spot $hold 0 [snap [expr {[right $pulldown_at] - [dict get $hold width]}]] \
+            [snap [expr {[top $pulldown_at] + $gap}]]]
 
         set pair_bottom [snap [expr {max([top $string_at], [top $hold_at]) + $gap}]]
         set offset [expr {([dict get $centre width] - [dict get $outer width]) / 2.0}]
-        set left_at [spot $outer 90v $inner [snap [expr {$pair_bottom + $offset}]]]
-        set centre_at [spot $centre 90v [snap [expr {[right $left_at] + $gap}]] $pair_bottom]
+        set outer_y [snap [expr {$pair_bottom + max($offset, 0)}]]
+        set centre_y [snap [expr {$pair_bottom + max(-$offset, 0)}]]
+        set left_at [spot $outer 90v $inner $outer_y]
 
         # The right column is the left one mirrored, and stands where the
         # channels of both lie symmetric about M1's, so the centroid of M2 in x
-        # falls on M1 although the centre column carries more tracks on its left
-        set channel [expr {[lindex [dict get $centre active] 1] + [rule Gat.c] + $w / 2}]
+        # falls on M1. The centre column moves right until the right one fits.
+        set channel [expr {[lindex [dict get $centre active] 1] + $w / 2}]
+        set centre_x [snap [expr {max([right $left_at] + $gap, $inner + [dict get $outer height] \
+            + [dict get $centre height] + $gap - 2 * $channel)}]]
+        set centre_at [spot $centre 90v $centre_x $centre_y]
         set m1_x [expr {[dict get $centre_at x] + $channel}]
         set right_x [snap [expr {2 * $m1_x - [dict get $left_at x] - [dict get $outer height]}]]
-        if {$right_x < [right $centre_at] + $gap} {
+        if {$right_x < [right $centre_at] + $gap - 1e-6} {
             error "iref::loop1: no room for the right column of the pair"
         }
-        set right_at [spot $outer 270 $right_x [snap [expr {$pair_bottom + $offset}]]]
+        set right_at [spot $outer 270 $right_x $outer_y]
+
+        set columns {}
+        foreach placement [list $left_at $centre_at $right_at] device [list $outer $centre $outer] {
+            lappend columns {*}[lines $device $placement]
+        }
+
+        # PG leaves the pair on Metal3 from the PG line farthest from every NG
+        # line, since NG climbs on Metal3 too
+        set pg_x ""
+        set best 0
+        foreach line $columns {
+            lassign $line net x
+            if {$net ne "PG"} {
+                continue
+            }
+            set nearest 1e9
+            foreach other $columns {
+                if {[lindex $other 0] eq "NG"} {
+                    set nearest [expr {min($nearest, abs([lindex $other 1] - $x))}]
+                }
+            }
+            if {$nearest > $best} {
+                set best $nearest
+                set pg_x $x
+            }
+        }
+        if {$best < $wide / 2 + $track / 2 + 0.21} {
+            error "iref::loop1: the PG riser has no room between the NG lines"
+        }
 
         set nbox [list $inner $inner \
-            [snap [expr {max([right $right_at], [right $pulldown_at], [right $hold_at])}]] [top $centre_at]]
+            [snap [expr {max([right $right_at], [right $pulldown_at], [right $hold_at])}]] \
+            [snap [expr {max([top $left_at], [top $centre_at], [top $right_at])}]]]
         set pring [guard_ring name loop1_pring type nmos box $nbox width $ring_width \
             clearance $clearance]
         lassign [dict get $pring outline] px1 py1 px2 py2
@@ -195,7 +227,8 @@ namespace eval iref {
         set mirror_at [spot $mirror 0 $pleft $pbottom]
         set startup_y [snap [expr {[top $mirror_at] + $gap}]]
         set injector_at [spot $injector 0 $pleft $startup_y]
-        set detector_at [spot $detector 0 [snap [expr {[right $injector_at] + $gap}]] $startup_y]
+        set detector_at [spot $detector 0 [snap [expr {max([right $injector_at], $pcx2 + $pad / 2) + $gap}]] \
+            $startup_y]
 
         set pbox [list $pleft $pbottom \
             [snap [expr {max([right $mirror_at], [right $detector_at])}]] [top $detector_at]]
@@ -212,10 +245,6 @@ namespace eval iref {
         place loop1_nring 0 0
 
         # PAIR TRACKS
-        set columns {}
-        foreach placement [list $left_at $centre_at $right_at] device [list $outer $centre $outer] {
-            lappend columns {*}[lines $device $placement]
-        }
         set column_top [expr {min([top $left_at], [top $right_at])}]
         set column_bottom [expr {max([dict get $left_at y], [dict get $right_at y])}]
         set pg_y [snap [expr {$column_top - $pitch}]]
@@ -251,19 +280,32 @@ namespace eval iref {
             [list [snap [expr {[lindex $xs end] - $inset}]] $s2_y]
         wire metal2 $track [list $s2x $s2y] [list $s2x $s2_y]
 
-        # NG tracks straight up into the mirror's NG track, the last one
-        # also down onto the pull-down's gate
+        # NG tracks up into the mirror's NG track, the last one also down onto
+        # the pull-down's gate. They climb on Metal3 past the mirror's lower
+        # tracks, from just under the mirror.
         set mirror_ng [track_y $mirror $mirror_at NG]
+        set hop [snap [expr {[dict get $mirror_at y] - 0.20}]]
         set ng_xs {}
         foreach line $columns {
             lassign $line net x y1 - y2
             if {$net eq "NG"} {
-                wire metal2 $track [list $x $y2] [list $x $mirror_ng]
+                wire metal2 $track [list $x $y2] [list $x $hop]
                 lappend ng_xs $x
             }
         }
-        set ng_last [lindex [lsort -real $ng_xs] end]
-        if {$ng_last < [right $hold_at] + $gap + $track} {
+        set ng_xs [lsort -real $ng_xs]
+        wire metal2 $track [list [lindex $ng_xs 0] $hop] [list [lindex $ng_xs end] $hop]
+        set riser [lindex $ng_xs 0]
+        foreach x $ng_xs {
+            if {abs($x - $pg_x) > abs($riser - $pg_x)} {
+                set riser $x
+            }
+        }
+        wire metal3 $track [list $riser $hop] [list $riser $mirror_ng]
+        aitbias::route::via $riser $hop metal2 metal3 x
+        aitbias::route::via $riser $mirror_ng metal2 metal3 x
+        set ng_last [lindex $ng_xs end]
+        if {$ng_last > [dict get $hold_at x] - $gap - $track && $ng_last < [right $hold_at] + $gap + $track} {
             error "iref::loop1: NG on its way to the pull-down would cross the hold capacitor"
         }
         set pulldown_ng [track_y $pulldown $pulldown_at NG]
@@ -281,20 +323,30 @@ namespace eval iref {
             lassign $line net x y1 - y2
             if {$net eq "VSS"} {
                 wire metal2 $track [list $x $y2] [list $x $ring_top]
-                pair $x $ring_top metal1 metal2 +x
+                set direction +x
+                foreach other $columns {
+                    set offset [expr {[lindex $other 1] - $x}]
+                    if {[lindex $other 0] ne "VSS" && $offset > 0 && $offset < 1.0} {
+                        set direction -x
+                    }
+                }
+                pair $x $ring_top metal1 metal2 $direction
             }
         }
 
         # MIRROR
         # PG rises on Metal3 from the trunk through both PG tracks of the
-        # mirror to the gate of MS1
-        set pg_x [snap [expr {([dict get $detector_at x] + [dict get $mirror_at x] \
-            + [dict get $mirror width]) / 2.0}]]
-        set detector_pg [track_y $detector $detector_at PG]
-        wire metal3 $wide [list $pg_x $pg_y] [list $pg_x $detector_pg]
-        foreach y [list [track_y $mirror $mirror_at PG below] [track_y $mirror $mirror_at PG above] \
-            $detector_pg] {
+        # mirror, and again from the upper one to the gate of MS1
+        set mirror_pg [track_y $mirror $mirror_at PG above]
+        wire metal3 $wide [list $pg_x $pg_y] [list $pg_x $mirror_pg]
+        foreach y [list [track_y $mirror $mirror_at PG below] $mirror_pg] {
             pair [snap [expr {$pg_x - $cut_pitch / 2}]] $y metal2 metal3 +x
+        }
+        set detector_pg [track_y $detector $detector_at PG]
+        set detector_x [snap [expr {[dict get $detector_at x] + [dict get $detector width] / 2.0}]]
+        wire metal3 $track [list $detector_x $mirror_pg] [list $detector_x $detector_pg]
+        foreach y [list $mirror_pg $detector_pg] {
+            aitbias::route::via $detector_x $y metal2 metal3 x
         }
 
         # Rails and outputs to the left edge, VDD onto both sides of the ring
@@ -305,8 +357,8 @@ namespace eval iref {
             wire metal2 $track [list $edge $y] [list [dict get $mirror_at x] $y]
         }
         wire metal2 $track [list [dict get $mirror_at x] $mirror_vdd] [list $ncx2 $mirror_vdd]
-        pair $ncx1 $mirror_vdd metal1 metal2 +x
-        pair $ncx2 $mirror_vdd metal1 metal2 -x
+        aitbias::route::via $ncx1 $mirror_vdd metal1 metal2 x
+        aitbias::route::via $ncx2 $mirror_vdd metal1 metal2 x
 
         # START-UP
         # NG on Metal3 from the mirror up to the drain of MS3
@@ -320,18 +372,20 @@ namespace eval iref {
         # Sources of MS1 and MS3 onto the ring
         set startup_vdd [track_y $injector $injector_at VDD]
         wire metal2 $track [list $ncx1 $startup_vdd] [list $ncx2 $startup_vdd]
-        pair $ncx1 $startup_vdd metal1 metal2 +x
-        pair $ncx2 $startup_vdd metal1 metal2 -x
+        aitbias::route::via $ncx1 $startup_vdd metal1 metal2 x
+        aitbias::route::via $ncx2 $startup_vdd metal1 metal2 x
 
         # DET down the right side of the block on Metal3, over the substrate ring
         set det_x $pcx2
         set det_ys {}
         foreach device [list $injector $detector $pulldown] placement [list $injector_at $detector_at $pulldown_at] {
             set y [track_y $device $placement DET]
-            wire metal2 $track [list [right $placement] $y] [list $det_x $y]
+            set from [expr {[dict get $placement x] > $det_x ? [dict get $placement x] : [right $placement]}]
+            wire metal2 $track [list $from $y] [list $det_x $y]
             lappend det_ys $y
         }
-        wire metal3 $track [list $det_x [lindex $det_ys 2]] [list $det_x [lindex $det_ys 0]]
+        set det_ys [lsort -real $det_ys]
+        wire metal3 $track [list $det_x [lindex $det_ys 0]] [list $det_x [lindex $det_ys end]]
 
         # Hold capacitor: DET over the NG riser on Metal3, its channel's
         # strips down to the pull-down's source on Metal3

@@ -42,9 +42,9 @@ def loop(m1_w, m1_l, k, units, p_w, p_l, injector_l=10, pulldown_l=12, hold=None
         node = following
     return "\n".join([
         ".subckt loop VDD VSS I1 NG",
-        f"XM4 PG PG VDD VDD sg13_lv_pmos w={p_w}u l={p_l}u ng=2",
-        f"XM3 NG PG VDD VDD sg13_lv_pmos w={p_w}u l={p_l}u ng=2",
-        f"XM5 I1 PG VDD VDD sg13_lv_pmos w={p_w}u l={p_l}u ng=2",
+        f"XM4 PG PG VDD VDD sg13_lv_pmos w={p_w}u l={p_l}u ng=4",
+        f"XM3 NG PG VDD VDD sg13_lv_pmos w={p_w}u l={p_l}u ng=4",
+        f"XM5 I1 PG VDD VDD sg13_lv_pmos w={p_w}u l={p_l}u ng=4",
         f"XM1 NG NG VSS VSS sg13_lv_nmos w={m1_w}u l={m1_l}u ng=1",
         f"XM2 PG NG S2 VSS sg13_lv_nmos w={m1_w * k}u l={m1_l}u ng={k}",
         *resistors,

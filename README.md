@@ -8,10 +8,10 @@ The library is proved on a MOS-only self-biased current reference (`iref`), whic
 
 | Generator | Draws | Status |
 |---|---|---|
-| `aitbias::mos_row` | a row of gate fingers with shared diffusion, one device letter a finger (`DABBBBD`); dummies are tied to the net of the strip they share, and a diffusion break is put in where neighbours cannot share a strip | built |
-| `aitbias::mirror` | a current mirror from a ratio list (`{1 4}`, `{1 1 2}`), interdigitated, with end dummies and an optional cascode row | built |
-| `aitbias::guard_ring` | a closed p+ ring on VSS around NMOS, or an n+ ring in NWell on VDD around PMOS | built |
-| `aitbias::route` | straps, via stacks and pin labels on Metal2 | built |
+| `aitbias::mos_row` | a row of gate fingers with shared diffusion, one device letter a finger (`AABB`, or `AA\|BB` for a break asked for); a break goes in where neighbours cannot share a strip, with a dummy on each side, and every island gets dummies at both ends, tied to their strip. Returns each device's mean stress figure, centroid and source sides; a PMOS row keeps 3 um of NWell beyond its gates | built |
+| `aitbias::mirror` | a current mirror from a ratio list (`{1 4}`, `{1 1 2}`) in common centroid, two fingers a unit (source, drain, source), two end dummies, an optional cascode row; refuses a row whose devices differ by more than 0.05 1/um in stress figure or a quarter pitch in centroid | built |
+| `aitbias::guard_ring` | a closed p+ ring on VSS around NMOS, or an n+ ring in NWell on VDD around PMOS, 2 um from its box unless told | built |
+| `aitbias::route` | straps, via stacks of two cuts a level, and pin labels on Metal2 | built |
 | `aitbias::resistor_string` | equal rppd units in series, side by side, with end dummies tied to one net, Metal1 links alternately at top and bottom, and taps between units | built |
 | `aitbias::diffpair`, `aitbias::cap_array` | common-centroid pairs, cap_cmim arrays | not built yet |
 
@@ -20,12 +20,14 @@ Rules come from `lib/rules.tcl`, one entry a rule with its section of the SG13G2
     % aitbias::mirror name m type nmos w 0.1 l 1 ratio {1 4}
     aitbias::mirror: w = 0.1 is under 0.15 um (Act.a, SG13G2 Layout Rules section 5.5 Activ)
 
-A mirror in its ring, as in `cells/primitives/mirrors.tcl`:
+A mirror in its ring, as in `cells/primitives/mirrors.tcl`, which also
+widens the clearance where the mirror's Metal1 or NWell needs it:
 
     package require aitbias
-    set core [aitbias::mirror name m14 type nmos w 1.0 l 1.0 ratio {1 4} order ABBBB]
-    set ring [aitbias::guard_ring name m14_ring type nmos \
-        box [list 0 0 [dict get $core width] [dict get $core height]]]
+    set core [aitbias::mirror name m14 type nmos w 1.0 l 1.0 ratio {1 4} dummies 3]
+    set ring [aitbias::guard_ring name m14_ring type nmos box [dict get $core active]]
+
+Every strip, gate and jumper lands on its track with two cuts, so a gate must be at least 0.3 um long.
 
 Magic writes rppd without the EXTBlock layer (111/0), so its GDS goes to `build/gds/raw/` and `lib/extblock.py` adds EXTBlock over every rppd on the way to `build/gds/`, which is what sign-off and the own checks read.
 
