@@ -17,7 +17,7 @@ NGSPICE = PDK=ihp-sg13g2 ngspice -b
 # reference block is still being built
 CONFIGS = primitives:PASS iref:OPEN
 
-.PHONY: all test unit check-rings signoff pending study clean
+.PHONY: all test unit check-rings signoff pending study bench-checks clean
 
 all: $(PRIMITIVES:%=build/gds/%.gds) $(IREF_CELLS:%=build/gds/%.gds)
 
@@ -87,6 +87,10 @@ study: | build
 	$(PYTHON_EXE) bench/iref/study/loop1.py startup
 	$(PYTHON_EXE) bench/iref/study/loop1.py hold
 	$(PYTHON_EXE) bench/iref/study/loop1.py headroom
+
+# Cost of the own checks on large arrays; a measurement, not a test
+bench-checks:
+	$(PYTHON_EXE) bench/checks/guard_rings_cost.py
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 import argparse
 import os
 import sys
+from collections import defaultdict
 
 import klayout.db as db
 
@@ -10,13 +11,25 @@ import gds_file  # noqa: E402
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
-METAL1 = (8, 0)
 PSD = (14, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
 NWELL = (31, 0)
-METAL1_LABELS = [(8, 25), (8, 2)]
-METAL2_LABELS = [(10, 25), (10, 2)]
+NBULAY = (32, 0)
+
+# Conductors from Metal1 up, each with the cut below it, and the text
+# layers of each metal: label (25) and pin (2)
+METALS = [
+    ("Metal1", (8, 0), CONT),
+    ("Metal2", (10, 0), (19, 0)),
+    ("Metal3", (30, 0), (29, 0)),
+    ("Metal4", (50, 0), (49, 0)),
+    ("Metal5", (67, 0), (66, 0)),
+    ("TopMetal1", (126, 0), (125, 0)),
+    ("TopMetal2", (134, 0), (133, 0)),
+]
+TEXT_DATATYPES = (25, 2)
+
+ACTIV_WIDTH = 0.15  # Act.a, SG13G2 Layout Rules section 5.5
+GRID = 10.0         # um, buckets of the spatial lookups
 
 
 def load_top(path, cell_name):
@@ -30,6 +43,13 @@ def flat_region(layout, top, layer):
     if index is None:
         return db.Region()
     return db.Region(top.begin_shapes_rec(index))
+
+
+def coherent(region):
+    """Merged so that shapes touching only at a corner stay apart"""
+    region = region.dup()
+    region.min_coherence = True
+    return region.merged()
 
 
 # CONNECTIVITY
@@ -46,38 +66,37 @@ def extract_nets(layout, top):
             return l2n.make_text_layer(index, name)
         return l2n.make_layer(index, name)
 
-    activ = layer(ACTIV)
-    psd = layer(PSD)
-    cont = layer(CONT)
-    metal1 = layer(METAL1)
-    via1 = layer(VIA1)
-    metal2 = layer(METAL2)
-
     # p+ and n+ Activ are separate conductors, joined only through contacts.
     # The channel under GatPoly is cut out, so a transistor's source and
     # drain stay apart from the ring's net.
+    activ = layer(ACTIV)
+    psd = layer(PSD)
     poly = layer(GATPOLY)
-    ptap = (activ & psd) - poly
-    ntap = (activ - psd) - poly
-    l2n.register(ptap, "ptap")
-    l2n.register(ntap, "ntap")
+    pdiff = (activ & psd) - poly
+    ndiff = (activ - psd) - poly
+    l2n.register(pdiff, "pdiff")
+    l2n.register(ndiff, "ndiff")
+    l2n.connect(pdiff)
+    l2n.connect(ndiff)
 
-    for conductor in (ptap, ntap, metal1, metal2):
-        l2n.connect(conductor)
-    for via in (cont, via1):
-        l2n.connect(via)
-    l2n.connect(ptap, cont)
-    l2n.connect(ntap, cont)
-    l2n.connect(cont, metal1)
-    l2n.connect(metal1, via1)
-    l2n.connect(via1, metal2)
-    for spec in METAL1_LABELS:
-        l2n.connect(metal1, layer(spec, text=True))
-    for spec in METAL2_LABELS:
-        l2n.connect(metal2, layer(spec, text=True))
+    below = None
+    for name, metal_spec, cut_spec in METALS:
+        metal = layer(metal_spec)
+        cut = layer(cut_spec)
+        l2n.connect(metal)
+        l2n.connect(cut)
+        if below is None:
+            l2n.connect(pdiff, cut)
+            l2n.connect(ndiff, cut)
+        else:
+            l2n.connect(below, cut)
+        l2n.connect(cut, metal)
+        for datatype in TEXT_DATATYPES:
+            l2n.connect(metal, layer((metal_spec[0], datatype), text=True))
+        below = metal
 
     l2n.extract_netlist()
-    return l2n, {"p+": ptap, "n+": ntap}
+    return l2n, {"p+": pdiff, "n+": ndiff}
 
 
 def inner_point(polygon):
@@ -95,17 +114,45 @@ def net_labels(l2n, conductor, polygon):
     return sorted({name for name in net.name.split(",") if name})
 
 
+# SPATIAL LOOKUP
+
+class Buckets:
+    """Boxes filed by the grid squares they cover, so that a lookup near a
+    point reads only its own square"""
+
+    def __init__(self, step):
+        self.step = step
+        self.squares = defaultdict(list)
+
+    def add(self, box, item):
+        for column in range(box.left // self.step, box.right // self.step + 1):
+            for row in range(box.bottom // self.step, box.top // self.step + 1):
+                self.squares[(column, row)].append((box, item))
+
+    def near(self, point):
+        square = (point.x // self.step, point.y // self.step)
+        return [item for box, item in self.squares.get(square, []) if box.contains(point)]
+
+
+def containing(buckets, polygon, point):
+    """The item whose polygon holds POLYGON, looked up at POINT inside it"""
+    region = db.Region(polygon)
+    for item in buckets.near(point):
+        if not region.inside(db.Region(item[0])).is_empty():
+            return item
+    return None
+
+
+def index_polygons(region, step):
+    buckets = Buckets(step)
+    for number, polygon in enumerate(region.each()):
+        buckets.add(polygon.bbox(), (polygon, number))
+    return buckets
+
+
 # RINGS
 
-def find_rings(layout, top, l2n, conductors):
-    activ = flat_region(layout, top, ACTIV)
-    psd = flat_region(layout, top, PSD)
-    nwell = flat_region(layout, top, NWELL)
-    shapes = {
-        "p+": ((activ & psd) - nwell).merged(),
-        "n+": ((activ - psd) & nwell).merged(),
-    }
-
+def find_rings(l2n, conductors, shapes):
     rings = []
     for kind, region in shapes.items():
         for polygon in region.each():
@@ -121,63 +168,101 @@ def find_rings(layout, top, l2n, conductors):
     return rings
 
 
-def hole_holding(ring, gate):
-    for hole in ring["holes"]:
-        if not gate.bbox().inside(hole.bbox()):
-            continue
-        if not db.Region(gate).inside(db.Region(hole)).is_empty():
-            return hole
-    return None
-
-
-def clearance(activ, ring, hole, gate):
-    device = (activ - db.Region(ring["polygon"])).interacting(db.Region(gate))
-    hole_edges = list(hole.each_edge())
+def clearance(island, hole):
     return min(
-        db.EdgePair(device_edge, hole_edge).distance()
-        for polygon in device.each()
-        for device_edge in polygon.each_edge()
-        for hole_edge in hole_edges
+        db.EdgePair(island_edge, hole_edge).distance()
+        for island_edge in island.each_edge()
+        for hole_edge in hole.each_edge()
     )
 
 
 # DEVICES
 
 def judge(layout, top):
+    dbu = layout.dbu
+    step = max(1, int(round(GRID / dbu)))
     activ = flat_region(layout, top, ACTIV).merged()
-    gates = (flat_region(layout, top, GATPOLY) & activ).merged()
-    if gates.is_empty():
+    poly = flat_region(layout, top, GATPOLY)
+    psd = flat_region(layout, top, PSD)
+    nwell = flat_region(layout, top, NWELL).merged()
+    nbulay = flat_region(layout, top, NBULAY).merged()
+
+    # A gate is GatPoly over the Activ of its own kind, so poly across a tap
+    # is no device
+    channel = (poly & activ).merged()
+    gates = {
+        "nmos": (channel - psd - nwell).merged(),
+        "pmos": (channel & psd & nwell).merged(),
+    }
+    if gates["nmos"].is_empty() and gates["pmos"].is_empty():
         raise RuntimeError("no MOS device in the layout")
-    nwell = flat_region(layout, top, NWELL)
-    pmos_gates = gates.inside(nwell)
+
+    # A ring is tap Activ cut by GatPoly, with shapes that touch only at a
+    # corner kept apart and any part narrower than Act.a taken away
+    shrink = int(ACTIV_WIDTH / 2 / dbu) - 1
+    shapes = {}
+    for kind, region in (("p+", (activ & psd) - nwell), ("n+", (activ - psd) & nwell)):
+        opened = coherent(region - poly).sized(-shrink).sized(shrink)
+        shapes[kind] = coherent(opened)
 
     l2n, conductors = extract_nets(layout, top)
-    rings = find_rings(layout, top, l2n, conductors)
+    rings = find_rings(l2n, conductors, shapes)
+
+    # The body of a device and of its ring must be one: the same NWell for
+    # PMOS, and for NMOS the same p-well over nBuLay or else the substrate
+    wells = index_polygons(nwell, step)
+    extent = db.Region(top.bbox().enlarged(step, step))
+    isolated = (extent - nwell).merged().inside(nbulay)
+    pwells = index_polygons(isolated, step)
+
+    def body(device, polygon, point):
+        if device == "pmos":
+            found = containing(wells, polygon, point)
+        else:
+            found = containing(pwells, polygon, point)
+        return ("substrate",) if found is None else (device, found[1])
+
+    holes = Buckets(step)
+    for ring in rings:
+        ring["body"] = body("pmos" if ring["kind"] == "n+" else "nmos", ring["polygon"],
+                            inner_point(ring["polygon"]))
+        for hole in ring["holes"]:
+            holes.add(hole.bbox(), (ring, hole))
+
+    islands = activ
+    for region in shapes.values():
+        islands = islands - region
+    island_lookup = index_polygons(islands.merged(), step)
 
     results = []
-    for gate in gates.each():
-        is_pmos = not pmos_gates.interacting(db.Region(gate)).is_empty()
-        device = "pmos" if is_pmos else "nmos"
-        kind, net = ("n+", "VDD") if is_pmos else ("p+", "VSS")
-        centre = gate.bbox().center()
-        result = {"device": device, "kind": kind, "net": net,
-                  "at": (centre.x * layout.dbu, centre.y * layout.dbu)}
+    for device, kind, net in (("nmos", "p+", "VSS"), ("pmos", "n+", "VDD")):
+        for gate in gates[device].each():
+            centre = inner_point(gate)
+            box = gate.bbox().center()
+            result = {"device": device, "kind": kind, "net": net, "at": (box.x * dbu, box.y * dbu)}
+            own_body = body(device, gate, centre)
+            gate_region = db.Region(gate)
 
-        holding = []
-        for ring in rings:
-            if ring["kind"] != kind:
-                continue
-            hole = hole_holding(ring, gate)
-            if hole is not None:
+            holding = []
+            for ring, hole in holes.near(centre):
+                if ring["kind"] != kind or ring["body"] != own_body:
+                    continue
+                if not gate.bbox().inside(hole.bbox()):
+                    continue
+                if gate_region.inside(db.Region(hole)).is_empty():
+                    continue
                 holding.append((hole.area(), ring, hole))
 
-        correct = [entry for entry in holding if entry[1]["labels"] == [net]]
-        if correct:
-            _, ring, hole = min(correct, key=lambda entry: entry[0])
-            result["clearance"] = clearance(activ, ring, hole, gate) * layout.dbu
-        elif holding:
-            result["labels"] = min(holding, key=lambda entry: entry[0])[1]["labels"]
-        results.append(result)
+            correct = [entry for entry in holding if entry[1]["labels"] == [net]]
+            if correct:
+                _, ring, hole = min(correct, key=lambda entry: entry[0])
+                island = containing(island_lookup, gate, centre)
+                if island is None:
+                    raise RuntimeError(f"no Activ found under the gate at {gate.bbox()}")
+                result["clearance"] = clearance(island[0], hole) * dbu
+            elif holding:
+                result["labels"] = min(holding, key=lambda entry: entry[0])[1]["labels"]
+            results.append(result)
     return results
 
 

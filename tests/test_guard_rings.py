@@ -103,6 +103,46 @@ class GuardRingCheck(unittest.TestCase):
     def test_nmos_in_nplus_ring(self):
         self.assert_fails(self.run_check(layouts.nmos_nplus_ring), NMOS_MISSING)
 
+    # RINGS THAT ONLY LOOK CLOSED
+
+    def test_ring_closed_at_a_corner_point(self):
+        self.assert_fails(self.run_check(layouts.nmos_ring_corner_point), NMOS_MISSING)
+
+    def test_ring_arms_1nm_apart(self):
+        self.assert_fails(self.run_check(layouts.nmos_ring_corner_apart), NMOS_MISSING)
+
+    def test_gap_bridged_by_5nm_sliver(self):
+        self.assert_fails(self.run_check(layouts.nmos_sliver_5nm), NMOS_MISSING)
+
+    def test_gap_bridged_by_minimum_strip(self):
+        self.assert_passes(self.run_check(layouts.nmos_strip_150nm), "0.600")
+
+    def test_poly_across_left_arm(self):
+        self.assert_fails(self.run_check(layouts.nmos_poly_across_left_arm), NMOS_MISSING)
+
+    def test_poly_across_top_arm(self):
+        self.assert_fails(self.run_check(layouts.nmos_poly_across_top_arm), NMOS_MISSING)
+
+    # BODY OF DEVICE AND RING
+
+    def test_pmos_well_apart_from_ring_well(self):
+        self.assert_fails(self.run_check(layouts.pmos_separate_wells), PMOS_MISSING)
+
+    def test_nmos_in_isolated_pwell(self):
+        self.assert_fails(self.run_check(layouts.nmos_isolated_pwell), NMOS_MISSING)
+
+    def test_nmos_inside_nwell_ring_on_substrate(self):
+        self.assert_passes(self.run_check(layouts.nmos_nwell_ring_on_substrate), "1.810")
+
+    # NETS THROUGH THE UPPER METALS
+
+    def test_short_to_vdd_on_metal3(self):
+        self.assert_fails(self.run_check(layouts.nmos_ring_shorted_on_metal3),
+                          "closed p+ ring on net VDD,VSS, not VSS")
+
+    def test_label_on_metal3(self):
+        self.assert_passes(self.run_check(layouts.nmos_ring_labelled_on_metal3), "0.600")
+
     # LEAST CLEARANCE
 
     def test_close_device_first(self):

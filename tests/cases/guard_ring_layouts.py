@@ -13,6 +13,10 @@ METAL2_PORT = (10, 2)
 PSD = (14, 0)
 VIA1 = (19, 0)
 NWELL = (31, 0)
+NBULAY = (32, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_LABEL = (30, 25)
 
 RING_WIDTH = 0.3
 CONT_SIZE = 0.16
@@ -118,6 +122,19 @@ def write(layout, path):
     layout.write(str(path))
 
 
+def tie_to_metal3(cell, outer, net):
+    # Via1, Metal2 and Via2 on the bottom arm, up to a Metal3 rail below the
+    # ring that carries NET
+    ox1, oy1, ox2, oy2 = outer
+    x, y = round((ox1 + ox2) / 2, 3) - 0.6, oy1 + RING_WIDTH / 2
+    draw(cell, VIA1, grow((x, y, x, y), 0.095))
+    draw(cell, METAL2, grow((x, y, x, y), 0.2), (x - 0.2, y - 1.2, x + 0.2, y + 0.2))
+    draw(cell, VIA2, grow((x, y - 1.0, x, y - 1.0), 0.095))
+    draw(cell, METAL3, (ox1, y - 1.2, ox2, y - 0.8))
+    if net is not None:
+        cell.shapes(cell.layout().layer(*METAL3_LABEL)).insert(db.DText(net, ox1 + 0.3, y - 1.0))
+
+
 # CASES
 
 def nmos_in_ring(path, clearance=0.6, joint=None, net="VSS", port_on_metal2=False):
@@ -177,6 +194,125 @@ def nmos_ring_unlabelled(path):
 
 def nmos_ring_metal2_port(path):
     nmos_in_ring(path, port_on_metal2=True)
+
+
+def nmos_corner_ring(path, apart=0.0):
+    # The bottom-left corner square of the ring is left out, so the left arm
+    # and the bottom arm meet at one point, or stand APART um from it
+    layout, top = new_layout()
+    activ = mosfet(top, 0, 0)
+    hole = grow(activ, 0.6)
+    outer = grow(hole, RING_WIDTH)
+    ix1, iy1, ix2, iy2 = hole
+    ox1, oy1, ox2, oy2 = outer
+    draw(top, ACTIV, (ox1, iy1 + apart, ix1, oy2), (ix1, oy1, ox2, iy1),
+         (ox1, iy2, ox2, oy2), (ix2, oy1, ox2, oy2))
+    frame(top, PSD, grow(hole, -PSD_ENCLOSURE), grow(outer, PSD_ENCLOSURE))
+    frame(top, METAL1, hole, outer)
+    draw(top, CONT, (0.0, oy1 + 0.07, 0.16, oy1 + 0.23))
+    top.shapes(layout.layer(*METAL1_LABEL)).insert(db.DText("VSS", 0.0, oy1 + RING_WIDTH / 2))
+    write(layout, path)
+
+
+def nmos_ring_corner_point(path):
+    nmos_corner_ring(path)
+
+
+def nmos_ring_corner_apart(path):
+    nmos_corner_ring(path, apart=0.001)
+
+
+def nmos_bridged_gap(path, strip):
+    # A 0.5 um gap in the top arm, bridged by an Activ strip STRIP um wide
+    layout, top = new_layout()
+    activ = mosfet(top, 0, 0)
+    hole = grow(activ, 0.6)
+    ring(top, hole, "p+", "VSS", joint=0.5)
+    middle = round((hole[0] + hole[2]) / 2, 3)
+    y = hole[3] + 0.075
+    draw(top, ACTIV, (middle - 0.1, y, middle + 0.6, round(y + strip, 3)))
+    write(layout, path)
+
+
+def nmos_sliver_5nm(path):
+    nmos_bridged_gap(path, 0.005)
+
+
+def nmos_strip_150nm(path):
+    nmos_bridged_gap(path, 0.15)
+
+
+def pmos_separate_wells(path):
+    # The PMOS has its own NWell island; the n+ ring stands on a frame of
+    # NWell 0.59 um away from it
+    layout, top = new_layout()
+    activ = mosfet(top, 0, 0, pmos=True)
+    island = grow(activ, NWELL_ENCLOSURE)
+    draw(top, NWELL, island)
+    hole = grow(island, 0.59 + NWELL_ENCLOSURE)
+    ring(top, hole, "n+", "VDD")
+    frame(top, NWELL, grow(hole, -NWELL_ENCLOSURE), grow(hole, RING_WIDTH + NWELL_ENCLOSURE))
+    write(layout, path)
+
+
+def nmos_ring_to_metal3(path, ring_net, rail_net):
+    layout, top = new_layout()
+    hole = grow(mosfet(top, 0, 0), 0.6)
+    ring(top, hole, "p+", ring_net)
+    tie_to_metal3(top, grow(hole, RING_WIDTH), rail_net)
+    write(layout, path)
+
+
+def nmos_ring_shorted_on_metal3(path):
+    nmos_ring_to_metal3(path, "VSS", "VDD")
+
+
+def nmos_ring_labelled_on_metal3(path):
+    nmos_ring_to_metal3(path, None, "VSS")
+
+
+def nmos_in_nwell_ring(path, buried):
+    # An n+ ring in an NWell frame around the NMOS, the p+ VSS ring outside
+    # it, and with BURIED nBuLay under all that the NWell frame encloses
+    layout, top = new_layout()
+    activ = mosfet(top, 0, 0)
+    inner = grow(activ, 0.6)
+    ring(top, inner, "n+", "VDD")
+    well = grow(inner, RING_WIDTH + NWELL_ENCLOSURE)
+    frame(top, NWELL, grow(inner, -NWELL_ENCLOSURE), well)
+    if buried:
+        draw(top, NBULAY, grow(well, -0.2))
+    ring(top, grow(well, 0.6), "p+", "VSS")
+    write(layout, path)
+
+
+def nmos_isolated_pwell(path):
+    nmos_in_nwell_ring(path, buried=True)
+
+
+def nmos_nwell_ring_on_substrate(path):
+    nmos_in_nwell_ring(path, buried=False)
+
+
+def nmos_poly_across(path, arm):
+    layout, top = new_layout()
+    activ = mosfet(top, 0, 0)
+    hole = grow(activ, 0.6)
+    ring(top, hole, "p+", "VSS")
+    outer = grow(hole, RING_WIDTH)
+    if arm == "left":
+        draw(top, GATPOLY, (outer[0] - 0.2, 0.55, -0.25, 0.7))
+    else:
+        draw(top, GATPOLY, (-0.25, 0.7, 0.25, outer[3] + 0.2))
+    write(layout, path)
+
+
+def nmos_poly_across_left_arm(path):
+    nmos_poly_across(path, "left")
+
+
+def nmos_poly_across_top_arm(path):
+    nmos_poly_across(path, "top")
 
 
 def nmos_no_ring(path):
@@ -260,6 +396,10 @@ CASES = [
     nmos_gap_5nm, nmos_gap_500nm,
     nmos_ring_vdd, nmos_ring_x, nmos_ring_lowercase, nmos_ring_unlabelled, nmos_ring_metal2_port,
     nmos_no_ring, pmos_nplus_ring, pmos_pplus_ring, nmos_nplus_ring,
+    nmos_ring_corner_point, nmos_ring_corner_apart, nmos_sliver_5nm, nmos_strip_150nm,
+    pmos_separate_wells, nmos_ring_shorted_on_metal3, nmos_ring_labelled_on_metal3,
+    nmos_isolated_pwell, nmos_nwell_ring_on_substrate,
+    nmos_poly_across_left_arm, nmos_poly_across_top_arm,
     two_devices_close_first, two_devices_far_first,
     no_mos, two_top_cells, garbled, truncated,
 ]
