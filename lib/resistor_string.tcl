@@ -154,8 +154,10 @@ namespace eval aitbias {
             lappend dummy_terminals [list [snap [expr {[lindex $left $outer] + $w / 2.0}]] $middle]
         }
 
+        # Landings stand along the units, since the heads of neighbours are
+        # only a pitch apart
         foreach point [list {*}[dict values $terminals] {*}$dummy_terminals] {
-            route::via {*}$point metal1 metal2
+            route::via {*}$point metal1 metal2 y
         }
         save_cell $name
 

@@ -1,4 +1,4 @@
-# Loop 1 of the reference with its start-up and R1, in one ring of each type
+# Beta-multiplier loops of the reference, each with its start-up and resistor, in one ring of each type
 
 namespace eval iref {
     namespace path ::aitbias
@@ -113,7 +113,10 @@ namespace eval iref {
 
     # CELL
 
-    proc loop1 {} {
+    # A beta-multiplier loop with its start-up. SIZES gives the pair's finger
+    # W and L, the patterns of one outer column of M2 and of the centre column
+    # of M1, the PMOS finger W and L, and the resistor's unit W, L and count.
+    proc beta_loop {name copy sizes} {
         variable gap
         variable clearance
         variable well_to_tap
@@ -126,28 +129,27 @@ namespace eval iref {
         set inset [expr {($wide - $pad) / 2}]
 
         # DEVICES
-        set w 4.0
-        set l 2.0
-        set mirror [mirror name loop1_mirror type pmos w [expr {$w / 2}] l $l ratio {1 1 1} units 4 dummies 3 \
-            in PG outs {NG I1}]
-        set outer [mos_row name loop1_pair_outer type nmos w $w l $l pattern BBBB \
+        dict with sizes {}
+        set mirror [mirror name ${name}_mirror type pmos w $pmos_w l $pmos_l ratio {1 1 1} units 4 dummies 3 \
+            in PG outs [list NG $copy]]
+        set outer [mos_row name ${name}_pair_outer type nmos w $w l $l pattern $m2 \
             nets {B {d PG g NG s S2}}]
-        set centre [mos_row name loop1_pair_centre type nmos w $w l $l pattern A \
+        set centre [mos_row name ${name}_pair_centre type nmos w $w l $l pattern $m1 \
             nets {A {d NG g NG s VSS}}]
 
         # The start-up devices match nothing, so their end dummies are short
         set short 0.5
-        set detector [mos_row name loop1_ms1 type pmos w 1 l 10 pattern A dummy_l $short \
+        set detector [mos_row name ${name}_ms1 type pmos w 1 l 10 pattern A dummy_l $short \
             nets {A {d DET g PG s VDD}}]
-        set pulldown [mos_row name loop1_ms2 type nmos w 0.3 l 12 pattern A dummy_l $short \
+        set pulldown [mos_row name ${name}_ms2 type nmos w 0.3 l 12 pattern A dummy_l $short \
             nets {A {d DET g NG s VSS}}]
-        set injector [mos_row name loop1_ms3 type pmos w 0.3 l 10 pattern A dummy_l $short \
+        set injector [mos_row name ${name}_ms3 type pmos w 0.3 l 10 pattern A dummy_l $short \
             nets {A {d NG g DET s VDD}}]
-        set hold [mos_row name loop1_mc type nmos w 1 l 2 pattern A dummy_l $short \
+        set hold [mos_row name ${name}_mc type nmos w 1 l 2 pattern A dummy_l $short \
             nets {A {d VSS g DET s VSS}}]
         # The string will not take VSS for an end as well as for its
         # dummies, so the low end is named apart and joined to VSS here
-        set string [resistor_string name loop1_r1 w 0.5 l 10 units 6 ends {LOW S2} \
+        set string [resistor_string name ${name}_r w $r_w l $r_l units $r_units ends {LOW S2} \
             dummy_net VSS]
 
         # NMOS BAND
@@ -158,7 +160,9 @@ namespace eval iref {
         set string_inset [expr {[dict get $string ring_clearance] - $clearance - $margin}]
         set string_at [spot $string 270 [snap [expr {$inner + $string_inset}]] \
             [snap [expr {$inner + $string_inset}]]]
-        set pulldown_at [spot $pulldown 0 [snap [expr {[right $string_at] + $gap}]] $inner]
+        # The string's low end may rise on Metal2 at its right edge, so a track
+        # pitch more stands between it and the pull-down's tracks
+        set pulldown_at [spot $pulldown 0 [snap [expr {[right $string_at] + $gap + $pitch}]] $inner]
         set hold_at [spot $hold 0 [snap [expr {[right $pulldown_at] - [dict get $hold width]}]] \
             [snap [expr {[top $pulldown_at] + $gap}]]]
 
@@ -178,7 +182,7 @@ namespace eval iref {
         set m1_x [expr {[dict get $centre_at x] + $channel}]
         set right_x [snap [expr {2 * $m1_x - [dict get $left_at x] - [dict get $outer height]}]]
         if {$right_x < [right $centre_at] + $gap - 1e-6} {
-            error "iref::loop1: no room for the right column of the pair"
+            error "iref::$name: no room for the right column of the pair"
         }
         set right_at [spot $outer 270 $right_x $outer_y]
 
@@ -208,13 +212,13 @@ namespace eval iref {
             }
         }
         if {$best < $wide / 2 + $track / 2 + 0.21} {
-            error "iref::loop1: the PG riser has no room between the NG lines"
+            error "iref::$name: the PG riser has no room between the NG lines"
         }
 
         set nbox [list $inner $inner \
             [snap [expr {max([right $right_at], [right $pulldown_at], [right $hold_at])}]] \
             [snap [expr {max([top $left_at], [top $centre_at], [top $right_at])}]]]
-        set pring [guard_ring name loop1_pring type nmos box $nbox width $ring_width \
+        set pring [guard_ring name ${name}_pring type nmos box $nbox width $ring_width \
             clearance $clearance]
         lassign [dict get $pring outline] px1 py1 px2 py2
         lassign [dict get $pring centre] - - pcx2 -
@@ -232,17 +236,17 @@ namespace eval iref {
 
         set pbox [list $pleft $pbottom \
             [snap [expr {max([right $mirror_at], [right $detector_at])}]] [top $detector_at]]
-        set nring [guard_ring name loop1_nring type pmos box $pbox width $ring_width \
+        set nring [guard_ring name ${name}_nring type pmos box $pbox width $ring_width \
             clearance $clearance]
         lassign [dict get $nring centre] ncx1 - ncx2 -
 
-        new_cell loop1
+        new_cell $name
         foreach placement [list $string_at $pulldown_at $hold_at $left_at $centre_at $right_at \
             $mirror_at $injector_at $detector_at] {
             put $placement
         }
-        place loop1_pring 0 0
-        place loop1_nring 0 0
+        place ${name}_pring 0 0
+        place ${name}_nring 0 0
 
         # PAIR TRACKS
         set column_top [expr {min([top $left_at], [top $right_at])}]
@@ -306,7 +310,7 @@ namespace eval iref {
         aitbias::route::via $riser $mirror_ng metal2 metal3 x
         set ng_last [lindex $ng_xs end]
         if {$ng_last > [dict get $hold_at x] - $gap - $track && $ng_last < [right $hold_at] + $gap + $track} {
-            error "iref::loop1: NG on its way to the pull-down would cross the hold capacitor"
+            error "iref::$name: NG on its way to the pull-down would cross the hold capacitor"
         }
         set pulldown_ng [track_y $pulldown $pulldown_at NG]
         foreach line $columns {
@@ -314,6 +318,15 @@ namespace eval iref {
             if {$net eq "NG" && $x == $ng_last} {
                 wire metal2 $track [list $x $y1] [list $x $pulldown_ng]
             }
+        }
+        if {$ng_last > [right $pulldown_at]} {
+            wire metal2 $track [list [right $pulldown_at] $pulldown_ng] [list $ng_last $pulldown_ng]
+        } elseif {$ng_last < [dict get $pulldown_at x]} {
+            # R1's upper end rises between, so this step goes over it on Metal3
+            set landing [snap [expr {[dict get $pulldown_at x] + $pad}]]
+            wire metal3 $track [list $ng_last $pulldown_ng] [list $landing $pulldown_ng]
+            aitbias::route::via $ng_last $pulldown_ng metal2 metal3 y
+            aitbias::route::via $landing $pulldown_ng metal2 metal3 x
         }
         wire metal2 $track [list [dict get $mirror_at x] $mirror_ng] [list $ng_last $mirror_ng]
 
@@ -352,7 +365,7 @@ namespace eval iref {
         # Rails and outputs to the left edge, VDD onto both sides of the ring
         set mirror_vdd [track_y $mirror $mirror_at VDD]
         set edge [snap [expr {$track / 2}]]
-        foreach net {VDD I1 NG} {
+        foreach net [list VDD $copy NG] {
             set y [track_y $mirror $mirror_at $net]
             wire metal2 $track [list $edge $y] [list [dict get $mirror_at x] $y]
         }
@@ -420,13 +433,22 @@ namespace eval iref {
         pair $ring_left $ty metal1 metal2 -y
 
         # PINS
-        foreach net {VDD I1 NG} {
+        foreach net [list VDD $copy NG] {
             aitbias::route::pin $net 0.10 [track_y $mirror $mirror_at $net]
         }
         aitbias::route::pin VSS 0.10 $ty
 
-        save_cell loop1
-        return [dict create cell loop1 width [snap [expr {max($px2, [lindex [dict get $nring outline] 2])}]] \
+        save_cell $name
+        return [dict create cell $name width [snap [expr {max($px2, [lindex [dict get $nring outline] 2])}]] \
             height [lindex [dict get $nring outline] 3]]
+    }
+
+    proc loop1 {} {
+        beta_loop loop1 I1 {w 4.0 l 2.0 m2 BBBB m1 A pmos_w 2.0 pmos_l 2.0 r_w 0.5 r_l 10 r_units 6}
+    }
+
+    # Loop 2 has the larger relative slope: K2 = 3 and a 1 um pair
+    proc loop2 {} {
+        beta_loop loop2 I2 {w 4.0 l 1.0 m2 BBB m1 AA pmos_w 2.0 pmos_l 2.0 r_w 0.5 r_l 13.3 r_units 2}
     }
 }
