@@ -87,6 +87,9 @@ study: | build
 	$(PYTHON_EXE) bench/iref/study/loop1.py startup
 	$(PYTHON_EXE) bench/iref/study/loop1.py hold
 	$(PYTHON_EXE) bench/iref/study/loop1.py headroom
+	$(PYTHON_EXE) bench/iref/study/loop2.py sizes
+	$(PYTHON_EXE) bench/iref/study/loop2.py shares
+	$(PYTHON_EXE) bench/iref/study/loop2.py scale
 
 # Cost of the own checks on large arrays; a measurement, not a test
 bench-checks:

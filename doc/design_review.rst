@@ -32,8 +32,9 @@ First review
        the R_T sink, the I_T sink, the output). A cascoded 8/4 output gave
        1.0 %/V.
      - Not built yet. The line row of ``signoff/iref.toml`` is pending
-       (``iref:spec:line_sensitivity``), and the stage-by-stage line budget
-       belongs to the subtraction study. The cascode row of
+       (``iref:spec:line_sensitivity``). The stage-by-stage line budget is
+       in the subtraction study of the block's design notes, section "Line
+       budget". The cascode row of
        ``aitbias::mirror`` exists and is signed off in the test cells
        ``ncascode_1_1_2_w1`` and ``ncascode_1_1_2_w2``.
    * - R2
@@ -79,7 +80,8 @@ First review
        current charges a long NMOS pull-down that turns the injector off.
      - Partly. Loop 1's start-up is built this way, and the project row
        ``startup_leak`` in ``signoff/iref.toml`` holds its injector at
-       0.1 uA at every corner. Loop 2's start-up comes with loop 2.
+       0.1 uA at every corner. Loop 2 has a start-up of the same kind,
+       which no bench runs on its own until the block exists.
    * - R6
      - A dummy tied to the rail shorts a shared signal strip in ``DABBAD``
        or in a ``{1 4}`` mirror with its one-finger reference at the row
@@ -172,7 +174,12 @@ and S3 held until the lock gained the rows named below.
        ``drift_mismatch``, 30 fixed-seed samples at tt, mean plus 3 sigma
        within 2 %/V and 300 ppm/C. The N mirror and the loops are sized
        from them.
-     - Not built yet. Both rows are listed in ``signoff/pending``.
+     - Partly. The N mirror and the loops are built and measured under
+       mismatch (stretch rows ``subtract_sigma`` and
+       ``subtract_line_mismatch``): the sigma of I_OUT is 8.4 % and the
+       mean plus 3 sigma of its line slope 8.1 %/V at -20 C, and the study
+       shows that 1 % needs several times the block's area. Both rows are
+       listed in ``signoff/pending``.
    * - S3
      - The pin range of 0.4 V to VDD is never tested at either end, so an
        output cascode that leaves saturation at 0.47 V passes every row.
@@ -191,14 +198,20 @@ and S3 held until the lock gained the rows named below.
      - The loops and the N mirror are sized for a sigma of I_OUT near 1 %,
        and the temperature study reports drift and line with I_OUT shifted
        by plus and minus 3 sigma.
-     - Not built yet. ``iref:spec:drift_mismatch`` is pending.
+     - Partly. The loops and the N mirror are built with a sigma of
+       I_OUT of 8.4 %, not 1 %, because 1 % would need about 75 times the
+       matched area (subtraction study, section "Mismatch").
+       ``iref:spec:drift_mismatch`` is pending.
    * - S5
      - Line sensitivity under mismatch fails at both ends of temperature
        (4.68 %/V at -20 C and 3.58 %/V at 100 C, mean plus 3 sigma).
      - high
      - The line figure is budgeted stage by stage at -20 and 100 C with the
        kit's mismatch models, with loop 2 sized first.
-     - Not built yet. ``iref:spec:line_sensitivity_mismatch`` is pending.
+     - Partly. The budget is in the subtraction study, section "Line
+       budget". Under mismatch, I_OUT alone gives 3.3 %/V at I_REF at
+       -20 C with the review's gain. ``iref:spec:line_sensitivity_mismatch``
+       is pending.
    * - S6
      - M16's drain follows VDD, which adds 0.8 to 1.0 %/V at 100 C.
      - medium

@@ -4,8 +4,8 @@ Reference block design notes
 The reference block ``iref`` subtracts the currents of two beta-multiplier
 loops so that their supply dependence cancels, and then subtracts a
 resistor-derived current to cancel the positive temperature coefficient.
-These notes hold the studies behind each part as it is built. Only loop 1
-exists so far.
+These notes hold the studies behind each part as it is built. Loop 1, loop 2
+and the subtractor exist so far.
 
 Loop 1
 ------
@@ -310,38 +310,11 @@ On loop 1 alone, the row therefore cannot tell a working start-up from a
 missing one. The block's fault that removes loop 2's start-up may meet the
 same limit, and must be shown to be caught when it is built.
 
-The diode in series with R_T
-----------------------------
-
-The second review's first case (design review S1) was run once on loop 1,
-because the temperature stage is not built yet. Loop 1's I1 feeds, through
-ideal copies of 2.5 I1, both the planned stage (R_T from VDD, M16's gate at
-its lower end) and the withdrawn one with a diode MD in series with R_T,
-MD matched to M16 in current density. Both were set to the same drop of
-0.64 V at 27 C and the same I_T of about 2 uA (tt, 1.2 V,
-``bench/iref/study/stage_diode.spice``, run by ``make study``).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Stage
-     - I(100 C) / I(-20 C)
-   * - I1, the input of both
-     - 1.545
-   * - I_T with R_T alone
-     - 6.27
-   * - I_T with MD in series
-     - 1.547
-
-With MD, I_T rises exactly as fast as its input, so subtracting it cannot
-cancel any drift. The planned stage rises four times faster. The case held
-for the withdrawn plan and does not hold for the current one.
-
 Layout
 ~~~~~~
 
 Loop 1 is drawn from the library's generators only
-(``cells/iref/loop1.tcl``) and measures 46.44 x 41.17 um including its two
+(``cells/iref/loops.tcl``) and measures 46.44 x 41.17 um including its two
 rings. The PMOS mirror is one row in common centroid, ``AABBCCCCBBAA`` with
 three dummies at each end (A is M4, B M3, C M5), in which the three devices
 share their centroid and differ in mean stress figure by 0.041 1/um. Two
@@ -473,3 +446,655 @@ within 1 % by the end of the ramp in all 60 runs and reads 0. Every run is
 under the block's limit of 10 us. The injector's current once running is
 0.37 nA at most (ff, 100 C, 1.32 V), against the project's own limit of
 0.1 uA (row ``startup_leak``).
+
+Loop 2 and the subtraction
+--------------------------
+
+Loop 2 makes I2 with a larger relative slope against VDD than loop 1, so
+that N I2 carries the same absolute slope as I1 and I_OUT = I1 - N I2 keeps
+little of it. The subtractor takes I1 from loop 1's copy M5 into its node
+OUT, takes N I2 out of it through an NMOS mirror of ratio 1/2 fed from loop
+2's copy, and lets I_OUT flow into the diode MD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W / L (um)
+     - Fingers
+     - Role
+   * - M1 (loop 2)
+     - sg13_lv_nmos
+     - 8 / 1
+     - 2
+     - diode on NG
+   * - M2 (loop 2)
+     - sg13_lv_nmos
+     - 24 / 1
+     - 6
+     - K2 = 3, gate on NG, drain PG, source on R2
+   * - R2
+     - rppd
+     - 0.5 / 13.3 a unit
+     - 2 units
+     - S2 to VSS
+   * - M3, M4, M5 (loop 2)
+     - sg13_lv_pmos
+     - 8 / 2 each
+     - 4 each
+     - M4 diode on PG, M3 into NG, M5 the copy to I2
+   * - MS1, MS2, MS3, MC (loop 2)
+     - as in loop 1
+     - 1 / 10, 0.3 / 12, 0.3 / 10, 1 / 2
+     - 1 each
+     - start-up of the same kind as loop 1's
+   * - MA (subtractor)
+     - sg13_lv_nmos
+     - 8 / 2
+     - 4
+     - N mirror reference, diode on I2
+   * - MB (subtractor)
+     - sg13_lv_nmos
+     - 4 / 2
+     - 2
+     - N mirror output, N = 1/2, drain on OUT
+   * - MD (subtractor)
+     - sg13_lv_nmos
+     - 2.6 / 2
+     - 2
+     - diode that takes I_OUT, source on SOUT
+
+MA, MB and MD run at one current density, so MB's drain at OUT sits within
+10 mV of MA's at every corner and temperature, and the ratio holds without
+a cascode. M5 of loop 1 has its drain at OUT and M3 at NG, 15 to 25 mV
+apart, which a PMOS of 8/2 turns into well under 0.1 % of I1. MD's source
+is brought out as SOUT so that a testbench reads I_OUT. It is tied to VSS
+in the block.
+
+Loop 2 start-up follows loop 1's. Its detector copies 1/40 of the loop
+current and its pull-down 1/320 of M1's, so DET stands higher once the loop
+runs than in loop 1. Its start-up has not been simulated on its own, since
+the start-up bench holds loop 1 until the block exists.
+
+Sizing study
+~~~~~~~~~~~~
+
+Loop 2 was chosen from candidates with both loops' copies held at their
+own mirror drains and N set to cancel the slopes at tt, 27 C
+(``bench/iref/study/loop2.py sizes``, run by ``make study``, schematic). The
+residual is the signed box slope of I_OUT at tt, the worst one over the
+five corners and -20, 27 and 100 C. I1 / I_OUT is the factor by which the
+subtraction multiplies the relative errors of I1 and N I2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - M1 W/L
+     - K2
+     - R2
+     - PMOS W/L
+     - N
+     - I_OUT (uA)
+     - I1 / I_OUT
+     - residual at tt, -20 / 27 / 100 C (%/V)
+     - worst residual (%/V)
+     - I_OUT drift at tt (ppm/C)
+   * - 4/2
+     - 4
+     - 6 x 0.5/10
+     - 8/2
+     - 1.106
+     - 0.69
+     - 4.60
+     - -1.89 / 0.00 / 3.01
+     - 1615.00 (ff, -20 C)
+     - 3896
+   * - 4/2
+     - 3
+     - 6 x 0.5/10
+     - 8/2
+     - 1.171
+     - 1.00
+     - 3.17
+     - -1.94 / 0.00 / 3.04
+     - -1483.25 (ff, -20 C)
+     - 3908
+   * - 4/2
+     - 2
+     - 6 x 0.5/10
+     - 8/2
+     - 1.304
+     - 1.46
+     - 2.17
+     - -2.04 / 0.00 / 3.10
+     - -465.51 (ff, -20 C)
+     - 3897
+   * - 4/2
+     - 3
+     - 3 x 0.5/10
+     - 8/4
+     - 0.493
+     - 1.14
+     - 2.77
+     - -0.74 / 0.00 / 1.43
+     - 1.83 (sf, 100 C)
+     - 3818
+   * - 4/1
+     - 3
+     - 3 x 0.5/10
+     - 8/4
+     - 0.489
+     - 1.41
+     - 2.24
+     - 0.11 / 0.00 / 0.59
+     - 0.98 (sf, 100 C)
+     - 4070
+   * - 2/1
+     - 4
+     - 3 x 0.5/10
+     - 8/4
+     - 0.377
+     - 1.20
+     - 2.64
+     - -0.02 / 0.00 / 0.27
+     - 0.66 (ss, 100 C)
+     - 4015
+   * - 8/2
+     - 3
+     - 3 x 0.5/10
+     - 8/4
+     - 0.603
+     - 1.08
+     - 2.93
+     - 0.13 / 0.00 / 0.82
+     - 1.20 (sf, 100 C)
+     - 4058
+   * - 8/1
+     - 3
+     - 1 x 0.5/10
+     - 8/2
+     - 0.142
+     - 1.53
+     - 2.07
+     - -0.19 / 0.00 / 0.64
+     - 1.15 (ss, 100 C)
+     - 4071
+   * - 8/1
+     - 3
+     - 2 x 0.5/9.65
+     - 8/2
+     - 0.333
+     - 1.35
+     - 2.35
+     - -0.40 / 0.00 / 1.10
+     - 1.46 (sf, 100 C)
+     - 4095
+   * - 8/1
+     - 3
+     - 2 x 0.5/13.3
+     - 8/2
+     - 0.493
+     - 1.26
+     - 2.52
+     - -0.82 / 0.00 / 1.70
+     - 2.10 (sf, 100 C)
+     - 4155
+
+The first three candidates lose I_OUT at ff and -20 C, where N I2 grows to
+meet I1, so their worst residual has no meaning. A shorter pair in loop 2
+raises its relative slope to about 50 %/V, which keeps I1 / I_OUT near 2.3
+to 2.5, and K2 = 3 with a 1 um pair tracks loop 1's slope over temperature
+to within about 2 %/V. The last row is built: R2 is set so that N = 1/2,
+one finger pair against two, with the residual split evenly between -20
+and 100 C. Loop 2 with 2 um devices and a 4 um PMOS gives the lowest I_OUT
+drift of the candidates (3818 against 4155 ppm/C), 340 ppm/C less work for
+the temperature stage, at the price of I1 / I_OUT = 2.77, and is the first
+change to try if the temperature stage needs it (design review S1).
+
+Residual slope on the extracted cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are on the extracted netlists of ``loop1``, ``loop2`` and
+``subtractor`` with wire resistance, from
+``signoff sim signoff/iref.toml subtract --at temp=-20,27,100`` (bench
+``bench/iref/subtract.spice``), at each corner's own supply. Best N is the
+ratio of the slopes of I1 and I2, and the residual is the signed box slope
+of I_OUT with the built N = 1/2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - T (C)
+     - I1 (uA)
+     - I2 (uA)
+     - I_OUT (uA)
+     - I1 slope (%/V)
+     - I2 slope (%/V)
+     - Best N
+     - Residual (%/V)
+   * - tt
+     - -20
+     - 2.63
+     - 3.23
+     - 1.01
+     - 31.0
+     - 53.0
+     - 0.477
+     - -1.38
+   * - tt
+     - 27
+     - 3.15
+     - 3.84
+     - 1.23
+     - 29.4
+     - 50.1
+     - 0.481
+     - -0.37
+   * - tt
+     - 100
+     - 4.06
+     - 4.87
+     - 1.62
+     - 27.0
+     - 45.7
+     - 0.493
+     - +1.51
+   * - ss
+     - -20
+     - 2.19
+     - 2.54
+     - 0.91
+     - 34.1
+     - 59.1
+     - 0.479
+     - -1.25
+   * - ss
+     - 27
+     - 2.64
+     - 3.05
+     - 1.10
+     - 32.1
+     - 55.7
+     - 0.483
+     - -0.28
+   * - ss
+     - 100
+     - 3.42
+     - 3.92
+     - 1.44
+     - 29.5
+     - 50.6
+     - 0.494
+     - +1.57
+   * - ff
+     - -20
+     - 3.14
+     - 4.01
+     - 1.15
+     - 28.3
+     - 47.6
+     - 0.477
+     - -1.02
+   * - ff
+     - 27
+     - 3.76
+     - 4.73
+     - 1.40
+     - 26.8
+     - 45.1
+     - 0.482
+     - -0.07
+   * - ff
+     - 100
+     - 4.83
+     - 5.94
+     - 1.86
+     - 24.8
+     - 41.4
+     - 0.495
+     - +1.82
+   * - sf
+     - -20
+     - 2.64
+     - 3.23
+     - 1.03
+     - 30.9
+     - 52.6
+     - 0.481
+     - -0.73
+   * - sf
+     - 27
+     - 3.17
+     - 3.85
+     - 1.25
+     - 29.2
+     - 49.7
+     - 0.485
+     - +0.13
+   * - sf
+     - 100
+     - 4.09
+     - 4.88
+     - 1.65
+     - 26.9
+     - 45.4
+     - 0.496
+     - +1.83
+   * - fs
+     - -20
+     - 2.61
+     - 3.23
+     - 1.00
+     - 31.1
+     - 53.2
+     - 0.474
+     - -1.84
+   * - fs
+     - 27
+     - 3.13
+     - 3.83
+     - 1.22
+     - 29.4
+     - 50.3
+     - 0.478
+     - -0.73
+   * - fs
+     - 100
+     - 4.03
+     - 4.84
+     - 1.60
+     - 27.1
+     - 45.9
+     - 0.491
+     - +1.31
+
+The worst nominal residual is 1.84 %/V at fs and -20 C, and 1.83 %/V at sf
+and 100 C. Best N moves from about 0.474 at -20 C to 0.496 at 100 C, so no
+fixed N cancels both ends, and the built N leaves the residual of either
+sign there. At 27 C the extracted cells read up to 0.73 %/V, since R2 was
+set on the schematic.
+
+The temperature slopes below are the box slopes of each current from -20 to
+100 C at each corner's supply, from the same run (figures
+``i1_tc_ppm_per_c``, ``ni2_tc_ppm_per_c`` and ``iout_tc_ppm_per_c``). N I2
+rises more slowly than I1, so I_OUT rises faster than either loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - I1 (ppm/C)
+     - N I2 (ppm/C)
+     - I_OUT (ppm/C)
+   * - tt
+     - 3812
+     - 3581
+     - 4174
+   * - ss
+     - 3913
+     - 3809
+     - 4057
+   * - ff
+     - 3758
+     - 3446
+     - 4283
+   * - sf
+     - 3833
+     - 3614
+     - 4172
+   * - fs
+     - 3798
+     - 3562
+     - 4170
+
+Mismatch
+~~~~~~~~
+
+Thirty samples with fixed seeds at tt on the extracted cells
+(``signoff sim signoff/iref.toml subtract --corner tt --samples 30
+--at temp=-20,27,100``) give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - T (C)
+     - Sigma of I1 (%)
+     - Sigma of N I2 (%)
+     - Sigma of I_OUT (%)
+     - Line slope of I_OUT, mean + 3 sigma (%/V)
+   * - -20
+     - 2.64
+     - 5.35
+     - 10.35
+     - 8.09
+   * - 27
+     - 2.21
+     - 4.38
+     - 8.40
+     - 5.22
+   * - 100
+     - 1.75
+     - 3.30
+     - 6.26
+     - 5.06
+
+The same figures are printed in CI by the stretch rows ``subtract_sigma``
+and ``subtract_line_mismatch``. Each device's share comes from samples in
+which only that device draws its mismatch and every other instance has
+``mm_ok=0`` (``bench/iref/study/loop2.py shares``, schematic, 27 C):
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices with mismatch
+     - sigma of I1 (%)
+     - sigma of I2 (%)
+     - sigma of I_OUT (%)
+   * - loop 1, M1
+     - 1.30
+     - 0.00
+     - 3.16
+   * - loop 1, M2
+     - 0.58
+     - 0.00
+     - 1.41
+   * - loop 1, M3 and M4
+     - 1.13
+     - 0.00
+     - 2.77
+   * - loop 1, M5 (the I1 copy)
+     - 0.77
+     - 0.00
+     - 1.89
+   * - loop 1, R1
+     - 0.46
+     - 0.00
+     - 1.12
+   * - loop 2, M1
+     - 0.01
+     - 2.58
+     - 3.68
+   * - loop 2, M2
+     - 0.00
+     - 1.54
+     - 2.22
+   * - loop 2, M3 and M4
+     - 0.00
+     - 1.12
+     - 1.60
+   * - loop 2, M5 (the I2 copy)
+     - 0.00
+     - 0.72
+     - 1.04
+   * - loop 2, R2
+     - 0.00
+     - 0.41
+     - 0.59
+   * - N mirror
+     - 0.01
+     - 0.00
+     - 3.70
+   * - every device
+     - 2.32
+     - 2.95
+     - 8.58
+
+The shares add in quadrature to the sigma of every device together. No
+single device dominates: the N mirror, loop 2's M1, loop 1's M1 and loop 1's
+PMOS pair each give about 3 %. Doubling W and L of every matched device,
+four times the gate area, halves the sigma
+(``bench/iref/study/loop2.py scale``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - W and L of every matched device
+     - I_OUT (uA)
+     - sigma of I1 (%)
+     - sigma of I2 (%)
+     - sigma of I_OUT (%)
+   * - x 1
+     - 1.22
+     - 2.32
+     - 2.95
+     - 8.58
+   * - x 2
+     - 1.22
+     - 1.24
+     - 1.63
+     - 4.51
+
+A sigma of I_OUT near 1 % would therefore need about 75 times the matched
+gate area, about 17 000 um2 against the 230 um2 of loop 1, loop 2 and the N
+mirror now, several times the block's 3600 um2. The levers before area are
+spent: I1 / I_OUT is 2.5, and a smaller factor needs loop 2's relative slope
+well above 50 %/V, which the candidates with a 1 um pair did not reach
+without losing the cancellation over temperature. The mismatch rows
+``line_sensitivity_mismatch`` and ``drift_mismatch`` cannot be met with this
+topology within the block's area. They stay listed in ``signoff/pending``
+until the block is measured, where the attempts are to be recorded.
+
+Line budget
+~~~~~~~~~~~
+
+The temperature stage passes a relative change of I_OUT to I_REF with a
+gain g that the temperature study sets. The review measured g = +0.41 at
+-20 C, +0.17 at 27 C and -0.20 at 100 C for the paper's stage (design
+review S5), and the budget uses those until the stage exists. The
+specification allows 2 %/V at I_REF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - I_OUT slope (%/V)
+     - Through the stage (%/V)
+     - Left for the five stages after (%/V)
+     - Each stage (%/V)
+   * - nominal, -20 C
+     - 1.84
+     - 0.75
+     - 1.25
+     - 0.25
+   * - nominal, 100 C
+     - 1.83
+     - 0.37
+     - 1.63
+     - 0.33
+   * - mismatch, -20 C
+     - 8.09
+     - 3.32
+     - none
+     - none
+   * - mismatch, 100 C
+     - 5.06
+     - 1.01
+     - 0.99
+     - 0.20
+
+The five stages are the A I_OUT copy, the sink under R_T, M16 with its
+cascode, the I_T sink and the output mirror, each cascoded (design review
+R1, S6). Under mismatch at -20 C the subtraction alone already exceeds the
+limit through the stage, unless the magnitude of the temperature stage's g is under 0.25
+there.
+
+N error
+~~~~~~~
+
+A relative change of N moves I_OUT by -N I2 / I_OUT times as much: -1.60
+at -20 C, -1.56 at 27 C and -1.50 at 100 C at tt (from the extracted
+figures above). It moves I_OUT's slope by N I2 s2 / I_OUT, 0.85, 0.78 and
+0.69 %/V for each percent of N, so an error of one eighth of N adds about
+10.6, 9.8 and 8.6 %/V at I_OUT. With the review's gains that is 4.3, 1.7 and
+1.7 %/V at I_REF, on top of the nominal residual. The fault
+``n_ratio_missized`` is sized from these with the measured gains of the
+temperature stage (design review R7).
+
+Layout and area
+~~~~~~~~~~~~~~~
+
+``loop2`` is drawn by the same generator procedure as ``loop1``
+(``cells/iref/loops.tcl``) and measures 48.86 x 32.19 um. ``subtractor``
+(``cells/iref/subtractor.tcl``) holds the N mirror as one row
+``DDDAABBAADDD`` in common centroid and MD above it, in a p+ ring 2.145 um
+from the Activ on all sides, and measures 34.79 x 10.97 um. Both are clean
+in the kit's DRC deck, match their schematics in LVS with sizes
+(``signoff run signoff/iref.toml``), and have every device in a ring of the
+right type (``make check-rings``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Matched gate area (um2)
+     - Cell area now (um2)
+   * - loop 1
+     - 120
+     - 1912
+   * - loop 2
+     - 80
+     - 1573
+   * - subtractor
+     - 29
+     - 382
+   * - sum
+     - 229
+     - 3867
+
+The three cells as drawn already take more than the block's 3600 um2,
+before the temperature stage, R_T and the output mirror. Most of it is
+empty: each loop's PMOS mirror is one row 45 um long (twelve fingers and
+six dummies of 2 um), and each NMOS band leaves about a fifth of its ring
+empty. The block therefore needs the loops redrawn as the plan's floorplan
+has them, side by side with one VSS ring and one n+ ring across the top,
+and the PMOS rows folded. That is work for the block layout, and the rows
+``width`` and ``height`` stay listed until then.
+
+The diode in series with R_T
+----------------------------
+
+The second review's first case (design review S1) was run once on loop 1,
+because the temperature stage is not built yet. Loop 1's I1 feeds, through
+ideal copies of 2.5 I1, both the planned stage (R_T from VDD, M16's gate at
+its lower end) and the withdrawn one with a diode MD in series with R_T,
+MD matched to M16 in current density. Both were set to the same drop of
+0.64 V at 27 C and the same I_T of about 2 uA (tt, 1.2 V,
+``bench/iref/study/stage_diode.spice``, run by ``make study``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - I(100 C) / I(-20 C)
+   * - I1, the input of both
+     - 1.545
+   * - I_T with R_T alone
+     - 6.27
+   * - I_T with MD in series
+     - 1.547
+
+With MD, I_T rises exactly as fast as its input, so subtracting it cannot
+cancel any drift. The planned stage rises four times faster. The case held
+for the withdrawn plan and does not hold for the current one.

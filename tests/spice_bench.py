@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -131,3 +132,24 @@ def check_environment(*paths):
     for path in paths:
         if not Path(path).is_file():
             raise RuntimeError(f"{path} is missing")
+
+
+class BenchCase(unittest.TestCase):
+    """Runs of one bench on stand-in cells; a subclass sets BENCH and FIGURES."""
+    BENCH = None
+    FIGURES = set()
+
+    @classmethod
+    def setUpClass(cls):
+        check_environment(cls.BENCH)
+
+    def run_case(self, case_name, **options):
+        run = simulate(self.BENCH, case_name, names=self.FIGURES, **options)
+        self.assertTrue(run.clean, run.log)
+        self.assertEqual(set(run.figures), self.FIGURES, run.log)
+        return run.figures
+
+    def check_fails(self, case_name):
+        run = simulate(self.BENCH, case_name, names=self.FIGURES)
+        self.assertFalse(self.FIGURES <= set(run.figures), run.log)
+        self.assertFalse(run.clean, run.log)

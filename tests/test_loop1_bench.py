@@ -1,6 +1,6 @@
 import unittest
 
-from spice_bench import ROOT, check_environment, simulate
+from spice_bench import ROOT, BenchCase
 
 BENCH = ROOT / "bench" / "iref" / "loop1.spice"
 FIGURES = {"i1_ua", "line_pct_per_v", "drift_ppm_per_c"}
@@ -25,17 +25,9 @@ def box_drift(currents):
 TEMPERATURES = range(-20, 101, 5)
 
 
-class Loop1BenchTest(unittest.TestCase):
-
-    @classmethod
-    def setUpClass(cls):
-        check_environment(BENCH)
-
-    def run_case(self, case_name, **options):
-        run = simulate(BENCH, case_name, names=FIGURES, **options)
-        self.assertTrue(run.clean, run.log)
-        self.assertEqual(set(run.figures), FIGURES, run.log)
-        return run.figures
+class Loop1BenchTest(BenchCase):
+    BENCH = BENCH
+    FIGURES = FIGURES
 
     # HAND VALUES
     def test_resistor_against_hand(self):
@@ -65,10 +57,6 @@ class Loop1BenchTest(unittest.TestCase):
         self.assertAlmostEqual(figures["i1_ua"], 3.0 * 1.219, delta=0.001)
 
     # RUNS THAT MUST FAIL
-    def check_fails(self, case_name):
-        run = simulate(BENCH, case_name, names=FIGURES)
-        self.assertFalse(FIGURES <= set(run.figures), run.log)
-        self.assertFalse(run.clean, run.log)
 
     def test_missing_cell_fails(self):
         self.check_fails("loop1_missing_cell.spice")
