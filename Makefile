@@ -9,7 +9,7 @@ MIRRORS = nmirror_1_4_w1 nmirror_1_4_w2 ncascode_1_1_2_w1 ncascode_1_1_2_w2 \
 	pmirror_1_4_w1 pmirror_1_4_w2
 STRINGS = rstring_20k rstring_50k
 PRIMITIVES = $(MIRRORS) $(STRINGS)
-IREF_CELLS = loop1 loop2 subtractor
+IREF_CELLS = loop1 loop2 subtractor temperature_stage output_mirror
 LIBRARY = $(wildcard lib/*.tcl)
 NGSPICE = PDK=ihp-sg13g2 ngspice -b
 
@@ -90,6 +90,7 @@ study: | build
 	$(PYTHON_EXE) bench/iref/study/loop2.py sizes
 	$(PYTHON_EXE) bench/iref/study/loop2.py shares
 	$(PYTHON_EXE) bench/iref/study/loop2.py scale
+	$(PYTHON_EXE) bench/iref/study/stage.py attempts
 
 # Cost of the own checks on large arrays; a measurement, not a test
 bench-checks:

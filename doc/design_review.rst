@@ -8,8 +8,9 @@ more (S1 to S7). Every finding was fixed in the plan and no limit was eased.
 The tables below are our record of each: the case that fails without the
 fix, its severity, the fix, and the test or run that covers it in this
 repository. Where that test does not exist yet, the row says so. The mirror,
-guard ring and resistor string parts of the library and loop 1 of the block
-are built so far, so most rows are still open.
+guard ring and resistor string parts of the library and every part of the
+block are built as cells; the block is not laid out yet, so many rows are
+still open.
 
 First review
 ------------
@@ -31,10 +32,10 @@ First review
      - Every mirror after the subtraction is cascoded (the A I_OUT copy,
        the R_T sink, the I_T sink, the output). A cascoded 8/4 output gave
        1.0 %/V.
-     - Not built yet. The line row of ``signoff/iref.toml`` is pending
-       (``iref:spec:line_sensitivity``). The stage-by-stage line budget is
-       in the subtraction study of the block's design notes, section "Line
-       budget". The cascode row of
+     - Partly. Every mirror after the subtraction is built cascoded, and the
+       line row misses on the block's schematic (4.81 %/V), since the copies
+       still add about 1.4 %/V each (block notes, section "Why the line slope
+       misses"). ``iref:spec:line_sensitivity`` is pending. The cascode row of
        ``aitbias::mirror`` exists and is signed off in the test cells
        ``ncascode_1_1_2_w1`` and ``ncascode_1_1_2_w2``.
    * - R2
@@ -163,8 +164,11 @@ and S3 held until the lock gained the rows named below.
        diode in series. The temperature study also tries a falling
        correction current added at I_REF and setting the two loops'
        temperature slopes apart.
-     - Not built yet (``unbuilt:iref/temperature_stage``). The drift rows
-       ``iref:spec:drift`` and ``iref:spec:drift_mismatch`` are pending.
+     - Partly. The stage is built with a falling correction current beside
+       I_T (block notes, section "Temperature stage and output mirror"): 140
+       ppm/C worst on the extracted cells, met on the block's schematic.
+       ``iref:spec:drift`` waits for the block's layout, and
+       ``iref:spec:drift_mismatch`` misses on the schematic (321 ppm/C).
    * - S2
      - Line sensitivity and drift rest on matched cancellation, but no row
        checked them under mismatch. A 10 % error of the N mirror with loop
@@ -216,7 +220,8 @@ and S3 held until the lock gained the rows named below.
      - M16's drain follows VDD, which adds 0.8 to 1.0 %/V at 100 C.
      - medium
      - M16 gets a PMOS cascode with its gate referred to VDD.
-     - Not built yet. The line row at sf and 100 C is pending.
+     - Built (M16C on VC1). The line row misses for other reasons (the
+       copies after the subtraction), and is pending.
    * - S7
      - The R_T stack has no headroom margin for ff or mismatch: the drop
        reaches 0.874 V on a +3 sigma sample at 100 C and 1.08 V.
@@ -224,4 +229,6 @@ and S3 held until the lock gained the rows named below.
      - The drop at 27 C is set near 0.6 V, or the sink is designed to need
        less than 0.3 V, and the mismatch runs print the sink's drain
        voltage.
-     - Not built yet. The headroom table belongs to the temperature study.
+     - Partly. The drop at 27 C is 0.57 V, and the sink's cascode takes a
+       low-voltage bias, so its drain stands at 0.31 V at ff, 100 C, 1.08 V.
+       The worst mismatch sample's drain voltage is not printed yet.

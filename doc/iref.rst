@@ -4,8 +4,8 @@ Reference block design notes
 The reference block ``iref`` subtracts the currents of two beta-multiplier
 loops so that their supply dependence cancels, and then subtracts a
 resistor-derived current to cancel the positive temperature coefficient.
-These notes hold the studies behind each part as it is built. Loop 1, loop 2
-and the subtractor exist so far.
+These notes hold the studies behind each part as it is built. Every part
+exists as a cell; the block is not laid out yet.
 
 Loop 1
 ------
@@ -1071,6 +1071,232 @@ empty. The block therefore needs the loops redrawn as the plan's floorplan
 has them, side by side with one VSS ring and one n+ ring across the top,
 and the PMOS rows folded. That is work for the block layout, and the rows
 ``width`` and ``height`` stay listed until then.
+
+Temperature stage and output mirror
+-----------------------------------
+
+I_OUT rises by about 4200 ppm/C. The stage forms I_REF = A I_OUT - I_T +
+B I_C at REF, the reference of the output mirror, which gives 4 I_REF into
+the pin. I_C is a falling correction current, the Vgs of an NMOS across an
+rppd string, and carries most of the compensation. I_T comes from M16, a
+PMOS with its gate at the lower end of R_T, which a cascoded copy of 6 I_OUT
+pulls down from VDD, so M16's Vsg is 6 I_OUT R_T. No diode sits in series
+with R_T. Every copy after the subtraction is cascoded: the A I_OUT path (an
+NMOS copy of I_OUT into a PMOS diode and a PMOS copy into REF), the sink
+under R_T, M16, the I_T sink, the correction current's copy and the output
+mirror.
+
+Attempts
+~~~~~~~~
+
+The levers were tried in the order of the plan, each on the loops and
+subtractor as built, with exact copies and held drains standing for the
+cascoded mirrors, real R_T, M16 and correction loop, and the weights fitted
+for the least drift at tt, 1.2 V with I_REF at 2.5 uA
+(``bench/iref/study/stage.py attempts``, run by ``make study``, schematic).
+Drift is over the five corners and 1.08, 1.2 and 1.32 V. I_OUT shifted by 3
+sigma is 25 % either way, with the sigma of 8.4 % of the subtraction study.
+Gain is the relative change of I_REF for one of I_OUT. The supply current
+counts the loops, the subtractor, R_T, M16, the correction loop and A I_OUT,
+but not the bias branches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - A / M16 scale / B
+     - I_T / A I_OUT
+     - worst drift (ppm/C)
+     - drift at I_OUT -/+ 3 sigma (ppm/C)
+     - line at I_OUT -/+ 3 sigma (%/V)
+     - drift, mean + 3 sigma (ppm/C)
+     - line at -20 C, mean + 3 sigma (%/V)
+     - worst line, tt (%/V)
+     - V(T) at 1.08 V, ss -20 C / ff 100 C (V)
+     - gain at -20 / 27 / 100 C
+     - line the stage adds, worst (%/V)
+     - supply current, tt (uA)
+     - resistor area (um2)
+   * - 1, stage alone
+     - 2.49 / 2.00 / 0.00
+     - 0.18
+     - 852 (ss, 1.32 V)
+     - 1903 / 1064
+     - 1.35 / 0.16
+     - 1903
+     - 8.64
+     - 0.84
+     - 0.63 / 0.31
+     - +0.59 / +0.18 / -0.21
+     - 0.01
+     - 32.0
+     - 107
+   * - 2, with correction current
+     - 1.08 / 0.24 / 0.34
+     - 0.05
+     - 140 (fs, 1.08 V)
+     - 244 / 263
+     - 1.55 / 1.49
+     - 261
+     - 2.82
+     - 1.47
+     - 0.63 / 0.31
+     - +0.39 / +0.40 / +0.49
+     - 0.77
+     - 41.3
+     - 213
+   * - 3, loop slopes apart
+     - 2.59 / 2.32 / 0.00
+     - 0.15
+     - 1050 (ss, 1.32 V)
+     - 1993 / 1588
+     - 0.73 / 0.72
+     - 2177
+     - 5.42
+     - 0.51
+     - 0.66 / 0.39
+     - +0.67 / +0.28 / -0.31
+     - 0.00
+     - 32.1
+     - 107
+
+- The paper's stage alone, with the largest drop on R_T that leaves the sink
+  0.3 V at 1.08 V, ff, 100 C (0.57 V at 27 C), reaches 852 ppm/C at ss,
+  1.32 V. M16's threshold moves with the corner while the drop does not, and
+  I_OUT moves by 15 % between corners (design review R2).
+- The correction current (``correction_cell`` in the study) brings the worst
+  drift to 140 ppm/C. It is far less tied to the level of I_OUT: 244 and 263
+  ppm/C with I_OUT shifted by 3 sigma, and 261 ppm/C at mean plus 3 sigma of
+  30 samples. I_T keeps 5 %, the least the fit was allowed.
+- Setting the loops' temperature slopes apart, with the study's loop 2 of the
+  lowest I_OUT drift, does not help the stage alone (1050 ppm/C).
+
+Attempt 2 was built. Its correction loop needs a start-up that turns off:
+a first version with a weak PMOS always on into Y gave the loop a line slope
+of 8 %/V, and a detector like the loops' (MS1, MS2, MS3, MC) takes it to
+1.5 %/V. At ff, the first detector held DET low above 1.26 V, a second
+steady state with the injector on, so MS1 was doubled and MS2 and MS3 made
+twice as long.
+
+Built stage
+~~~~~~~~~~~
+
+``cells/iref/temperature_stage.spice``, with the bias for the cascodes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Sizes (um)
+   * - cascode biases
+     - MB1 and MPC (VC1, one low-density Vsg below VDD); MPN, MPNC, MNC1,
+       MNC2 (VN2, two Vgs); MPL, MPLC, MNL (VCNL, one low-density Vgs)
+     - NMOS copies 2.6 / 2, PMOS 4 / 2 with 4 / 4 cascodes, MPC 0.5 / 8,
+       MNL 0.5 / 4
+   * - A I_OUT
+     - MN1 with MN1C into MP0; MPA with MPAC into REF
+     - 2.6 / 2 (A = 1), 4 / 2, cascodes 4 um long
+   * - R_T and its sink
+     - MNM with MNMC; 14 rppd units
+     - 15.6 / 2 (6 I_OUT), 0.5 / 10 a unit
+   * - I_T
+     - M16 with M16C into MT and MTC; MI with MIC from REF
+     - M16 0.3 / 10, MT and MI 2 / 2
+   * - I_C
+     - MA, MB, R_C of 13 units, P1, P2, P3 with P3C into REF
+     - MA and MB 8 / 2, PMOS 32 / 4, P3 12 / 4 (B = 3/8)
+   * - start-up of I_C
+     - MS1, MS2, MS3, MC
+     - 2 / 10, 0.3 / 24, 0.3 / 20, 1 / 2
+
+``cells/iref/output_mirror.spice`` is a 1:4 NMOS mirror of 5.2 / 4 fingers,
+cascoded on VCNL, drawn by ``aitbias::mirror`` in common centroid. VCNL is a
+low-density Vgs, so the pin works down to 0.4 V.
+
+The figures below are on the extracted netlists of the five cells wired as
+the block's schematic, with the PMOS diode load on the pin, from
+``signoff sim signoff/iref.toml stage --at temp=-20,27,100`` (bench
+``bench/iref/stage.spice``, printed in CI by the rows ``stage_current``,
+``stage_line``, ``stage_drift`` and ``stage_gain``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Line at -20 / 27 / 100 C (%/V)
+     - Drift at 1.08 / 1.2 / 1.32 V (ppm/C)
+     - Gain at -20 / 27 / 100 C
+   * - tt
+     - 2.81 / 2.98 / 4.44
+     - 64 / 72 / 76
+     - 0.36 / 0.37 / 0.40
+   * - ss
+     - 3.15 / 3.30 / 4.79
+     - 122 / 135 / 140
+     - 0.34 / 0.37 / 0.38
+   * - ff
+     - 2.70 / 2.86 / 3.91
+     - 76 / 66 / 57
+     - 0.36 / 0.38 / 0.42
+   * - sf
+     - 3.04 / 3.12 / 4.10
+     - 53 / 45 / 46
+     - 0.33 / 0.34 / 0.37
+   * - fs
+     - 2.65 / 2.93 / 4.82
+     - 91 / 108 / 115
+     - 0.38 / 0.40 / 0.43
+
+The pin current lies between 10.13 and 11.41 uA. The worst drift is 140
+ppm/C at ss, 1.32 V, within the specification's 300 ppm/C. The line slope is
+2.65 to 4.82 %/V, the worst at fs, 100 C, against 2 %/V. Under mismatch, 30
+samples at tt give mean plus 3 sigma of 6.07 %/V for the line slope (at
+-20 C) and 271 ppm/C for the drift. On the schematic of the block the
+output current, supply current, drift and both pin-range rows are met
+(``signoff run signoff/iref.toml``, the ``ROW/schematic`` items); the supply
+current reaches 59.5 uA at ff, 100 C, 1.32 V, against 60.
+
+Why the line slope misses
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each path's own slope at tt, 27 C on the schematic, from a run with a sense
+source in each path (not committed): I_OUT -0.41 %/V, A I_OUT +2.2 %/V,
+B I_C +1.3 %/V, and the output mirror adds 1.4 %/V between REF and the pin.
+The A I_OUT path gains about 1.4 %/V in the NMOS copy, whose cascode holds
+its drain to 5 mV while the PMOS diode above moves with VDD, and 1.2 %/V in
+the fold to the PMOS copy. Longer cascodes (4 um) and longer output devices
+(4 um) were tried and took off about 0.5 %/V in all. A cascode with its own
+gain, or a second cascode where the headroom at 1.08 V allows it, is the
+next attempt. The rows ``line_sensitivity`` and
+``line_sensitivity_mismatch`` stay listed with these figures.
+
+Headroom, gain and N error
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lower end of R_T stands at 0.63 V at ss, -20 C and 0.31 V at ff, 100 C
+with 1.08 V, which leaves the sink's low-voltage cascode enough (study,
+attempt 2). The drain voltage of that sink on the worst mismatch sample has
+not been printed. The stage passes a relative change of I_OUT to the pin
+with a gain of 0.33 to 0.45 over all corners and temperatures. With the
+subtraction's 0.78 %/V of I_OUT slope for each percent of N, an N error of
+one eighth moves the line slope at the pin by about 3.5 to 4.5 %/V, twice
+the limit, so the fault ``n_ratio_missized`` can use a mirror of ratio
+``{3 2}`` for N = 2/3, a third more, once it is confirmed by simulation.
+
+Layout
+~~~~~~
+
+``temperature_stage`` (``cells/iref/stage.tcl``) stands its NMOS rows and
+both resistor strings in a column in a p+ ring and its PMOS rows in an n+
+ring above, with every net joined on Metal3 right of both rings. It
+measures 146.3 x 112.2 um, far beyond the block's budget, because each ring
+takes the width of its widest row and the Metal3 joins take about 25 um.
+``output_mirror`` measures 96.3 x 19.3 um. Both are clean in the kit's DRC
+deck and match their schematics in LVS with sizes
+(``signoff run signoff/iref.toml``), and every device is in a ring of the
+right type (``make check-rings``). The layouts prove the netlists. The block
+needs them redrawn compactly.
 
 The diode in series with R_T
 ----------------------------

@@ -39,11 +39,14 @@ namespace eval primitives {
         return [aitbias::snap [expr {ceil($needed / 0.005 - 1e-6) * 0.005}]]
     }
 
-    # Mirror, ring, rail tapped onto both sides of the ring, pins at the left
     proc build {name} {
         variable cells
+        return [ringed $name [dict get $cells $name]]
+    }
+
+    # Mirror, ring, rail tapped onto both sides of the ring, pins at the left
+    proc ringed {name parameters} {
         variable ring_width
-        set parameters [dict get $cells $name]
         set type [dict get $parameters type]
         set core [aitbias::mirror name ${name}_core {*}$parameters]
         set ring [aitbias::guard_ring name ${name}_ring type $type box [dict get $core active] \

@@ -55,7 +55,7 @@ The project's sign-off is `signoff`, a tool the project needs that is already in
 | Configuration | Holds | Expected now |
 |---|---|---|
 | `signoff/primitives.toml` | the generator test cells and the library's datasheet rows | SIGNOFF PASS |
-| `signoff/iref.toml` | the reference block, with the locked specification `signoff/iref.limits.toml`, and its parts as they are built: loop 1, loop 2 and the subtractor now, with their own rows for current, start-up time, injector leakage and I_OUT | SIGNOFF OPEN: the three cells pass DRC, LVS and their own rows, and the block's rows stay open until it is built |
+| `signoff/iref.toml` | the reference block, with the locked specification `signoff/iref.limits.toml`, and its parts as they are built: the five cells now, with their own rows for current, start-up time, injector leakage, I_OUT and the chained cells' pin current | SIGNOFF OPEN: the five cells pass DRC, LVS and their own rows; the block's rows are measured on its schematic and stay open until it is laid out |
 
 ## Repository layout
 
@@ -64,7 +64,7 @@ The project's sign-off is `signoff`, a tool the project needs that is already in
 | `lib/` | the Tcl package `aitbias` |
 | `cells/build.tcl` | builds one cell of either folder below |
 | `cells/primitives/` | test cells of each generator, with hand-written netlists |
-| `cells/iref/` | the reference block's parts, each a hand-written netlist and an assembly script (loop 1, loop 2 and the subtractor so far) |
+| `cells/iref/` | the reference block's parts, each a hand-written netlist and an assembly script (loops, subtractor, temperature stage, output mirror, and the block's schematic `iref.spice`) |
 | `bench/` | ngspice testbenches; `bench/iref/study/` holds the design studies |
 | `checks/` | own layout checks (`guard_rings.py`) |
 | `signoff/` | configurations, the locked limits, `pending` |
