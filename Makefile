@@ -9,7 +9,7 @@ MIRRORS = nmirror_1_4_w1 nmirror_1_4_w2 ncascode_1_1_2_w1 ncascode_1_1_2_w2 \
 	pmirror_1_4_w1 pmirror_1_4_w2
 STRINGS = rstring_20k rstring_50k
 PRIMITIVES = $(MIRRORS) $(STRINGS)
-IREF_CELLS = loop1 loop2 subtractor temperature_stage output_mirror
+IREF_CELLS = loop1 loop2 subtractor temperature_stage output_mirror iref
 LIBRARY = $(wildcard lib/*.tcl)
 NGSPICE = PDK=ihp-sg13g2 ngspice -b
 

@@ -33,8 +33,23 @@ GRID = 10.0         # um, buckets of the spatial lookups
 
 
 def load_top(path, cell_name):
+    """The top cell flattened. A net is named by the labels of the top cell
+    only: a sub-cell's port name is an alias that the top may tie to
+    another net, as a block ties a cell's SOUT to VSS."""
     layout, top = gds_file.load(path, cell_name)
+    texts = []
+    for _, (layer, _), _ in METALS:
+        for datatype in TEXT_DATATYPES:
+            index = layout.find_layer(layer, datatype)
+            if index is not None:
+                texts += [(index, shape.text) for shape in top.shapes(index).each() if shape.is_text()]
     top.flatten(True)
+    for index in {index for index, _ in texts} | {
+            layout.find_layer(layer, datatype) for _, (layer, _), _ in METALS for datatype in TEXT_DATATYPES
+            if layout.find_layer(layer, datatype) is not None}:
+        top.shapes(index).clear()
+    for index, text in texts:
+        top.shapes(index).insert(text)
     return layout, top
 
 

@@ -9,8 +9,8 @@ The tables below are our record of each: the case that fails without the
 fix, its severity, the fix, and the test or run that covers it in this
 repository. Where that test does not exist yet, the row says so. The mirror,
 guard ring and resistor string parts of the library and every part of the
-block are built as cells; the block is not laid out yet, so many rows are
-still open.
+block are built, and the block is laid out, though not yet within its area,
+so several rows are still open.
 
 First review
 ------------
@@ -33,7 +33,7 @@ First review
        the R_T sink, the I_T sink, the output). A cascoded 8/4 output gave
        1.0 %/V.
      - Partly. Every mirror after the subtraction is built cascoded, and the
-       line row misses on the block's schematic (4.81 %/V), since the copies
+       line row misses on the extracted block (4.82 %/V), since the copies
        still add about 1.4 %/V each (block notes, section "Why the line slope
        misses"). ``iref:spec:line_sensitivity`` is pending. The cascode row of
        ``aitbias::mirror`` exists and is signed off in the test cells
@@ -167,8 +167,8 @@ and S3 held until the lock gained the rows named below.
      - Partly. The stage is built with a falling correction current beside
        I_T (block notes, section "Temperature stage and output mirror"): 140
        ppm/C worst on the extracted cells, met on the block's schematic.
-       ``iref:spec:drift`` waits for the block's layout, and
-       ``iref:spec:drift_mismatch`` misses on the schematic (321 ppm/C).
+       ``iref:spec:drift`` is met on the extracted block (144 ppm/C), and
+       ``iref:spec:drift_mismatch`` misses (313 ppm/C).
    * - S2
      - Line sensitivity and drift rest on matched cancellation, but no row
        checked them under mismatch. A 10 % error of the N mirror with loop

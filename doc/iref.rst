@@ -1252,7 +1252,7 @@ The pin current lies between 10.13 and 11.41 uA. The worst drift is 140
 ppm/C at ss, 1.32 V, within the specification's 300 ppm/C. The line slope is
 2.65 to 4.82 %/V, the worst at fs, 100 C, against 2 %/V. Under mismatch, 30
 samples at tt give mean plus 3 sigma of 6.07 %/V for the line slope (at
--20 C) and 271 ppm/C for the drift. On the schematic of the block the
+100 C) and 271 ppm/C for the drift. On the schematic of the block the
 output current, supply current, drift and both pin-range rows are met
 (``signoff run signoff/iref.toml``, the ``ROW/schematic`` items); the supply
 current reaches 59.5 uA at ff, 100 C, 1.32 V, against 60.
@@ -1297,6 +1297,101 @@ deck and match their schematics in LVS with sizes
 (``signoff run signoff/iref.toml``), and every device is in a ring of the
 right type (``make check-rings``). The layouts prove the netlists. The block
 needs them redrawn compactly.
+
+The block
+---------
+
+``cells/iref/iref.spice`` is the hand-written top: it includes the five
+cells' netlists and wires them, with the subtractor's SOUT on VSS.
+``cells/iref/block.tcl`` stacks the five cells in one column, output mirror
+at the bottom and loop 1 at the top, 2 um apart, and joins every port on a
+Metal3 trunk in a channel at their left: VDD, VSS, OUT, I2, REF, VCNL and
+IREF, each pin reaching its trunk on Metal2. The block's ports VDD, VSS and
+IREF are labelled on Metal2 at the left edge. Routing uses Metal1 to Metal3.
+The block is clean in the kit's DRC deck, matches its schematic in LVS with
+sizes, and has every one of its 291 devices in a ring of the right type.
+
+It measures 152.5 x 223.6 um against 60 x 60 um. The cells were drawn to
+prove their netlists, one row a device group and one ring a band, and the
+block places them as they are. The rows ``width`` and ``height`` are not
+met. Fitting 60 x 60 um needs the loops side by side in shared rings, the
+PMOS rows folded, and the temperature stage packed rather than stacked a
+row a line.
+
+Every binding row after extraction of the whole block, from
+``signoff run signoff/iref.toml`` (``build/signoff/iref/spec/values.csv``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Where
+     - Met
+   * - output_current
+     - 7.5 to 12.5 uA
+     - 10.17 / 11.46 uA
+     - fs, -20 C, 1.08 V / sf, 27 C, 1.32 V
+     - yes
+   * - supply_current
+     - 60 uA
+     - 59.50 uA
+     - ff, 100 C, 1.32 V
+     - yes
+   * - line_sensitivity
+     - 2 %/V
+     - 4.82 %/V
+     - fs, 100 C
+     - no
+   * - drift
+     - 300 ppm/C
+     - 144 ppm/C
+     - ss, 1.32 V
+     - yes
+   * - output_current_pin_low
+     - 7.5 to 12.5 uA
+     - 10.15 / 11.40 uA
+     - fs, -20 C, 1.08 V / sf, 27 C, 1.32 V
+     - yes
+   * - output_current_pin_high
+     - 7.5 to 12.5 uA
+     - 10.23 / 11.51 uA
+     - fs, -20 C, 1.08 V / sf, 27 C, 1.32 V
+     - yes
+   * - line_sensitivity_mismatch
+     - 2 %/V
+     - 5.96 %/V
+     - tt, 100 C, mean + 3 sigma
+     - no
+   * - drift_mismatch
+     - 300 ppm/C
+     - 313 ppm/C
+     - tt, 1.32 V, mean + 3 sigma
+     - no
+   * - width, height
+     - 60 um
+     - 152.5, 223.6 um
+     - the block's box
+     - no
+   * - startup_time
+     - 10 us
+     - not measured on the block
+     - the bench holds loop 1
+     - open
+
+The stretch row ``mismatch_spread`` reads a sigma over mean of 0.0394, against
+0.0333. The supply current leaves 0.5 uA of margin at ff, 100 C, 1.32 V.
+That run of ``signoff run signoff/iref.toml`` took 12 minutes on this
+machine, 720 s of it in the specification's benches (the plan budgeted 25
+minutes for the whole configuration), and ``.ci/run`` as a whole is timed in
+CI.
+
+The guard ring check names a net by the labels of the top cell only, since
+a cell's port name is an alias there: the block ties the subtractor's SOUT
+to VSS, and its rings carry both names once flattened. The fault
+``guard_ring_deleted`` also runs on a copy of the block with the
+subtractor's ring deleted.
 
 The diode in series with R_T
 ----------------------------

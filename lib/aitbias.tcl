@@ -100,6 +100,7 @@ namespace eval aitbias {
             magic::cellname delete $name
         }
         file delete [file join $outdir $name.mag]
+        dict unset route::pins $name
         magic::load $name -silent
         magic::box values 0 0 0 0
     }

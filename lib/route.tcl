@@ -6,6 +6,7 @@ namespace eval aitbias::route {
     variable metals {metal1 metal2 metal3}
     variable vias {via1 via2}
     variable minimum_width {metal1 M1.a metal2 Mn.a metal3 Mn.a}
+    variable pins [dict create]
 
     proc check_metal {generator layer} {
         variable metals
@@ -105,5 +106,16 @@ namespace eval aitbias::route {
             [snap [expr {$x + 0.05}]]um [snap [expr {$y + 0.05}]]um
         magic::label $name c $layer
         magic::port make
+        variable pins
+        dict lappend pins [magic::cellname list self] [list $name [snap $x] [snap $y] $layer]
+    }
+
+    # Pins labelled in CELL since it was last started, each {net x y layer}
+    proc pins {cell} {
+        variable pins
+        if {![dict exists $pins $cell]} {
+            return {}
+        }
+        return [dict get $pins $cell]
     }
 }

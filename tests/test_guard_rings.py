@@ -143,6 +143,15 @@ class GuardRingCheck(unittest.TestCase):
     def test_label_on_metal3(self):
         self.assert_passes(self.run_check(layouts.nmos_ring_labelled_on_metal3), "0.600")
 
+    # NAMES FROM THE TOP CELL
+
+    def test_subcell_port_label_is_an_alias(self):
+        self.assert_passes(self.run_check(layouts.nmos_subcell_alias), "0.600")
+
+    def test_top_label_names_the_net(self):
+        self.assert_fails(self.run_check(layouts.nmos_subcell_shorted_at_top),
+                          "closed p+ ring on net VDD, not VSS")
+
     # LEAST CLEARANCE
 
     def test_close_device_first(self):

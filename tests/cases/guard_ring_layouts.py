@@ -315,6 +315,28 @@ def nmos_poly_across_top_arm(path):
     nmos_poly_across(path, "top")
 
 
+def nmos_ring_in_subcell(path, top_net):
+    # The ring and the device in a sub-cell whose ring also carries the port
+    # label SOUT; the top cell names the ring's net TOP_NET
+    layout, top = new_layout()
+    cell = layout.create_cell("PART")
+    hole = grow(mosfet(cell, 0, 0), 0.6)
+    ring(cell, hole, "p+", "VSS")
+    outer = grow(hole, RING_WIDTH)
+    cell.shapes(layout.layer(*METAL1_LABEL)).insert(db.DText("SOUT", outer[0] + 0.15, 0.0))
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(0, 0))))
+    top.shapes(layout.layer(*METAL1_LABEL)).insert(db.DText(top_net, outer[2] - 0.15, 0.0))
+    write(layout, path)
+
+
+def nmos_subcell_alias(path):
+    nmos_ring_in_subcell(path, "VSS")
+
+
+def nmos_subcell_shorted_at_top(path):
+    nmos_ring_in_subcell(path, "VDD")
+
+
 def nmos_no_ring(path):
     layout, top = new_layout()
     mosfet(top, 0, 0)
@@ -399,7 +421,7 @@ CASES = [
     nmos_ring_corner_point, nmos_ring_corner_apart, nmos_sliver_5nm, nmos_strip_150nm,
     pmos_separate_wells, nmos_ring_shorted_on_metal3, nmos_ring_labelled_on_metal3,
     nmos_isolated_pwell, nmos_nwell_ring_on_substrate,
-    nmos_poly_across_left_arm, nmos_poly_across_top_arm,
+    nmos_poly_across_left_arm, nmos_poly_across_top_arm, nmos_subcell_alias, nmos_subcell_shorted_at_top,
     two_devices_close_first, two_devices_far_first,
     no_mos, two_top_cells, garbled, truncated,
 ]

@@ -35,7 +35,7 @@ The library's own datasheet, with the limits of its test cells, is in `doc/primi
 
 ## Own checks
 
-`checks/guard_rings.py` reads a GDS and reports every MOS gate that is not inside a closed guard ring of the right kind on the right net: a p+ ring on VSS for NMOS, an n+ ring on VDD for PMOS. A gate is GatPoly over Activ of its own kind, so poly across a tap is no device. A ring is tap Activ with the gate poly cut out, parts narrower than Act.a taken away, and shapes that touch only at a corner kept apart. The ring must share the device's body: the same NWell for PMOS, and for NMOS the same p-well over nBuLay, or else the substrate. Its net is traced from the Activ through every metal up to TopMetal2 and read from the text and pin layers of each. `make check-rings` runs it on every built layout with MOS devices, and `make bench-checks` times it on arrays of 400 to 6400 ringed cells.
+`checks/guard_rings.py` reads a GDS and reports every MOS gate that is not inside a closed guard ring of the right kind on the right net: a p+ ring on VSS for NMOS, an n+ ring on VDD for PMOS. A gate is GatPoly over Activ of its own kind, so poly across a tap is no device. A ring is tap Activ with the gate poly cut out, parts narrower than Act.a taken away, and shapes that touch only at a corner kept apart. The ring must share the device's body: the same NWell for PMOS, and for NMOS the same p-well over nBuLay, or else the substrate. Its net is traced from the Activ through every metal up to TopMetal2 and named by the top cell's labels on the text and pin layers of each, since a sub-cell's port name is only an alias there. `make check-rings` runs it on every built layout with MOS devices, and `make bench-checks` times it on arrays of 400 to 6400 ringed cells.
 
 ## Set-up on a fresh machine
 
