@@ -67,22 +67,25 @@ First review
        that value lies outside the current range or the end of the
        transient differs from it by more than 1 %. The figure is
        max(0, t - t_ramp).
-     - Partly. ``bench/iref/startup.spice`` and its known-answer cases
-       (one that settles during the ramp and reads 0, one that never
-       settles and voids the run) are in ``tests/test_startup_bench.py``,
-       and the bench runs on loop 1. The block's row
-       ``iref:spec:startup_time`` and the fault ``loop2_startup_removed``
-       are pending.
+     - Partly. ``bench/iref/startup.spice`` runs on the block and
+       ``bench/iref/startup_loop1.spice`` on loop 1. Both share the
+       known-answer cases (one that settles during the ramp and reads 0,
+       one that never settles and voids the run) in
+       ``tests/test_startup_bench.py``. The row ``startup_time`` is met on
+       the extracted block. The fault ``loop2_startup_removed`` is built
+       and not caught, since the block starts as fast without loop 2's
+       injector; it is listed as pending.
    * - R5
      - A start-up that senses the PMOS gate line leaks 3.2 uA at ff,
        100 C, 1.32 V, against a budget of 0.1 uA.
      - medium
      - The detector is referred to VDD: a weak long PMOS copy of the loop
        current charges a long NMOS pull-down that turns the injector off.
-     - Partly. Loop 1's start-up is built this way, and the project row
-       ``startup_leak`` in ``signoff/iref.toml`` holds its injector at
-       0.1 uA at every corner. Loop 2 has a start-up of the same kind,
-       which no bench runs on its own until the block exists.
+     - Yes. Both loops, the correction loop and the cascode biases of the
+       temperature stage start this way, and the project row
+       ``startup_leak`` in ``signoff/iref.toml`` holds the largest of the
+       four injectors' currents at 0.1 uA at every corner on the extracted
+       block.
    * - R6
      - A dummy tied to the rail shorts a shared signal strip in ``DABBAD``
        or in a ``{1 4}`` mirror with its one-finger reference at the row

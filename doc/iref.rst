@@ -397,14 +397,14 @@ temperature stage. They are printed as stretch rows and gate nothing.
 Start-up
 ~~~~~~~~
 
-The start-up bench (``bench/iref/startup.spice``) holds loop 1 alone until
-the block exists. It runs an operating point at the supply first, then
+Loop 1's own start-up bench (``bench/iref/startup_loop1.spice``) holds loop
+1 alone. It runs an operating point at the supply first, then
 ramps VDD from 0 in 1 us, 10 us, 100 us or 1 ms and holds it for 50 us. The
 run is void when I1 at the operating point lies outside the loop's own
 range, 1.75 to 5.8 uA, or the end of the transient differs from it by more
 than 1 %. The figures below are on the extracted netlist, from
-``signoff run signoff/iref.toml`` (rows ``loop1_startup_time`` and
-``startup_leak``), at the five corners, -20 and 100 C and 1.08 and 1.32 V.
+``signoff run signoff/iref.toml`` (row ``loop1_startup_time``), at the five
+corners, -20 and 100 C and 1.08 and 1.32 V.
 No run was void, and the loop never stayed at zero.
 
 .. list-table::
@@ -445,7 +445,8 @@ These are the 1 us ramps. With ramps of 10 us, 100 us and 1 ms the loop is
 within 1 % by the end of the ramp in all 60 runs and reads 0. Every run is
 under the block's limit of 10 us. The injector's current once running is
 0.37 nA at most (ff, 100 C, 1.32 V), against the project's own limit of
-0.1 uA (row ``startup_leak``).
+0.1 uA. The row ``startup_leak`` now holds every injector of the block (see
+"The block").
 
 Loop 2 and the subtraction
 --------------------------
@@ -1209,6 +1210,9 @@ Built stage
    * - start-up of I_C
      - MS1, MS2, MS3, MC
      - 2 / 10, 0.3 / 24, 0.3 / 20, 1 / 2
+   * - start-up of the cascode biases
+     - MSB1, MSB2, MSB3, MCB
+     - 1 / 10, 0.3 / 24, 0.3 / 20, 1 / 2
 
 ``cells/iref/output_mirror.spice`` is a 1:4 NMOS mirror of 5.2 / 4 fingers,
 cascoded on VCNL, drawn by ``aitbias::mirror`` in common centroid. VCNL is a
@@ -1251,8 +1255,9 @@ the block's schematic, with the PMOS diode load on the pin, from
 The pin current lies between 10.13 and 11.41 uA. The worst drift is 140
 ppm/C at ss, 1.32 V, within the specification's 300 ppm/C. The line slope is
 2.65 to 4.82 %/V, the worst at fs, 100 C, against 2 %/V. Under mismatch, 30
-samples at tt give mean plus 3 sigma of 6.07 %/V for the line slope (at
-100 C) and 271 ppm/C for the drift. On the schematic of the block the
+samples at tt gave mean plus 3 sigma of 6.07 %/V for the line slope (at
+100 C) and 271 ppm/C for the drift, in two stretch rows since withdrawn (see
+"Run time"). On the schematic of the block the
 output current, supply current, drift and both pin-range rows are met
 (``signoff run signoff/iref.toml``, the ``ROW/schematic`` items); the supply
 current reaches 59.5 uA at ff, 100 C, 1.32 V, against 60.
@@ -1289,9 +1294,10 @@ Layout
 
 ``temperature_stage`` (``cells/iref/stage.tcl``) stands its NMOS rows and
 both resistor strings in a column in a p+ ring and its PMOS rows in an n+
-ring above, with every net joined on Metal3 right of both rings. It
-measures 146.3 x 112.2 um, far beyond the block's budget, because each ring
-takes the width of its widest row and the Metal3 joins take about 25 um.
+ring above, with every net joined on Metal3 right of both rings. With the
+bias start-up it measures 147.1 x 124.6 um, far beyond the block's budget,
+because each ring takes the width of its widest row and the Metal3 joins
+take about 25 um.
 ``output_mirror`` measures 96.3 x 19.3 um. Both are clean in the kit's DRC
 deck and match their schematics in LVS with sizes
 (``signoff run signoff/iref.toml``), and every device is in a ring of the
@@ -1309,9 +1315,9 @@ Metal3 trunk in a channel at their left: VDD, VSS, OUT, I2, REF, VCNL and
 IREF, each pin reaching its trunk on Metal2. The block's ports VDD, VSS and
 IREF are labelled on Metal2 at the left edge. Routing uses Metal1 to Metal3.
 The block is clean in the kit's DRC deck, matches its schematic in LVS with
-sizes, and has every one of its 291 devices in a ring of the right type.
+sizes, and has every one of its 303 devices in a ring of the right type.
 
-It measures 152.5 x 223.6 um against 60 x 60 um. The cells were drawn to
+It measures 153.3 x 236.0 um against 60 x 60 um. The cells were drawn to
 prove their netlists, one row a device group and one ring a band, and the
 block places them as they are. The rows ``width`` and ``height`` are not
 met. Fitting 60 x 60 um needs the loops side by side in shared rings, the
@@ -1336,7 +1342,7 @@ Every binding row after extraction of the whole block, from
      - yes
    * - supply_current
      - 60 uA
-     - 59.50 uA
+     - 59.55 uA
      - ff, 100 C, 1.32 V
      - yes
    * - line_sensitivity
@@ -1361,31 +1367,117 @@ Every binding row after extraction of the whole block, from
      - yes
    * - line_sensitivity_mismatch
      - 2 %/V
-     - 5.96 %/V
+     - 5.48 %/V
      - tt, 100 C, mean + 3 sigma
      - no
    * - drift_mismatch
      - 300 ppm/C
-     - 313 ppm/C
+     - 351 ppm/C
      - tt, 1.32 V, mean + 3 sigma
      - no
    * - width, height
      - 60 um
-     - 152.5, 223.6 um
+     - 153.3, 236.0 um
      - the block's box
      - no
    * - startup_time
      - 10 us
-     - not measured on the block
-     - the bench holds loop 1
-     - open
+     - 2.83 us
+     - ff, -20 C, 1.32 V, 1 us ramp
+     - yes
+   * - startup_leak (own)
+     - 0.1 uA
+     - 0.37 nA
+     - ff, 100 C, 1.32 V
+     - yes
 
-The stretch row ``mismatch_spread`` reads a sigma over mean of 0.0394, against
-0.0333. The supply current leaves 0.5 uA of margin at ff, 100 C, 1.32 V.
-That run of ``signoff run signoff/iref.toml`` took 12 minutes on this
-machine, 720 s of it in the specification's benches (the plan budgeted 25
-minutes for the whole configuration), and ``.ci/run`` as a whole is timed in
-CI.
+The stretch row ``mismatch_spread`` reads a sigma over mean of 0.0388, against
+0.0333. The supply current leaves 0.45 uA of margin at ff, 100 C, 1.32 V.
+The mismatch rows move with the devices that the block holds, because the
+30 samples draw in device order: the two start-up devices added to the
+temperature stage moved ``drift_mismatch`` from 313 to 351 ppm/C and
+``line_sensitivity_mismatch`` from 5.96 to 5.48 %/V. A sigma taken from 30
+samples has a standard error of about 13 % of itself.
+Run time
+~~~~~~~~
+
+The full ``signoff run signoff/iref.toml`` with the block took 1010 s on
+this machine's 8 cores, shared with other work:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Wall time (s)
+   * - lock, DRC, LVS, extraction of six cells
+     - 14
+   * - benches of every row
+     - 730
+   * - faults (``loop2_startup_removed`` reruns the 80 start-up runs)
+     - 278
+
+Counted run by run, the benches took 96 minutes of one core, 58 of them in
+the chain bench ``stage``, whose two stretch rows under mismatch repeated
+on five separate cells what the block's own mismatch rows measure on the
+extracted block. Those two rows were withdrawn, which leaves about 42
+minutes of one core. The start-up bench takes 20 of them. On the 2 cores of
+the plan (25 minutes budgeted for this configuration) the configuration
+needs about 35 minutes by this count, so the plan's 40-minute total is
+exceeded, within the 60-minute limit. CI prints its own wall time.
+
+Start-up of the block
+~~~~~~~~~~~~~~~~~~~~~
+
+The block's start-up bench (``bench/iref/startup.spice``) is loop 1's bench
+moved to the pin: the PMOS diode load of ``op`` hangs on IREF, the run is
+void when IREF at the operating point lies outside 7.5 to 12.5 uA or the end
+of the transient differs from it by more than 1 %, and the figure is the
+time after the end of the ramp. Its known-answer tests run loop 1's
+stand-ins behind a wrapper that draws their current from the pin.
+
+The first run on the block missed by a wide margin: 44 us at ss, -20 C,
+1.08 V on the schematic. Both loops and the correction loop were running
+within 2 us, but the temperature stage's cascode biases were not. PB, the
+gate of the A I_OUT mirror, feeds VN2 through MPN, and VN2 biases the
+cascode MN1C that draws PB down, so the bias loop has a resting state of
+its own and left it on leakage alone, slowest in the cold. Two fixes were
+tried on the schematic:
+
+- A PMOS diode (0.3 / 20) from VDD into VN2 started every run within 2.2 us
+  but stayed on, with 0.21 uA at ff, 100 C, 1.32 V. VN2 then follows the
+  supply, and the line slope rose from 4.81 to 5.96 %/V at fs, 100 C.
+- A detector of the same kind as the loops' (MSB1 copies 1/20 of the PB
+  current into DETB against the pull-down MSB2, 1/104 of the VN1 diode's
+  current, the injector MSB3
+  feeds VN2 while DETB is low, and MCB holds DETB low during the ramp)
+  starts every run within 2.2 us and leaves the line slope at 4.81 %/V.
+  This one was built. The diode had reached the layout first, and the
+  extracted block gave 5.97 %/V with it.
+
+On the extracted block the worst start-up is 2.83 us at ff, -20 C, 1.32 V
+with a 1 us ramp, against 10 us (80 runs, ``signoff run signoff/iref.toml``,
+row ``startup_time``). At the default solver tolerance
+a few runs at -20 C with ramps of 100 us and 1 ms stopped with a time step
+of 1e-18 s at loop 1's PG, so the bench integrates with Gear at a relative
+tolerance of 1e-4. On the schematic, one run (tt, -20 C, 1.32 V, 1 ms ramp)
+still stops that way. The rows are judged on the extracted block, where
+every run completes.
+
+The row ``startup_leak`` (``bench/iref/startup_leak.spice``) now measures
+all four injectors of the block at the operating point with replicas, the
+MS3 of each loop, MS3 of the correction loop and MSB3, and prints the
+largest. The largest is 0.37 nA, at ff, 100 C, 1.32 V, against the
+project's 0.1 uA.
+
+The fault ``loop2_startup_removed`` (``tests/faults/loop2_startup_removed.patch``)
+disconnects loop 2's injector from NG in the layout and the schematic. It
+is not caught: the extracted block still starts within 2.82 us at worst,
+against 2.83 us with it. In weak inversion the drop on R2 is small against
+the thermal voltage, so the pair's width ratio of 3 gives loop 2 a gain of about 3
+around its zero-current state, and the ramp's coupling and the devices'
+leakage in the kit's models lift it out. The start-up stays, since whether
+that state holds in silicon turns on leakage that no bench here can bound.
+The fault stays listed as pending.
 
 The guard ring check names a net by the labels of the top cell only, since
 a cell's port name is an alias there: the block ties the subtractor's SOUT

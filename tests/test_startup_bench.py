@@ -2,10 +2,11 @@ import unittest
 
 from spice_bench import ROOT, bench_faults, build_deck, check_environment, run_deck
 
-BENCH = ROOT / "bench" / "iref" / "startup.spice"
+LOOP_BENCH = ROOT / "bench" / "iref" / "startup_loop1.spice"
+BLOCK_BENCH = ROOT / "bench" / "iref" / "startup.spice"
+BLOCK_WRAPPER = "startup_block_wrapper.spice"
 STANDIN = "standin.spice"
 
-FIGURES = ("startup_us", "startup_leak_ua")
 RAMPS = ("10u", "1m")
 ALL_RAMPS = ("1u", "10u", "100u", "1m")
 SETTLE_TOLERANCE = 0.05  # of the hand value
@@ -16,24 +17,13 @@ MAX_STEP_AFTER_RAMP = 60e-9  # seconds
 INJECTOR = {quantity: f"@n.xdut.xinj.nsg13_lv_pmos[{quantity}]" for quantity in ("ide", "ids")}
 
 
-def valid(run):
-    return run.clean and set(FIGURES) <= set(run.figures)
-
-
 def void(run):
     return run.code == 0 and not run.errors and run.failed == ["startup_us"] and "startup_us" not in run.figures
 
 
 def bench_parameters():
-    """The bench's own .param lines, which the stand-ins refer to."""
-    return [line for line in BENCH.read_text().splitlines() if line.lower().startswith(".param")]
-
-
-def simulate(case_name, ramp, appended=""):
-    text = build_deck(BENCH.read_text(), parameters={"ramp": ramp}, standin=STANDIN)
-    if appended:
-        text = text.replace("\n.end\n", "\n" + appended + "\n.end\n")
-    return run_deck(text, case_name, STANDIN, names=FIGURES)
+    """The loop bench's own .param lines, which the stand-ins refer to."""
+    return [line for line in LOOP_BENCH.read_text().splitlines() if line.lower().startswith(".param")]
 
 
 def kit_injector_current(case_name):
@@ -57,22 +47,36 @@ def kit_injector_current(case_name):
     return {quantity: run.figures[name] * 1e6 for quantity, name in INJECTOR.items()}
 
 
-class StartupBenchTest(unittest.TestCase):
+class StartupChecks:
+    """Known answers of a start-up bench on loop stand-ins; a subclass sets BENCH, WRAPPERS and FIGURES."""
+    BENCH = None
+    WRAPPERS = ()
+    FIGURES = ()
+    IN_BAND = "startup_constant.spice"
 
     @classmethod
     def setUpClass(cls):
-        check_environment(BENCH)
+        check_environment(cls.BENCH)
+
+    def valid(self, run):
+        return run.clean and set(self.FIGURES) <= set(run.figures)
+
+    def simulate(self, case_name, ramp, appended=""):
+        text = build_deck(self.BENCH.read_text(), parameters={"ramp": ramp}, standin=STANDIN)
+        if appended:
+            text = text.replace("\n.end\n", "\n" + appended + "\n.end\n")
+        return run_deck(text, [case_name, *self.WRAPPERS], STANDIN, names=self.FIGURES)
 
     # BENCH TEXT
     def test_bench_leaves_models_supply_ramp_and_cells_to_signoff(self):
-        self.assertEqual(bench_faults(BENCH, ("vdd", "ramp")), [])
+        self.assertEqual(bench_faults(self.BENCH, ("vdd", "ramp")), [])
 
     # SETTLING TIME
     def check_settles(self, case_name, hand, ramps=RAMPS):
         for ramp in ramps:
             with self.subTest(case=case_name, ramp=ramp):
-                run = simulate(case_name, ramp)
-                self.assertTrue(valid(run), run.log)
+                run = self.simulate(case_name, ramp)
+                self.assertTrue(self.valid(run), run.log)
                 if hand == 0:
                     self.assertEqual(run.figures["startup_us"], 0.0, run.log)
                 else:
@@ -86,7 +90,7 @@ class StartupBenchTest(unittest.TestCase):
         self.check_settles("startup_settle_during.spice", 0)
 
     def test_in_band_from_the_start_reads_zero(self):
-        self.check_settles("startup_injector_on.spice", 0)
+        self.check_settles(self.IN_BAND, 0)
 
     def test_later_exit_sets_the_figure(self):
         self.check_settles("startup_above_then_below.spice", 5.0)
@@ -104,7 +108,7 @@ class StartupBenchTest(unittest.TestCase):
     def check_void(self, case_name):
         for ramp in RAMPS:
             with self.subTest(case=case_name, ramp=ramp):
-                run = simulate(case_name, ramp)
+                run = self.simulate(case_name, ramp)
                 self.assertTrue(void(run), run.log)
 
     def test_loop_stuck_in_transient_is_void(self):
@@ -125,7 +129,7 @@ class StartupBenchTest(unittest.TestCase):
     def check_fails(self, case_name):
         for ramp in RAMPS:
             with self.subTest(case=case_name, ramp=ramp):
-                run = simulate(case_name, ramp)
+                run = self.simulate(case_name, ramp)
                 self.assertNotIn("startup_us", run.figures, run.log)
                 self.assertTrue(run.code != 0 or run.errors, run.log)
 
@@ -134,21 +138,6 @@ class StartupBenchTest(unittest.TestCase):
 
     def test_garbled_netlist_fails(self):
         self.check_fails("startup_garbled.spice")
-
-    # INJECTOR REPLICA
-    def test_replica_reads_the_kit_injector(self):
-        leaks = {}
-        for state in ("on", "off"):
-            case_name = f"startup_injector_{state}.spice"
-            with self.subTest(state=state):
-                run = simulate(case_name, "10u")
-                self.assertTrue(valid(run), run.log)
-                kit = kit_injector_current(case_name)
-                leaks[state] = run.figures["startup_leak_ua"]
-                self.assertAlmostEqual(leaks[state], kit["ide"], delta=INJECTOR_TOLERANCE * kit["ide"], msg=f"{kit}")
-                if state == "on":
-                    self.assertAlmostEqual(leaks[state], kit["ids"], delta=INJECTOR_TOLERANCE * kit["ids"], msg=f"{kit}")
-        self.assertGreater(leaks["on"], 1000 * leaks["off"], leaks)
 
     # TIME POINTS
     def test_time_points_bounded_and_fine_after_ramp(self):
@@ -163,10 +152,38 @@ class StartupBenchTest(unittest.TestCase):
             ".endc"])
         for ramp in ALL_RAMPS:
             with self.subTest(ramp=ramp):
-                run = simulate("startup_settle_after.spice", ramp, appended)
-                self.assertTrue(valid(run), run.log)
+                run = self.simulate("startup_settle_after.spice", ramp, appended)
+                self.assertTrue(self.valid(run), run.log)
                 self.assertLessEqual(run.figures["time_points"], MAX_TIME_POINTS, run.log)
                 self.assertLessEqual(run.figures["step_after_ramp"], MAX_STEP_AFTER_RAMP, run.log)
+
+
+class LoopStartupBenchTest(StartupChecks, unittest.TestCase):
+    BENCH = LOOP_BENCH
+    FIGURES = ("startup_us", "startup_leak_ua")
+    IN_BAND = "startup_injector_on.spice"
+
+    # INJECTOR REPLICA
+    def test_replica_reads_the_kit_injector(self):
+        leaks = {}
+        for state in ("on", "off"):
+            case_name = f"startup_injector_{state}.spice"
+            with self.subTest(state=state):
+                run = self.simulate(case_name, "10u")
+                self.assertTrue(self.valid(run), run.log)
+                kit = kit_injector_current(case_name)
+                leaks[state] = run.figures["startup_leak_ua"]
+                self.assertAlmostEqual(leaks[state], kit["ide"], delta=INJECTOR_TOLERANCE * kit["ide"], msg=f"{kit}")
+                if state == "on":
+                    self.assertAlmostEqual(leaks[state], kit["ids"], delta=INJECTOR_TOLERANCE * kit["ids"], msg=f"{kit}")
+        self.assertGreater(leaks["on"], 1000 * leaks["off"], leaks)
+
+
+class BlockStartupBenchTest(StartupChecks, unittest.TestCase):
+    """The loop stand-ins' output current drawn from the block's pin, against the block's range."""
+    BENCH = BLOCK_BENCH
+    WRAPPERS = (BLOCK_WRAPPER,)
+    FIGURES = ("startup_us",)
 
 
 if __name__ == "__main__":

@@ -1,31 +1,20 @@
-Start-up time of loop 1 after a supply ramp
+Start-up time of the reference block after a supply ramp
 
-* Loop 1's own range stands in for the block's 7.5 to 12.5 uA: its corner
-* study gives 2.19 to 4.84 uA, and the range is 20 % beyond both ends
-.param ilo=1.75u ihi=5.8u
-
-* Size of loop 1's injector MS3
-.param inj_w=0.3u inj_l=10u
+* Output-current range of the specification; the operating point must lie in it
+.param ilo=7.5u ihi=12.5u
 
 .csparam ramp = {ramp}
 .csparam ilo = {ilo}
 .csparam ihi = {ihi}
 
-* SUPPLY AND LOOP
+* SUPPLY AND BLOCK
 Vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-Xdut vdd 0 i1 ng loop1
+Xdut vdd 0 iref_pin iref
 
-* OUTPUT HELD AT THE DIODE NODE
-Ehold hold 0 ng 0 1
-Vout i1 hold 0
-
-* INJECTOR REPLICA
-* NG is a port of loop1, so its level is taken from the net ng. The node
-* xdut.ng does not exist.
-Egate gate 0 xdut.det 0 1
-Edrain drain 0 ng 0 1
-Vleak sense drain 0
-Xleak sense gate vdd vdd sg13_lv_pmos w={inj_w} l={inj_l}
+* DIODE LOAD
+Eload supply 0 vdd 0 1
+Vpin load iref_pin 0
+Xload load load supply supply sg13_lv_pmos w=8u l=1u
 
 * TIME POINTS AFTER THE RAMP
 * The pulse edges are breakpoints 100 ns apart after the ramp, and ngspice
@@ -34,11 +23,14 @@ Xleak sense gate vdd vdd sg13_lv_pmos w={inj_w} l={inj_l}
 Vtick tick 0 pulse(0 1 {ramp} 100n 100n 100n 400n)
 Rtick tick 0 1k
 
+* At the default tolerance the transient stalls at -20 C on some ramps of
+* 100 us and 1 ms (a time step of 1e-18 s at loop 1's PG), with either
+* integration method. Gear at a tighter tolerance runs every point.
+.options method=gear reltol=1e-4
+
 .control
 op
-let iop = i(vout)
-let startup_leak_ua = i(vleak) * 1e6
-print startup_leak_ua
+let iop = i(vpin)
 set operating = $curplot
 
 let tstop = ramp + 50u
@@ -47,7 +39,7 @@ tran $&tmax $&tstop 0 $&tmax
 
 * BAND OF 1 PERCENT
 let iop = {$operating}.iop
-let excess = abs(i(vout) - iop) - 0.01 * abs(iop)
+let excess = abs(i(vpin) - iop) - 0.01 * abs(iop)
 let points = length(time)
 let final = points - 1
 let last = vecmax((excess gt 0) * vector(points))

@@ -180,16 +180,24 @@ namespace eval iref {
             [mos_row name ts_vgs type nmos w 2 l 2 pattern AAAA|BBBB nets {
                 A {d Y g X s VSS} B {d Z g Y s X}}] 0 \
             [mos_row name ts_ms2 type nmos w 0.3 l 24 pattern S dummy_l $short nets {S {d DET g X s VSS}}] 0 \
-            [mos_row name ts_mc type nmos w 1 l 2 pattern C dummy_l $short nets {C {d VSS g DET s VSS}}] 0]
+            [mos_row name ts_mc type nmos w 1 l 2 pattern C dummy_l $short nets {C {d VSS g DET s VSS}}] 0 \
+            [mos_row name ts_msb2 type nmos w 0.3 l 24 pattern S dummy_l $short nets {S {d DETB g VN1 s VSS}}] 0 \
+            [mos_row name ts_mcb type nmos w 1 l 2 pattern C dummy_l $short nets {C {d VSS g DETB s VSS}}] 0]
+        # Every point of a row wider than 20 um keeps within LU.a of the
+        # ring's top or bottom arm, so the narrow rows stand in the middle
         set p [list \
             [mos_row name ts_pcopies type pmos w 2 l 2 pattern NNAAOOLL well 0.5 nets {
                 N {d PN g PB s VDD} A {d PA g PB s VDD} O {d PB g PB s VDD} L {d PL g PB s VDD}}] 0 \
             [mos_row name ts_pcas type pmos w 2 l 4 pattern NN|AA|LL well 0.5 nets {
                 N {d VN2 g VC1 s PN} A {d REF g VC1 s PA} L {d VCNL g VC1 s PL}}] 0 \
             [mos_row name ts_mpc type pmos w 0.5 l 8 pattern C well 0.5 nets {C {d VC1 g VC1 s VDD}}] 0 \
+            [mos_row name ts_msb1 type pmos w 1 l 10 pattern S dummy_l $short well 0.5 nets {
+                S {d DETB g PB s VDD}}] 0 \
             [mos_row name ts_m16 type pmos w 0.3 l 10 pattern M dummy_l $short well 0.5 nets {
                 M {d P16 g T s VDD}}] 0 \
             [mos_row name ts_m16c type pmos w 0.3 l 4 pattern M well 0.5 nets {M {d ITD g VC1 s P16}}] 0 \
+            [mos_row name ts_msb3 type pmos w 0.3 l 20 pattern S dummy_l $short well 0.5 nets {
+                S {d VN2 g DETB s VDD}}] 0 \
             [mos_row name ts_vgsp type pmos w 4 l 4 pattern OOOOTTTTPPPTTTTOOOO|CCC well 0.5 nets {
                 O {d Z g Z s VDD} T {d Y g Z s VDD} P {d P3 g Z s VDD} C {d REF g VC1 s P3}}] 0 \
             [mos_row name ts_start type pmos w 2 l 10 pattern S dummy_l $short well 0.5 nets {

@@ -15,6 +15,17 @@ XMPL PL PB VDD VDD sg13_lv_pmos w=4u l=2u ng=2
 XMPLC VCNL VC1 PL VDD sg13_lv_pmos w=4u l=4u ng=2
 XMNL VCNL VCNL VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
 
+* START-UP OF THE BIAS
+* PB and VN2 hold each other up, so the bias also rests with no current and
+* leaves that state on leakage alone, in about 40 us at ss and -20 C. MSB1
+* copies 1/20 of the PB current into DETB against MSB2, 1/104 of VN1's, and
+* the injector MSB3 feeds VN2 until DETB rises. An injector that stays on moves VN2 with
+* the supply, and the line slope with it.
+XMSB1 DETB PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1
+XMSB2 DETB VN1 VSS VSS sg13_lv_nmos w=0.3u l=24u ng=1
+XMSB3 VN2 DETB VDD VDD sg13_lv_pmos w=0.3u l=20u ng=1
+XMCB VSS DETB VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+
 * A I_OUT: CASCODED NMOS COPY OF I_OUT INTO THE PMOS DIODE PB, CASCODED PMOS
 * COPY INTO REF
 XMN1 N1 OUT VSS VSS sg13_lv_nmos w=2.6u l=2u ng=2
