@@ -17,7 +17,7 @@ NGSPICE = PDK=ihp-sg13g2 ngspice -b
 # reference block is still being built
 CONFIGS = primitives:PASS iref:OPEN
 
-.PHONY: all test unit check-rings signoff pending study bench-checks clean
+.PHONY: all test unit check-rings check-layout signoff pending study bench-checks clean
 
 all: $(PRIMITIVES:%=build/gds/%.gds) $(IREF_CELLS:%=build/gds/%.gds)
 
@@ -46,11 +46,20 @@ check-rings:
 		$(PYTHON_EXE) checks/guard_rings.py build/gds/$$cell.gds --cell $$cell || status=1; \
 	done; exit $$status
 
+# LU.b and the space beside wide lines, on every built layout
+check-layout:
+	@status=0; for cell in $(PRIMITIVES) $(IREF_CELLS); do \
+		echo "$$cell:"; \
+		$(PYTHON_EXE) checks/latchup.py build/gds/$$cell.gds --cell $$cell || status=1; \
+		$(PYTHON_EXE) checks/wide_spacing.py build/gds/$$cell.gds --cell $$cell || status=1; \
+	done; exit $$status
+
 # TESTS
 test: all
 	@status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \
 	$(MAKE) --no-print-directory check-rings || status=1; \
+	$(MAKE) --no-print-directory check-layout || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

@@ -1221,8 +1221,8 @@ low-density Vgs, so the pin works down to 0.4 V.
 The figures below are on the extracted netlists of the five cells wired as
 the block's schematic, with the PMOS diode load on the pin, from
 ``signoff sim signoff/iref.toml stage --at temp=-20,27,100`` (bench
-``bench/iref/stage.spice``, printed in CI by the rows ``stage_current``,
-``stage_line``, ``stage_drift`` and ``stage_gain``).
+``bench/iref/stage.spice``; CI prints only the row ``stage_gain`` now, see
+"Run time").
 
 .. list-table::
    :header-rows: 1
@@ -1293,11 +1293,17 @@ Layout
 ~~~~~~
 
 ``temperature_stage`` (``cells/iref/stage.tcl``) stands its NMOS rows and
-both resistor strings in a column in a p+ ring and its PMOS rows in an n+
-ring above, with every net joined on Metal3 right of both rings. With the
-bias start-up it measures 147.1 x 124.6 um, far beyond the block's budget,
-because each ring takes the width of its widest row and the Metal3 joins
-take about 25 um.
+both resistor strings in a column of p+ rings and its PMOS rows in an n+
+ring above, with every net joined on Metal3 right of both columns. A p+
+ring closes before its rows grow taller than 34 um, so every N+ point lies
+within LU.b of a ring's arm: in one ring 71 um tall, the middle of the
+widest rows stood 31.5 um from the nearest tie, which the kit's deck
+passes, since a tie reaches that N+ area at its ends, and the own LU.b
+measurement does not. In two rings the largest distance is 15.7 um. The
+PMOS rows stand with the narrow ones in the middle, so the wide ones keep
+within LU.a of the n+ ring's top or bottom arm. The cell measures 147.1 x
+129.5 um, far beyond the block's budget, because each ring takes the width
+of its widest row and the Metal3 joins take about 25 um.
 ``output_mirror`` measures 96.3 x 19.3 um. Both are clean in the kit's DRC
 deck and match their schematics in LVS with sizes
 (``signoff run signoff/iref.toml``), and every device is in a ring of the
@@ -1317,7 +1323,7 @@ IREF are labelled on Metal2 at the left edge. Routing uses Metal1 to Metal3.
 The block is clean in the kit's DRC deck, matches its schematic in LVS with
 sizes, and has every one of its 303 devices in a ring of the right type.
 
-It measures 153.3 x 236.0 um against 60 x 60 um. The cells were drawn to
+It measures 153.3 x 240.9 um against 60 x 60 um. The cells were drawn to
 prove their netlists, one row a device group and one ring a band, and the
 block places them as they are. The rows ``width`` and ``height`` are not
 met. Fitting 60 x 60 um needs the loops side by side in shared rings, the
@@ -1367,22 +1373,22 @@ Every binding row after extraction of the whole block, from
      - yes
    * - line_sensitivity_mismatch
      - 2 %/V
-     - 5.48 %/V
+     - 5.84 %/V
      - tt, 100 C, mean + 3 sigma
      - no
    * - drift_mismatch
      - 300 ppm/C
-     - 351 ppm/C
+     - 349 ppm/C
      - tt, 1.32 V, mean + 3 sigma
      - no
    * - width, height
      - 60 um
-     - 153.3, 236.0 um
+     - 153.3, 240.9 um
      - the block's box
      - no
    * - startup_time
      - 10 us
-     - 2.83 us
+     - 2.25 us
      - ff, -20 C, 1.32 V, 1 us ramp
      - yes
    * - startup_leak (own)
@@ -1391,12 +1397,12 @@ Every binding row after extraction of the whole block, from
      - ff, 100 C, 1.32 V
      - yes
 
-The stretch row ``mismatch_spread`` reads a sigma over mean of 0.0388, against
+The stretch row ``mismatch_spread`` reads a sigma over mean of 0.0399, against
 0.0333. The supply current leaves 0.45 uA of margin at ff, 100 C, 1.32 V.
 The mismatch rows move with the devices that the block holds, because the
-30 samples draw in device order: the two start-up devices added to the
-temperature stage moved ``drift_mismatch`` from 313 to 351 ppm/C and
-``line_sensitivity_mismatch`` from 5.96 to 5.48 %/V. A sigma taken from 30
+30 samples draw in device order: the start-up devices added to the
+temperature stage and its second p+ ring moved ``drift_mismatch`` from 313
+to 349 ppm/C and ``line_sensitivity_mismatch`` from 5.96 to 5.84 %/V. A sigma taken from 30
 samples has a standard error of about 13 % of itself.
 Run time
 ~~~~~~~~
@@ -1417,13 +1423,20 @@ this machine's 8 cores, shared with other work:
      - 278
 
 Counted run by run, the benches took 96 minutes of one core, 58 of them in
-the chain bench ``stage``, whose two stretch rows under mismatch repeated
-on five separate cells what the block's own mismatch rows measure on the
-extracted block. Those two rows were withdrawn, which leaves about 42
-minutes of one core. The start-up bench takes 20 of them. On the 2 cores of
-the plan (25 minutes budgeted for this configuration) the configuration
-needs about 35 minutes by this count, so the plan's 40-minute total is
-exceeded, within the 60-minute limit. CI prints its own wall time.
+the chain bench ``stage``, whose rows repeated on five separately extracted
+cells what the block's own rows measure on the extracted block. Every run of
+that bench sweeps supply and temperature, so each of its rows costs the
+whole sweep. Its two stretch rows under mismatch were withdrawn first, which
+left 71 minutes of one core in a second run, 30 of them still in ``stage``.
+Its rows ``stage_current``, ``stage_line`` and ``stage_drift`` were then
+withdrawn too, since ``output_current``, ``line_sensitivity`` and ``drift``
+hold the same limits or figures on the whole extracted block, and only the
+stretch row ``stage_gain``, which no block row gives, stays. That leaves
+about 47 minutes of one core, 21 of them in the start-up bench, and the
+fault ``loop2_startup_removed`` adds about 20 more. On the 2 cores of the
+plan (25 minutes budgeted for this configuration) that is about 34 minutes,
+so the plan's 40-minute total is exceeded, within the 60-minute limit. CI
+prints its own wall time.
 
 Start-up of the block
 ~~~~~~~~~~~~~~~~~~~~~
@@ -1454,7 +1467,7 @@ tried on the schematic:
   This one was built. The diode had reached the layout first, and the
   extracted block gave 5.97 %/V with it.
 
-On the extracted block the worst start-up is 2.83 us at ff, -20 C, 1.32 V
+On the extracted block the worst start-up is 2.25 us at ff, -20 C, 1.32 V
 with a 1 us ramp, against 10 us (80 runs, ``signoff run signoff/iref.toml``,
 row ``startup_time``). At the default solver tolerance
 a few runs at -20 C with ramps of 100 us and 1 ms stopped with a time step
@@ -1471,8 +1484,8 @@ project's 0.1 uA.
 
 The fault ``loop2_startup_removed`` (``tests/faults/loop2_startup_removed.patch``)
 disconnects loop 2's injector from NG in the layout and the schematic. It
-is not caught: the extracted block still starts within 2.82 us at worst,
-against 2.83 us with it. In weak inversion the drop on R2 is small against
+is not caught: the extracted block still starts within 2.245 us at worst,
+against 2.247 us with it. In weak inversion the drop on R2 is small against
 the thermal voltage, so the pair's width ratio of 3 gives loop 2 a gain of about 3
 around its zero-current state, and the ramp's coupling and the devices'
 leakage in the kit's models lift it out. The start-up stays, since whether

@@ -6,6 +6,8 @@ namespace eval iref {
     namespace path ::aitbias
 
     variable jumper_pitch 0.80
+    variable band_height 34.0  ;# rows in one p+ ring, under twice LU.b
+    variable ring_space 1.0    ;# between two stacked p+ rings
 
     # A net's landings of a placed row or string: horizontal tracks, or
     # terminals that stand at the cell's right edge
@@ -57,6 +59,38 @@ namespace eval iref {
             [tcl::mathfunc::max {*}$x2] [tcl::mathfunc::max {*}$y2]]
     }
 
+    # NMOS ITEMS in one column from (x, y), in p+ rings stacked one on the
+    # next. A ring closes before its rows grow taller than band_height, so
+    # every N+ point keeps within LU.b of a ring's arm however wide the rows.
+    proc bands {name items x y clearance} {
+        variable gap
+        variable ring_width
+        variable band_height
+        variable ring_space
+        set placements {}
+        set rings {}
+        set band {}
+        set start $y
+        foreach {item orientation} $items {
+            set placement [spot $item $orientation $x $y]
+            if {[llength $band] > 0 && [top $placement] - $start > $band_height} {
+                set ring [guard_ring name ${name}_pring[llength $rings] type nmos box [extent $band] \
+                    width $ring_width clearance $clearance]
+                lappend rings $ring
+                lassign [dict get $ring outline] - - - ring_top
+                set start [snap [expr {$ring_top + $ring_space + $ring_width + $clearance}]]
+                set placement [spot $item $orientation $x $start]
+                set band {}
+            }
+            lappend placements $placement
+            lappend band $placement
+            set y [snap [expr {[top $placement] + $gap}]]
+        }
+        lappend rings [guard_ring name ${name}_pring[llength $rings] type nmos box [extent $band] \
+            width $ring_width clearance $clearance]
+        return [list $placements $rings]
+    }
+
     # NMOS ITEMS and PMOS ITEMS in their rings; PORTS are pinned at the left
     # edge, and the low ends named in TIES join the net they are tied to
     proc assemble {name nitems pitems ports ties} {
@@ -72,9 +106,8 @@ namespace eval iref {
         # inside, so the rows keep more than pSD.j from the rings
         set clearance 0.50
         set inner [expr {$ring_width + $clearance}]
-        set nplaced [column $nitems $inner $inner]
-        set pring [guard_ring name ${name}_pring type nmos box [extent $nplaced] width $ring_width \
-            clearance $clearance]
+        lassign [bands $name $nitems $inner $inner $clearance] nplaced prings
+        set pring [lindex $prings end]
         lassign [dict get $pring outline] - - - py2
         set well [rule NW.e]
         set pbottom [snap [expr {$py2 + $well_to_tap + $well + $ring_width + $clearance}]]
@@ -87,7 +120,9 @@ namespace eval iref {
         foreach placement [list {*}$nplaced {*}$pplaced] {
             put $placement
         }
-        place ${name}_pring 0 0
+        foreach ring $prings {
+            place [dict get $ring cell] 0 0
+        }
         place ${name}_nring 0 0
 
         # LANDINGS BY NET
@@ -124,8 +159,11 @@ namespace eval iref {
         }
 
         # JUMPERS ON METAL3, ONE A NET, RIGHT OF BOTH RINGS
-        set jumper_x [snap [expr {max([lindex [dict get $pring outline] 2], \
-            [lindex [dict get $nring outline] 2]) + 0.60}]]
+        set rights [list [lindex [dict get $nring outline] 2]]
+        foreach ring $prings {
+            lappend rights [lindex [dict get $ring outline] 2]
+        }
+        set jumper_x [snap [expr {[tcl::mathfunc::max {*}$rights] + 0.60}]]
         foreach net [lsort [dict keys $found]] {
             set members [dict get $found $net]
             if {[llength $members] < 2 && $net ni $ports} {

@@ -3,6 +3,8 @@ import sys
 
 import klayout.db as db
 
+from drawing import draw, grow, new_layout, truncate
+
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
@@ -19,24 +21,6 @@ UNIT_LENGTH = 2.0
 
 
 # DRAWING
-
-def new_layout(name="TOP"):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout, layout.create_cell(name)
-
-
-def draw(cell, layer, *boxes):
-    shapes = cell.shapes(cell.layout().layer(*layer))
-    for box in boxes:
-        shapes.insert(db.DBox(*box))
-
-
-def grow(box, dx, dy=None):
-    x1, y1, x2, y2 = box
-    dy = dx if dy is None else dy
-    return (x1 - dx, y1 - dy, x2 + dx, y2 + dy)
-
 
 def poly_box(x, y, width=UNIT_WIDTH, length=UNIT_LENGTH):
     return (x, y - HEAD, x + width, y + length + HEAD)
@@ -173,10 +157,7 @@ def garbled(path):
 
 def truncated(path):
     one_rppd(path)
-    with open(path, "rb") as stream:
-        data = stream.read()
-    with open(path, "wb") as stream:
-        stream.write(data[:len(data) // 2])
+    truncate(path)
 
 
 CASES = [

@@ -3,6 +3,8 @@ import sys
 
 import klayout.db as db
 
+from drawing import draw, frame, grow, new_layout, truncate
+
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
@@ -26,31 +28,6 @@ NWELL_ENCLOSURE = 0.31
 
 
 # DRAWING
-
-def new_layout(name="TOP"):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout, layout.create_cell(name)
-
-
-def draw(cell, layer, *boxes):
-    shapes = cell.shapes(cell.layout().layer(*layer))
-    for box in boxes:
-        shapes.insert(db.DBox(*box))
-
-
-def grow(box, distance):
-    x1, y1, x2, y2 = box
-    return (x1 - distance, y1 - distance, x2 + distance, y2 + distance)
-
-
-def frame(cell, layer, inner, outer):
-    ix1, iy1, ix2, iy2 = inner
-    ox1, oy1, ox2, oy2 = outer
-    draw(cell, layer,
-         (ox1, oy1, ox2, iy1), (ox1, iy2, ox2, oy2),
-         (ox1, iy1, ix1, iy2), (ix2, iy1, ox2, iy2))
-
 
 def device_activ(x, y):
     return (x - 0.75, y - 0.5, x + 0.75, y + 0.5)  # W 1 um, L 0.5 um
@@ -407,10 +384,7 @@ def garbled(path):
 
 def truncated(path):
     nmos_closed_ring(path)
-    with open(path, "rb") as stream:
-        data = stream.read()
-    with open(path, "wb") as stream:
-        stream.write(data[:len(data) // 2])
+    truncate(path)
 
 
 CASES = [

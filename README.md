@@ -37,10 +37,17 @@ The library's own datasheet, with the limits of its test cells, is in `doc/primi
 
 `checks/guard_rings.py` reads a GDS and reports every MOS gate that is not inside a closed guard ring of the right kind on the right net: a p+ ring on VSS for NMOS, an n+ ring on VDD for PMOS. A gate is GatPoly over Activ of its own kind, so poly across a tap is no device. A ring is tap Activ with the gate poly cut out, parts narrower than Act.a taken away, and shapes that touch only at a corner kept apart. The ring must share the device's body: the same NWell for PMOS, and for NMOS the same p-well over nBuLay, or else the substrate. Its net is traced from the Activ through every metal up to TopMetal2 and named by the top cell's labels on the text and pin layers of each, since a sub-cell's port name is only an alias there. `make check-rings` runs it on every built layout with MOS devices, and `make bench-checks` times it on arrays of 400 to 6400 ringed cells.
 
+Two of the kit's rules are also measured by own scripts, besides the kit's DRC deck. Both read a GDS, a cell and the kit's KLayout layer table (`sg13g2.lyp`, or `--layers`), print a figure for each rule with its location and then each violation, exit 1 on a violation and 2 when they cannot measure.
+
+- `checks/latchup.py` measures LU.b (SG13G2 Layout Rules section 7.2): every point of N+ Activ outside NWell must lie within 20 um of a substrate tie, a p+ Activ outside NWell with a contact. It prints the largest distance, exact at the corners of the N+ area and within 1 nm elsewhere, and each N+ part past the limit. The kit's deck flags only an N+ area that no tie reaches at all, so an area that a tie reaches at one end passes the deck and not this measurement.
+- `checks/wide_spacing.py` measures the space beside wide lines: on Metal1 wider than 0.3 um 0.22 um, on Metal2 to Metal5 wider than 0.39 um 0.24 um, over a parallel run above 1 um (M1.e, Mx.e, sections 5.16 and 5.17); 0.6 um where width and run pass 10 um (M1.f, Mx.f); and 5 um beside TopMetal2 wider than 5 um over a run above 50 um (TM2.bR, section 5.25). It prints the least space for each rule within 10 um (20 um on TopMetal2), or names the rule when a layout has no line wide enough for it.
+
+`make check-layout` runs both on every built layout.
+
 ## Set-up on a fresh machine
 
     make          # every layout and netlist into build/
-    make test     # own tests, the guard ring check, signoff run on every configuration, then the open items
+    make test     # own tests, the own layout checks, signoff run on every configuration, then the open items
 
 `make test` fails unless `signoff/primitives.toml` ends SIGNOFF PASS and `signoff/iref.toml` ends SIGNOFF PASS or SIGNOFF OPEN. `make study` reruns the design studies of `doc/iref.rst` on the schematics; it is not part of the tests.
 
@@ -55,7 +62,7 @@ The project's sign-off is `signoff`, a tool the project needs that is already in
 | Configuration | Holds | Expected now |
 |---|---|---|
 | `signoff/primitives.toml` | the generator test cells and the library's datasheet rows | SIGNOFF PASS |
-| `signoff/iref.toml` | the reference block, with the locked specification `signoff/iref.limits.toml`, and its parts as they are built: the five cells now, with their own rows for current, start-up time, injector leakage, I_OUT and the chained cells' pin current | SIGNOFF OPEN: the five cells pass DRC, LVS and their own rows; the block's rows are measured on its schematic and stay open until it is laid out |
+| `signoff/iref.toml` | the reference block, with the locked specification `signoff/iref.limits.toml`, and its five cells with their own rows for current, start-up time, I_OUT and the chained cells' gain | SIGNOFF OPEN: the block and its cells pass DRC and LVS; the block's rows are measured after extraction, and those not met (line sensitivity, both mismatch rows, width and height) and the uncaught fault `loop2_startup_removed` are listed in `signoff/pending` |
 
 ## Repository layout
 
@@ -66,7 +73,7 @@ The project's sign-off is `signoff`, a tool the project needs that is already in
 | `cells/primitives/` | test cells of each generator, with hand-written netlists |
 | `cells/iref/` | the reference block's parts, each a hand-written netlist and an assembly script (loops, subtractor, temperature stage, output mirror, and the block's schematic `iref.spice`) |
 | `bench/` | ngspice testbenches; `bench/iref/study/` holds the design studies |
-| `checks/` | own layout checks (`guard_rings.py`) |
+| `checks/` | own layout checks (`guard_rings.py`, `latchup.py`, `wide_spacing.py`) |
 | `signoff/` | configurations, the locked limits, `pending` |
 | `tests/` | own tests, `cases/` (own inputs), `faults/` (deliberate test bugs) |
 | `doc/` | datasheets and design notes |
