@@ -100,6 +100,7 @@ study: | build
 	$(PYTHON_EXE) bench/iref/study/loop2.py shares
 	$(PYTHON_EXE) bench/iref/study/loop2.py scale
 	$(PYTHON_EXE) bench/iref/study/stage.py attempts
+	$(PYTHON_EXE) bench/iref/study/line.py
 
 # Cost of the own checks on large arrays; a measurement, not a test
 bench-checks:

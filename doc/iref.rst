@@ -1271,10 +1271,69 @@ B I_C +1.3 %/V, and the output mirror adds 1.4 %/V between REF and the pin.
 The A I_OUT path gains about 1.4 %/V in the NMOS copy, whose cascode holds
 its drain to 5 mV while the PMOS diode above moves with VDD, and 1.2 %/V in
 the fold to the PMOS copy. Longer cascodes (4 um) and longer output devices
-(4 um) were tried and took off about 0.5 %/V in all. A cascode with its own
-gain, or a second cascode where the headroom at 1.08 V allows it, is the
-next attempt. The rows ``line_sensitivity`` and
-``line_sensitivity_mismatch`` stay listed with these figures.
+(4 um) were tried and took off about 0.5 %/V in all. The attempts that
+followed on the block are in "Line attempts". The rows
+``line_sensitivity`` and ``line_sensitivity_mismatch`` stay listed.
+
+Line attempts
+~~~~~~~~~~~~~
+
+``bench/iref/study/line.py`` (run by ``make study``, on the block's
+schematic) splits the slope into its paths with sense sources and tries
+four changes to copies of the netlists. At fs, 100 C the built stage's VC1
+sits at 65 mV with 1.08 V, MB1 is in triode, and VC1 follows only 43 % of a
+supply step, so the PMOS fold (MPA, MPAC) adds 2.5 %/V and the P3 copy
+1.3 %/V. The output mirror adds 1.2 %/V, with MCA in triode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst line (%/V)
+     - IREF (uA)
+     - Worst supply (uA)
+     - Worst drift (ppm/C)
+     - Devices added
+   * - built
+     - 4.81 (fs, 100 C)
+     - 10.17 to 11.46
+     - 59.55
+     - 144
+     - none
+   * - 1, cascoded diodes MP0C and P1C, VC1 bias on half the current
+     - 2.70 (ss, 100 C)
+     - 10.29 to 11.48
+     - 58.70
+     - 77
+     - 2
+   * - 2, 1 with NMOS cascodes 8 um long
+     - 2.35 (ss, 100 C)
+     - 10.32 to 11.64
+     - 58.74
+     - 125
+     - 2
+   * - 3, 1 with a regulated output cascode (MRO, MPO), MCA withdrawn
+     - 1.38 (ss, 100 C)
+     - 9.88 to 11.40
+     - 58.82
+     - 290
+     - 3
+   * - 4, 3 with MI and MIC at half width
+     - 1.73 (ss, 100 C)
+     - 10.04 to 11.54
+     - 58.82
+     - 159
+     - 3
+
+Attempt 3 removes the output mirror's share, but the built mirror's ratio
+rose 3 to 5 % from 27 to 100 C as MCA left saturation, and the drift trim
+had relied on it; attempt 4 trims I_T back. Attempt 4 meets the line row on
+the schematic with 0.27 %/V to spare, but at 1.08 V and fs, 100 C, MP0C,
+P1C and M16 leave saturation (by 23, 122 and 72 mV), where the built stage
+has MB1, MPNC, MPLC and MCA out of saturation instead. It is not built: the
+single-diode VC1 bias leaves too little room for both corners, and a bias
+that tracks both is the next step. Extraction, mismatch, start-up and the
+stability of the regulation loop were not run on any attempt.
 
 Headroom, gain and N error
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
