@@ -1492,10 +1492,12 @@ withdrawn too, since ``output_current``, ``line_sensitivity`` and ``drift``
 hold the same limits or figures on the whole extracted block, and only the
 stretch row ``stage_gain``, which no block row gives, stays. That leaves
 about 47 minutes of one core, 21 of them in the start-up bench, and the
-fault ``loop2_startup_removed`` adds about 20 more. On the 2 cores of the
-plan (25 minutes budgeted for this configuration) that is about 34 minutes,
-so the plan's 40-minute total is exceeded, within the 60-minute limit. CI
-prints its own wall time.
+fault ``loop2_startup_removed`` adds about 20 more. ``.ci/run`` on a clean
+clone, held to two cores as the plan assumes, took 53 minutes with the
+chained-cell rows still in, and 39.5 minutes (2370 s) without them, 37.6
+minutes of it in this configuration (benches 1297 s, faults 958 s) against
+the plan's 25. The whole run stays within the 60-minute limit, with less
+room than the plan's 40 minutes.
 
 Start-up of the block
 ~~~~~~~~~~~~~~~~~~~~~
