@@ -87,8 +87,8 @@ pending:
 	@cat signoff/pending
 
 # STUDIES
-# Design studies of doc/iref.rst; not part of the tests
-study: | build
+# Design studies of doc/iref.rst; not part of the tests. The area study reads the built layouts
+study: $(IREF_CELLS:%=build/gds/%.gds) | build
 	mkdir -p build/study
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/study/
 	cd build/study && $(NGSPICE) ../../bench/iref/study/stage_diode.spice
@@ -101,6 +101,7 @@ study: | build
 	$(PYTHON_EXE) bench/iref/study/loop2.py scale
 	$(PYTHON_EXE) bench/iref/study/stage.py attempts
 	$(PYTHON_EXE) bench/iref/study/line.py
+	$(PYTHON_EXE) bench/iref/study/area.py
 
 # Cost of the own checks on large arrays; a measurement, not a test
 bench-checks:

@@ -1070,8 +1070,9 @@ empty: each loop's PMOS mirror is one row 45 um long (twelve fingers and
 six dummies of 2 um), and each NMOS band leaves about a fifth of its ring
 empty. The block therefore needs the loops redrawn as the plan's floorplan
 has them, side by side with one VSS ring and one n+ ring across the top,
-and the PMOS rows folded. That is work for the block layout, and the rows
-``width`` and ``height`` stay listed until then.
+and the PMOS rows folded. The rows ``width`` and ``height`` stay listed,
+and the area floor of the whole block (under The block) shows that such a
+redraw alone does not reach the box.
 
 Temperature stage and output mirror
 -----------------------------------
@@ -1387,7 +1388,8 @@ prove their netlists, one row a device group and one ring a band, and the
 block places them as they are. The rows ``width`` and ``height`` are not
 met. Fitting 60 x 60 um needs the loops side by side in shared rings, the
 PMOS rows folded, and the temperature stage packed rather than stacked a
-row a line.
+row a line. The area study below shows that packing alone does not get
+there.
 
 Every binding row after extraction of the whole block, from
 ``signoff run signoff/iref.toml`` (``build/signoff/iref/spec/values.csv``):
@@ -1463,6 +1465,101 @@ The mismatch rows move with the devices that the block holds, because the
 temperature stage and its second p+ ring moved ``drift_mismatch`` from 313
 to 349 ppm/C and ``line_sensitivity_mismatch`` from 5.96 to 5.84 %/V. A sigma taken from 30
 samples has a standard error of about 13 % of itself.
+
+Area floor
+~~~~~~~~~~
+
+``bench/iref/study/area.py`` (in ``make study``) measures each built
+layout: its box, the Activ that a gate crosses (the device diffusion,
+dummies included), the gate area, and the SalBlock over the rppd strings
+(the resistor footprint, dummies included). The fill is diffusion plus
+resistor footprint over the box. The last column is the gate area of the
+schematic, without dummies. Figures in um2, from ``area.py`` on the
+layouts that ``.ci/run`` built at ``2315352`` (the layouts are unchanged
+since):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Box (um)
+     - Box
+     - Diffusion
+     - Gate
+     - Resistor
+     - Fill
+     - Schematic gate
+   * - loop1
+     - 46.4 x 41.2
+     - 1912
+     - 258
+     - 213
+     - 72
+     - 0.172
+     - 139
+   * - loop2
+     - 48.9 x 32.2
+     - 1573
+     - 192
+     - 149
+     - 48
+     - 0.153
+     - 99
+   * - subtractor
+     - 34.8 x 11.0
+     - 382
+     - 77
+     - 64
+     - 0
+     - 0.201
+     - 29
+   * - temperature_stage
+     - 147.1 x 129.5
+     - 19040
+     - 1027
+     - 914
+     - 282
+     - 0.069
+     - 683
+   * - output_mirror
+     - 96.3 x 19.3
+     - 1855
+     - 784
+     - 707
+     - 0
+     - 0.422
+     - 416
+   * - iref
+     - 153.3 x 240.9
+     - 36921
+     - 2337
+     - 2047
+     - 401
+     - 0.074
+     - 1366
+
+By hand, the output mirror's schematic gate is 2 x (10.4 + 41.6) x 4 =
+416 um2, as printed, and ``tests/test_area_study.py`` checks the layout
+figures on a drawn case against hand values.
+
+The block's devices as drawn take 2739 um2, 76 % of the 3600 um2 box,
+before any well, ring, tie, spacing or route. The densest cell, the output
+mirror, fills 0.422 of its box with two rows in one ring. The block at that
+fill would be 80.5 um square. A hard floor that no layout can go under is
+the schematic's gates and resistor bodies alone, 1366 + 178 um2, 43 % of
+the box. It leaves out every source and drain, the dummies that matching
+needs, the 3 um of NWell beyond each PMOS gate and the 2 um ring
+clearance that the library draws by default, and the ties that LU.b asks
+for every 20 um.
+
+The rows ``width`` and ``height`` are therefore out of reach for the
+devices that the other rows need, and more so for the mismatch rows,
+which ask for about 75 times the matched gate area (see Mismatch). Of the
+block's schematic gate, 416 um2 is the output mirror and 683 um2 the
+temperature stage. A design that meets the box must first cut those
+devices, which sets the line slope and drift that the stage and mirror
+reach. No compact redraw was attempted, and no row was changed.
+
 Run time
 ~~~~~~~~
 

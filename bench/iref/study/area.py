@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+"""Area study of the block: the diffusion and resistor area its cells draw, against the 60 x 60 um box."""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent.parent
+sys.path.insert(0, str(ROOT / "lib"))
+
+import gds_file  # noqa: E402
+import layer_table  # noqa: E402
+
+CELLS = ("loop1", "loop2", "subtractor", "temperature_stage", "output_mirror")
+BLOCK = "iref"
+BOX = (60.0, 60.0)
+
+DEVICE = re.compile(r"^X\S*\s.*?\s(sg13_lv_nmos|sg13_lv_pmos|rppd)\s(.*)$", re.IGNORECASE)
+PARAMETER = re.compile(r"(?:^|\s)([wl])\s*=\s*([0-9.]+(?:e-?\d+)?)(u?)(?=\s|$)", re.IGNORECASE)
+
+
+# SCHEMATIC
+def cards(path):
+    if not Path(path).is_file():
+        raise RuntimeError(f"no such netlist: {path}")
+    joined = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return [line.strip() for line in joined]
+
+
+def schematic(path):
+    """Drawn gate area of the MOS devices and body area of the rppd units, in um2"""
+    mos = resistor = 0.0
+    devices = 0
+    for card in cards(path):
+        match = DEVICE.match(card)
+        if not match:
+            continue
+        sizes = {}
+        for key, value, unit in PARAMETER.findall(match[2]):
+            sizes[key.lower()] = float(value) * (1.0 if unit else 1e6)
+        if set(sizes) != {"w", "l"}:
+            raise RuntimeError(f"{path}: cannot read W and L of: {card}")
+        area = sizes["w"] * sizes["l"]
+        if match[1].lower() == "rppd":
+            resistor += area
+        else:
+            mos += area
+        devices += 1
+    if not devices:
+        raise RuntimeError(f"{path}: no kit device")
+    return {"mos": mos, "resistor": resistor, "devices": devices}
+
+
+# LAYOUT
+def region(layout, top, table, name):
+    index = layout.find_layer(*layer_table.layer(table, name))
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index)).merged()
+
+
+def drawn(path, cell, table):
+    """Box, device diffusion (Activ that a gate crosses, dummies included),
+    gate and resistor footprint (SalBlock) of one layout, in um2"""
+    layout, top = gds_file.load(path, cell)
+    scale = layout.dbu * layout.dbu
+    activ = region(layout, top, table, "Activ")
+    poly = region(layout, top, table, "GatPoly")
+    box = top.dbbox()
+    if box.empty():
+        raise RuntimeError(f"{path}: cell {top.name} is empty")
+    return {
+        "box": box.width() * box.height(),
+        "width": box.width(),
+        "height": box.height(),
+        "diffusion": activ.interacting(poly).area() * scale,
+        "gate": (activ & poly).area() * scale,
+        "resistor": region(layout, top, table, "SalBlock").area() * scale,
+    }
+
+
+def fill(figures):
+    return (figures["diffusion"] + figures["resistor"]) / figures["box"]
+
+
+def densest(rows):
+    """Name and fill of the layout that packs its devices most densely"""
+    if not rows:
+        raise RuntimeError("no layout to compare")
+    name = max(rows, key=lambda key: (fill(rows[key]), key))
+    return name, fill(rows[name])
+
+
+def floor(block):
+    """Share of the specification's box that the block's devices alone take"""
+    return (block["diffusion"] + block["resistor"]) / (BOX[0] * BOX[1])
+
+
+# REPORT
+def report(gds, cells, table):
+    rows = {name: drawn(Path(gds) / f"{name}.gds", name, table) for name in CELLS + (BLOCK,)}
+    netlists = {name: schematic(Path(cells) / f"{name}.spice") for name in CELLS}
+
+    lines = ["cell                box (um)         box    diffusion  gate    resistor  fill   schematic gate"]
+    for name in CELLS + (BLOCK,):
+        row = rows[name]
+        gate = sum(item["mos"] for item in netlists.values()) if name == BLOCK else netlists[name]["mos"]
+        lines.append(f"{name:18s}  {row['width']:6.1f} x {row['height']:5.1f}  {row['box']:7.0f}  "
+                     f"{row['diffusion']:7.0f}  {row['gate']:7.0f}  {row['resistor']:6.0f}  "
+                     f"{fill(row):5.3f}  {gate:7.0f}")
+
+    block = rows[BLOCK]
+    name, best = densest({key: rows[key] for key in CELLS})
+    side = ((block["diffusion"] + block["resistor"]) / best) ** 0.5
+    gates = sum(item["mos"] for item in netlists.values())
+    bodies = sum(item["resistor"] for item in netlists.values())
+    lines.append(f"devices of the block as drawn: {block['diffusion'] + block['resistor']:.0f} um2, "
+                 f"{100 * floor(block):.0f} % of {BOX[0]:g} x {BOX[1]:g} um")
+    lines.append(f"gates and resistor bodies of the schematic: {gates:.0f} + {bodies:.0f} um2, "
+                 f"{100 * (gates + bodies) / (BOX[0] * BOX[1]):.0f} % of {BOX[0]:g} x {BOX[1]:g} um")
+    lines.append(f"densest cell: {name} at fill {best:.3f}; the block at that fill: {side:.1f} um square")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--gds", default=str(ROOT / "build" / "gds"))
+    parser.add_argument("--cells", default=str(ROOT / "cells" / "iref"))
+    parser.add_argument("--layers", help="KLayout layer properties file (default: the kit's)")
+    arguments = parser.parse_args(argv)
+    try:
+        lines = report(arguments.gds, arguments.cells, layer_table.read(arguments.layers))
+    except RuntimeError as error:
+        print(f"area: {error}", file=sys.stderr)
+        return 2
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

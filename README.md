@@ -49,7 +49,7 @@ Two of the kit's rules are also measured by own scripts, besides the kit's DRC d
     make          # every layout and netlist into build/
     make test     # own tests, the own layout checks, signoff run on every configuration, then the open items
 
-`make test` fails unless `signoff/primitives.toml` ends SIGNOFF PASS and `signoff/iref.toml` ends SIGNOFF PASS or SIGNOFF OPEN. `make study` reruns the design studies of `doc/iref.rst` on the schematics; it is not part of the tests.
+`make test` fails unless `signoff/primitives.toml` ends SIGNOFF PASS and `signoff/iref.toml` ends SIGNOFF PASS or SIGNOFF OPEN. `make study` reruns the design studies of `doc/iref.rst` on the schematics, and the area study on the built layouts; it is not part of the tests.
 
 `.ci/run` does the same with an empty HOME, and installs what a fresh machine lacks first.
 
