@@ -53,13 +53,6 @@ def load_top(path, cell_name):
     return layout, top
 
 
-def flat_region(layout, top, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index))
-
-
 def coherent(region):
     """Merged so that shapes touching only at a corner stay apart"""
     region = region.dup()
@@ -196,11 +189,11 @@ def clearance(island, hole):
 def judge(layout, top):
     dbu = layout.dbu
     step = max(1, int(round(GRID / dbu)))
-    activ = flat_region(layout, top, ACTIV).merged()
-    poly = flat_region(layout, top, GATPOLY)
-    psd = flat_region(layout, top, PSD)
-    nwell = flat_region(layout, top, NWELL).merged()
-    nbulay = flat_region(layout, top, NBULAY).merged()
+    activ = gds_file.region(layout, top, ACTIV).merged()
+    poly = gds_file.region(layout, top, GATPOLY)
+    psd = gds_file.region(layout, top, PSD)
+    nwell = gds_file.region(layout, top, NWELL).merged()
+    nbulay = gds_file.region(layout, top, NBULAY).merged()
 
     # A gate is GatPoly over the Activ of its own kind, so poly across a tap
     # is no device

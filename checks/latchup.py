@@ -5,6 +5,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "lib"))
+import gds_file  # noqa: E402
 import layer_table  # noqa: E402
 import layout_check  # noqa: E402
 
@@ -20,18 +21,11 @@ MARGIN = 10  # dbu, so that a tie at the edge of a search window is never missed
 
 # LAYERS
 
-def flat_region(layout, top, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index))
-
-
 def areas(layout, top, table):
-    activ = flat_region(layout, top, layer_table.layer(table, "Activ"))
-    psd = flat_region(layout, top, layer_table.layer(table, "pSD"))
-    nwell = flat_region(layout, top, layer_table.layer(table, "NWell"))
-    cont = flat_region(layout, top, layer_table.layer(table, "Cont"))
+    activ = gds_file.region(layout, top, layer_table.layer(table, "Activ"))
+    psd = gds_file.region(layout, top, layer_table.layer(table, "pSD"))
+    nwell = gds_file.region(layout, top, layer_table.layer(table, "NWell"))
+    cont = gds_file.region(layout, top, layer_table.layer(table, "Cont"))
 
     nplus = (activ - psd - nwell).merged()
 

@@ -7,6 +7,7 @@ from collections import defaultdict, namedtuple
 import klayout.db as db
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "lib"))
+import gds_file  # noqa: E402
 import layer_table  # noqa: E402
 import layout_check  # noqa: E402
 
@@ -39,10 +40,7 @@ def units(value, unit):
 # LAYERS
 
 def metal_region(layout, top, spec, name):
-    index = layout.find_layer(*spec)
-    if index is None:
-        return db.Region()
-    region = db.Region(top.begin_shapes_rec(index)).merged()
+    region = gds_file.region(layout, top, spec).merged()
 
     diagonal = region.edges().with_angle(db.Edges.OrthoEdges, True)
     if not diagonal.is_empty():

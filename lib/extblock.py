@@ -19,19 +19,10 @@ POLYRES = (128, 0)
 ENCLOSURE = 0.18  # Rppd.d, SG13G2 Layout Rules section 6.3 Rppd
 SPACE = 0.31  # EXTB.b, SG13G2 Layout Rules section 5.12 EXTBlock
 
-def region(layout, cell, layer, local=False):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    if local:
-        return db.Region(cell.shapes(index))
-    return db.Region(cell.begin_shapes_rec(index))
-
-
 def bodies(layout, cell, drawn):
     """rppd bodies under cell as the kit's LVS deck finds them, less the EXTBlock that is missing."""
-    found = drawn & region(layout, cell, PSD) & region(layout, cell, SALBLOCK)
-    return found - (region(layout, cell, NSD) | region(layout, cell, NSD_BLOCK))
+    found = drawn & gds_file.region(layout, cell, PSD) & gds_file.region(layout, cell, SALBLOCK)
+    return found - (gds_file.region(layout, cell, NSD) | gds_file.region(layout, cell, NSD_BLOCK))
 
 
 def closed(blocks, layout):
@@ -42,7 +33,7 @@ def closed(blocks, layout):
 
 def covering(layout, cell, found):
     # Rppd.d wants the whole poly of each resistor enclosed, heads too
-    poly = (region(layout, cell, GATPOLY) | region(layout, cell, POLYRES)).merged()
+    poly = (gds_file.region(layout, cell, GATPOLY) | gds_file.region(layout, cell, POLYRES)).merged()
     return closed(poly.interacting(found).sized(round(ENCLOSURE / layout.dbu)), layout)
 
 
@@ -55,7 +46,7 @@ def add_blocks(layout, top):
     # a device only from layers that share a cell
     for index in [top.cell_index(), *top.called_cells()]:
         cell = layout.cell(index)
-        found = bodies(layout, cell, region(layout, cell, POLYRES, local=True))
+        found = bodies(layout, cell, gds_file.region(layout, cell, POLYRES, local=True))
         if not found.is_empty():
             blocks = covering(layout, cell, found)
             cell.shapes(extblock).insert(blocks)
@@ -63,8 +54,8 @@ def add_blocks(layout, top):
 
     # Bodies whose layers lie in different cells, and gaps between blocks
     # of different cells, are seen only flat and go into the top cell
-    flat = region(layout, top, EXTBLOCK)
-    missing = bodies(layout, top, region(layout, top, POLYRES)) - flat
+    flat = gds_file.region(layout, top, EXTBLOCK)
+    missing = bodies(layout, top, gds_file.region(layout, top, POLYRES)) - flat
     if not added and missing.is_empty():
         return 0
     more = covering(layout, top, missing) if not missing.is_empty() else db.Region()

@@ -30,3 +30,13 @@ def load(path, cell_name=None):
             raise RuntimeError(f"need exactly one top cell in {path}, found {names}; use --cell")
         top = tops[0]
     return layout, top
+
+
+def region(layout, cell, layer, local=False):
+    """Shapes of CELL on LAYER, with its sub-cells' unless LOCAL; empty when the layout lacks the layer"""
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    if local:
+        return db.Region(cell.shapes(index))
+    return db.Region(cell.begin_shapes_rec(index))

@@ -1,6 +1,5 @@
 import os
 import sys
-import tempfile
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -11,10 +10,8 @@ sys.path.insert(0, os.path.join(HERE, "cases"))
 import area  # noqa: E402
 import drawing  # noqa: E402
 import layer_table  # noqa: E402
-
-ACTIV = (1, 0)
-POLY = (5, 0)
-SALBLOCK = (28, 0)
+from drawing import ACTIV, GATPOLY, SALBLOCK  # noqa: E402
+from layout_command import ScratchFolder  # noqa: E402
 
 
 class Schematic(unittest.TestCase):
@@ -39,21 +36,17 @@ class Schematic(unittest.TestCase):
             area.schematic(os.path.join(CASES, "absent.spice"))
 
 
-class Drawn(unittest.TestCase):
+class Drawn(ScratchFolder):
 
     @classmethod
     def setUpClass(cls):
-        cls.folder = tempfile.TemporaryDirectory()
+        super().setUpClass()
         cls.table = layer_table.read()
-
-    @classmethod
-    def tearDownClass(cls):
-        cls.folder.cleanup()
 
     def device(self):
         layout, cell = drawing.new_layout("device")
         drawing.draw(cell, ACTIV, (0, 0, 10, 2), (12, 0, 14, 2))   # row and a tie
-        drawing.draw(cell, POLY, (4.5, -1, 5.5, 3))
+        drawing.draw(cell, GATPOLY, (4.5, -1, 5.5, 3))
         drawing.draw(cell, SALBLOCK, (16, 0, 19, 4))
         return drawing.save(layout, self.folder.name, "device")
 

@@ -11,8 +11,8 @@ STEP = os.path.join(HERE, "..", "lib", "extblock.py")
 sys.path.insert(0, os.path.join(HERE, "cases"))
 
 import extblock_layouts as layouts  # noqa: E402
-
-EXTBLOCK = (111, 0)
+from drawing import EXTBLOCK  # noqa: E402
+from layout_command import ScratchFolder  # noqa: E402
 
 
 def boxes(path, layer, cell="TOP"):
@@ -40,15 +40,7 @@ def unit_block(x, y):
     return (round(x - 0.18, 3), round(y - 0.61, 3), round(x + 0.68, 3), round(y + 2.61, 3))
 
 
-class ExtBlockStep(unittest.TestCase):
-
-    @classmethod
-    def setUpClass(cls):
-        cls.folder = tempfile.TemporaryDirectory()
-
-    @classmethod
-    def tearDownClass(cls):
-        cls.folder.cleanup()
+class ExtBlockStep(ScratchFolder):
 
     def path(self, name):
         return os.path.join(self.folder.name, name)

@@ -1,37 +1,25 @@
 import os
-import subprocess
 import sys
-import tempfile
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-CHECK = os.path.join(HERE, "..", "checks", "guard_rings.py")
 sys.path.insert(0, os.path.join(HERE, "cases"))
 
 import guard_ring_layouts as layouts  # noqa: E402
+from layout_command import LayoutCommand  # noqa: E402
 
 NMOS_MISSING = "ERROR: nmos gate at (0.000, 0.000) um not inside a closed p+ ring on VSS"
 PMOS_MISSING = "ERROR: pmos gate at (0.000, 0.000) um not inside a closed n+ ring on VDD"
 
 
-class GuardRingCheck(unittest.TestCase):
-
-    @classmethod
-    def setUpClass(cls):
-        cls.folder = tempfile.TemporaryDirectory()
-
-    @classmethod
-    def tearDownClass(cls):
-        cls.folder.cleanup()
+class GuardRingCheck(LayoutCommand):
+    COMMAND = os.path.join(HERE, "..", "checks", "guard_rings.py")
+    NAME = "guard_rings"
 
     def run_check(self, case, *options):
         path = os.path.join(self.folder.name, f"{case.__name__}.gds")
         case(path)
         return self.run_on(path, *options)
-
-    def run_on(self, path, *options):
-        return subprocess.run([sys.executable, CHECK, path, *options],
-                              capture_output=True, text=True)
 
     def assert_passes(self, result, clearance):
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
@@ -44,11 +32,6 @@ class GuardRingCheck(unittest.TestCase):
         self.assertIn(message, result.stdout)
         self.assertIn("guard_rings: 1 devices, 1 outside a ring", result.stdout)
         self.assertNotIn("least clearance", result.stdout)
-
-    def assert_error(self, result, message):
-        self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
-        self.assertIn(message, result.stderr)
-        self.assertEqual(result.stdout, "")
 
     # CLOSED RINGS
 

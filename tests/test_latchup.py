@@ -1,34 +1,22 @@
 import math
 import os
 import re
-import subprocess
 import sys
-import tempfile
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-CHECK = os.path.join(HERE, "..", "checks", "latchup.py")
-PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 sys.path.insert(0, os.path.join(HERE, "cases"))
 
 import latchup_layouts as layouts  # noqa: E402
+from layout_command import LayoutCommand  # noqa: E402
 
 LARGEST = re.compile(r"^LU\.b largest (\S+) um at \((\S+), (\S+)\), limit 20 um$")
 VIOLATION = re.compile(r"^LU\.b violation (\S+) um at \((\S+), (\S+)\)$")
 
 
-class LatchupCheck(unittest.TestCase):
-
-    @classmethod
-    def setUpClass(cls):
-        cls.folder = tempfile.TemporaryDirectory()
-
-    @classmethod
-    def tearDownClass(cls):
-        cls.folder.cleanup()
-
-    def run_on(self, path, *options):
-        return subprocess.run([PYTHON, CHECK, path, *options], capture_output=True, text=True)
+class LatchupCheck(LayoutCommand):
+    COMMAND = os.path.join(HERE, "..", "checks", "latchup.py")
+    NAME = "latchup"
 
     def run_case(self, case, *options):
         return self.run_on(case(self.folder.name), "--cell", layouts.CELL, *options)
@@ -49,14 +37,6 @@ class LatchupCheck(unittest.TestCase):
         self.assertAlmostEqual(found[0], distance, places=3)
         self.assertAlmostEqual(found[1], x, places=3)
         self.assertAlmostEqual(found[2], y, places=3)
-
-    def assert_error(self, result, message):
-        self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
-        self.assertEqual(result.stdout, "")
-        lines = result.stderr.splitlines()
-        self.assertEqual(len(lines), 1, result.stderr)
-        self.assertTrue(lines[0].startswith("latchup: "), result.stderr)
-        self.assertIn(message, lines[0])
 
     # LIMIT
 

@@ -1,16 +1,13 @@
 import os
 import re
-import subprocess
 import sys
-import tempfile
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-CHECK = os.path.join(HERE, "..", "checks", "wide_spacing.py")
-PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 sys.path.insert(0, os.path.join(HERE, "cases"))
 
 import wide_spacing_layouts as layouts  # noqa: E402
+from layout_command import LayoutCommand  # noqa: E402
 
 RULES = ["M1.e", "M1.f", "M2.e", "M2.f", "M3.e", "M3.f", "M4.e", "M4.f", "M5.e", "M5.f", "TM2.bR"]
 LAYERS = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M4": "Metal4", "M5": "Metal5", "TM2": "TopMetal2"}
@@ -26,21 +23,12 @@ NO_NEIGHBOUR = re.compile(r"^(\S+) no neighbour within (\S+) um over a run above
 PLACE = 0.0011
 
 
-class WideSpacingCheck(unittest.TestCase):
-
-    @classmethod
-    def setUpClass(cls):
-        cls.folder = tempfile.TemporaryDirectory()
-
-    @classmethod
-    def tearDownClass(cls):
-        cls.folder.cleanup()
+class WideSpacingCheck(LayoutCommand):
+    COMMAND = os.path.join(HERE, "..", "checks", "wide_spacing.py")
+    NAME = "wide_spacing"
 
     def run_case(self, case, *options):
         return self.run_on(case(self.folder.name), "--cell", layouts.CELL, *options)
-
-    def run_on(self, path, *options):
-        return subprocess.run([PYTHON, CHECK, path, *options], capture_output=True, text=True)
 
     # PARSING
 
@@ -101,14 +89,6 @@ class WideSpacingCheck(unittest.TestCase):
             if rule not in rules:
                 self.assert_no_line(result, rule)
         self.assertTrue(all(entry[0] in rules for entry in violations), result.stdout)
-
-    def assert_error(self, result, message):
-        self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
-        self.assertEqual(result.stdout, "")
-        lines = result.stderr.splitlines()
-        self.assertEqual(len(lines), 1, result.stderr)
-        self.assertTrue(lines[0].startswith("wide_spacing: "), result.stderr)
-        self.assertIn(message, lines[0])
 
     # M1.e
 

@@ -2,6 +2,30 @@ import os
 
 import klayout.db as db
 
+# KIT LAYERS
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NSD = (7, 0)
+METAL1 = (8, 0)
+METAL1_LABEL = (8, 25)
+METAL2 = (10, 0)
+METAL2_PORT = (10, 2)
+PSD = (14, 0)
+VIA1 = (19, 0)
+SALBLOCK = (28, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_LABEL = (30, 25)
+NWELL = (31, 0)
+NBULAY = (32, 0)
+METAL4 = (50, 0)
+HEATRES = (52, 0)
+METAL5 = (67, 0)
+EXTBLOCK = (111, 0)
+POLYRES = (128, 0)
+TOPMETAL2 = (134, 0)
+
 
 def new_layout(name="TOP", dbu=0.001):
     layout = db.Layout()

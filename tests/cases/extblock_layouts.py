@@ -3,17 +3,9 @@ import sys
 
 import klayout.db as db
 
-from drawing import draw, grow, new_layout, truncate
-
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-NSD = (7, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
-SALBLOCK = (28, 0)
-HEATRES = (52, 0)
-POLYRES = (128, 0)
+from drawing import (
+    ACTIV, CONT, GATPOLY, HEATRES, METAL1, NSD, POLYRES, PSD, SALBLOCK, draw, grow, new_layout,
+    truncate)
 
 HEAD = 0.43  # Rppd.c + contact + poly enclosure
 UNIT_WIDTH = 0.5

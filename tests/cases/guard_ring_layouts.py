@@ -3,22 +3,9 @@ import sys
 
 import klayout.db as db
 
-from drawing import draw, frame, grow, new_layout, truncate
-
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_LABEL = (8, 25)
-METAL2 = (10, 0)
-METAL2_PORT = (10, 2)
-PSD = (14, 0)
-VIA1 = (19, 0)
-NWELL = (31, 0)
-NBULAY = (32, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-METAL3_LABEL = (30, 25)
+from drawing import (
+    ACTIV, CONT, GATPOLY, METAL1, METAL1_LABEL, METAL2, METAL2_PORT, METAL3, METAL3_LABEL, NBULAY,
+    NWELL, PSD, VIA1, VIA2, draw, frame, grow, new_layout, truncate)
 
 RING_WIDTH = 0.3
 CONT_SIZE = 0.16

@@ -3,13 +3,7 @@ import sys
 
 import klayout.db as db
 
-from drawing import draw, frame, grow, new_layout, save, truncate
-
-ACTIV = (1, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-NBULAY = (32, 0)
+from drawing import ACTIV, CONT, NBULAY, NWELL, PSD, draw, frame, grow, new_layout, save, truncate
 
 PSD_ENCLOSURE = 0.03
 CONT_HALF = 0.08

@@ -1,13 +1,6 @@
 import klayout.db as db
 
-from drawing import draw, new_layout, save
-
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-METAL3 = (30, 0)
-METAL4 = (50, 0)
-METAL5 = (67, 0)
-TOPMETAL2 = (134, 0)
+from drawing import METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL2, draw, new_layout, save
 
 CELL = "TOP"
 NEIGHBOUR_WIDTH = 0.2

@@ -5,8 +5,6 @@ import re
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent.parent
 sys.path.insert(0, str(ROOT / "lib"))
@@ -61,10 +59,7 @@ def schematic(path):
 
 # LAYOUT
 def region(layout, top, table, name):
-    index = layout.find_layer(*layer_table.layer(table, name))
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index)).merged()
+    return gds_file.region(layout, top, layer_table.layer(table, name)).merged()
 
 
 def drawn(path, cell, table):

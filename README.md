@@ -62,7 +62,7 @@ The project's sign-off is `signoff`, a tool the project needs that is already in
 | Configuration | Holds | Expected now |
 |---|---|---|
 | `signoff/primitives.toml` | the generator test cells and the library's datasheet rows | SIGNOFF PASS |
-| `signoff/iref.toml` | the reference block, with the locked specification `signoff/iref.limits.toml`, and its five cells with their own rows for current, start-up time, I_OUT and the chained cells' gain | SIGNOFF OPEN: the block and its cells pass DRC and LVS; the block's rows are measured after extraction, and those not met (line sensitivity, both mismatch rows, width and height) and the uncaught fault `loop2_startup_removed` are listed in `signoff/pending` |
+| `signoff/iref.toml` | the reference block, with the locked specification `signoff/iref.limits.toml`, and its five cells with their own rows for current, start-up time, injector leakage, I_OUT and the chained cells' gain | SIGNOFF OPEN: the block and its cells pass DRC and LVS; the block's rows are measured after extraction, and those not met (line sensitivity, both mismatch rows, width and height) and the uncaught fault `loop2_startup_removed` are listed in `signoff/pending` |
 
 ## Repository layout
 
