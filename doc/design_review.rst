@@ -1,10 +1,11 @@
 Review findings of the reference block plan
 ===========================================
 
-The plan of the reference block was reviewed twice. The first review
-returned ten findings (R1 to R10) before any design work. The second
-review, which followed the change of the temperature stage, returned seven
-more (S1 to S7). Every finding was fixed in the plan and no limit was eased.
+The design review of the reference block plan returned ten findings (R1
+to R10) before any design work. A later reading of the plan against the
+specification found three more (S1 to S3), and a reader of the changed
+plan found four more (S4 to S7). Every finding was fixed in the plan and no
+limit was eased.
 The tables below are our record of each: the case that fails without the
 fix, its severity, the fix, and the test or run that covers it in this
 repository. Where that test does not exist yet, the row says so. The mirror,
