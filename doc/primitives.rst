@@ -210,9 +210,21 @@ known effects by construction and report what they drew.
   stands each pair in an island of its own with a dummy at each end.
 - **Refusal.** The mirror refuses a row whose devices differ in mean S by
   more than 0.05 1/um, or in centroid by more than a quarter of the finger
-  pitch, and names the devices and the figures. Two dummies at each end is
-  the default. At L = 1 um a 1:4 mirror needs three, since with two its
-  reference reads 0.059 1/um below the output.
+  pitch, and names the devices and the figures. At L = 1 um a 1:4 mirror
+  with two end dummies is refused, since its reference reads 0.059 1/um
+  below the output; with three it is drawn.
+- **Units and dummies.** Where ``units`` is not given, the mirror takes
+  the fewest fingers a unit of 2, 4 and 8 that give a common-centroid order
+  without breaks and a row within both limits; where ``dummies`` is not
+  given, the fewest end dummies from 2 to 8 (``dummy_bound``) that bring
+  the row within them. Units go first: more dummies are tried at one unit
+  count before the next count is. A value given is used as given and
+  refused as before. A given ``order`` fixes the units to the step whose
+  finger counts it holds. Since end dummies move no centroid, a row off
+  centre is not tried with more of them. A request that no choice draws is
+  refused with every choice tried and the last figure of each. The
+  returned dict gives ``units`` and ``dummies``. An empty value is the same
+  as none.
 - **Well.** A PMOS row keeps 3 um of NWell beyond its outer real gates and
   beyond its channel, the same on both sides (``well``).
 - **Landings.** Every strip, gate and jumper lands on its track with two
@@ -237,6 +249,40 @@ fingers with SA, SB of 1.72, 4.48 um and 3.10, 3.10 um, and B of 4.48,
 1.72 um, which gives 0.6034 and 0.6513 1/um. The generator returns the same
 to four places, and the centroids 3.11 and 5.18 um. A factor of 2 or a side
 taken from the wrong island end would change both.
+
+Units and dummies that the mirror takes for the common ratios, from the
+generator tests ``mirror-default-*``. The stress figure depends on L only,
+so each entry holds for NMOS and PMOS at W = 1 and 2 um; all 120 cases are
+drawn. Each test also finds the request refused with one dummy fewer and
+with the unit step below, so the choice is the least.
+
+=========  ======  ======  ======  ======  ======  ======
+L (um)     1:1     1:2     1:4     2:3     1:1:2   1:2:4
+=========  ======  ======  ======  ======  ======  ======
+0.3        4, 5    2, 4    2, 4    2, 4    4, 4    2, 5
+0.5        4, 4    2, 3    2, 4    2, 3    4, 4    2, 4
+1          4, 3    2, 3    2, 3    2, 2    4, 3    2, 3
+2          4, 2    2, 2    2, 2    2, 2    4, 2    2, 2
+4          4, 2    2, 2    2, 2    2, 2    4, 2    2, 2
+=========  ======  ======  ======  ======  ======  ======
+
+Each entry is units, dummies. 1:1 and 1:1:2 take four fingers a unit
+because with two, both A and B would need the row centre for an odd unit.
+The largest request of the tests, eight devices of one unit each, is drawn
+at L = 0.35 um with units 8 and dummies 8, the last of both, and refused at
+L = 0.30 um, where the best row still has 0.0517 1/um between its devices.
+
+The choice was compared once with a hand calculation (generator test
+``mirror-default-hand``): 1:2 at W = 1, L = 1 um draws as ``BBAABB``, with
+an island end of 0.34 um (Cnt.c + Cnt.a + Cnt.f) and a finger pitch of
+1.38 um. With two dummies the island is 14.10 um long, and B's fingers
+have SA, SB of 3.10, 10.00 and 4.48, 8.62 um, A's 5.86, 7.24 um. S of B is
+(0.3730 + 0.3105) / 2 = 0.3417 and of A 0.2864 1/um, 0.0553 apart, over
+the limit. With three the island is 16.86 um: B has 4.48, 11.38 and 5.86,
+10.00 um, A 7.24, 8.62 um, so B reads 0.2687 and A 0.2388 1/um, 0.0299
+apart. The mirror takes three dummies and returns the same figures to
+four places. A factor of 2 in S, or a dummy counted at one end only,
+would change the count or the figures.
 
 The figures of the test cells, as the generator returns them:
 

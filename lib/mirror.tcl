@@ -7,6 +7,8 @@ namespace eval aitbias {
     variable stress_spread 0.05       ;# 1/um between the devices of a row
     variable centroid_share 0.25      ;# of the finger pitch
     variable orders_searched 20000
+    variable unit_steps {2 4 8}       ;# fingers a unit tried when not given
+    variable dummy_bound 8            ;# most end dummies tried when not given
 
     # Every distinct arrangement of a multiset of letters, in sorted order
     proc arrangements {counts} {
@@ -159,12 +161,13 @@ namespace eval aitbias {
         return $result
     }
 
-    # Refusal of a row whose devices differ in stress or centroid
-    proc check_row {generator row label} {
+    # Refusal of a row whose devices differ in stress or centroid, judged in
+    # the order of KEYS
+    proc check_row {generator row label {keys {stress centroid}}} {
         variable stress_spread
         variable centroid_share
         set devices [dict get $row devices]
-        foreach key {stress centroid} {
+        foreach key $keys {
             set values {}
             dict for {letter device} $devices {
                 lappend values [dict get $device $key] $letter
@@ -184,15 +187,21 @@ namespace eval aitbias {
         return ""
     }
 
+    # A current mirror. Without UNITS, the fewest fingers a unit of
+    # UNIT_STEPS that draw the ratio; without DUMMIES, the fewest end dummies
+    # from 2 to DUMMY_BOUND that bring the row within the stress limit. A value
+    # the caller gives is used as given.
     proc mirror {args} {
         variable device_letters
+        variable unit_steps
+        variable dummy_bound
         variable track_pitch
         variable track_width
         variable pair_pad
         set generator aitbias::mirror
         set options [options $generator {
             name <required> type <required> w <required> l <required> ratio <required>
-            units 2 order "" dummies 2 cascode_l "" in IN outs "" rail "" vcas VCAS
+            units "" order "" dummies "" cascode_l "" in IN outs "" rail "" vcas VCAS
         } $args]
         dict with options {}
 
@@ -212,8 +221,12 @@ namespace eval aitbias {
                 fail $generator "ratio = '$ratio': every entry must be a whole number of at least 1"
             }
         }
-        check_count $generator units $units
-        check_count $generator dummies $dummies 0
+        if {$units ne ""} {
+            check_count $generator units $units
+        }
+        if {$dummies ne ""} {
+            check_count $generator dummies $dummies 0
+        }
         set letters [lrange $device_letters 0 [llength $ratio]-1]
         if {$rail eq ""} {
             set rail [expr {$type eq "nmos" ? "VSS" : "VDD"}]
@@ -235,9 +248,36 @@ namespace eval aitbias {
         }
         set contacted [expr {[rule Cnt.a] + 2 * [rule Cnt.c]}]
         check_min $generator w $w Cnt.c $contacted
-        if {$order eq ""} {
-            set order [centroid_order $generator $ratio $units $l $dummies $letters]
-        } else {
+        # Units and dummies to try, the least first
+        set unit_choices [list $units]
+        if {$units eq "" && $order ne ""} {
+            # A given order fixes the units: the first step whose finger
+            # counts it holds, or the first step, which refuses it below
+            set unit_choices [list [lindex $unit_steps 0]]
+            foreach step $unit_steps {
+                set fits 1
+                foreach count $ratio letter $letters {
+                    if {[regexp -all $letter $order] != $count * $step} {
+                        set fits 0
+                    }
+                }
+                if {$fits} {
+                    set unit_choices [list $step]
+                    break
+                }
+            }
+        } elseif {$units eq ""} {
+            set unit_choices $unit_steps
+        }
+        set dummy_choices [list $dummies]
+        if {$dummies eq ""} {
+            set dummy_choices {}
+            for {set count 2} {$count <= $dummy_bound} {incr count} {
+                lappend dummy_choices $count
+            }
+        }
+        if {$order ne ""} {
+            set units [lindex $unit_choices 0]
             foreach count $ratio letter $letters {
                 set found [regexp -all $letter $order]
                 if {$found != $count * $units} {
@@ -248,6 +288,7 @@ namespace eval aitbias {
                 fail $generator "order = '$order' has a letter outside [join $letters {, }]"
             }
         }
+        set given_order $order
 
         # DEVICES
         set drains [list $in {*}$outs]
@@ -262,25 +303,76 @@ namespace eval aitbias {
             }
         }
 
-        # The cascode row has a source of its own for every device, so each
+        # ROWS, for each choice of units and dummies until one is drawn. The
+        # cascode row has a source of its own for every device, so each
         # pair stands in an island of its own with a dummy at each end
-        set rows [list [mos_row name ${name}_row type $type w $w l $l pattern $order \
-            nets $lower dummies $dummies]]
-        set labels [list "row"]
-        if {$cascode_l ne ""} {
-            lappend rows [mos_row name ${name}_cascode type $type w $w l $cascode_l \
-                pattern [paired_islands $order] nets $upper dummies 1]
-            lappend labels "cascode row"
-        }
-        foreach row $rows label $labels {
-            set problem [check_row $generator $row $label]
-            if {$problem ne ""} {
+        set tried {}
+        foreach units $unit_choices {
+            set problem ""
+            set last ""
+            foreach dummies $dummy_choices {
+                set order $given_order
+                if {$order eq ""} {
+                    if {[catch {centroid_order $generator $ratio $units $l $dummies $letters} result failure]} {
+                        if {[dict get $failure -errorcode] ne {AITBIAS PARAM}} {
+                            return -options $failure $result
+                        }
+                        set problem [string range $result [string length "$generator: "] end]
+                        break
+                    }
+                    set order $result
+                }
+                set rows [list [mos_row name ${name}_row type $type w $w l $l pattern $order \
+                    nets $lower dummies $dummies]]
+                set labels [list "row"]
+                if {$cascode_l ne ""} {
+                    lappend rows [mos_row name ${name}_cascode type $type w $w l $cascode_l \
+                        pattern [paired_islands $order] nets $upper dummies 1]
+                    lappend labels "cascode row"
+                }
+                set problem ""
+                set centred 1
+                foreach row $rows label $labels {
+                    set problem [check_row $generator $row $label]
+                    if {$problem ne ""} {
+                        set centred [expr {[check_row $generator $row $label centroid] eq ""}]
+                        break
+                    }
+                }
+                if {$problem eq ""} {
+                    break
+                }
                 foreach made $rows {
                     magic::cellname delete [dict get $made cell]
                     file delete [file join $aitbias::outdir [dict get $made cell].mag]
                 }
+                set last $dummies
+                # End dummies move no centroid, so only a stress figure
+                # is tried with more of them
+                if {!$centred} {
+                    break
+                }
+            }
+            if {$problem eq ""} {
+                break
+            }
+            if {$last eq ""} {
+                lappend tried "units $units: $problem"
+            } elseif {!$centred} {
+                lappend tried "units $units with $last dummies: $problem"
+            } else {
+                set range [lindex $dummy_choices 0]
+                if {$last != $range} {
+                    append range " to $last"
+                }
+                lappend tried "units $units with $range dummies (with $last, $problem)"
+            }
+        }
+        if {$problem ne ""} {
+            if {[llength $unit_choices] == 1 && ($last eq "" || !$centred || [llength $dummy_choices] == 1)} {
                 fail $generator $problem
             }
+            fail $generator "no choice of units and dummies draws ratio '$ratio' at l = $l; tried [join $tried {; }]"
         }
 
         # PLACE ROWS
@@ -377,7 +469,7 @@ namespace eval aitbias {
                 [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]] {snap $value}]
         }
         return [dict create cell $name width [snap $width] height [snap $height] \
-            tracks $extended nets $nets order $order pattern [dict get [lindex $rows 0] pattern] \
+            tracks $extended nets $nets order $order units $units dummies $dummies pattern [dict get [lindex $rows 0] pattern] \
             rows $summaries {*}$boxes]
     }
 }

@@ -72,10 +72,10 @@ foreach {id arguments expected} {
     13 {type nmos w 1.0 l 1.0 ratio {1 1 2} outs OUT} {outs = 'OUT' must name 2 outputs}
     14 {type nmos w 1u l 1.0 ratio {1 4}}            {w = '1u' is not a number}
     15 {type pmos w 0.25 l 1.0 ratio {1 4}}          {w = 0.25 is under 0.3 um (Cnt.c, SG13G2 Layout Rules section 5.14 Cont)}
-    16 {type nmos w 1.0 l 1.0 ratio {1 1 2}}         {ratio = '1 1 2' with units 2: devices A and B each need the row centre for an odd unit, so no common-centroid order without diffusion breaks exists; give units 4}
+    16 {type nmos w 1.0 l 1.0 ratio {1 1 2} units 2} {ratio = '1 1 2' with units 2: devices A and B each need the row centre for an odd unit, so no common-centroid order without diffusion breaks exists; give units 4}
     17 {type nmos w 1.0 l 1.0 ratio {1 4} units 1}   {ratio = '1 4' with units 1: device A has 1 fingers, and a mirrored order needs an even count; give an even number of units}
-    18 {type nmos w 1.0 l 1.26 ratio {1 4}}          {row: mean stress figure of B is 0.2229 and of A 0.1728 1/um, 0.0501 apart, over 0.05 1/um (more end dummies bring them closer)}
-    19 {type nmos w 1.0 l 1.26 ratio {4 1}}          {row: mean stress figure of A is 0.2229 and of B 0.1728 1/um, 0.0501 apart, over 0.05 1/um (more end dummies bring them closer)}
+    18 {type nmos w 1.0 l 1.26 ratio {1 4} units 2 dummies 2} {row: mean stress figure of B is 0.2229 and of A 0.1728 1/um, 0.0501 apart, over 0.05 1/um (more end dummies bring them closer)}
+    19 {type nmos w 1.0 l 1.26 ratio {4 1} units 2 dummies 2} {row: mean stress figure of A is 0.2229 and of B 0.1728 1/um, 0.0501 apart, over 0.05 1/um (more end dummies bring them closer)}
     20 {type nmos w 1.0 l 1.0 ratio {1 1} order AABB} {row: centroid of B lies at 7.2500 um and of A at 4.4900 um, 2.7600 um apart, over a quarter of the 1.380 um finger pitch}
     21 {type nmos w 1.0 l 1.0 ratio {1 1} order BBAA} {row: centroid of A lies at 7.2500 um and of B at 4.4900 um, 2.7600 um apart, over a quarter of the 1.380 um finger pitch}
 } {
@@ -292,6 +292,122 @@ test mirror-cascode-nets "a cascoded mirror joins every net to one terminal list
     list [lsort [dict get $mirror nets]] [dict get [lindex [dict get $mirror rows] 1] stress_spread]
 } -result {{IN OUT1 OUT2 VCAS VSS XA XB XC} 0.0000}
 
+# MIRROR DEFAULTS
+# Units and dummies that the mirror chooses when they are not given, for the
+# common ratios. The stress figure depends on L alone, so one entry holds
+# for both types and both widths; each case also proves the choice the least:
+# one dummy fewer, and the unit step below, are refused
+set chosen {
+    0.3 {{1 1} {4 5} {1 2} {2 4} {1 4} {2 4} {2 3} {2 4} {1 1 2} {4 4} {1 2 4} {2 5}}
+    0.5 {{1 1} {4 4} {1 2} {2 3} {1 4} {2 4} {2 3} {2 3} {1 1 2} {4 4} {1 2 4} {2 4}}
+    1   {{1 1} {4 3} {1 2} {2 3} {1 4} {2 3} {2 3} {2 2} {1 1 2} {4 3} {1 2 4} {2 3}}
+    2   {{1 1} {4 2} {1 2} {2 2} {1 4} {2 2} {2 3} {2 2} {1 1 2} {4 2} {1 2 4} {2 2}}
+    4   {{1 1} {4 2} {1 2} {2 2} {1 4} {2 2} {2 3} {2 2} {1 1 2} {4 2} {1 2 4} {2 2}}
+}
+proc least_choice {type w l ratio} {
+    set base [string map {. p " " _} "d_${type}_w${w}_l${l}_$ratio"]
+    set mirror [aitbias::mirror name $base type $type w $w l $l ratio $ratio]
+    set units [dict get $mirror units]
+    set dummies [dict get $mirror dummies]
+    set row [lindex [dict get $mirror rows] 0]
+    set within [expr {[dict get $row stress_spread] <= 0.05
+        && [dict get $row centroid_spread] <= 0.25 * [dict get $row pitch]}]
+    set fewer_dummies refused
+    if {$dummies > 2 && ![catch {aitbias::mirror name ${base}_d type $type w $w l $l ratio $ratio \
+            units $units dummies [expr {$dummies - 1}]}]} {
+        set fewer_dummies drawn
+    }
+    set fewer_units refused
+    if {$units > 2 && ![catch {aitbias::mirror name ${base}_u type $type w $w l $l ratio $ratio \
+            units [expr {$units / 2}]}]} {
+        set fewer_units drawn
+    }
+    return [list $units $dummies $within $fewer_dummies $fewer_units]
+}
+foreach type {nmos pmos} {
+    foreach w {1 2} {
+        foreach {l cases} $chosen {
+            foreach {ratio expected} $cases {
+                test mirror-default-$type-w$w-l$l-[join $ratio :] \
+                        "$type w $w l $l ratio {$ratio} takes units and dummies [join $expected { and }]" -body {
+                    least_choice $type $w $l $ratio
+                } -result [list {*}$expected 1 refused refused]
+            }
+        }
+    }
+}
+
+# Worked by hand: 1:2 at w = 1, l = 1, order BBAABB. End of the island
+# 0.34 um (Cnt.c + Cnt.a + Cnt.f), finger pitch 1.38 um. With 2 dummies the
+# island holds 10 fingers and is 14.10 um long; the fingers of B have SA, SB
+# of 3.10, 10.00 and 4.48, 8.62 um, those of A 5.86, 7.24 um, so S of B is
+# (0.3730 + 0.3105) / 2 = 0.3417 and of A 0.2864 1/um: 0.0553 apart, over
+# 0.05. With 3 dummies (16.86 um) B has 4.48, 11.38 and 5.86, 10.00 um and A
+# 7.24, 8.62 um: B (0.2850 + 0.2525) / 2 = 0.2687, A 0.2388, 0.0299 apart
+test mirror-default-hand "1:2 at l = 1 takes a third dummy, as the stress figures worked by hand ask" -body {
+    set mirror [aitbias::mirror name hand_1_2 type nmos w 1 l 1 ratio {1 2}]
+    set devices [dict get [lindex [dict get $mirror rows] 0] devices]
+    list [dict get $mirror units] [dict get $mirror dummies] [dict get $mirror order] \
+        [dict get $devices A stress] [dict get $devices B stress]
+} -result {2 3 BBAABB 0.2388 0.2687}
+
+test mirror-default-hand-two "1:2 at l = 1 with units 2 and two dummies given is refused at the hand figures" -body {
+    refused {aitbias::mirror name hand_1_2_two type nmos w 1 l 1 ratio {1 2} units 2 dummies 2} hand_1_2_two
+} -result {1 {aitbias::mirror: row: mean stress figure of B is 0.3417 and of A 0.2864 1/um, 0.0553 apart, over 0.05 1/um (more end dummies bring them closer)} 1}
+
+# The bounds: eight devices of one unit each at l = 0.35 need units 8 and
+# dummies 8, the last of both; at l = 0.3 nothing within them draws
+test mirror-default-bound "1:1:1:1:1:1:1:1 at l = 0.35 takes the last units and dummies" -body {
+    set mirror [aitbias::mirror name bound_8 type nmos w 1 l 0.35 ratio {1 1 1 1 1 1 1 1}]
+    list [dict get $mirror units] [dict get $mirror dummies] \
+        [expr {[dict get [lindex [dict get $mirror rows] 0] stress_spread] <= 0.05}]
+} -result {8 8 1}
+
+test mirror-default-bound-less "the same at units 8 with 7 dummies given is refused" -body {
+    set outcome [refused {aitbias::mirror name bound_7 type nmos w 1 l 0.35 ratio {1 1 1 1 1 1 1 1} units 8 dummies 7} bound_7]
+    list [lindex $outcome 0] [string match {*over 0.05 1/um*} [lindex $outcome 1]] [lindex $outcome 2]
+} -result {1 1 1}
+
+test mirror-default-past "1:1:1:1:1:1:1:1 at l = 0.3 is refused, naming every choice tried" -body {
+    refused {aitbias::mirror name past_8 type nmos w 1 l 0.3 ratio {1 1 1 1 1 1 1 1}} past_8
+} -result {1 {aitbias::mirror: no choice of units and dummies draws ratio '1 1 1 1 1 1 1 1' at l = 0.3; tried units 2: ratio = '1 1 1 1 1 1 1 1' with units 2: devices A and B and C and E and F and G and H and I each need the row centre for an odd unit, so no common-centroid order without diffusion breaks exists; give units 4; units 4 with 2 to 8 dummies (with 8, row: mean stress figure of A is 0.1975 and of I 0.1217 1/um, 0.0758 apart, over 0.05 1/um (more end dummies bring them closer)); units 8 with 2 to 8 dummies (with 8, row: mean stress figure of A is 0.1328 and of I 0.0811 1/um, 0.0517 apart, over 0.05 1/um (more end dummies bring them closer))} 1}
+
+test mirror-default-units-given "units given, dummies chosen: 1:4 at l = 0.3 with units 2 takes 4 dummies" -body {
+    set mirror [aitbias::mirror name given_units type nmos w 1 l 0.3 ratio {1 4} units 2]
+    list [dict get $mirror units] [dict get $mirror dummies]
+} -result {2 4}
+
+test mirror-default-units-given-past "units given, no dummies within the bound draw it: the one choice is named" -body {
+    refused {aitbias::mirror name given_units_past type nmos w 1 l 0.3 ratio {1 1 1 1 1 1 1 1} units 8} given_units_past
+} -result {1 {aitbias::mirror: no choice of units and dummies draws ratio '1 1 1 1 1 1 1 1' at l = 0.3; tried units 8 with 2 to 8 dummies (with 8, row: mean stress figure of A is 0.1328 and of I 0.0811 1/um, 0.0517 apart, over 0.05 1/um (more end dummies bring them closer))} 1}
+
+test mirror-default-units-given-order "units given without a common-centroid order is refused as before, whatever the dummies" -body {
+    refused {aitbias::mirror name given_units_order type nmos w 1 l 1 ratio {1 1 2} units 2} given_units_order
+} -result {1 {aitbias::mirror: ratio = '1 1 2' with units 2: devices A and B each need the row centre for an odd unit, so no common-centroid order without diffusion breaks exists; give units 4} 1}
+
+test mirror-default-dummies-given "dummies given, units chosen: 1:4 at l = 0.3 without dummies takes units 8" -body {
+    set mirror [aitbias::mirror name given_dummies type nmos w 1 l 0.3 ratio {1 4} dummies 0]
+    list [dict get $mirror units] [dict get $mirror dummies] [dict get $mirror order]
+} -result {8 0 BBAABBBBAABBBBBBBBBBBBBBBBBBBBAABBBBAABB}
+
+test mirror-default-order-given "a given order fixes the units that it holds" -body {
+    set mirror [aitbias::mirror name given_order type nmos w 1 l 1 ratio {1 1} order AABBBBAA]
+    list [dict get $mirror units] [dict get $mirror dummies] [dict get $mirror order]
+} -result {4 3 AABBBBAA}
+
+test mirror-default-order-centroid "a given order off centre is refused at the first dummies, which cannot move a centroid" -body {
+    refused {aitbias::mirror name given_off type nmos w 1.0 l 1.0 ratio {1 1} order AABB} given_off
+} -result {1 {aitbias::mirror: row: centroid of B lies at 7.2500 um and of A at 4.4900 um, 2.7600 um apart, over a quarter of the 1.380 um finger pitch} 1}
+
+test mirror-default-empty "an empty units or dummies is the same as not given" -body {
+    set mirror [aitbias::mirror name empty_given type nmos w 1 l 1 ratio {1 2} units {} dummies {}]
+    list [dict get $mirror units] [dict get $mirror dummies]
+} -result {2 3}
+
+test mirror-default-garbled "a garbled units is refused, not taken as not given" -body {
+    refused {aitbias::mirror name garbled type nmos w 1 l 1 ratio {1 2} units two} garbled
+} -result {1 {aitbias::mirror: units = 'two' must be a whole number of at least 1} 1}
+
 # The refusal itself, on figures placed just inside and just past each limit
 proc judged {a b key} {
     set row [dict create pitch 1.000 devices [dict create \
@@ -368,6 +484,60 @@ test resistor_string-grid "an odd multiple of 5 nm in W still puts every termina
     list [on_grid [dict values [dict get $string terminals]]] [on_grid [dict get $string dummy_terminals]] \
         [on_grid [list [dict get $string bodies]]] [dict get $string height]
 } -result {1 1 1 4.555}
+
+# README
+# Every indented block of the README that is Tcl runs as written: a script
+# that starts with package require, or a session whose lines after "% " are
+# commands and whose other lines are what the command returns or the
+# message that it stops with
+proc readme_blocks {path} {
+    set file [open $path]
+    set lines [split [read $file] \n]
+    close $file
+    set blocks {}
+    set block {}
+    foreach line [concat $lines [list ""]] {
+        if {[string match "    *" $line]} {
+            lappend block [string range $line 4 end]
+        } elseif {[llength $block]} {
+            set first [lindex $block 0]
+            if {[string match "% *" $first] || [string match "package require aitbias*" $first]} {
+                lappend blocks $block
+            }
+            set block {}
+        }
+    }
+    return $blocks
+}
+proc readme_run {block} {
+    if {![string match "% *" [lindex $block 0]]} {
+        if {[catch {uplevel #0 [join $block \n]} message]} {
+            return "script stops: $message"
+        }
+        return "script runs"
+    }
+    set verdict "session matches"
+    set command ""
+    set expected {}
+    foreach line [concat $block [list "% "]] {
+        if {[string match "% *" $line]} {
+            if {$command ne ""} {
+                catch {uplevel #0 $command} result
+                if {$result ne [join $expected \n]} {
+                    return "session differs at '$command': '$result'"
+                }
+            }
+            set command [string range $line 2 end]
+            set expected {}
+        } else {
+            lappend expected $line
+        }
+    }
+    return $verdict
+}
+test readme-examples "the README's Tcl examples run as written" -body {
+    lmap block [readme_blocks README.md] {readme_run $block}
+} -result {{session matches} {script runs} {session matches}}
 
 set failed $tcltest::numTests(Failed)
 set total $tcltest::numTests(Total)

@@ -9,7 +9,7 @@ The library is proved on a MOS-only self-biased current reference (`iref`), whic
 | Generator | Draws | Status |
 |---|---|---|
 | `aitbias::mos_row` | a row of gate fingers with shared diffusion, one device letter a finger (`AABB`, or `AA\|BB` for a break asked for); a break goes in where neighbours cannot share a strip, with a dummy on each side, and every island gets dummies at both ends, tied to their strip. Returns each device's mean stress figure, centroid and source sides; a PMOS row keeps 3 um of NWell beyond its gates | built |
-| `aitbias::mirror` | a current mirror from a ratio list (`{1 4}`, `{1 1 2}`) in common centroid, two fingers a unit (source, drain, source), two end dummies, an optional cascode row; refuses a row whose devices differ by more than 0.05 1/um in stress figure or a quarter pitch in centroid | built |
+| `aitbias::mirror` | a current mirror from a ratio list (`{1 4}`, `{1 1 2}`) in common centroid, in pairs of fingers of one device (source, drain, source), with end dummies and an optional cascode row. Unless given, the fingers a unit are the fewest of 2, 4 and 8 that give a common-centroid order without diffusion breaks, and the end dummies the fewest from 2 to 8 that bring the devices' stress figures within 0.05 1/um; the returned dict gives both. Refuses a row whose devices differ by more than 0.05 1/um in stress figure or a quarter pitch in centroid, and a request that no choice draws, naming each choice tried | built |
 | `aitbias::guard_ring` | a closed p+ ring on VSS around NMOS, or an n+ ring in NWell on VDD around PMOS, 2 um from its box unless told | built |
 | `aitbias::route` | straps, via stacks of two cuts a level, and pin labels on Metal2 | built |
 | `aitbias::resistor_string` | equal rppd units in series, side by side, with end dummies tied to one net, Metal1 links alternately at top and bottom, and taps between units | built |
@@ -24,8 +24,17 @@ A mirror in its ring, as in `cells/primitives/mirrors.tcl`, which also
 widens the clearance where the mirror's Metal1 or NWell needs it:
 
     package require aitbias
-    set core [aitbias::mirror name m14 type nmos w 1.0 l 1.0 ratio {1 4} dummies 3]
-    set ring [aitbias::guard_ring name m14_ring type nmos box [dict get $core active]]
+    set core [aitbias::mirror name m12 type nmos w 1.0 l 1.0 ratio {1 2}]
+    set ring [aitbias::guard_ring name m12_ring type nmos box [dict get $core active]]
+
+The mirror took two fingers a unit and three end dummies, since with two
+the reference's stress figure reads 0.055 1/um below the output's:
+
+    % list [dict get $core units] [dict get $core dummies] [dict get $core order]
+    2 3 BBAABB
+
+A value given for `units` or `dummies` is used as given. The generator test
+`readme-examples` runs the examples of this section as written.
 
 Every strip, gate and jumper lands on its track with two cuts, so a gate must be at least 0.3 um long.
 
