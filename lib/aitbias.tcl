@@ -92,14 +92,21 @@ namespace eval aitbias {
         magic::paint $layer
     }
 
-    # A cell of this name saved by an earlier build would be read back and
-    # painted over, so its file goes first
-    proc new_cell {name} {
+    # Magic renames a cell to its file's path when it saves it, so a cell
+    # drawn again under its name is dropped under both names, and its file
+    # goes too, since an old file would be read back and painted over
+    proc drop_cell {name} {
         variable outdir
-        if {$name in [magic::cellname list allcells]} {
-            magic::cellname delete $name
+        foreach known [list $name [file join [file normalize $outdir] $name]] {
+            if {$known in [magic::cellname list allcells]} {
+                magic::cellname delete $known
+            }
         }
         file delete [file join $outdir $name.mag]
+    }
+
+    proc new_cell {name} {
+        drop_cell $name
         dict unset route::pins $name
         magic::load $name -silent
         magic::box values 0 0 0 0

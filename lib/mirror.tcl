@@ -343,8 +343,7 @@ namespace eval aitbias {
                     break
                 }
                 foreach made $rows {
-                    magic::cellname delete [dict get $made cell]
-                    file delete [file join $aitbias::outdir [dict get $made cell].mag]
+                    drop_cell [dict get $made cell]
                 }
                 set last $dummies
                 # End dummies move no centroid, so only a stress figure

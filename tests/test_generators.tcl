@@ -404,6 +404,23 @@ test mirror-default-empty "an empty units or dummies is the same as not given" -
     list [dict get $mirror units] [dict get $mirror dummies]
 } -result {2 3}
 
+test mirror-default-saved "a row drawn again with more dummies is saved" -body {
+    set mirror [aitbias::mirror name saved_1_2 type nmos w 1 l 1 ratio {1 2}]
+    set path [file join $aitbias::outdir saved_1_2_row.mag]
+    list [dict get $mirror dummies] [file exists $path] [expr {[file exists $path] && [file size $path] > 0}]
+} -result {3 1 1}
+
+test new_cell-again "a cell drawn twice under one name is saved both times" -body {
+    aitbias::mos_row name twice type nmos w 1 l 1 pattern AB nets $ab
+    set path [file join $aitbias::outdir twice.mag]
+    file delete $path
+    aitbias::mos_row name twice type nmos w 1 l 1 pattern AABB nets $ab
+    set file [open $path]
+    set text [read $file]
+    close $file
+    list [file exists $path] [expr {[string length $text] > 0}]
+} -result {1 1}
+
 test mirror-default-garbled "a garbled units is refused, not taken as not given" -body {
     refused {aitbias::mirror name garbled type nmos w 1 l 1 ratio {1 2} units two} garbled
 } -result {1 {aitbias::mirror: units = 'two' must be a whole number of at least 1} 1}
