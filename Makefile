@@ -17,7 +17,7 @@ NGSPICE = PDK=ihp-sg13g2 ngspice -b
 # reference block is still being built
 CONFIGS = primitives:PASS iref:OPEN
 
-.PHONY: all test unit check-rings check-layout signoff pending study bench-checks clean
+.PHONY: all test unit check-rings check-layout signoff pending study rows crossings bench-checks clean
 
 all: $(PRIMITIVES:%=build/gds/%.gds) $(IREF_CELLS:%=build/gds/%.gds)
 
@@ -102,6 +102,26 @@ study: $(IREF_CELLS:%=build/gds/%.gds) | build
 	$(PYTHON_EXE) bench/iref/study/stage.py attempts
 	$(PYTHON_EXE) bench/iref/study/line.py
 	$(PYTHON_EXE) bench/iref/study/area.py
+	for study in budgets detectors terms headroom spec mismatch shares levers; do \
+		$(PYTHON_EXE) bench/iref/study/compact.py $$study || exit 1; \
+	done
+	$(MAKE) --no-print-directory rows
+	$(MAKE) --no-print-directory rows ROWS_SCHEMATIC=cells/iref
+
+# The candidate's devices in rows without routing, and their area; not part of
+# the tests. ROWS_SCHEMATIC=cells/iref draws the built sizes the same way
+ROWS_SCHEMATIC ?= cells/iref/compact
+ROWS_OUT = build/rows/$(notdir $(patsubst %/,%,$(ROWS_SCHEMATIC)))
+rows:
+	mkdir -p $(ROWS_OUT)
+	ROWS_SCHEMATIC=$(ROWS_SCHEMATIC) ROWS_OUT=$(ROWS_OUT) $(MAGIC) bench/iref/study/rows.tcl \
+		> $(ROWS_OUT)/rows.log 2>&1 || { cat $(ROWS_OUT)/rows.log; exit 1; }
+	$(PYTHON_EXE) bench/iref/study/area.py rows $(ROWS_OUT)
+
+# The block at the crossed corners ss_bcs and ff_wcs, which the locked corners
+# leave out. A measurement, not a test
+crossings: all
+	$(PYTHON_EXE) bench/iref/crossings.py
 
 # Cost of the own checks on large arrays; a measurement, not a test
 bench-checks:

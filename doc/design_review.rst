@@ -4,14 +4,17 @@ Review findings of the reference block plan
 The design review of the reference block plan returned ten findings (R1
 to R10) before any design work. A later reading of the plan against the
 specification found three more (S1 to S3), and a reader of the changed
-plan found four more (S4 to S7). Every finding was fixed in the plan and no
+plan found four more (S4 to S7). A third review, of the plan for the
+compact block, found T1 to T4. Every finding was fixed in the plan and no
 limit was eased.
 The tables below are our record of each: the case that fails without the
 fix, its severity, the fix, and the test or run that covers it in this
 repository. Where that test does not exist yet, the row says so. The mirror,
 guard ring and resistor string parts of the library and every part of the
 block are built, and the block is laid out, though not yet within its area,
-so several rows are still open.
+so several rows are still open. The compact block's sizes are studied on a
+candidate schematic (``cells/iref/compact/``, block notes, section
+"Compact block sizing"), which no sign-off configuration holds yet.
 
 First review
 ------------
@@ -49,8 +52,13 @@ First review
        compensation along with the corner shift. The failing case stands,
        and the temperature study answers it with the paper's stage and the
        two other levers of the plan.
-     - Not built yet. The drift row is pending (``iref:spec:drift``), and
-       the temperature stage and its corner study do not exist.
+     - Yes at the lock's corners, not at the crossings. The temperature
+       stage is built with I_T and a falling correction current, and
+       ``iref:spec:drift`` is met on the extracted block (144 ppm/C at ss,
+       1.32 V). At the crossings the drift reaches 349 ppm/C at ss with bcs
+       resistors and 1902 ppm/C at ff with wcs resistors, where loop 1's
+       start-up locks on (T1). ``make crossings`` runs these cases, and
+       each miss is a ``miss:crossing/...`` row in ``signoff/pending``.
    * - R3
      - The R_T stack runs out of headroom when hot, leaving its sink
        0.17 V at 1.08 V and 100 C.
@@ -58,8 +66,12 @@ First review
      - The headroom of the R_T stack is checked at ss, -20 C and at ff,
        100 C, both at 1.08 V, and its cascoded sink gets 0.3 V. With MD
        withdrawn, the drop on R_T is bounded by this budget alone (S7).
-     - Not built yet. The headroom table and the line row at ff are
-       pending.
+     - Partly. ``bench/iref/study/compact.py headroom`` prints Vds - Vdsat
+       of every device that carries a signal current at 1.08 V, at the five
+       corners and both crossings at -20 and 100 C, and on the worst sample
+       of the line row, for the built and the candidate schematic. The R_T
+       sink (MNM, MNMC) falls below 50 mV at most of these cases on both,
+       so the row stays open for the compact block.
    * - R4
      - The start-up figure passes a loop stuck at zero (a steady but wrong
        IREF) and goes negative on a slow ramp.
@@ -130,17 +142,20 @@ First review
      - medium
      - R_T runs at 8 uA with a drop of about 0.6 V, so it is near
        75 kohm, and the block needs about 175 kohm, about 24 x 12 um.
-     - Not built yet. The width and height rows are pending
-       (``iref:spec:width``, ``iref:spec:height``). Loop 1's R1 is six
-       units (about 32 kohm).
+     - Partly. The block holds 35.7 units of 0.5 x 10 um by footprint, within
+       the compact plan's 36, and is laid out at 153.3 x 240.9 um. The width
+       and height rows are pending (``iref:spec:width``,
+       ``iref:spec:height``), and the area estimate of the candidate's rows
+       is in the block notes.
    * - R10
      - A 1 kHz ripple run takes about 4 minutes a corner, the whole CI
        budget of the block.
      - medium
      - The ripple row runs at 100 kHz, 1 MHz and 10 MHz, with the chain at
        a fixed 20 MHz and a window of two ripple periods.
-     - Not built yet. The ripple bench does not exist. ``.ci/run`` prints
-       its wall time and that of each sign-off run.
+     - Not built yet. The ripple bench does not exist, and the stretch row
+       ``ripple_sensitivity`` is listed as unbuilt in ``signoff/pending``.
+       ``.ci/run`` prints its wall time and that of each sign-off run.
 
 Second review
 -------------
@@ -172,7 +187,7 @@ and S3 held until the lock gained the rows named below.
        I_T (block notes, section "Temperature stage and output mirror"): 140
        ppm/C worst on the extracted cells, met on the block's schematic.
        ``iref:spec:drift`` is met on the extracted block (144 ppm/C), and
-       ``iref:spec:drift_mismatch`` misses (313 ppm/C).
+       ``iref:spec:drift_mismatch`` misses (349 ppm/C).
    * - S2
      - Line sensitivity and drift rest on matched cancellation, but no row
        checked them under mismatch. A 10 % error of the N mirror with loop
@@ -196,8 +211,10 @@ and S3 held until the lock gained the rows named below.
        ``output_current_pin_high``, which force the pin to 0.4 V and to VDD
        through the ``compliance`` bench at every corner, supply and
        temperature.
-     - Not built yet. The bench is listed in ``signoff/iref.toml`` and both
-       rows are listed in ``signoff/pending``.
+     - Yes at the lock's corners. ``bench/iref/compliance.spice`` runs on
+       the extracted block, and both rows are met (10.15 to 11.40 uA at
+       0.4 V, 10.23 to 11.51 uA at VDD). The candidate study runs the same
+       two cases on the schematic at the crossings too.
    * - S4
      - The paper's stage cancels drift only near one level of I_OUT. A
        shift of I_OUT by 3 % moved the drift from 235 to about 320 ppm/C,
@@ -235,4 +252,82 @@ and S3 held until the lock gained the rows named below.
        voltage.
      - Partly. The drop at 27 C is 0.57 V, and the sink's cascode takes a
        low-voltage bias, so its drain stands at 0.31 V at ff, 100 C, 1.08 V.
-       The worst mismatch sample's drain voltage is not printed yet.
+       The headroom study prints Vds - Vdsat of MNM and MNMC on the worst
+       sample of the line row as well, and both fall below 50 mV there.
+
+Third review
+------------
+
+The third review read the plan for the compact block against the built
+block and ran short decks on its schematic. Each finding below was
+confirmed on the extracted block at the crossing corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Loop 1's start-up locks itself on at ff with wcs resistors, -20 C,
+       1.32 V: the injector carries 1.41 uA and the block has two steady
+       states, because loop 1's detector wins by only 2 (1/40 against 1/80).
+     - high
+     - Every detector wins by at least 4 at the running state, and the
+       start-up and injector benches run at both crossings.
+     - Partly. ``make crossings`` runs both benches at both crossings on the
+       extracted block and finds the locked state (1.41 uA, and a start-up
+       of 26.7 us after a 1 us ramp), listed as ``miss:crossing/...`` rows.
+       ``compact.py detectors`` prints each detector's ratio by W / L and
+       as measured at the running state. The candidate's loop 1 (MS2 at
+       0.3 / 24) wins by 7 and keeps its injector under 0.1 nA at every
+       case, and every detector of the candidate wins by at least 4 both
+       ways (the least, 5.56, for the stage bias). The row at
+       ff with wcs, -20 C, 1.32 V joins the configuration with the crossing
+       corners in the last step.
+   * - T2
+     - The correction current breaks output current, drift and supply
+       current at the crossings: 13.46 to 14.16 uA at ss with bcs and 8.17
+       uA at ff with wcs, a ratio of 1.73 against the window's 1.67, drift up
+       to 375 ppm/C and 62.0 uA of supply.
+     - high
+     - The MOS corners get about 10 % of I_REF, centred at 9.68 uA, with the
+       levers in order: a smaller weight of I_C with I_OUT's slope lowered,
+       a higher overdrive for I_C's Vgs, loops that follow 1 / R.
+     - Partly. ``make crossings`` measures the built block there, and
+       ``compact.py terms``, ``spec`` and ``levers`` the built and the
+       candidate schematic. The candidate meets output current (1.628),
+       drift (284 ppm/C) and supply current (54.2 uA) at both crossings on
+       the schematic, over the plan's 45 uA budget; the extracted block is
+       the last step.
+   * - T3
+     - No DC bench tells loop 2's start-up from none: started from zero,
+       loop 2 reaches its running state with and without its injector.
+     - medium
+     - Each loop's own settling after a 1 us ramp at ss, -20 C, 1.08 V is a
+       row of at most 1 us, read at a net of the top cell, and the fault is
+       judged on loop 2's.
+     - Partly. ``bench/iref/startup_loops.spice`` with the rows
+       ``loop1_settling`` and ``loop2_settling`` reads NG1 and NG2, labelled
+       in the top cell, with ``tests/test_startup_loops_bench.py``. Both rows
+       are met on the extracted block (0.65 and 0.15 us). The fault
+       ``loop2_startup_removed`` is judged on ``loop2_settling`` and still
+       not caught there (0.30 us), while the schematic separates it (2.80
+       against 0.43 us); it stays pending.
+   * - T4
+     - Weak inversion costs the loops matching at K = 8: 1.17 % a millivolt
+       against 1.07 % for the built loop 1, and holding 1.07 % needs K near
+       21 and 39 % of the gate budget for loop 1's pair.
+     - medium
+     - The loops are sized by the measured sigma that a square micron buys,
+       M2's area counts in the budget, and a larger K is no lever ahead of
+       area.
+     - Partly. ``compact.py shares`` prints each device's sigma of IREF
+       alone with its area, for the built and the candidate schematic, and
+       ``compact.py budgets`` counts every device, M2 included. The
+       candidate's loop 1 nearer weak inversion raises I1 / I_OUT from 2.52
+       to 2.95 and with it the loops' shares by 20 to 45 %, and the line row
+       under mismatch stays over its limit (3.76 %/V).

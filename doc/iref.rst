@@ -1656,6 +1656,61 @@ to VSS, and its rings carry both names once flattened. The fault
 ``guard_ring_deleted`` also runs on a copy of the block with the
 subtractor's ring deleted.
 
+Loop settling
+^^^^^^^^^^^^^
+
+The block's settling does not show whether each loop's own start-up acts,
+because a loop without its injector also leaves zero in the kit's models
+(design review T3). The rows ``loop1_settling`` and ``loop2_settling``
+therefore time each loop's current after a 1 us ramp at ss, -20 C, 1.08 V,
+where a loop's leakage is least, against 1 us. They hold at that point only.
+At ff and fs in the cold loop 1 takes longer with its injector working, up
+to 3.18 us at ff, -20 C, 1.32 V (``signoff sim signoff/iref.toml
+startup_loops --corner ff --at ramp=1u --at vdd=1.32 --at temp=-20``), and
+``startup_time`` holds the block at every corner.
+
+The bench ``bench/iref/startup_loops.spice`` ramps VDD as the block's
+start-up bench does and reads each loop at its NG. NG1 and NG2 are labelled
+in the top cell on Metal2 within each loop's NG strap, so the drawn metal is
+unchanged and a bench finds both nets on the extracted block under a layout
+fault too. A replica of the loop's M1 (4 / 2 um for loop 1, 8 / 1 um in two
+fingers for loop 2), with its gate and drain driven from NG, carries the
+loop's current without loading the block. The reference is the operating
+point, as in the block's bench. A run is void when the end of the transient
+lies more than 1 % from it, or when it lies outside the loop's own range
+(1.75 to 5.8 uA for loop 1, 2.0 to 7.2 uA for loop 2, 20 % beyond the
+schematic's corners), because a loop that never leaves zero would settle at
+once on its own final value. We do not read loop 2 at the subtractor's node
+I2. MB's gate on it moves with OUT when loop 1 starts, so a copy read there
+settles with loop 1.
+
+On the extracted block (``signoff run signoff/iref.toml``, the fault from
+its fault section):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Block
+     - Without loop 2's injector
+   * - loop1_settling
+     - 1 us
+     - 0.65 us
+     - 0.64 us
+   * - loop2_settling
+     - 1 us
+     - 0.15 us
+     - 0.30 us
+
+The fault ``loop2_startup_removed`` is now judged on ``loop2_settling`` and
+is still not caught. The schematic separates the two cases clearly, 0.43 us
+with the injector and 2.80 us without it (``signoff sim signoff/iref.toml
+startup_loops --schematic --corner ss``, with and without the fault's
+patch). The extracted block adds wiring capacitance, the dummies and the
+drawn junction areas, which couple the ramp into loop 2 and lift it out of
+zero without the injector. The fault stays listed as pending.
+
 The diode in series with R_T
 ----------------------------
 
@@ -1682,3 +1737,794 @@ MD matched to M16 in current density. Both were set to the same drop of
 With MD, I_T rises exactly as fast as its input, so subtracting it cannot
 cancel any drift. The planned stage rises four times faster. The case held
 for the withdrawn plan and does not hold for the current one.
+
+Crossings
+---------
+
+The lock pairs ss transistors with wcs resistors and capacitors and ff
+transistors with bcs ones. The specification's ranges also allow the
+crossings, which none of the locked corners covers, so we run the extracted
+block at two more corners. ``signoff/crossings.toml`` includes the block's
+configuration and adds them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Resistors and capacitors
+   * - ss_bcs
+     - ss
+     - bcs
+   * - ff_wcs
+     - ff
+     - wcs
+
+Each corner runs at 1.08 and 1.32 V and at -20, 27 and 100 C where the
+bench takes them, and the start-up bench at ramps of 1 us, 10 us, 100 us and
+1 ms. Every figure is judged against the limit of the row that reads it,
+and a void run counts as a miss. The figures below are from ``make
+crossings`` (``bench/iref/crossings.py``, which calls ``signoff sim
+signoff/crossings.toml BENCH --corner C --samples 0 --at ...`` for each bench
+and corner) at commit c7214cf with the crossing configuration, script and
+tests added. The run took 2 min 48 s on four cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Condition
+     - ss_bcs
+     - ff_wcs
+     - Limit
+   * - output_current
+     - 1.08 V, -20 C
+     - 13.462 (miss)
+     - 8.5513
+     - 7.5 to 12.5 uA
+   * - output_current
+     - 1.32 V, -20 C
+     - 13.578 (miss)
+     - 10.265
+     - 7.5 to 12.5 uA
+   * - output_current
+     - 1.08 V, 27 C
+     - 13.722 (miss)
+     - 8.4676
+     - 7.5 to 12.5 uA
+   * - output_current
+     - 1.32 V, 27 C
+     - 13.862 (miss)
+     - 8.5173
+     - 7.5 to 12.5 uA
+   * - output_current
+     - 1.08 V, 100 C
+     - 13.961 (miss)
+     - 8.1745
+     - 7.5 to 12.5 uA
+   * - output_current
+     - 1.32 V, 100 C
+     - 14.161 (miss)
+     - 8.237
+     - 7.5 to 12.5 uA
+   * - supply_current
+     - 1.08 V, -20 C
+     - 43.658
+     - 32.909
+     - at most 60 uA
+   * - supply_current
+     - 1.32 V, -20 C
+     - 46.168
+     - 44.664
+     - at most 60 uA
+   * - supply_current
+     - 1.08 V, 27 C
+     - 49.011
+     - 36.987
+     - at most 60 uA
+   * - supply_current
+     - 1.32 V, 27 C
+     - 51.963
+     - 38.849
+     - at most 60 uA
+   * - supply_current
+     - 1.08 V, 100 C
+     - 58.165
+     - 43.858
+     - at most 60 uA
+   * - supply_current
+     - 1.32 V, 100 C
+     - 62.011 (miss)
+     - 46.156
+     - at most 60 uA
+   * - line_sensitivity
+     - -20 C
+     - 3.5755 (miss)
+     - 5.1546 (miss)
+     - at most 2 %/V
+   * - line_sensitivity
+     - 27 C
+     - 4.2446 (miss)
+     - 2.4364 (miss)
+     - at most 2 %/V
+   * - line_sensitivity
+     - 100 C
+     - 5.9353 (miss)
+     - 3.1728 (miss)
+     - at most 2 %/V
+   * - drift
+     - 1.08 V
+     - 302.24 (miss)
+     - 373.36 (miss)
+     - at most 300 ppm/C
+   * - drift
+     - 1.32 V
+     - 349.42 (miss)
+     - 1902 (miss)
+     - at most 300 ppm/C
+   * - startup_leak
+     - 1.08 V, -20 C
+     - 1.8042e-08
+     - 0.00023329
+     - at most 0.1 uA
+   * - startup_leak
+     - 1.32 V, -20 C
+     - 3.0637e-08
+     - 1.4149 (miss)
+     - at most 0.1 uA
+   * - startup_leak
+     - 1.08 V, 27 C
+     - 1.3076e-07
+     - 3.1152e-05
+     - at most 0.1 uA
+   * - startup_leak
+     - 1.32 V, 27 C
+     - 1.6192e-07
+     - 9.3011e-05
+     - at most 0.1 uA
+   * - startup_leak
+     - 1.08 V, 100 C
+     - 8.4015e-06
+     - 0.00028893
+     - at most 0.1 uA
+   * - startup_leak
+     - 1.32 V, 100 C
+     - 9.966e-06
+     - 0.00045488
+     - at most 0.1 uA
+
+The start-up time (limit at most 10 us) from the same run reads as follows.
+A figure of 0 means the current settled before the ramp ended.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - ss_bcs, ramp 1u / 10u / 100u / 1m (us)
+     - ff_wcs, ramp 1u / 10u / 100u / 1m (us)
+   * - 1.08 V, -20 C
+     - void / void / void / void
+     - 2.9809 / 0.013059 / 0 / 0
+   * - 1.08 V, 27 C
+     - void / void / void / void
+     - 0.63645 / 0.0054292 / 0 / 0
+   * - 1.08 V, 100 C
+     - void / void / void / void
+     - 0.38199 / 0.053192 / 0 / 0
+   * - 1.32 V, -20 C
+     - void / void / void / void
+     - 26.749 (miss) / void / void / void
+   * - 1.32 V, 27 C
+     - void / void / void / void
+     - 1.852 / 0.014986 / 0 / 0
+   * - 1.32 V, 100 C
+     - void / void / void / void
+     - 0.66492 / 0.036514 / 0 / 0
+
+At the locked corners the output current stays between 10.55 and 11.06 uA
+(``signoff sim signoff/iref.toml op --corner ss --samples 0 --at
+vdd=1.08,1.32 --at temp=-20,27,100``, and the same with ``--corner ff``).
+Changing only the resistor corner moves it by 28 to 31 % up at ss (bcs
+against wcs) and by 22 to 25 % down at ff (wcs against bcs), apart from ff
+at -20 C, 1.32 V, the case below. The transistor and resistor corners move
+the current in opposite directions, so at the locked corners they nearly
+cancel, and at the crossings they add. At ss_bcs every case lies above 12.5
+uA, and the supply current follows the same currents to 62.0 uA at 100 C,
+1.32 V, against 48.2 uA at ss. At ff_wcs the current stays in range, between
+8.17 and 8.55 uA, apart from the case below.
+
+Every start-up run at ss_bcs is void. The bench voids a run whose operating
+point lies outside the output-current range, and every operating point at
+ss_bcs does, so the start-up time there follows the output-current miss. A
+copy of the decks that prints the settling time regardless (not committed)
+settled within 1.22 us after 1 us ramps and before the end of 1 ms ramps, at
+-20 and 100 C and both supplies.
+
+At ff_wcs, -20 C, 1.32 V loop 1's injector stays on. The operating point
+reads 10.27 uA against 8.55 uA at 1.08 V, and the injector carries 1.41 uA,
+14 times the start-up leak limit (the largest of the four injectors is loop
+1's). The drift bench's temperature sweep begins at -20 C, and a box from
+8.24 uA at 100 C to this state's 10.27 uA accounts for the 1902 ppm/C at
+1.32 V, against 373 ppm/C at 1.08 V. After a 1 us ramp the block reaches
+this state in 26.7 us. After slower ramps it ends more than 1 % away from
+it, which voids the run, since the operating point itself is in range. A
+longer run of the 10 us ramp (not committed) held 8.66 uA from 50 to 500 us
+after the ramp, so the block has two stable states there.
+
+The line sensitivity misses at every case, as it does at the locked corners
+(4.79 %/V at ss, 100 C and 3.91 %/V at ff, 100 C from ``signoff sim
+signoff/iref.toml line --corner ss --samples 0 --at temp=-20,27,100`` and
+the same with ``--corner ff``). At ss_bcs the crossing adds 0.4 to 1.2 %/V.
+At ff_wcs it takes off 0.4 to 0.7 %/V at 27 and 100 C but adds 2.5 %/V at
+-20 C, where the second state lies. The drift at ss_bcs reads 302 and 349
+ppm/C against 124 and 144 ppm/C at ss, and 373 ppm/C at ff_wcs, 1.08 V,
+against 71 ppm/C at ff (``signoff sim signoff/iref.toml drift --corner ss
+--samples 0 --at vdd=1.08,1.32``, and ``--corner ff``). These runs do not
+show which part of the temperature stage's compensation moves with the
+resistor corner. Every miss stays listed as pending until the compact block
+meets it.
+
+Compact block sizing
+--------------------
+
+The compact block keeps the topology and gets new sizes, first on a
+candidate schematic in ``cells/iref/compact/``. It holds the same cells,
+nets and instance names as ``cells/iref/``, so the benches and the line
+study read it unchanged, and no sign-off configuration holds it yet. The
+built cells stay as they are until the block is drawn again by rows.
+``bench/iref/study/compact.py`` runs every study below on both schematics
+(``make study`` runs all of it). Each figure is from that script on the
+candidate as committed with these notes, at ``JOBS=4``. The mismatch runs
+use the sign-off's samples, seeds 1 to 30 at tt.
+
+The candidate differs from the built cells in these devices:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - Built W / L (um), fingers
+     - Candidate
+     - Why
+   * - loop1
+     - M1, M2
+     - 4 / 2, 1 and 32 / 2, 8
+     - 7 / 2, 2 and 56 / 2, 14
+     - lever 3: loop 1 nearer weak inversion, which balances the
+       subtraction's supply slopes at the crossings
+   * - loop1
+     - MS2
+     - 0.3 / 12
+     - 0.3 / 24
+     - T1: the detector wins by 7 in W / L against 2
+   * - temperature_stage
+     - MSB1, MSB2, MS2
+     - 1 / 10, 0.3 / 24, 0.3 / 24
+     - 2 / 10, 0.3 / 48, 0.3 / 48
+     - T1 for the stage's two start-ups
+   * - temperature_stage
+     - P1, P2
+     - 32 / 4, 8
+     - 16 / 2, 4
+     - area; the share of sigma is under 1 %
+   * - temperature_stage
+     - P3, P3C
+     - 12 / 4, 3
+     - 4.55 / 2, 2
+     - area, and B at 0.284 of I_C against 0.375 (lever 1)
+   * - temperature_stage
+     - MI, MIC
+     - 2 / 2 and 2 / 4, 4
+     - 1.1 / 2 and 1.1 / 4, 2
+     - I_T at 0.55 of the built weight (lever 1)
+   * - temperature_stage
+     - MNMC
+     - 15.6 / 4, 12
+     - 7.8 / 2, 6
+     - area; a cascode at the same W / L
+   * - output_mirror
+     - MA, MCA, MB, MCB
+     - 10.4 / 4, 2 and 41.6 / 4, 8
+     - 5.2 / 2, 2 and 23.4 / 2, 9
+     - area, and a ratio of 4.5 that centres IREF at 9.68 uA
+
+MNM keeps the built 15.6 / 2. At L = 1 um it no longer tracks MD (2.6 / 2),
+and I_T fell from 0.042 to 0.002 uA at tt.
+
+Budgets
+~~~~~~~
+
+``compact.py budgets`` and ``compact.py spec`` give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Budget of the plan
+     - Built
+     - Candidate
+   * - schematic gate area, at most 700 um2
+     - 1366
+     - 824 (**over**)
+   * - rppd, at most 36 units of 0.5 x 10 um
+     - 35.7
+     - 35.7
+   * - supply current at the worst corner or crossing, at most 45 uA
+     - 62.0 (ss_bcs, 100 C, 1.32 V)
+     - 54.2 (ss_bcs, 100 C, 1.32 V, **over**)
+   * - line sensitivity at every corner, at most 1 %/V
+     - 5.93 (ss_bcs, 100 C)
+     - 1.29 (ss_bcs, 100 C, **over**)
+
+Binding rows
+~~~~~~~~~~~~
+
+``compact.py spec`` runs the block's own benches on each schematic at the
+five corners and both crossings (ss with bcs resistors and ff with wcs),
+at -20, 27 and 100 C and 1.08, 1.2 and 1.32 V, with the start-up bench at
+-20 and 100 C, 1.08 and 1.32 V and ramps of 1 us to 1 ms. The worst case is
+given as corner, temperature, supply and ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Built: range, worst case
+     - Candidate: range, worst case
+     - Candidate meets
+   * - ``output_current``
+     - 7.5 to 12.5 uA
+     - 8.17 to 14.2, 14.2 at ss_bcs, 100, 1.32
+     - 7.6 to 12.4, 7.6 at ff_wcs, 100, 1.32
+     - yes
+   * - ``supply_current``
+     - at most 60 uA
+     - 32.9 to 62, 62 at ss_bcs, 100, 1.32
+     - 30.3 to 54.2, 54.2 at ss_bcs, 100, 1.32
+     - yes
+   * - ``line_sensitivity``
+     - at most 2 %/V
+     - 2.44 to 5.93, 5.93 at ss_bcs, 100
+     - 0.0753 to 1.29, 1.29 at ss_bcs, 100
+     - yes
+   * - ``drift``
+     - at most 300 ppm/C
+     - 47.1 to 1.9e+03, 1.9e+03 at ff_wcs, 1.32
+     - 35.1 to 284, 284 at ss_bcs, 1.2
+     - yes
+   * - ``output_current_pin_low``
+     - 7.5 to 12.5 uA
+     - 8.14 to 14.1, 14.1 at ss_bcs, 100, 1.32
+     - 7.52 to 12.3, 7.52 at ff_wcs, 100, 1.32
+     - yes
+   * - ``output_current_pin_high``
+     - 7.5 to 12.5 uA
+     - 8.21 to 14.2, 14.2 at ss_bcs, 100, 1.32
+     - 7.64 to 12.5, 12.5 at ss_bcs, 100, 1.2
+     - yes
+   * - ``startup_time``
+     - at most 10 us
+     - 0 to 9.85, 9.85 at ff_wcs, -20, 1.32, 1u, 21 void runs
+     - 0 to 1.87, 1.87 at ss, -20, 1.08, 1u, 2 void runs
+     - no
+   * - ``startup_leak``
+     - at most 0.1 uA
+     - 1.8e-08 to 1.41, 1.41 at ff_wcs, -20, 1.32
+     - 1.8e-08 to 5.4e-05, 5.4e-05 at ff_wcs, 100, 1.32
+     - yes
+
+The candidate meets every nominal binding row on the schematic at the five
+corners and both crossings, with thin margins. The output current spans
+7.60 to 12.4 uA, a ratio of 1.628 against the window's 1.667, centred at
+9.69 uA. The pin rows reach 7.52 uA at ff_wcs, 100 C, 1.32 V with the pin
+at 0.4 V and 12.5 uA at ss_bcs, 100 C, 1.2 V with it at VDD, where the
+compliance of the output cascode spends most of what is left. The drift
+reaches 284 ppm/C at ss_bcs, 1.2 V. Two start-up runs of the 1 ms ramp at
+-20 C are void on the schematic (fs at 1.08 V, ss_bcs at 1.32 V). The
+transient stops with a time step of 1e-18 s at loop 1's PG, the solver
+failure that the block notes name for the built schematic (section "Start-up
+of the block"), and the set of stopped runs changes with small edits of the
+netlist. The start-up row is judged after extraction, in the last step.
+
+Terms of I_REF
+~~~~~~~~~~~~~~
+
+``compact.py terms`` splits I_REF at 27 C, 1.2 V into the currents that
+reach REF. Every term goes with 1 / R, and B I_C also carries the
+threshold's corner shift, since I_C = Vgs(MA) / R_C. The shift of each term
+against tt with typical resistors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Built: ss, ff, wcs, bcs (%)
+     - Candidate: ss, ff, wcs, bcs (%)
+   * - A I_OUT
+     - +1.8, -1.4, -12.5, +16.0
+     - +3.1, -2.7, -11.0, +13.9
+   * - I_T
+     - -51, +88, -22, +30
+     - -69, +175, -19, +27
+   * - B I_C
+     - +17.8, -17.4, -10.9, +13.6
+     - +16.7, -16.0, -10.8, +13.5
+   * - I_REF
+     - +11.7, -11.9, -11.4, +14.4
+     - +10.9, -10.5, -10.9, +13.6
+   * - IREF at the pin
+     - +11.4, -11.5, -11.4, +14.4
+     - +10.6, -10.2, -10.8, +13.5
+
+At tt the shares of I_REF are 45 % A I_OUT, 2 % I_T and 56 % B I_C in the
+built block (1.216, 0.044 and 1.521 uA), and 44 %, 0 % and 56 % in the
+candidate (0.940, 0.004 and 1.199 uA). I_T acts only when hot. The MOS
+corner moves B I_C by about 16 % either way in both, and the resistor
+corner moves every term by 11 to 14 %. At the crossings the two add, which
+is why the built block leaves the window (ss with bcs: 13.81 uA at 27 C,
+1.2 V). The candidate narrows the spread by loop 1's larger share of the
+supply slope and by its lower weight of I_C, not by a smaller corner shift
+of I_C, and centres it with the output ratio. The full table by MOS and
+resistor corner is printed by the script.
+
+Start-up detectors
+~~~~~~~~~~~~~~~~~~
+
+Each detector must win over its pull-down by at least 4 at the running state
+(design review T1). ``compact.py detectors`` prints the ratio of the two
+copy fractions by W / L, and the measured ratio: replicas of the detector and
+the pull-down with their gates at the running state's voltages and their
+drains at half the supply, least over the corners and crossings at -20 and
+100 C, 1.08 and 1.32 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start-up
+     - Built: by W / L, measured
+     - Candidate: by W / L, measured
+   * - loop 1 (MS1 over MS2)
+     - 2.0, 62.2
+     - 7.0, 94.8
+   * - loop 2 (MS1 over MS2)
+     - 8.0, 75.5
+     - 8.0, 75.5
+   * - stage bias (MSB1 over MSB2)
+     - 5.2, 1.90
+     - 20.8, 5.56
+   * - correction loop (MS1 over MS2)
+     - 8.0, 3.18
+     - 16.0, 6.07
+
+The measured ratio of the loops is far above the W / L ratio, because the
+0.3 um wide pull-downs carry much less than their W / L gives. The stage's
+long PMOS detectors carry less than theirs, so the built stage fails the
+measured ratio at both start-ups, and the candidate doubles MSB1's width
+and both pull-downs' length. The built loop 1 fails the ratio by W / L,
+which is the case that locks at ff_wcs, -20 C, 1.32 V (section
+"Crossings"). Every detector of the candidate wins by at least 4 both ways,
+the least being 5.56 for the stage bias at ff_wcs, -20 C, 1.32 V. With MS2 at 0.3 / 24 the candidate's injector currents stay
+under 0.1 nA at every case of the start-up leak row.
+
+Headroom
+~~~~~~~~
+
+``compact.py headroom`` prints Vds - Vdsat of every device that carries a
+signal current at 1.08 V, at the five corners and both crossings at -20 and
+100 C, and on the worst sample of the line row (tt, 100 C: seed 18 for the
+built schematic, seed 21 for the candidate). The devices below 50 mV
+somewhere, with the least margin (mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Built
+     - Candidate
+   * - loop1 M1, loop2 M1
+     - 58, 24
+     - 31, 24
+   * - subtractor MA, MB, MD
+     - 44, 43, 44
+     - 44, 25, 32
+   * - stage MB1, MPNC, MPLC
+     - -119, -192, -119
+     - -92, -149, -67
+   * - stage MNC1, MN1
+     - 43, 15
+     - 31, 9
+   * - stage MNM, MNMC
+     - -12, -16
+     - -17, 198
+   * - stage M16
+     - 1
+     - 187
+   * - stage MT, MTC, MI, MIC
+     - -40, -233, 24, -181
+     - -67, -231, 25, -165
+   * - output MA, MB, MCA
+     - -10, -1, -164
+     - -15, -6, -144
+
+Neither schematic holds the 50 mV rule. The diodes and the devices that
+copy them at the same drain voltage (loop M1, subtractor MA, MB and MD, MNC1
+and MN1) lose it only at 100 C with fast NMOS (ff, fs, ff_wcs), where the
+model's Vdsat approaches their Vds. The cascode bias lines do not fit
+1.08 V. VC1 leaves MB1, MPNC and MPLC in triode when hot. VCNL leaves the
+cascoded diodes MT and MCA and the cascodes MTC and MIC without margin at
+most cases, and the output mirror's MA and MB short of it, MB when cold. The cascode bias needs a new scheme in the drawn block
+(a bias that tracks both ends of temperature), which the line attempts of
+the temperature stage already pointed to.
+
+Share of sigma
+~~~~~~~~~~~~~~
+
+``compact.py shares`` runs the 30 samples with the mismatch of one device
+(or one resistor string) at a time, at tt, 27 C, 1.2 V, and with all of it.
+The sigma over mean of IREF with every device is 4.36 % for the built
+schematic and 6.25 % for the candidate, against the stretch row's 3.33 %.
+The largest shares:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Built: area (um2), sigma alone (%)
+     - Candidate: area (um2), sigma alone (%)
+   * - stage MN1
+     - 5.2, 1.55
+     - 5.2, 1.59
+   * - subtractor MB
+     - 8.0, 1.52
+     - 8.0, 2.20
+   * - loop2 M1
+     - 8.0, 1.38
+     - 8.0, 1.99
+   * - subtractor MD
+     - 5.2, 1.21
+     - 5.2, 1.46
+   * - loop1 M1
+     - 8.0, 1.18
+     - 14.0, 1.49
+   * - loop1 M4
+     - 16.0, 1.16
+     - 16.0, 1.50
+   * - output MA
+     - 41.6, 1.15
+     - 10.4, 2.40
+   * - subtractor MA
+     - 16.0, 1.03
+     - 16.0, 1.49
+   * - loop2 M2
+     - 24.0, 0.83
+     - 24.0, 1.20
+   * - stage P1, P2, P3
+     - 128, 128, 48: 0.22, 0.04, 0.24
+     - 32, 32, 9.1: 0.44, 0.08, 0.66
+   * - output MB
+     - 166.4, 0.57
+     - 46.8, 0.91
+
+The large devices of the built stage and output mirror buy little: P1, P2,
+P3 and the output MB hold 470 um2 and under 3 % of the variance. The small
+devices of the subtraction set it. The candidate's wider loop 1 M1 lowers
+I1 from 3.11 to 2.81 uA at tt, and I_OUT = I1 - N I2 falls from 1.23 to
+0.95 uA, so I1 / I_OUT rises from 2.52 to 2.95, and every loop and N-mirror
+share rises by 20 to 45 %. The output mirror's MA at a quarter of its area now holds the largest
+share, which moves the output current but not its line or drift slope.
+
+Mismatch rows
+~~~~~~~~~~~~~
+
+``compact.py mismatch`` runs the line and drift benches' sweeps on the 30
+samples at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, condition
+     - Limit
+     - Built, mean + 3 sigma
+     - Candidate, mean + 3 sigma
+   * - ``line_sensitivity_mismatch``, -20 / 27 / 100 C
+     - at most 2 %/V
+     - 5.07 / 5.16 / 5.76
+     - 2.41 / 3.43 / 3.76 (**over**)
+   * - ``drift_mismatch``, 1.08 / 1.2 / 1.32 V
+     - at most 300 ppm/C
+     - 308 / 341 / 360
+     - 288 / 283 / 273
+
+The built schematic reads 5.76 %/V and 360 ppm/C, close to the extracted
+block's 5.84 %/V and 349 ppm/C. The candidate meets the drift row and
+misses the line row by a factor of 1.9 at 100 C.
+
+Levers
+~~~~~~
+
+``compact.py levers`` records each lever of the plan as an edit of the
+candidate, in the plan's order. For each it prints the figures as drawn
+over the five corners and both crossings, then the weights of B I_C and
+I_T that give the least spread of IREF with the worst drift under
+250 ppm/C (or else the least worst drift), with I_T kept at half its weight
+or more, and the mismatch rows as drawn. The weights are applied to the
+simulated terms, through the output mirror's own gain, so they show what a
+resizing of P3 and MI would give before it is drawn. The candidate itself
+came out of this search: its P3 and MI carry the weights that a pass on
+the earlier candidate found (0.76 and 0.55 against the sizes before, a run
+that the script does not keep), with P3 trimmed to centre the pin rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - I_OUT slope (ppm/C), B I_C share
+     - As drawn: drift, line, spread, centre, supply
+     - Weights B, T
+     - Weighed: drift, line, spread, supply
+     - Gate area (um2)
+     - Mismatch: line (%/V), drift (ppm/C)
+   * - candidate
+     - 3606, 56 %
+     - 284, 1.29, 1.628, 9.69, 54.2
+     - 1.06, 0.50
+     - 250, 1.27, 1.619, 54.3
+     - 824
+     - 3.76, 288
+   * - 1, loop 1 as built (I_OUT's slope, B I_C's share)
+     - 4234, 50 %
+     - 820, 7.75, 1.697, 11.14, 61.5
+     - 1.58, 0.55
+     - 284, 7.67, 1.678, 62.3
+     - 770
+     - 7.90, 1011
+   * - 2, MA at 4 / 2
+     - 3606, 60 %
+     - 576, 2.01, 1.624, 10.95, 57.0
+     - 1.44, 0.50
+     - 245, 2.93, 1.623, 57.8
+     - 816
+     - 3.34, 662
+   * - 2, MA at 2 / 2
+     - 3606, 65 %
+     - 957, 5.88, 1.687, 12.54, 61.1
+     - 2.50, 2.35
+     - 328, 8.51, 1.669, 64.4
+     - 812
+     - 5.72, 1040
+   * - 3, loop 1 at 8 / 2 and 64 / 2
+     - 3798, 59 %
+     - 393, 2.86, 1.631, 9.07, 51.6
+     - 0.98, 0.50
+     - 250, 3.11, 1.611, 51.6
+     - 842
+     - 6.43, 322
+   * - 3, loop 1 at 7 / 1 and 56 / 1
+     - 3028, 61 %
+     - 733, 2.93, 1.623, 8.72, 49.3
+     - 0.72, 0.50
+     - 220, 2.16, 1.505, 49.0
+     - 761
+     - 5.09, 765
+   * - 4, loop 2 at L = 0.5
+     - 3816, 58 %
+     - 335, 10.97, 1.729, 9.35, 54.0
+     - 1.02, 0.60
+     - 295, 11.25, 1.721, 54.0
+     - 800
+     - 16.00, 283
+   * - 5, I_OUT copies and N mirror at four times the area
+     - 3595, 56 %
+     - 357, 1.87, 1.622, 9.84, 52.3
+     - 1.10, 0.50
+     - 241, 1.66, 1.624, 52.5
+     - 943
+     - 4.31, 423
+
+The figures as drawn are drift (ppm/C), line (%/V), the largest over the
+least IREF, its centre (uA) and the worst supply current (uA).
+
+- **Lever 1, a smaller weight of I_C with I_OUT's slope lowered.** With loop
+  1 as built, I_OUT rises at 4234 ppm/C and the search needs B at 1.58 of
+  the candidate's; the spread then stays at 1.678, over the window. The
+  candidate's loop 1 lowers I_OUT's slope to 3606 ppm/C, and the weights
+  come down to B 1.06. B I_C's share stays near 56 % because I_OUT itself
+  falls with the wider M1.
+- **Lever 2, a higher overdrive for I_C's Vgs.** MA at 4 / 2 and 2 / 2 raise
+  B I_C's share to 60 and 65 % and the drift as drawn to 576 and 957
+  ppm/C; no weight brings the drift under 245 ppm/C, and the line rises. A
+  higher overdrive raises I_C and its share faster than it dilutes the
+  threshold shift, so it is not taken.
+- **Lever 3, loops that follow 1 / R.** Loop 1 nearer weak inversion lowers
+  the spread at the crossings: 1.611 at 8 / 2 and 64 / 2 and 1.505 at 7 / 1
+  and 56 / 1 after weighing, against 1.619 for the candidate. Both raise the
+  line slope under mismatch (6.43 and 5.09 %/V), and 7 / 1 raises the drift
+  under mismatch to 765 ppm/C. The candidate takes 7 / 2 and 56 / 2, the
+  size with the least line slope as drawn of a sweep of M1 from 5 / 2 to
+  8 / 2 at K1 = 8 on the earlier candidate (a run that the script does not
+  keep).
+- **Lever 4, loop 2's relative slope against loop 1's.** Loop 2 at L = 0.5
+  um raises its relative supply slope, but with N unchanged the subtraction
+  no longer balances and the line reads 10.97 %/V as drawn and 16.0 %/V
+  under mismatch. N must be set again with it, which is the next attempt.
+- **Lever 5, area by the measured sigma a square micron.** The I_OUT copies
+  (MD, MN1, MB1) and the N mirror (MA, MB) at four times their area, at
+  twice W and twice L, add 119 um2. Their longer L moves the balance of
+  the subtraction, so the mismatch rows as drawn read 4.31 %/V and
+  423 ppm/C, worse than the candidate. The area must be given at the same L
+  (more fingers of the same W / L in series or in parallel) to test the
+  lever itself.
+
+Of the binding rows, only ``line_sensitivity_mismatch`` stays out of reach
+on the candidate (3.76 %/V against 2 %/V); the three attempts that aimed at
+it here (levers 3, 4 and 5) did not lower it, and none of them is yet a
+fair test of its lever, so the row is not claimed out of reach.
+
+
+Area estimate
+~~~~~~~~~~~~~
+
+``make rows`` draws the candidate's devices with the library, without
+routing, each group in a cell of its own (``bench/iref/study/rows.tcl``),
+and ``area.py rows`` measures them as the area study measures the built
+cells. The matched groups are drawn as one common-centroid row each (each
+loop's M1 with M2, each loop's PMOS mirror, the output mirror), the other
+devices in rows by type and channel length, and the rppd units of all
+strings side by side in one block for each unit size. Figures in um2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizes
+     - Diffusion
+     - Gate
+     - Resistor
+     - Devices as drawn
+     - Fill of the 60 x 60 um box
+   * - built
+     - 2244
+     - 1970
+     - 363
+     - 2607
+     - 0.724
+   * - candidate
+     - 1376
+     - 1154
+     - 363
+     - 1739
+     - 0.483
+
+The plan's budget is 1500 um2, a fill of 0.417, so the candidate is over
+by 239 um2 (16 %), and by about 316 um2 (21 %) with the subtractor's N
+mirror and MD, which the generator refuses as one group: MD's 2.6 um
+shares no finger width of at least 0.3 um with MA's 8 um and MB's 4 um. The
+built subtractor draws 77 um2 of diffusion, and the sum counts it at that.
+The largest items are loop 1's pair (220 um2), the output mirror (221 um2)
+and the L = 2 NMOS row (183 um2). The loop pairs are drawn nested with
+breaks, because M1 and M2 share no source. Their stress figures differ by
+0.24 and 0.21 1/um (``build/rows/compact/rows.txt``), which the mirror
+would refuse, so the pairs need an order of their own in the drawn block. The sum of the rows' own boxes is
+6444 um2, because each is a strip without packing, and the 48 um pull-downs
+of the stage's start-ups make a row 99 um long; they must stand apart or
+folded in the drawn block.
+
+What the second step starts from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The candidate meets every nominal binding row at the five corners and both
+crossings on the schematic, with the start-up row's two stopped transients
+left to the extracted block, and the drift under mismatch. It does not
+meet, and the pending list names each:
+
+- ``line_sensitivity_mismatch``: 3.76 %/V at tt, 100 C against 2 %/V.
+- the plan's budgets: gate area 824 against 700 um2, supply current
+  54.2 against 45 uA, line sensitivity 1.29 against 1 %/V, devices as drawn
+  about 1816 against 1500 um2.
+- the headroom rule of 50 mV at 1.08 V, on the devices listed above.
+- the stretch row ``mismatch_spread``: a sigma over mean of 6.25 % against
+  3.33 %.
+
+The margins of the rows that it meets are thin (the output current's ratio
+1.628 against 1.667, the pin at VDD 12.5 uA, the drift 284 ppm/C), and
+extraction will move them.

@@ -12,6 +12,18 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 STANDINS = "standins.spice"
 
+# Control lines appended to a start-up bench: its count of time points and
+# its largest step after the ramp
+TIME_POINTS = "\n".join([
+    ".control",
+    "let time_points = length(time)",
+    "let final = time_points - 1",
+    "let step = time[1,final] - time[0,final - 1]",
+    "let step_after_ramp = vecmax(step * (time[0,final - 1] ge ramp))",
+    "print time_points",
+    "print step_after_ramp",
+    ".endc"])
+
 CORNERS = {"tt": ("tt", "typ"), "ss": ("ss", "wcs"), "ff": ("ff", "bcs"), "sf": ("sf", "typ"), "fs": ("fs", "typ")}
 
 # LOG LINES

@@ -1,9 +1,17 @@
+import contextlib
+import io
 import os
+import re
+import shutil
+import subprocess
 import sys
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 CASES = os.path.join(HERE, "cases", "area")
+ROOT = os.path.dirname(HERE)
+ROWS_SCRIPT = os.path.join(ROOT, "bench", "iref", "study", "rows.tcl")
+MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "magic", "ihp-sg13g2.magicrc")
 sys.path.insert(0, os.path.join(HERE, "..", "bench", "iref", "study"))
 sys.path.insert(0, os.path.join(HERE, "cases"))
 
@@ -104,6 +112,150 @@ class Compare(unittest.TestCase):
     def test_floor_at_and_past_the_box(self):
         self.assertAlmostEqual(area.floor(self.row(3000.0, 600.0, 1.0)), 1.0)
         self.assertGreater(area.floor(self.row(3000.0, 600.4, 1.0)), 1.0)
+
+
+class Rows(ScratchFolder):
+
+    @classmethod
+    def setUpClass(cls):
+        super().setUpClass()
+        cls.table = layer_table.read()
+
+    def rows_folder(self, name, manifest="rows_hand.txt", cells=("device", "resistor")):
+        folder = os.path.join(self.folder.name, name)
+        os.makedirs(folder)
+        shutil.copy(os.path.join(CASES, manifest), os.path.join(folder, "rows.txt"))
+        if "device" in cells:
+            layout, cell = drawing.new_layout("device")
+            drawing.draw(cell, ACTIV, (0, 0, 10, 2), (12, 0, 14, 2))
+            drawing.draw(cell, GATPOLY, (4.5, -1, 5.5, 3))
+            drawing.save(layout, folder, "device")
+        if "resistor" in cells:
+            layout, cell = drawing.new_layout("resistor")
+            drawing.draw(cell, SALBLOCK, (0, 0, 3, 10))
+            drawing.save(layout, folder, "resistor")
+        return folder
+
+    def test_hand_values(self):
+        # Boxes 14 x 4 and 3 x 10 um; 20 um2 of row and 30 um2 of SalBlock, the pair left out
+        drawn_rows, figures, total, left = area.rows_measure(self.rows_folder("hand"), self.table)
+        self.assertEqual([entry["cell"] for entry in drawn_rows], ["device", "resistor"])
+        self.assertAlmostEqual(total["box"], 86.0)
+        self.assertAlmostEqual(total["diffusion"], 20.0)
+        self.assertAlmostEqual(total["gate"], 2.0)
+        self.assertAlmostEqual(total["resistor"], 30.0)
+        self.assertAlmostEqual(total["devices"], 50.0)
+        self.assertEqual([entry["cell"] for entry in left], ["pair"])
+        self.assertEqual(left[0]["members"], ["XC", "XD"])
+
+    def test_report_lists_what_is_left_out(self):
+        lines = area.rows_report(self.rows_folder("report"), self.table)
+        self.assertIn("devices as drawn, without the 1 left out below: 50 um2", "\n".join(lines))
+        self.assertTrue(lines[-1].startswith("left out: pair (XC XD"), lines[-1])
+
+    def test_budget_at_and_past_the_plan(self):
+        self.assertFalse(area.over_budget(1500.0))
+        self.assertTrue(area.over_budget(1500.4))
+
+    def test_missing_folder_fails(self):
+        self.assertEqual(area.main(["rows", os.path.join(self.folder.name, "absent")]), 2)
+
+    def test_empty_folder_fails(self):
+        folder = os.path.join(self.folder.name, "empty")
+        os.makedirs(folder)
+        self.assertEqual(area.main(["rows", folder]), 2)
+        with self.assertRaisesRegex(RuntimeError, "no rows.txt"):
+            area.manifest(folder)
+
+    def test_garbled_list_fails(self):
+        with self.assertRaisesRegex(RuntimeError, "rows.txt:1: cannot read"):
+            area.manifest(self.rows_folder("garbled", "rows_garbled.txt"))
+
+    def test_list_without_a_drawn_row_fails(self):
+        with self.assertRaisesRegex(RuntimeError, "lists no drawn row"):
+            area.manifest(self.rows_folder("none", "rows_none_drawn.txt", ()))
+
+    def test_row_listed_twice_fails(self):
+        with self.assertRaisesRegex(RuntimeError, "lists device twice"):
+            area.manifest(self.rows_folder("twice", "rows_twice.txt"))
+
+    def test_listed_layout_missing_fails(self):
+        folder = self.rows_folder("missing", cells=("device",))
+        with self.assertRaisesRegex(RuntimeError, "no such file"):
+            area.rows_measure(folder, self.table)
+
+    def test_layout_of_another_run_fails(self):
+        folder = self.rows_folder("stray")
+        shutil.copy(os.path.join(folder, "device.gds"), os.path.join(folder, "old_row.gds"))
+        with self.assertRaisesRegex(RuntimeError, "old_row not in rows.txt"):
+            area.manifest(folder)
+
+    def test_existing_study_still_reads_its_options(self):
+        self.assertEqual(area.main(["--gds", os.path.join(self.folder.name, "absent"), "--cells", CASES]), 2)
+
+
+class RowsScript(ScratchFolder):
+    """rows.tcl inside Magic, on schematics of the test cases and on a copy of the built block's"""
+
+    def draw(self, schematic, name):
+        out = os.path.join(self.folder.name, name)
+        environment = dict(os.environ, ROWS_SCHEMATIC=schematic, ROWS_OUT=name)
+        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, ROWS_SCRIPT],
+                                cwd=self.folder.name, env=environment, capture_output=True, text=True,
+                                stdin=subprocess.DEVNULL, timeout=300)
+        return result, out
+
+    def block_copy(self, name, md_card):
+        folder = os.path.join(self.folder.name, name)
+        shutil.copytree(os.path.join(ROOT, "cells", "iref"), folder,
+                        ignore=shutil.ignore_patterns("*.tcl", "compact"))
+        path = os.path.join(folder, "subtractor.spice")
+        with open(path) as stream:
+            text = stream.read()
+        text, count = re.subn(r"^XMD .*$", md_card, text, flags=re.MULTILINE)
+        self.assertEqual(count, 1)
+        with open(path, "w") as stream:
+            stream.write(text)
+        return folder
+
+    def test_unread_card_fails(self):
+        result, out = self.draw(os.path.join(CASES, "rows_unread"), "unread")
+        self.assertEqual(result.returncode, 1, result.stdout + result.stderr)
+        self.assertIn("cannot read: R1 VDD IREF 10k", result.stderr)
+        self.assertFalse(os.path.exists(os.path.join(out, "rows.txt")))
+
+    def test_bad_length_on_a_continued_card_fails(self):
+        result, _ = self.draw(os.path.join(CASES, "rows_bad_length"), "length")
+        self.assertEqual(result.returncode, 1, result.stdout + result.stderr)
+        self.assertIn("w = '2x' is not a length", result.stderr)
+
+    def test_missing_schematic_fails(self):
+        result, _ = self.draw(os.path.join(self.folder.name, "absent"), "absent")
+        self.assertEqual(result.returncode, 1, result.stdout + result.stderr)
+        self.assertIn("no such netlist", result.stderr)
+
+    def test_group_without_a_common_finger_is_left_out(self):
+        # MD of 2.6 um shares only 0.2 um fingers with 8 and 4 um
+        schematic = self.block_copy("md_2p6", "XMD OUT OUT SOUT VSS sg13_lv_nmos w=2.6u l=2u ng=2")
+        result, out = self.draw(schematic, "md_2p6_rows")
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        entries = {entry["cell"]: entry for entry in area.manifest(out)}
+        self.assertEqual(entries["subtractor_nmd"]["kind"], "left")
+        self.assertIn("aitbias::mos_row: w = 0.2 is under 0.3 um", entries["subtractor_nmd"]["note"])
+        self.assertFalse(os.path.exists(os.path.join(out, "subtractor_nmd.gds")))
+
+    def test_group_of_a_continued_card_is_drawn(self):
+        # MD of 4 um on a continuation line: 4, 2 and 2 fingers of 2 um about one centre
+        schematic = self.block_copy("md_4", "XMD OUT OUT SOUT VSS sg13_lv_nmos\n+ w=4u l=2u ng=2")
+        result, out = self.draw(schematic, "md_4_rows")
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        entries = {entry["cell"]: entry for entry in area.manifest(out)}
+        self.assertEqual(entries["subtractor_nmd"]["kind"], "group")
+        self.assertIn("w 2 pattern DDAACBBCAADD", entries["subtractor_nmd"]["note"])
+        self.assertIn("ratio {1 4} w 5.2 units 2", entries["output_mirror"]["note"])
+        with contextlib.redirect_stdout(io.StringIO()) as printed:
+            self.assertEqual(area.main(["rows", out]), 0)
+        self.assertIn("devices as drawn: ", printed.getvalue())
 
 
 if __name__ == "__main__":

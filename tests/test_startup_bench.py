@@ -1,6 +1,6 @@
 import unittest
 
-from spice_bench import ROOT, bench_faults, build_deck, check_environment, run_deck
+from spice_bench import ROOT, TIME_POINTS, bench_faults, build_deck, check_environment, run_deck
 
 LOOP_BENCH = ROOT / "bench" / "iref" / "startup_loop1.spice"
 BLOCK_BENCH = ROOT / "bench" / "iref" / "startup.spice"
@@ -141,15 +141,7 @@ class StartupChecks:
 
     # TIME POINTS
     def test_time_points_bounded_and_fine_after_ramp(self):
-        appended = "\n".join([
-            ".control",
-            "let time_points = length(time)",
-            "let final = time_points - 1",
-            "let step = time[1,final] - time[0,final - 1]",
-            "let step_after_ramp = vecmax(step * (time[0,final - 1] ge ramp))",
-            "print time_points",
-            "print step_after_ramp",
-            ".endc"])
+        appended = TIME_POINTS
         for ramp in ALL_RAMPS:
             with self.subTest(ramp=ramp):
                 run = self.simulate("startup_settle_after.spice", ramp, appended)

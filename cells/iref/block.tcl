@@ -13,6 +13,14 @@ namespace eval iref {
         loop1             {VDD VDD VSS VSS I1 OUT}
     }
     variable trunks {VDD VSS OUT I2 REF VCNL IREF}
+
+    # Inner pins labelled in the top cell, so that a bench can read them on
+    # the extracted block
+    variable probes {
+        loop1 {NG NG1}
+        loop2 {NG NG2}
+    }
+    variable probe_length 1.0
     variable cell_gap 2.0
 
     proc bbox {cell} {
@@ -23,9 +31,25 @@ namespace eval iref {
         return $box
     }
 
+    # Pins of a placed cell that MAPPING names, with the name each maps to
+    proc placed_pins {cell mapping offsets} {
+        lassign [dict get $offsets $cell] dx dy
+        set found {}
+        foreach pin [aitbias::route::pins $cell] {
+            lassign $pin name px py
+            if {[dict exists $mapping $name]} {
+                lappend found [list $name [dict get $mapping $name] \
+                    [snap [expr {$px + $dx}]] [snap [expr {$py + $dy}]]]
+            }
+        }
+        return $found
+    }
+
     proc iref {} {
         variable joins
         variable trunks
+        variable probes
+        variable probe_length
         variable cell_gap
         variable jumper_pitch
         set track $aitbias::track_width
@@ -54,16 +78,10 @@ namespace eval iref {
         # PINS ONTO THE TRUNKS
         set reach [dict create]
         dict for {cell mapping} $joins {
-            lassign [dict get $offsets $cell] dx dy
-            foreach pin [aitbias::route::pins $cell] {
-                lassign $pin name px py
-                if {![dict exists $mapping $name]} {
-                    continue
-                }
-                set net [dict get $mapping $name]
+            foreach pin [placed_pins $cell $mapping $offsets] {
+                lassign $pin - net px py
                 set x [snap [expr {0.60 + [lsearch $trunks $net] * $jumper_pitch}]]
-                set py [snap [expr {$py + $dy}]]
-                wire metal2 $track [list $x $py] [list [snap [expr {$px + $dx}]] $py]
+                wire metal2 $track [list $x $py] [list $px $py]
                 aitbias::route::via $x $py metal2 metal3
                 dict lappend reach $net $py
             }
@@ -85,6 +103,26 @@ namespace eval iref {
             set x [snap [expr {0.60 + [lsearch $trunks $net] * $jumper_pitch}]]
             wire metal2 $track [list 0.15 $y] [list $x $y]
             aitbias::route::pin $net 0.25 $y
+        }
+
+        # LOOPS' NG ON METAL2 STUBS OVER THEIR PINS
+        # Each stub lies within the loop's own NG strap, so the drawn metal
+        # does not change. A stub 0.05 um past the strap moved the wiring
+        # capacitance by under 0.1 %, and the start-up run at ss, -20 C,
+        # 1.32 V on the 1 ms ramp then stalled. The labels are nets of the
+        # top schematic, not ports.
+        dict for {cell mapping} $probes {
+            foreach pin [placed_pins $cell $mapping $offsets] {
+                lassign $pin name label x y
+                set half [expr {$track / 2.0}]
+                paint metal2 $x [expr {$y - $half}] [expr {$x + $probe_length}] [expr {$y + $half}]
+                magic::box values ${x}um ${y}um ${x}um ${y}um
+                magic::label $label c metal2
+                dict unset mapping $name
+            }
+            if {[dict size $mapping]} {
+                error "iref::iref: $cell has no pin [join [dict keys $mapping] {, }]"
+            }
         }
         save_cell iref
         return [dict create cell iref]

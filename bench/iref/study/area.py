@@ -15,6 +15,8 @@ import layer_table  # noqa: E402
 CELLS = ("loop1", "loop2", "subtractor", "temperature_stage", "output_mirror")
 BLOCK = "iref"
 BOX = (60.0, 60.0)
+BUDGET = 1500.0  # um2 of devices as drawn in the plan, a fill of 0.42
+ROW_KINDS = ("group", "row", "strings", "left")
 
 DEVICE = re.compile(r"^X\S*\s.*?\s(sg13_lv_nmos|sg13_lv_pmos|rppd)\s(.*)$", re.IGNORECASE)
 PARAMETER = re.compile(r"(?:^|\s)([wl])\s*=\s*([0-9.]+(?:e-?\d+)?)(u?)(?=\s|$)", re.IGNORECASE)
@@ -125,7 +127,100 @@ def report(gds, cells, table):
     return lines
 
 
+# ROWS
+def manifest(folder):
+    """Entries of rows.tcl's list in FOLDER: kind, cell, members, schematic area, note"""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise RuntimeError(f"no such folder: {folder}")
+    path = folder / "rows.txt"
+    if not path.is_file():
+        raise RuntimeError(f"no rows.txt in {folder}; run rows.tcl first")
+    entries = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split("\t")
+        if len(fields) != 5 or fields[0] not in ROW_KINDS or not fields[1] or not fields[2].split():
+            raise RuntimeError(f"{path}:{number}: cannot read: {line}")
+        try:
+            schematic_area = float(fields[3])
+        except ValueError:
+            raise RuntimeError(f"{path}:{number}: cannot read the area in: {line}") from None
+        entries.append({"kind": fields[0], "cell": fields[1], "members": fields[2].split(),
+                        "schematic": schematic_area, "note": fields[4]})
+    if not any(entry["kind"] != "left" for entry in entries):
+        raise RuntimeError(f"{path} lists no drawn row")
+    for key in ("cell", "members"):
+        names = [name for entry in entries for name in (entry[key] if key == "members" else [entry[key]])]
+        twice = sorted({name for name in names if names.count(name) > 1})
+        if twice:
+            raise RuntimeError(f"{path} lists {', '.join(twice)} twice")
+    drawn_cells = {entry["cell"] for entry in entries if entry["kind"] != "left"}
+    stray = sorted(gds.stem for gds in folder.glob("*.gds") if gds.stem not in drawn_cells)
+    if stray:
+        raise RuntimeError(f"{folder}: {', '.join(stray)} not in rows.txt, left from another run")
+    return entries
+
+
+def over_budget(devices):
+    return devices > BUDGET
+
+
+def rows_measure(folder, table):
+    """Figures of every drawn row in FOLDER, their sums, and the entries left out"""
+    entries = manifest(folder)
+    drawn_rows = [entry for entry in entries if entry["kind"] != "left"]
+    figures = {entry["cell"]: drawn(Path(folder) / f"{entry['cell']}.gds", entry["cell"], table)
+               for entry in drawn_rows}
+    total = {key: sum(row[key] for row in figures.values()) for key in ("box", "diffusion", "gate", "resistor")}
+    total["devices"] = total["diffusion"] + total["resistor"]
+    left = [entry for entry in entries if entry["kind"] == "left"]
+    return drawn_rows, figures, total, left
+
+
+def rows_report(folder, table):
+    drawn_rows, figures, total, left = rows_measure(folder, table)
+    lines = ["row                   kind     box (um)          box    diffusion  gate    resistor  devices"]
+    for entry in drawn_rows:
+        row = figures[entry["cell"]]
+        lines.append(f"{entry['cell']:20s}  {entry['kind']:7s}  {row['width']:6.1f} x {row['height']:5.1f}  "
+                     f"{row['box']:7.0f}  {row['diffusion']:7.0f}  {row['gate']:7.0f}  {row['resistor']:6.0f}  "
+                     f"{row['diffusion'] + row['resistor']:7.0f}")
+    lines.append(f"{'sum':20s}  {'':7s}  {'':15s}  {total['box']:7.0f}  {total['diffusion']:7.0f}  "
+                 f"{total['gate']:7.0f}  {total['resistor']:6.0f}  {total['devices']:7.0f}")
+
+    box = BOX[0] * BOX[1]
+    devices = total["devices"]
+    incomplete = f", without the {len(left)} left out below" if left else ""
+    lines.append(f"devices as drawn{incomplete}: {devices:.0f} um2 against the plan's {BUDGET:.0f} um2, "
+                 f"{'over' if over_budget(devices) else 'within'}; fill {devices / box:.3f} of the "
+                 f"{BOX[0]:g} x {BOX[1]:g} um box against {BUDGET / box:.3f}")
+    lines.append(f"boxes of the rows: {total['box']:.0f} um2 against {box:.0f} um2, fill {total['box'] / box:.3f}; "
+                 f"the devices fill the rows' boxes at {devices / total['box']:.3f}")
+    for entry in left:
+        lines.append(f"left out: {entry['cell']} ({' '.join(entry['members'])}, schematic W x L "
+                     f"{entry['schematic']:.1f} um2): {entry['note']}")
+    return lines
+
+
+def rows_main(argv):
+    parser = argparse.ArgumentParser(prog="area.py rows",
+                                     description="Area of the rows that rows.tcl draws without routing")
+    parser.add_argument("folder", help="output folder of rows.tcl, such as build/rows/compact")
+    parser.add_argument("--layers", help="KLayout layer properties file (default: the kit's)")
+    arguments = parser.parse_args(argv)
+    try:
+        lines = rows_report(arguments.folder, layer_table.read(arguments.layers))
+    except RuntimeError as error:
+        print(f"area: {error}", file=sys.stderr)
+        return 2
+    print("\n".join(lines))
+    return 0
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["rows"]:
+        return rows_main(argv[1:])
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds"))
     parser.add_argument("--cells", default=str(ROOT / "cells" / "iref"))

@@ -111,19 +111,22 @@ def sense(text, instance, name, direction):
     return "\n".join(lines)
 
 
-def cells(edits):
-    texts = {name: (ROOT / "cells" / "iref" / f"{name}.spice").read_text() for name in CELLS}
-    texts["iref"] = "\n".join(line for line in (ROOT / "cells" / "iref" / "iref.spice").read_text().splitlines()
+BUILT = ROOT / "cells" / "iref"
+
+
+def cells(edits, folder=BUILT):
+    texts = {name: (folder / f"{name}.spice").read_text() for name in CELLS}
+    texts["iref"] = "\n".join(line for line in (folder / "iref.spice").read_text().splitlines()
                               if not line.startswith(".include"))
     for cell, old, new in edits:
         texts[cell] = edit(texts[cell], old, new)
     return texts
 
 
-def netlist(edits):
-    """The cells with the attempt's edits and the sense sources; I_OUT is read at the subtractor's
-    SOUT and I_REF where it enters the output mirror"""
-    texts = cells(edits)
+def assemble(texts):
+    """The cells with the sense sources; I_OUT is read at the subtractor's SOUT and I_REF where it
+    enters the output mirror"""
+    texts = dict(texts)
     for cell, instance, name, direction in SENSES:
         texts[cell] = sense(texts[cell], instance, name, direction)
     texts["iref"] = edit(texts["iref"], "Xsubtractor I2 OUT VSS VSS", "VSOUT SOUT VSS 0\nXsubtractor I2 OUT VSS SOUT")
@@ -131,8 +134,13 @@ def netlist(edits):
     return "\n".join(texts.values())
 
 
-def bench(edits, load=True):
-    lines = [netlist(edits), "Vdd vdd 0 {vdd}", "Xdut vdd 0 iref_pin iref"]
+def netlist(edits, folder=BUILT):
+    return assemble(cells(edits, folder))
+
+
+def bench(edits, load=True, folder=BUILT, texts=None):
+    block = netlist(edits, folder) if texts is None else assemble(texts)
+    lines = [block, "Vdd vdd 0 {vdd}", "Xdut vdd 0 iref_pin iref"]
     if load:
         # The diode load hangs from a copy of VDD, so Vdd carries the block's own current only
         lines += ["Eload supply 0 vdd 0 1", "Vpin load iref_pin 0", "Xload load load supply supply sg13_lv_pmos w=8u l=1u"]
@@ -158,31 +166,31 @@ CURRENTS = {"iout": "v.xdut.vsout", "iref": "v.xdut.vsref", "pin": "vpin",
             **{name: f"v.xdut.xstage.vs{name}" for _, _, name, _ in SENSES}}
 
 
-def supply_sweep(edits, corner, temp):
+def supply_sweep(edits, corner, temp, folder=BUILT, seed=None):
     control = "\n".join([f"option temp = {temp}", "dc vdd 1.08 1.32 0.01",
                          *(f"let {name} = i({source})" for name, source in CURRENTS.items()),
                          "let idd = -i(vdd)", f"print {' '.join(CURRENTS)} idd"])
-    columns, _ = ngspice(corner, 1.2, bench(edits), control)
+    columns, _ = ngspice(corner, 1.2, bench(edits, folder=folder), control, seed)
     if any(len(columns.get(name, [])) != 25 for name in [*CURRENTS, "idd"]):
         sys.exit(f"short supply sweep at {corner}, {temp} C")
     return columns
 
 
-def temperature_sweep(edits, corner, vdd):
-    columns, _ = ngspice(corner, vdd, bench(edits), "dc temp -20 100 5\nlet pin = i(vpin)\nprint pin")
+def temperature_sweep(edits, corner, vdd, folder=BUILT, seed=None):
+    columns, _ = ngspice(corner, vdd, bench(edits, folder=folder), "dc temp -20 100 5\nlet pin = i(vpin)\nprint pin", seed)
     if len(columns.get("pin", [])) != 25:
         sys.exit(f"short temperature sweep at {corner}, {vdd} V")
     return columns["pin"]
 
 
-def compliance(edits, corner, temp):
+def compliance(edits, corner, temp, folder=BUILT):
     """Pin current with the pin forced to 0.4 V and to VDD, at each supply"""
     control = [f"option temp = {temp}"]
     for index, vdd in enumerate(SUPPLIES):
         control += [f"alter vdd dc = {vdd}", "alter vpin dc = 0.4", "op", f"let low{index} = -i(vpin) * 1e6",
                     f"print low{index}", f"alter vpin dc = {vdd}", "op", f"let high{index} = -i(vpin) * 1e6",
                     f"print high{index}"]
-    _, scalars = ngspice(corner, 1.2, bench(edits, load=False), "\n".join(control))
+    _, scalars = ngspice(corner, 1.2, bench(edits, load=False, folder=folder), "\n".join(control))
     names = [f"{end}{index}" for end in ("low", "high") for index in range(len(SUPPLIES))]
     if any(name not in scalars for name in names):
         sys.exit(f"no pin current at {corner}, {temp} C")

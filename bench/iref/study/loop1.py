@@ -13,6 +13,7 @@ from pathlib import Path
 CORNERS = {  # process, resistors, supply, temperature as in the locked corners
     "tt": ("tt", "typ"), "ss": ("ss", "wcs"), "ff": ("ff", "bcs"), "sf": ("sf", "typ"), "fs": ("fs", "typ"),
 }
+CROSSINGS = {"ss_bcs": ("ss", "bcs"), "ff_wcs": ("ff", "wcs")}  # outside the locked corners
 
 # M1 W and L, K1, R1 units of 0.5 x 10 um, PMOS W and L
 SIZES = [

@@ -15,7 +15,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent.parent
 sys.path.insert(0, str(HERE))
 
-from loop1 import CORNERS, loop  # noqa: E402
+from loop1 import CORNERS, CROSSINGS, loop  # noqa: E402
 
 JOBS = int(os.environ.get("JOBS", "2"))
 SUPPLIES = (1.08, 1.2, 1.32)
@@ -77,7 +77,7 @@ def circuit(attempt, sink_scale=1.0):
 
 
 def ngspice(corner, vdd, body, control, seed=None):
-    process, resistor = CORNERS[corner]
+    process, resistor = corner if isinstance(corner, tuple) else {**CORNERS, **CROSSINGS}[corner]
     suffix = "_mismatch" if seed else ""
     deck = "\n".join(["temperature stage study", f".lib cornerMOSlv.lib mos_{process}{suffix}",
                       f".lib cornerRES.lib res_{resistor}{suffix}", f".option seed={seed or 1}", ".temp 27",
@@ -97,7 +97,7 @@ def ngspice(corner, vdd, body, control, seed=None):
         elif header and len(words) == len(header) + 2 and words[0].isdigit():
             for name, value in zip(header, words[2:]):
                 columns.setdefault(name, []).append(float(value))
-    scalars = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+    scalars = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", result.stdout, re.M)}
     if result.returncode or not (columns or scalars):
         sys.exit(f"ngspice failed at {corner}, {vdd} V:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     return columns, scalars
