@@ -58,7 +58,11 @@ Two of the kit's rules are also measured by own scripts, besides the kit's DRC d
     make          # every layout and netlist into build/
     make test     # own tests, the own layout checks, signoff run on every configuration, then the open items
 
-`make test` fails unless `signoff/primitives.toml` ends SIGNOFF PASS and `signoff/iref.toml` ends SIGNOFF PASS or SIGNOFF OPEN. `make study` reruns the design studies of `doc/iref.rst` on the schematics, and the area study on the built layouts; it is not part of the tests.
+`make test` fails unless `signoff/primitives.toml` ends SIGNOFF PASS and `signoff/iref.toml` ends SIGNOFF PASS or SIGNOFF OPEN. Three more targets are measurements for the design notes, not tests:
+
+- `make study` reruns the design studies of `doc/iref.rst` on the schematics, among them the sizing study of the compact block on the built and the candidate schematic (`bench/iref/study/compact.py`), the area study on the built layouts, and `make rows`.
+- `make rows` draws the candidate's devices in rows with the library, without routing, and measures their area (`ROWS_SCHEMATIC=cells/iref` for the built sizes).
+- `make crossings` runs the block's benches on the extracted block at the crossed corners, ss transistors with bcs resistors and ff with wcs (`signoff/crossings.toml`), and judges each figure against its row's limit.
 
 `.ci/run` does the same with an empty HOME, and installs what a fresh machine lacks first.
 
@@ -71,7 +75,8 @@ The project's sign-off is `signoff`, a tool the project needs that is already in
 | Configuration | Holds | Expected now |
 |---|---|---|
 | `signoff/primitives.toml` | the generator test cells and the library's datasheet rows | SIGNOFF PASS |
-| `signoff/iref.toml` | the reference block, with the locked specification `signoff/iref.limits.toml`, and its five cells with their own rows for current, start-up time, injector leakage, I_OUT and the chained cells' gain | SIGNOFF OPEN: the block and its cells pass DRC and LVS; the block's rows are measured after extraction, and those not met (line sensitivity, both mismatch rows, width and height) and the uncaught fault `loop2_startup_removed` are listed in `signoff/pending` |
+| `signoff/iref.toml` | the reference block, with the locked specification `signoff/iref.limits.toml`, and its five cells with their own rows for current, start-up time, each loop's settling, injector leakage, I_OUT and the chained cells' gain | SIGNOFF OPEN: the block and its cells pass DRC and LVS; the block's rows are measured after extraction, and those not met (line sensitivity, both mismatch rows, width and height) and the uncaught fault `loop2_startup_removed` are listed in `signoff/pending` |
+| `signoff/crossings.toml` | `signoff/iref.toml` with the two crossed corners, for `make crossings` only | not run by `make test` |
 
 ## Repository layout
 
@@ -81,6 +86,7 @@ The project's sign-off is `signoff`, a tool the project needs that is already in
 | `cells/build.tcl` | builds one cell of either folder below |
 | `cells/primitives/` | test cells of each generator, with hand-written netlists |
 | `cells/iref/` | the reference block's parts, each a hand-written netlist and an assembly script (loops, subtractor, temperature stage, output mirror, and the block's schematic `iref.spice`) |
+| `cells/iref/compact/` | the candidate schematic of the compact block: the same cells with new sizes, read by the studies and by no sign-off configuration yet |
 | `bench/` | ngspice testbenches; `bench/iref/study/` holds the design studies |
 | `checks/` | own layout checks (`guard_rings.py`, `latchup.py`, `wide_spacing.py`) |
 | `signoff/` | configurations, the locked limits, `pending` |
