@@ -85,9 +85,11 @@ First review
        known-answer cases (one that settles during the ramp and reads 0,
        one that never settles and voids the run) in
        ``tests/test_startup_bench.py``. The row ``startup_time`` is met on
-       the extracted block. The fault ``loop2_startup_removed`` is built
-       and not caught, since the block starts as fast without loop 2's
-       injector; it is listed as pending.
+       the extracted block at the lock's corners, and at the crossings its
+       misses are listed (``make crossings``). The fault
+       ``loop2_startup_removed`` is built and judged on loop 2's own
+       settling (T3), and it is not caught on the extracted block; it is
+       listed as pending.
    * - R5
      - A start-up that senses the PMOS gate line leaks 3.2 uA at ff,
        100 C, 1.32 V, against a budget of 0.1 uA.

@@ -2063,7 +2063,11 @@ Binding rows
 five corners and both crossings (ss with bcs resistors and ff with wcs),
 at -20, 27 and 100 C and 1.08, 1.2 and 1.32 V, with the start-up bench at
 -20 and 100 C, 1.08 and 1.32 V and ramps of 1 us to 1 ms. The worst case is
-given as corner, temperature, supply and ramp.
+given as corner, temperature, supply and ramp. On the built schematic the
+figures at the crossings agree with those of the extracted block from
+``make crossings`` (section "Crossings"): 14.2 against 14.16 uA, 62.0
+against 62.01 uA and 5.93 against 5.94 %/V at ss_bcs, and the same locked
+state at ff_wcs, -20 C, 1.32 V.
 
 .. list-table::
    :header-rows: 1
@@ -2132,8 +2136,55 @@ Terms of I_REF
 
 ``compact.py terms`` splits I_REF at 27 C, 1.2 V into the currents that
 reach REF. Every term goes with 1 / R, and B I_C also carries the
-threshold's corner shift, since I_C = Vgs(MA) / R_C. The shift of each term
-against tt with typical resistors:
+threshold's corner shift, since I_C = Vgs(MA) / R_C.
+
+The terms at each corner and crossing (uA at 27 C, 1.2 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Built: A I_OUT, I_T, B I_C
+     - Built: IREF
+     - Candidate: A I_OUT, I_T, B I_C
+     - Candidate: IREF
+   * - tt
+     - 1.216, 0.044, 1.521
+     - 10.86
+     - 0.940, 0.004, 1.199
+     - 9.71
+   * - ss
+     - 1.084, 0.016, 1.602
+     - 10.74
+     - 0.863, 0.001, 1.250
+     - 9.59
+   * - ff
+     - 1.390, 0.102, 1.433
+     - 11.03
+     - 1.042, 0.014, 1.147
+     - 9.91
+   * - sf
+     - 1.235, 0.062, 1.662
+     - 11.42
+     - 0.956, 0.008, 1.317
+     - 10.30
+   * - fs
+     - 1.199, 0.032, 1.386
+     - 10.31
+     - 0.927, 0.003, 1.089
+     - 9.16
+   * - ss_bcs
+     - 1.436, 0.031, 2.030
+     - 13.81
+     - 1.105, 0.002, 1.584
+     - 12.17
+   * - ff_wcs
+     - 1.050, 0.070, 1.116
+     - 8.49
+     - 0.815, 0.010, 0.895
+     - 7.77
+
+The shift of each term against tt with typical resistors:
 
 .. list-table::
    :header-rows: 1
@@ -2165,8 +2216,8 @@ corner moves every term by 11 to 14 %. At the crossings the two add, which
 is why the built block leaves the window (ss with bcs: 13.81 uA at 27 C,
 1.2 V). The candidate narrows the spread by loop 1's larger share of the
 supply slope and by its lower weight of I_C, not by a smaller corner shift
-of I_C, and centres it with the output ratio. The full table by MOS and
-resistor corner is printed by the script.
+of I_C, and centres it with the output ratio. The script prints the terms
+for every pair of MOS and resistor corners.
 
 Start-up detectors
 ~~~~~~~~~~~~~~~~~~
@@ -2414,13 +2465,20 @@ that the script does not keep), with P3 trimmed to centre the pin rows.
      - 295, 11.25, 1.721, 54.0
      - 800
      - 16.00, 283
-   * - 5, I_OUT copies and N mirror at four times the area
-     - 3595, 56 %
-     - 357, 1.87, 1.622, 9.84, 52.3
-     - 1.10, 0.50
-     - 241, 1.66, 1.624, 52.5
-     - 943
-     - 4.31, 423
+   * - 4, N at 0.397, balanced at tt
+     - 4207, 51 %
+     - 765, 7.79, 1.608, 10.84, 57.8
+     - 1.52, 0.50
+     - 250, 7.65, 1.602, 58.5
+     - 823
+     - 8.20, 864
+   * - 4, loop 2 at L = 0.5 with N at 0.325, balanced at tt
+     - 3837, 46 %
+     - 784, 8.12, 1.637, 12.08, 62.9
+     - 1.70, 0.50
+     - 243, 8.59, 1.610, 63.8
+     - 797
+     - 8.62, 947
 
 The figures as drawn are drift (ppm/C), line (%/V), the largest over the
 least IREF, its centre (uA) and the worst supply current (uA).
@@ -2444,10 +2502,18 @@ least IREF, its centre (uA) and the worst supply current (uA).
   size with the least line slope as drawn of a sweep of M1 from 5 / 2 to
   8 / 2 at K1 = 8 on the earlier candidate (a run that the script does not
   keep).
-- **Lever 4, loop 2's relative slope against loop 1's.** Loop 2 at L = 0.5
-  um raises its relative supply slope, but with N unchanged the subtraction
-  no longer balances and the line reads 10.97 %/V as drawn and 16.0 %/V
-  under mismatch. N must be set again with it, which is the next attempt.
+- **Lever 4, loop 2's relative slope against loop 1's.** At tt, 27 C the
+  candidate's loops change by 25.5 and 47.6 %/V of their currents over the
+  supply, so N = 0.5 takes out more than it balances (0.397 would), and I_OUT
+  falls at 11.8 %/V. That fall cancels the rise of the copies after the
+  subtraction, which is why the candidate's IREF is flat. With N at 0.397,
+  I_OUT is flat and I1 / I_OUT falls from 2.95 to 2.40, but IREF rises at
+  7.79 %/V as drawn and 8.20 %/V under mismatch. Loop 2 at L = 0.5 um
+  raises its slope to 55.8 %/V, and with N balanced at 0.325 (I1 / I_OUT
+  1.90) the figures are the same (8.12 and 8.62 %/V); with N unchanged the
+  line reads 10.97 %/V. The loops' slopes, N and I1 / I_OUT of every
+  attempt are printed below the table by the same command. The lever needs copies that no longer rise with the supply, which is
+  the cascode bias of the drawn block (see Headroom).
 - **Lever 5, area by the measured sigma a square micron.** The I_OUT copies
   (MD, MN1, MB1) and the N mirror (MA, MB) at four times their area, at
   twice W and twice L, add 119 um2. Their longer L moves the balance of
@@ -2456,10 +2522,10 @@ least IREF, its centre (uA) and the worst supply current (uA).
   (more fingers of the same W / L in series or in parallel) to test the
   lever itself.
 
-Of the binding rows, only ``line_sensitivity_mismatch`` stays out of reach
-on the candidate (3.76 %/V against 2 %/V); the three attempts that aimed at
-it here (levers 3, 4 and 5) did not lower it, and none of them is yet a
-fair test of its lever, so the row is not claimed out of reach.
+Of the binding rows, only ``line_sensitivity_mismatch`` stays unmet on the
+candidate (3.76 %/V against 2 %/V). The five attempts that aimed at it here
+(levers 3, 4 and 5) did not lower it. Lever 4 waits for flat copies and
+lever 5 for area at the same L, so the row is not claimed out of reach.
 
 
 Area estimate

@@ -94,6 +94,50 @@ class Netlists(unittest.TestCase):
 
 
 class Weights(unittest.TestCase):
+    def test_slope_of_by_hand(self):
+        # 10 to 10.24 uA over 0.24 V, 10.12 uA at 1.2 V: 0.24 / 10.12 / 0.24 V
+        values = [10.0 + 0.01 * step for step in range(25)]
+        self.assertAlmostEqual(compact.slope_of(values), 100 / 10.12, places=9)
+
+    def search_with(self, figures):
+        saved = compact.judge_weights
+        compact.judge_weights = lambda found, b, t: figures(b, t)
+        try:
+            return compact.search({})
+        finally:
+            compact.judge_weights = saved
+
+    def test_search_takes_the_least_spread_under_the_aim_in_both_orders(self):
+        low, high = compact.CORRECTIONS[3], compact.CORRECTIONS[-3]
+        for first, second in ((low, high), (high, low)):
+            def figures(b, t, first=first, second=second):
+                if b == first:
+                    return (200.0, 1.0, 1.60, 10.0, 40.0)
+                if b == second:
+                    return (240.0, 1.0, 1.55, 10.0, 40.0)
+                return (400.0, 1.0, 1.50, 10.0, 40.0)
+            (b, _), result = self.search_with(figures)
+            self.assertEqual(b, second)
+            self.assertEqual(result[2], 1.55)
+
+    def test_search_falls_back_to_the_least_drift(self):
+        best = compact.CORRECTIONS[7]
+        (b, _), result = self.search_with(lambda b, t: (260.0 if b == best else 400.0, 1.0, 1.6, 10.0, 40.0))
+        self.assertEqual(b, best)
+        self.assertEqual(result[0], 260.0)
+
+    def test_search_takes_a_drift_just_under_the_aim_not_just_past(self):
+        inside, past = compact.CORRECTIONS[2], compact.CORRECTIONS[4]
+
+        def figures(b, t):
+            if b == inside:
+                return (compact.DRIFT_AIM, 1.0, 1.64, 10.0, 40.0)
+            if b == past:
+                return (compact.DRIFT_AIM + 0.01, 1.0, 1.50, 10.0, 40.0)
+            return (500.0, 1.0, 1.40, 10.0, 40.0)
+        (b, _), _ = self.search_with(figures)
+        self.assertEqual(b, inside)
+
     def test_weights_rescale_the_terms_through_the_mirror(self):
         found = {("tt", "temp", 1.2): {"ia": [1.0, 1.0], "it": [0.5, 0.5], "ibc": [2.0, 2.0],
                                        "iref": [2.5, 2.5], "pin": [10.0, 10.0], "idd": [40.0, 40.0]}}

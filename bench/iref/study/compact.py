@@ -407,6 +407,12 @@ LEVERS = {
     "4, loop 2 at L = 0.5": [
         resize("loop2", "XM1 NG NG VSS VSS", f"{N} w=8u l=1u ng=2", f"{N} w=4u l=0.5u ng=2"),
         resize("loop2", "XM2 PG NG S2 VSS", f"{N} w=24u l=1u ng=6", f"{N} w=12u l=0.5u ng=6")],
+    "4, N at 0.397, balanced at tt": [
+        resize("subtractor", "XMB OUT I2 VSS VSS", f"{N} w=4u l=2u ng=2", f"{N} w=3.175u l=2u ng=1")],
+    "4, loop 2 at L = 0.5 with N at 0.325, balanced at tt": [
+        resize("loop2", "XM1 NG NG VSS VSS", f"{N} w=8u l=1u ng=2", f"{N} w=4u l=0.5u ng=2"),
+        resize("loop2", "XM2 PG NG S2 VSS", f"{N} w=24u l=1u ng=6", f"{N} w=12u l=0.5u ng=6"),
+        resize("subtractor", "XMB OUT I2 VSS VSS", f"{N} w=4u l=2u ng=2", f"{N} w=2.6u l=2u ng=1")],
     "5, I_OUT copies and N mirror at four times the area": [
         resize("subtractor", "XMA I2 I2 VSS VSS", f"{N} w=8u l=2u ng=4", f"{N} w=16u l=4u ng=8"),
         resize("subtractor", "XMB OUT I2 VSS VSS", f"{N} w=4u l=2u ng=2", f"{N} w=8u l=4u ng=4"),
@@ -430,6 +436,24 @@ def components(texts, corner, sweep, value):
     if any(len(columns.get(name, [])) != 25 for name in NAMES):
         sys.exit(f"short sweep at {corner}, {sweep} {value}")
     return {name: [abs(entry) * 1e6 for entry in columns[name]] for name in NAMES}
+
+
+def loop_slopes(texts, temp=27):
+    """Each loop's relative slope over the supply at tt (%/V), the N that balances their absolute slopes,
+    I1 / I_OUT at 1.2 V and I_OUT's own slope (%/V)"""
+    probes = {"i1": "@n.xdut.xloop1.xm4.nsg13_lv_pmos[ids]", "i2": "@n.xdut.xloop2.xm4.nsg13_lv_pmos[ids]"}
+    control = [f"option temp = {temp}", f"save all {' '.join(probes.values())}", "dc vdd 1.08 1.32 0.01",
+               *(f"let {name} = abs({probe})" for name, probe in probes.items()),
+               f"let iout = abs(i({line.CURRENTS['iout']}))", "print i1 i2 iout"]
+    columns, _ = ngspice("tt", 1.2, bench_text(texts), "\n".join(control))
+    if any(len(columns.get(name, [])) != 25 for name in ("i1", "i2", "iout")):
+        sys.exit("short sweep of the loops' currents")
+    i1, i2, iout = columns["i1"], columns["i2"], columns["iout"]
+    return (slope_of(i1), slope_of(i2), (i1[-1] - i1[0]) / (i2[-1] - i2[0]), i1[12] / iout[12], slope_of(iout))
+
+
+def slope_of(values):
+    return (values[-1] - values[0]) / values[12] / 0.24 * 100
 
 
 def weighed(found, b, t):
@@ -497,6 +521,13 @@ def command_levers(designs):
         print(f"| {name} | {slope:.0f} | {share * 100:.0f} % | {as_drawn} | {b:.2f}, {t:.2f} | {worst_drift:.0f} "
               f"| {worst_line:.2f} | {spread:.3f} | {middle:.2f} | {supply_worst:.1f} | {gate:.0f} "
               f"| {line_figure:.2f} / {drift_figure:.0f} |")
+    print("\nLoops at tt, 27 C: relative slope over the supply, the N that balances their slopes, I1 / I_OUT "
+          "and I_OUT's slope\n")
+    print("| lever | loop 1 (%/V) | loop 2 (%/V) | N balanced | I1 / I_OUT | I_OUT (%/V) |")
+    print("|---|---|---|---|---|---|")
+    for name, edits in LEVERS.items():
+        first, second, balance, ratio, out = loop_slopes(texts_of("compact", edits))
+        print(f"| {name} | {first:.1f} | {second:.1f} | {balance:.3f} | {ratio:.2f} | {out:+.1f} |")
     print(f"\nLimits: line {bounds['line_sensitivity'][1]:g} %/V, drift {bounds['drift'][1]:g} ppm/C, IREF "
           f"{bounds['output_current'][0]:g} to {bounds['output_current'][1]:g} uA (largest over least 1.667), "
           f"supply {bounds['supply_current'][1]:g} uA (plan {SUPPLY_BUDGET:g}), gate area plan {GATE_BUDGET:g} um2, "
