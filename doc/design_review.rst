@@ -156,7 +156,8 @@ First review
      - The ripple row runs at 100 kHz, 1 MHz and 10 MHz, with the chain at
        a fixed 20 MHz and a window of two ripple periods.
      - Not built yet. The ripple bench does not exist, and the stretch row
-       ``ripple_sensitivity`` is listed as unbuilt in ``signoff/pending``.
+       ``ripple_sensitivity`` is listed as unbuilt in ``signoff/pending``
+       (``miss:unbuilt/ripple_sensitivity``).
        ``.ci/run`` prints its wall time and that of each sign-off run.
 
 Second review
