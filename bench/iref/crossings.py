@@ -13,7 +13,6 @@ ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/crossings.toml"
 SPECIFICATIONS = ("signoff/iref.limits.toml", "signoff/iref.toml")
 OUTPUT = ROOT / "build" / "crossings"
-CORES = "4-7"
 
 CORNERS = ("ss_bcs", "ff_wcs")
 SUPPLIES = ("1.08", "1.32")
@@ -102,8 +101,7 @@ def cases(conditions):
 
 
 def command(bench, corner, conditions):
-    words = ["taskset", "-c", CORES, "signoff", "sim", CONFIG, bench,
-             "--corner", corner, "--samples", "0"]
+    words = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
     for name, values in conditions.items():
         words += ["--at", f"{name}={','.join(values)}"]
     return words
