@@ -2265,7 +2265,9 @@ Headroom
 signal current at 1.08 V, at the five corners and both crossings at -20 and
 100 C, and on the worst sample of the line row (tt, 100 C: seed 18 for the
 built schematic, seed 21 for the candidate). The devices below 50 mV
-somewhere, with the least margin (mV):
+somewhere, with the least margin (mV); every other device keeps at least
+50 mV at every case, and the script prints each device's least margin and
+where it falls:
 
 .. list-table::
    :header-rows: 1
