@@ -102,7 +102,7 @@ study: $(IREF_CELLS:%=build/gds/%.gds) | build
 	$(PYTHON_EXE) bench/iref/study/stage.py attempts
 	$(PYTHON_EXE) bench/iref/study/line.py
 	$(PYTHON_EXE) bench/iref/study/area.py
-	for study in budgets detectors terms headroom spec mismatch shares levers; do \
+	for study in budgets detectors terms headroom spec mismatch shares lineshares levers; do \
 		$(PYTHON_EXE) bench/iref/study/compact.py $$study || exit 1; \
 	done
 	$(MAKE) --no-print-directory rows

@@ -2367,6 +2367,41 @@ I1 from 3.11 to 2.81 uA at tt, and I_OUT = I1 - N I2 falls from 1.23 to
 share rises by 20 to 45 %. The output mirror's MA at a quarter of its area now holds the largest
 share, which moves the output current but not its line or drift slope.
 
+``compact.py lineshares`` does the same for the signed line slope of IREF at
+tt, 100 C, where the line row under mismatch is worst. With every device the
+sigma of the slope is 0.80 %/V for the built schematic and 1.32 %/V for the
+candidate. The largest shares:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Built: sigma alone (%/V), share of the variance
+     - Candidate: sigma alone (%/V), share of the variance
+   * - subtractor MB
+     - 0.32, 40 %
+     - 0.80, 40 %
+   * - subtractor MA
+     - 0.23, 20 %
+     - 0.52, 17 %
+   * - loop2 M1
+     - 0.11, 5 %
+     - 0.38, 9 %
+   * - loop1 M4
+     - 0.12, 6 %
+     - 0.34, 7 %
+   * - loop1 R1, loop2 R2
+     - 0.13, 0.11
+     - 0.23, 0.23
+   * - loop2 M2, M4, M5
+     - 0.06, 0.11, 0.08
+     - 0.27, 0.28, 0.20
+
+The N mirror sets more than half of the slope's variance in both, so its
+area is the first that the line row under mismatch asks for. Nothing after
+the subtraction takes more than 3 %. The candidate's larger I1 / I_OUT and
+its steeper I_OUT scale every share up by 1.5 to 3.
+
 Mismatch rows
 ~~~~~~~~~~~~~
 
@@ -2481,6 +2516,27 @@ that the script does not keep), with P3 trimmed to centre the pin rows.
      - 243, 8.59, 1.610, 63.8
      - 797
      - 8.62, 947
+   * - 5, N mirror at four times the area
+     - 3633, 57 %
+     - 279, 1.64, 1.633, 9.60, 54.0
+     - 1.06, 0.50
+     - 253, 1.79, 1.624, 54.1
+     - 896
+     - 3.99, 257
+   * - 5, N mirror at twice the W
+     - 3495, 57 %
+     - 403, 1.88, 1.646, 9.41, 53.5
+     - 0.98, 0.50
+     - 257, 2.21, 1.625, 53.5
+     - 848
+     - 5.00, 269
+   * - 5, I_OUT copies and N mirror at four times the area
+     - 3595, 56 %
+     - 357, 1.87, 1.622, 9.84, 52.3
+     - 1.10, 0.50
+     - 241, 1.66, 1.624, 52.5
+     - 943
+     - 4.31, 423
 
 The figures as drawn are drift (ppm/C), line (%/V), the largest over the
 least IREF, its centre (uA) and the worst supply current (uA).
@@ -2505,7 +2561,7 @@ least IREF, its centre (uA) and the worst supply current (uA).
   8 / 2 at K1 = 8 on the earlier candidate (a run that the script does not
   keep).
 - **Lever 4, loop 2's relative slope against loop 1's.** At tt, 27 C the
-  candidate's loops change by 25.5 and 47.6 %/V of their currents over the
+  candidate's loops change by 25.4 and 47.6 %/V of their currents over the
   supply, so N = 0.5 takes out more than it balances (0.397 would), and I_OUT
   falls at 11.8 %/V. That fall cancels the rise of the copies after the
   subtraction, which is why the candidate's IREF is flat. With N at 0.397,
@@ -2516,18 +2572,21 @@ least IREF, its centre (uA) and the worst supply current (uA).
   line reads 10.97 %/V. The loops' slopes, N and I1 / I_OUT of every
   attempt are printed below the table by the same command. The lever needs copies that no longer rise with the supply, which is
   the cascode bias of the drawn block (see Headroom).
-- **Lever 5, area by the measured sigma a square micron.** The I_OUT copies
-  (MD, MN1, MB1) and the N mirror (MA, MB) at four times their area, at
-  twice W and twice L, add 119 um2. Their longer L moves the balance of
-  the subtraction, so the mismatch rows as drawn read 4.31 %/V and
-  423 ppm/C, worse than the candidate. The area must be given at the same L
-  (more fingers of the same W / L in series or in parallel) to test the
-  lever itself.
+- **Lever 5, area by the measured sigma a square micron.** The N mirror
+  holds more than half of the line slope's variance (``lineshares``). At four
+  times its area (16 / 4 and 8 / 4) the line under mismatch reads 3.99 %/V
+  and at twice its W 5.00 %/V, against 3.76 for the candidate, and with the
+  I_OUT copies as well 4.31 %/V. Each moves the nominal balance (I_OUT then
+  falls at 12.6 to 13.7 %/V, and the line as drawn rises to 1.64 to
+  1.88 %/V), so the gain in sigma is lost to the mean. The drift under
+  mismatch improves to 257 and 269 ppm/C with the N mirror alone.
 
 Of the binding rows, only ``line_sensitivity_mismatch`` stays unmet on the
-candidate (3.76 %/V against 2 %/V). The five attempts that aimed at it here
-(levers 3, 4 and 5) did not lower it. Lever 4 waits for flat copies and
-lever 5 for area at the same L, so the row is not claimed out of reach.
+candidate (3.76 %/V against 2 %/V). The eight attempts that aimed at it here
+(levers 3, 4 and 5) did not lower it. Each of them also moves the nominal
+balance of the subtraction, on which the candidate's flat line rests, so
+none of them isolates its lever. Lever 4 waits for copies that no longer
+rise with the supply, and the row is not claimed out of reach.
 
 
 Area estimate

@@ -362,8 +362,10 @@ def mismatch_rows(texts):
     return slopes, drifting
 
 
-def shares(texts, corner="tt", temp=27, vdd=1.2):
-    """sigma / mean of IREF with each matched group's mismatch alone, and with all of it"""
+def shares(texts, figure="current"):
+    """With each matched group's mismatch alone, and with all of it: sigma / mean of IREF (%) at tt, 27 C,
+    1.2 V, or the sigma of IREF's signed line slope (%/V) at tt, 100 C, where the line row under mismatch
+    is worst"""
     groups = matched_groups(texts)
     names = [*groups, "all"]
     jobs = []
@@ -371,12 +373,16 @@ def shares(texts, corner="tt", temp=27, vdd=1.2):
         keep = ({(cell, instance) for members in groups.values() for cell, instance, _ in members}
                 if name == "all" else {(cell, instance) for cell, instance, _ in groups[name]})
         edited = only_mismatch(texts, keep)
-        jobs += [lambda e=edited, s=seed: op_currents(e, corner, temp, vdd, s)["pin"] for seed in SEEDS]
+        if figure == "current":
+            jobs += [lambda e=edited, s=seed: op_currents(e, "tt", 27, 1.2, s)["pin"] for seed in SEEDS]
+        else:
+            jobs += [lambda e=edited, s=seed: slope_of(supply_sweep(e, "tt", 100, s)[0]) for seed in SEEDS]
     results = parallel(jobs)
     sigmas = {}
     for index, name in enumerate(names):
         values = results[index * len(SEEDS):(index + 1) * len(SEEDS)]
-        sigmas[name] = statistics.stdev(values) / statistics.mean(values) * 100
+        spread = statistics.stdev(values)
+        sigmas[name] = spread / statistics.mean(values) * 100 if figure == "current" else spread
     areas = {name: sum(area for _, _, area in members) for name, members in groups.items()}
     return sigmas, areas
 
@@ -413,6 +419,12 @@ LEVERS = {
         resize("loop2", "XM1 NG NG VSS VSS", f"{N} w=8u l=1u ng=2", f"{N} w=4u l=0.5u ng=2"),
         resize("loop2", "XM2 PG NG S2 VSS", f"{N} w=24u l=1u ng=6", f"{N} w=12u l=0.5u ng=6"),
         resize("subtractor", "XMB OUT I2 VSS VSS", f"{N} w=4u l=2u ng=2", f"{N} w=2.6u l=2u ng=1")],
+    "5, N mirror at four times the area": [
+        resize("subtractor", "XMA I2 I2 VSS VSS", f"{N} w=8u l=2u ng=4", f"{N} w=16u l=4u ng=8"),
+        resize("subtractor", "XMB OUT I2 VSS VSS", f"{N} w=4u l=2u ng=2", f"{N} w=8u l=4u ng=4")],
+    "5, N mirror at twice the W": [
+        resize("subtractor", "XMA I2 I2 VSS VSS", f"{N} w=8u l=2u ng=4", f"{N} w=16u l=2u ng=8"),
+        resize("subtractor", "XMB OUT I2 VSS VSS", f"{N} w=4u l=2u ng=2", f"{N} w=8u l=2u ng=4")],
     "5, I_OUT copies and N mirror at four times the area": [
         resize("subtractor", "XMA I2 I2 VSS VSS", f"{N} w=8u l=2u ng=4", f"{N} w=16u l=4u ng=8"),
         resize("subtractor", "XMB OUT I2 VSS VSS", f"{N} w=4u l=2u ng=2", f"{N} w=8u l=4u ng=4"),
@@ -560,15 +572,17 @@ def command_mismatch(designs):
                   f"| seed {top[1]}, {top[0]:.0f} ppm/C |")
 
 
-def command_shares(designs):
+def command_shares(designs, figure="current"):
+    title, unit = (("sigma(IREF), tt, 27 C, 1.2 V", "%") if figure == "current" else
+                   ("the sigma of IREF's line slope, tt, 100 C", "%/V"))
     for design in designs:
         texts = texts_of(design)
-        sigmas, areas = shares(texts)
+        sigmas, areas = shares(texts, figure)
         total = sigmas.pop("all")
         variance = sum(value ** 2 for value in sigmas.values())
-        print(f"\nShare of sigma(IREF) of the {design} schematic, tt, 27 C, 1.2 V, seeds 1 to 30; "
-              f"all devices {total:.2f} %, root sum of squares {variance ** 0.5:.2f} %\n")
-        print("| device | gate or body area (um2) | sigma alone (%) | share of the variance (%) |")
+        print(f"\nShare of {title} of the {design} schematic, seeds 1 to 30; "
+              f"all devices {total:.2f} {unit}, root sum of squares {variance ** 0.5:.2f} {unit}\n")
+        print(f"| device | gate or body area (um2) | sigma alone ({unit}) | share of the variance (%) |")
         print("|---|---|---|---|")
         for name, sigma in sorted(sigmas.items(), key=lambda item: -item[1]):
             print(f"| {name} | {areas[name]:.1f} | {sigma:.2f} | {sigma ** 2 / variance * 100:.1f} |")
@@ -659,7 +673,8 @@ def command_budgets(designs):
 
 COMMANDS = {"spec": command_rows, "mismatch": command_mismatch, "shares": command_shares,
             "headroom": command_headroom, "terms": command_terms, "detectors": command_detectors,
-            "budgets": command_budgets, "levers": command_levers}
+            "budgets": command_budgets, "levers": command_levers,
+            "lineshares": lambda designs: command_shares(designs, "line")}
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
