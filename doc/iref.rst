@@ -2065,9 +2065,9 @@ at -20, 27 and 100 C and 1.08, 1.2 and 1.32 V, with the start-up bench at
 -20 and 100 C, 1.08 and 1.32 V and ramps of 1 us to 1 ms. The worst case is
 given as corner, temperature, supply and ramp. On the built schematic the
 figures at the crossings agree with those of the extracted block from
-``make crossings`` (section "Crossings"): 14.2 against 14.16 uA, 62.0
-against 62.01 uA and 5.93 against 5.94 %/V at ss_bcs, and the same locked
-state at ff_wcs, -20 C, 1.32 V.
+``make crossings`` (section "Crossings"): 14.16 against 14.161 uA, 62.01
+against 62.011 uA and 5.926 against 5.935 %/V at ss_bcs, and the same
+locked state at ff_wcs, -20 C, 1.32 V.
 
 .. list-table::
    :header-rows: 1
@@ -2079,50 +2079,50 @@ state at ff_wcs, -20 C, 1.32 V.
      - Candidate meets
    * - ``output_current``
      - 7.5 to 12.5 uA
-     - 8.17 to 14.2, 14.2 at ss_bcs, 100, 1.32
-     - 7.6 to 12.4, 7.6 at ff_wcs, 100, 1.32
+     - 8.173 to 14.16, 14.16 at ss_bcs, 100, 1.32
+     - 7.597 to 12.37, 7.597 at ff_wcs, 100, 1.32
      - yes
    * - ``supply_current``
      - at most 60 uA
-     - 32.9 to 62, 62 at ss_bcs, 100, 1.32
-     - 30.3 to 54.2, 54.2 at ss_bcs, 100, 1.32
+     - 32.91 to 62.01, 62.01 at ss_bcs, 100, 1.32
+     - 30.27 to 54.24, 54.24 at ss_bcs, 100, 1.32
      - yes
    * - ``line_sensitivity``
      - at most 2 %/V
-     - 2.44 to 5.93, 5.93 at ss_bcs, 100
-     - 0.0753 to 1.29, 1.29 at ss_bcs, 100
+     - 2.439 to 5.926, 5.926 at ss_bcs, 100
+     - 0.07532 to 1.291, 1.291 at ss_bcs, 100
      - yes
    * - ``drift``
      - at most 300 ppm/C
-     - 47.1 to 1.9e+03, 1.9e+03 at ff_wcs, 1.32
-     - 35.1 to 284, 284 at ss_bcs, 1.2
+     - 47.11 to 1904, 1904 at ff_wcs, 1.32
+     - 35.14 to 284, 284 at ss_bcs, 1.2
      - yes
    * - ``output_current_pin_low``
      - 7.5 to 12.5 uA
-     - 8.14 to 14.1, 14.1 at ss_bcs, 100, 1.32
-     - 7.52 to 12.3, 7.52 at ff_wcs, 100, 1.32
+     - 8.143 to 14.09, 14.09 at ss_bcs, 100, 1.32
+     - 7.522 to 12.3, 7.522 at ff_wcs, 100, 1.32
      - yes
    * - ``output_current_pin_high``
      - 7.5 to 12.5 uA
-     - 8.21 to 14.2, 14.2 at ss_bcs, 100, 1.32
-     - 7.64 to 12.5, 12.5 at ss_bcs, 100, 1.2
+     - 8.206 to 14.22, 14.22 at ss_bcs, 100, 1.32
+     - 7.636 to 12.47, 12.47 at ss_bcs, 100, 1.2
      - yes
    * - ``startup_time``
      - at most 10 us
-     - 0 to 9.85, 9.85 at ff_wcs, -20, 1.32, 1u, 21 void runs
-     - 0 to 1.87, 1.87 at ss, -20, 1.08, 1u, 2 void runs
+     - 0 to 9.853, 9.853 at ff_wcs, -20, 1.32, 1u, 21 void runs
+     - 0 to 1.868, 1.868 at ss, -20, 1.08, 1u, 2 void runs
      - no
    * - ``startup_leak``
      - at most 0.1 uA
-     - 1.8e-08 to 1.41, 1.41 at ff_wcs, -20, 1.32
-     - 1.8e-08 to 5.4e-05, 5.4e-05 at ff_wcs, 100, 1.32
+     - 1.804e-08 to 1.415, 1.415 at ff_wcs, -20, 1.32
+     - 1.803e-08 to 5.401e-05, 5.401e-05 at ff_wcs, 100, 1.32
      - yes
 
 The candidate meets every nominal binding row on the schematic at the five
 corners and both crossings, with thin margins. The output current spans
-7.60 to 12.4 uA, a ratio of 1.628 against the window's 1.667, centred at
-9.69 uA. The pin rows reach 7.52 uA at ff_wcs, 100 C, 1.32 V with the pin
-at 0.4 V and 12.5 uA at ss_bcs, 100 C, 1.2 V with it at VDD, where the
+7.597 to 12.37 uA, a ratio of 1.628 against the window's 1.667, centred at
+9.69 uA. The pin rows reach 7.522 uA at ff_wcs, 100 C, 1.32 V with the pin
+at 0.4 V and 12.47 uA at ss_bcs, 100 C, 1.2 V with it at VDD, where the
 compliance of the output cascode spends most of what is left. The drift
 reaches 284 ppm/C at ss_bcs, 1.2 V. Two start-up runs of the 1 ms ramp at
 -20 C are void on the schematic (fs at 1.08 V, ss_bcs at 1.32 V). The
@@ -2653,5 +2653,5 @@ meet, and the pending list names each:
   3.33 %.
 
 The margins of the rows that it meets are thin (the output current's ratio
-1.628 against 1.667, the pin at VDD 12.5 uA, the drift 284 ppm/C), and
+1.628 against 1.667, the pin at VDD 12.47 uA, the drift 284 ppm/C), and
 extraction will move them.

@@ -318,7 +318,7 @@ def summary(figures, bounds):
         else:
             far = worst(valid, key=lambda case: max((low or 0) - case[0], case[0] - (high or float("inf"))))
         met = not void and all(judge(value, bounds[name]) for value in values)
-        text = (f"{min(value for value, _ in valid):.3g} to {max(value for value, _ in valid):.3g}"
+        text = (f"{min(value for value, _ in valid):.4g} to {max(value for value, _ in valid):.4g}"
                 if valid else "void")
         lines.append((name, text, far, len(void), met))
     return lines
@@ -332,7 +332,7 @@ def print_rows(title, figures, bounds):
         low, high = bounds[name]
         limit = " to ".join(f"{value:g}" for value in (low, high) if value is not None)
         where = ", ".join(str(part) for part in far[1]) if far else ""
-        print(f"| {name} | {limit} | {text} | {far[0]:.3g} at {where} | {void} | {'yes' if met else '**no**'} |"
+        print(f"| {name} | {limit} | {text} | {far[0]:.4g} at {where} | {void} | {'yes' if met else '**no**'} |"
               if far else f"| {name} | {limit} | {text} | | {void} | **no** |")
     for name, cases in figures.items():
         void = [", ".join(map(str, where)) for value, where in cases if value != value]
