@@ -1762,7 +1762,10 @@ configuration and adds them:
 
 Each corner runs at 1.08 and 1.32 V and at -20, 27 and 100 C where the
 bench takes them, and the start-up bench at ramps of 1 us, 10 us, 100 us and
-1 ms. Every figure is judged against the limit of the row that reads it,
+1 ms. Slow and cold (ss at -20 C) and fast and hot at the low supply (ff at
+100 C, 1.08 V) need no run of their own: each row of these benches already
+sweeps the supply and temperature that they need at the lock's ss and ff
+corners. Every figure is judged against the limit of the row that reads it,
 and a void run counts as a miss. The figures below are from ``make
 crossings`` (``bench/iref/crossings.py``, which calls ``signoff sim
 signoff/crossings.toml BENCH --corner C --samples 0 --at ...`` for each bench
