@@ -234,22 +234,22 @@ class RowsScript(ScratchFolder):
         self.assertEqual(result.returncode, 1, result.stdout + result.stderr)
         self.assertIn("no such netlist", result.stderr)
 
+    def drawn_with(self, name, card):
+        """The block's rows drawn with MD's card replaced, as a dict of manifest entries by cell"""
+        result, out = self.draw(self.block_copy(name, card), f"{name}_rows")
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        return {entry["cell"]: entry for entry in area.manifest(out)}, out
+
     def test_group_without_a_common_finger_is_left_out(self):
         # MD of 2.6 um shares only 0.2 um fingers with 8 and 4 um
-        schematic = self.block_copy("md_2p6", "XMD OUT OUT SOUT VSS sg13_lv_nmos w=2.6u l=2u ng=2")
-        result, out = self.draw(schematic, "md_2p6_rows")
-        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
-        entries = {entry["cell"]: entry for entry in area.manifest(out)}
+        entries, out = self.drawn_with("md_2p6", "XMD OUT OUT SOUT VSS sg13_lv_nmos w=2.6u l=2u ng=2")
         self.assertEqual(entries["subtractor_nmd"]["kind"], "left")
         self.assertIn("aitbias::mos_row: w = 0.2 is under 0.3 um", entries["subtractor_nmd"]["note"])
         self.assertFalse(os.path.exists(os.path.join(out, "subtractor_nmd.gds")))
 
     def test_group_of_a_continued_card_is_drawn(self):
         # MD of 4 um on a continuation line: 4, 2 and 2 fingers of 2 um about one centre
-        schematic = self.block_copy("md_4", "XMD OUT OUT SOUT VSS sg13_lv_nmos\n+ w=4u l=2u ng=2")
-        result, out = self.draw(schematic, "md_4_rows")
-        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
-        entries = {entry["cell"]: entry for entry in area.manifest(out)}
+        entries, out = self.drawn_with("md_4", "XMD OUT OUT SOUT VSS sg13_lv_nmos\n+ w=4u l=2u ng=2")
         self.assertEqual(entries["subtractor_nmd"]["kind"], "group")
         self.assertIn("w 2 pattern DDAACBBCAADD", entries["subtractor_nmd"]["note"])
         self.assertIn("ratio {1 4} w 5.2 units 2", entries["output_mirror"]["note"])

@@ -32,7 +32,7 @@ class Figures(unittest.TestCase):
         # 10 uA at 1.2 V, 10.24 and 9.76 at the ends: 0.48 / 10 / 0.24 V = 20 %/V
         values = [10.0] * 25
         values[0], values[-1] = 9.76, 10.24
-        self.assertAlmostEqual(compact.box(values, values[12]), 20.0, places=6)
+        self.assertAlmostEqual(compact.box(values), 20.0, places=6)
 
     def test_drift_by_hand(self):
         # 10 uA +/- 0.06 uA over 120 C: 0.12 / 10 / 120 = 100 ppm/C
@@ -94,10 +94,10 @@ class Netlists(unittest.TestCase):
 
 
 class Weights(unittest.TestCase):
-    def test_slope_of_by_hand(self):
+    def test_slope_by_hand(self):
         # 10 to 10.24 uA over 0.24 V, 10.12 uA at 1.2 V: 0.24 / 10.12 / 0.24 V
         values = [10.0 + 0.01 * step for step in range(25)]
-        self.assertAlmostEqual(compact.slope_of(values), 100 / 10.12, places=9)
+        self.assertAlmostEqual(compact.slope(values), 100 / 10.12, places=9)
 
     def search_with(self, figures):
         saved = compact.judge_weights

@@ -6,17 +6,19 @@ import re
 import statistics
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent.parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent))
 
 import line  # noqa: E402
+from crossings import CrossingError, read_rows  # noqa: E402
+from line import box, slope  # noqa: E402
 from loop1 import CORNERS, CROSSINGS  # noqa: E402
-from stage import ngspice  # noqa: E402
+from stage import drift, ngspice  # noqa: E402
 
 JOBS = int(os.environ.get("JOBS", "2"))
 DESIGNS = {"built": line.BUILT, "compact": ROOT / "cells" / "iref" / "compact"}
@@ -51,17 +53,14 @@ STARTUP = {"loop1": {"XMS1", "XMS2", "XMS3", "XMC"}, "loop2": {"XMS1", "XMS2", "
 # SPECIFICATION
 def limits():
     """Limits of the rows that this study reads, from the locked specification and the block's own rows"""
-    rows = {}
-    for path in (ROOT / "signoff" / "iref.limits.toml", ROOT / "signoff" / "iref.toml"):
-        for row in tomllib.loads(path.read_text()).get("spec", []):
-            rows[row["name"]] = (row.get("min"), row.get("max"))
     wanted = ("output_current", "line_sensitivity", "drift", "supply_current", "startup_time",
               "output_current_pin_low", "output_current_pin_high", "line_sensitivity_mismatch", "drift_mismatch",
               "startup_leak")
-    missing = [name for name in wanted if name not in rows]
-    if missing:
-        sys.exit(f"no limit for {', '.join(missing)}")
-    return {name: rows[name] for name in wanted}
+    paths = (ROOT / "signoff" / "iref.limits.toml", ROOT / "signoff" / "iref.toml")
+    try:
+        return {row.name: (row.low, row.high) for row in read_rows(paths, wanted)}
+    except CrossingError as error:
+        sys.exit(str(error))
 
 
 def judge(value, bounds):
@@ -128,14 +127,6 @@ def budgets(texts):
 
 
 # FIGURES
-def box(values, middle):
-    return (max(values) - min(values)) / middle / 0.24 * 100
-
-
-def drift(values):
-    return (max(values) - min(values)) / statistics.mean(values) / 120 * 1e6
-
-
 def three_sigma(values):
     return statistics.mean(values) + 3 * statistics.stdev(values)
 
@@ -294,7 +285,7 @@ def rows(texts, places=PLACES, startup=True):
                                  for index, vdd in enumerate(SUPPLIES)]
     figures["supply_current"] = [(idd[index * 12], (corner, temp, vdd)) for (corner, temp), (_, idd) in sweeps.items()
                                  for index, vdd in enumerate(SUPPLIES)]
-    figures["line_sensitivity"] = [(box(pin, pin[12]), (corner, temp)) for (corner, temp), (pin, _) in sweeps.items()]
+    figures["line_sensitivity"] = [(box(pin), (corner, temp)) for (corner, temp), (pin, _) in sweeps.items()]
     figures["drift"] = [(drift(values), (corner, vdd)) for (corner, vdd), values in temperature.items()]
     figures["output_current_pin_low"] = [(low, where) for where, (low, _) in ends.items()]
     figures["output_current_pin_high"] = [(high, where) for where, (_, high) in ends.items()]
@@ -355,7 +346,7 @@ def mismatch_rows(texts):
                         *(lambda v=vdd, s=seed: temperature_sweep(texts, "tt", v, s) for vdd, seed in drifts)])
     slopes = {}
     for (temp, seed), (pin, _) in zip(lines, results[:len(lines)]):
-        slopes.setdefault(temp, []).append((box(pin, pin[12]), seed))
+        slopes.setdefault(temp, []).append((box(pin), seed))
     drifting = {}
     for (vdd, seed), values in zip(drifts, results[len(lines):]):
         drifting.setdefault(vdd, []).append((drift(values), seed))
@@ -376,7 +367,7 @@ def shares(texts, figure="current"):
         if figure == "current":
             jobs += [lambda e=edited, s=seed: op_currents(e, "tt", 27, 1.2, s)["pin"] for seed in SEEDS]
         else:
-            jobs += [lambda e=edited, s=seed: slope_of(supply_sweep(e, "tt", 100, s)[0]) for seed in SEEDS]
+            jobs += [lambda e=edited, s=seed: slope(supply_sweep(e, "tt", 100, s)[0]) for seed in SEEDS]
     results = parallel(jobs)
     sigmas = {}
     for index, name in enumerate(names):
@@ -461,11 +452,7 @@ def loop_slopes(texts, temp=27):
     if any(len(columns.get(name, [])) != 25 for name in ("i1", "i2", "iout")):
         sys.exit("short sweep of the loops' currents")
     i1, i2, iout = columns["i1"], columns["i2"], columns["iout"]
-    return (slope_of(i1), slope_of(i2), (i1[-1] - i1[0]) / (i2[-1] - i2[0]), i1[12] / iout[12], slope_of(iout))
-
-
-def slope_of(values):
-    return (values[-1] - values[0]) / values[12] / 0.24 * 100
+    return (slope(i1), slope(i2), (i1[-1] - i1[0]) / (i2[-1] - i2[0]), i1[12] / iout[12], slope(iout))
 
 
 def weighed(found, b, t):
@@ -480,7 +467,7 @@ def weighed(found, b, t):
 def judge_weights(found, b, t):
     pins = weighed(found, b, t)
     drifts = [drift(values) for (corner, sweep, value), values in pins.items() if sweep == "temp"]
-    lines = [box(values, values[12]) for (corner, sweep, value), values in pins.items() if sweep == "vdd"]
+    lines = [box(values) for (corner, sweep, value), values in pins.items() if sweep == "vdd"]
     everything = [value for values in pins.values() for value in values]
     supplies = [idd + (b - 1) * ibc for values in found.values() for idd, ibc in zip(values["idd"], values["ibc"])]
     return max(drifts), max(lines), max(everything) / min(everything), centre(everything)[0], max(supplies)
@@ -596,7 +583,7 @@ def command_headroom(designs):
         rooms = dict(zip(places, results))
         lines = [(temp, seed) for temp in TEMPS for seed in SEEDS]
         sweeps = parallel([lambda t=temp, s=seed: supply_sweep(texts, "tt", t, s) for temp, seed in lines])
-        slope, (temp, seed) = worst([(box(pin, pin[12]), where) for where, (pin, _) in zip(lines, sweeps)])
+        slope, (temp, seed) = worst([(box(pin), where) for where, (pin, _) in zip(lines, sweeps)])
         rooms[("tt", temp, f"seed {seed}")] = headroom(texts, "tt", temp, seed)
         print(f"\nVds - Vdsat at 1.08 V of the {design} schematic, least over the five corners and both "
               f"crossings at -20 and 100 C\n")
