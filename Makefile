@@ -9,7 +9,7 @@ MIRRORS = nmirror_1_4_w1 nmirror_1_4_w2 ncascode_1_1_2_w1 ncascode_1_1_2_w2 \
 	pmirror_1_4_w1 pmirror_1_4_w2
 STRINGS = rstring_20k rstring_50k
 PRIMITIVES = $(MIRRORS) $(STRINGS)
-IREF_CELLS = loop1 loop2 subtractor temperature_stage output_mirror iref
+IREF_CELLS = iref
 LIBRARY = $(wildcard lib/*.tcl)
 NGSPICE = PDK=ihp-sg13g2 ngspice -b
 
@@ -17,7 +17,7 @@ NGSPICE = PDK=ihp-sg13g2 ngspice -b
 # reference block is still being built
 CONFIGS = primitives:PASS iref:OPEN
 
-.PHONY: all test unit check-rings check-layout signoff pending study rows crossings bench-checks clean
+.PHONY: all test unit check-rings check-layout signoff pending study rows picture crossings bench-checks clean
 
 all: $(PRIMITIVES:%=build/gds/%.gds) $(IREF_CELLS:%=build/gds/%.gds)
 
@@ -87,7 +87,7 @@ pending:
 	@cat signoff/pending
 
 # STUDIES
-# Design studies of doc/iref.rst; not part of the tests. The area study reads the built layouts
+# Design studies of doc/iref.rst; not part of the tests. The area study reads the drawn block
 study: $(IREF_CELLS:%=build/gds/%.gds) | build
 	mkdir -p build/study
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/study/
@@ -101,22 +101,27 @@ study: $(IREF_CELLS:%=build/gds/%.gds) | build
 	$(PYTHON_EXE) bench/iref/study/loop2.py scale
 	$(PYTHON_EXE) bench/iref/study/stage.py attempts
 	$(PYTHON_EXE) bench/iref/study/line.py
-	$(PYTHON_EXE) bench/iref/study/area.py
+	$(PYTHON_EXE) bench/iref/study/area.py block build/gds/iref.gds
 	for study in budgets detectors terms headroom spec mismatch shares lineshares levers; do \
 		$(PYTHON_EXE) bench/iref/study/compact.py $$study || exit 1; \
 	done
 	$(MAKE) --no-print-directory rows
-	$(MAKE) --no-print-directory rows ROWS_SCHEMATIC=cells/iref
+	$(MAKE) --no-print-directory rows ROWS_SCHEMATIC=bench/iref/study/built
 
-# The candidate's devices in rows without routing, and their area; not part of
-# the tests. ROWS_SCHEMATIC=cells/iref draws the built sizes the same way
-ROWS_SCHEMATIC ?= cells/iref/compact
+# The block's devices in rows without routing, and their area; not part of the
+# tests. ROWS_SCHEMATIC=bench/iref/study/built draws the first built sizes the
+# same way
+ROWS_SCHEMATIC ?= cells/iref
 ROWS_OUT = build/rows/$(notdir $(patsubst %/,%,$(ROWS_SCHEMATIC)))
 rows:
 	mkdir -p $(ROWS_OUT)
 	ROWS_SCHEMATIC=$(ROWS_SCHEMATIC) ROWS_OUT=$(ROWS_OUT) $(MAGIC) bench/iref/study/rows.tcl \
 		> $(ROWS_OUT)/rows.log 2>&1 || { cat $(ROWS_OUT)/rows.log; exit 1; }
 	$(PYTHON_EXE) bench/iref/study/area.py rows $(ROWS_OUT)
+
+# Picture of the routed block for the notes; not part of the tests
+picture: build/gds/iref.gds
+	$(PYTHON_EXE) bench/iref/study/picture.py build/gds/iref.gds doc/iref_block.png
 
 # The block at the crossed corners ss_bcs and ff_wcs, which the locked corners
 # leave out. A measurement, not a test

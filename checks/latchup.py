@@ -148,6 +148,20 @@ def inner_point(polygon):
                     sum(point.y for point in points) // len(points))
 
 
+def farthest_parts(nplus, ties, limit):
+    """Distance (dbu) and point of the farthest N+ of each part beyond LIMIT (dbu)
+    from every tie, or of the whole N+ area when no part is, greatest first"""
+    outside = nplus - reach(ties, limit)
+    parts = []
+    for part in outside.merged().each():
+        region = db.Region(part)
+        parts.append(farthest(region, ties, limit, upper_bound(region, ties)))
+    if not parts:
+        parts.append(farthest(nplus, ties, 0, limit))
+    parts.sort(key=lambda found: (-found[0], found[1].y, found[1].x))
+    return parts
+
+
 # REPORT
 
 def measure(layout, top, table):
@@ -167,14 +181,7 @@ def measure(layout, top, table):
         return lines, 1
 
     limit = round(LIMIT / dbu)
-    outside = nplus - reach(ties, limit)
-    parts = []
-    for part in outside.merged().each():
-        region = db.Region(part)
-        parts.append(farthest(region, ties, limit, upper_bound(region, ties)))
-    if not parts:
-        parts.append(farthest(nplus, ties, 0, limit))
-    parts.sort(key=lambda found: (-found[0], found[1].y, found[1].x))
+    parts = farthest_parts(nplus, ties, limit)
 
     # The circle and the grid blur the limit by about a nanometre either way,
     # so each part is judged by the exact distance of its farthest point

@@ -4,8 +4,12 @@ Reference block design notes
 The reference block ``iref`` subtracts the currents of two beta-multiplier
 loops so that their supply dependence cancels, and then subtracts a
 resistor-derived current to cancel the positive temperature coefficient.
-These notes hold the studies behind each part as it is built. Every part
-exists as a cell; the block is not laid out yet.
+These notes hold the studies behind each part as it was built. The first
+block was drawn as five cells stacked in a column; the sections up to
+"Compact block sizing" describe it, with its sizes now kept in
+``bench/iref/study/built/`` for the studies. The block as now drawn, by rows
+of one device type and channel length in two rings, is in "Drawn block" at
+the end.
 
 Loop 1
 ------
@@ -2658,3 +2662,236 @@ meet, and the pending list names each:
 The margins of the rows that it meets are thin (the output current's ratio
 1.628 against 1.667, the pin at VDD 12.47 uA, the drift 284 ppm/C), and
 extraction will move them.
+
+
+Drawn block
+-----------
+
+``cells/iref/block.tcl`` draws the block from its schematic's sizes in rows
+of one device type and channel length, each a ``mos_row`` or a
+``resistor_string``, places them in bands in two rings, and routes them on
+Metal2 and Metal3. The schematic ``cells/iref/iref.spice`` and its parts are
+the candidate of the sizing study with the changes below. The five cell
+layouts of the first block, their own rows (``loop1_current``,
+``loop1_startup_time``, ``subtract_current`` and the rest), their benches and
+the chained-cell bench of the stage gain are withdrawn.
+
+Floorplan
+~~~~~~~~~
+
+The NMOS rows and the three rppd strings stand in one p+ ring on VSS, the
+PMOS rows above them in one NWell with one n+ ring on VDD. The bands, from
+the bottom of each ring (a column of rows in braces):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - Band
+     - Rows
+   * - p+
+     - 1
+     - output cascodes MCA and MCB, the L = 4 row (MNL, MTC), MIC
+   * - p+
+     - 2
+     - output mirror MA and MB, the N mirror (MA, MB of the subtractor), MT
+   * - p+
+     - 3
+     - the I_OUT mirror (MD with MNM, MN1, MB1), the stage's cascodes (MNMC,
+       MNC1, MNC2), the stage's MA and MB
+   * - p+
+     - 4
+     - a p+ tap strap across the ring
+   * - p+
+     - 5
+     - each loop's M1 with its M2, the four detector capacitors
+   * - p+
+     - 6
+     - the strings R_T, R1 with R_C, R2, and a column of loop 1's and loop 2's
+       pull-downs, MN1C and MI
+   * - p+
+     - 7
+     - a column of the stage's two pull-downs, each two halves in series
+   * - n+
+     - 1
+     - each loop's PMOS mirror
+   * - n+
+     - 2
+     - P1 and P2, the PB mirror (MP0, MPN, MPL, MPA), the stage's PMOS
+       cascodes, P3 with P3C
+   * - n+
+     - 3
+     - the injectors of the loops and M16, the loops' detectors, MPC
+   * - n+
+     - 4
+     - the stage's injectors, its detectors, M16C
+
+Matched groups share a row in common centroid: each loop's M1 and M2 (M1 in
+the middle between breaks, M2 in two islands of four), each loop's PMOS
+mirror (``AABBCCCCBBAA``), P1 with P2 (``ABBA``), the N mirror
+(``AABBAA``), the I_OUT mirror (``AAABCEAAA``, MD in the middle of MNM) and
+the output mirror (``ABBBBBBBBBA``). Their end dummies keep the devices'
+channel length. Rows of unmatched devices take dummies of 0.5 um at their
+breaks and none at their ends.
+
+Rows in a band stand 0.6 um apart, bands 0.4 um, contents 0.4 um inside a
+ring, and the NWell's ring 1 um above the p+ ring. The p+ tap strap
+(``aitbias::tap_strap``) halves the distance from the middle rows to a tie,
+so the own LU.b measurement reads 15.8 um at most against 20 um.
+
+Routing
+~~~~~~~
+
+Every row brings each of its nets out on a Metal2 track along its length:
+its strips' nets below the diffusion and its gates' nets above. A string
+brings its ends and taps out on Metal2 landings. The block joins them as
+follows:
+
+- The shapes of a net that share a span of at least 2 um across are joined
+  by one vertical Metal3 trunk with a Via2 pair on each. The trunks are
+  placed narrowest span first, at the first position on a 0.4 um step that
+  keeps 0.25 um from every Metal3 shape of another net.
+- Where a net's shapes need several trunks, a Metal2 lane joins them. The
+  lane goes at the height nearest the middle of the net's shapes where
+  Metal2 is free, over a row's diffusion, over the strings' bodies or between
+  bands, 0.25 um from every other net's Metal2.
+- VSS and VDD are rails of Metal2 on the outer sides of the rings, tied down
+  to the ring every 4 um, and every trunk of them runs to its rail. VSS, VDD
+  and IREF are pins on Metal2 at the block's left edge.
+- NG1, NG2, OUT, I2 and REF are labelled on their tracks for the benches.
+
+Metal1 stays inside the rows, and Metal4 and above are free.
+
+Changes to the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Finger counts.** Each device's ``ng`` is the count of fingers drawn. The
+  kit's model reads W over ``ng`` as the finger width, and the loops depend
+  on it: with loop 1's M1 of 7 um in one finger and its M2 of 56 um in
+  fourteen, I1 at ss, -20 C, 1.08 V fell by 21 % on the schematic. The
+  drawn loop has both in 7 um fingers, and the schematic now says so (M1
+  ``ng=1``, M2 ``ng=8``). The other changes are MD, MB1, MN1, MNC1, MNC2,
+  the PMOS cascodes MPNC, MPLC and MPAC to one finger, MNM to 6, MNMC to 3,
+  the stage's MA, MB, P1 and P2 to 2.
+- **Pull-downs in halves.** The stage's MS2 and MSB2 of 0.3/48 um are two
+  halves of 0.3/24 um in series, so that each fits a row inside the box.
+  The sign-off's LVS does not join the halves into one device, so the
+  schematic draws both.
+- **Loop 1's replica** in ``startup_loops`` has the size of the drawn M1
+  (7/2 um in one finger). With the old two fingers it read I1 34 % low on
+  the drawn block (1.34 against 2.03 uA at ss, -20 C, 1.08 V), since its
+  gate voltage from the drawn M1 is 16 mV lower, and the run was void.
+
+Checks and figures after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/iref.toml`` passes DRC with the kit's full deck and
+LVS with sizes. The own checks pass on the block: 192 MOS devices inside
+their rings, LU.b at 15.8 um, and the wide-line spaces. Worst figures of the
+binding rows on the extracted block at the five corners, from that run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Drawn block
+     - Where
+   * - output current
+     - 7.5 to 12.5 uA
+     - 8.831 to 10.01 uA
+     - fs, 100 C, 1.32 V (least)
+   * - line sensitivity
+     - 2 %/V
+     - 1.848 %/V
+     - fs, 27 C
+   * - drift
+     - 300 ppm/C
+     - 102.5 ppm/C
+     - ss, 1.08 V
+   * - supply current
+     - 60 uA
+     - 50.52 uA
+     - ff, 100 C, 1.32 V
+   * - start-up time
+     - 10 us
+     - 0.903 us, all 80 runs valid
+     - sf, -20 C, 1.08 V, 1 us ramp
+   * - pin at 0.4 V and at VDD
+     - 7.5 to 12.5 uA
+     - 8.736 to 10.10 uA
+     -
+   * - line sensitivity, mean + 3 sigma of 30
+     - 2 %/V
+     - **4.540 %/V**
+     - tt, 100 C
+   * - drift, mean + 3 sigma of 30
+     - 300 ppm/C
+     - 222.5 ppm/C
+     - tt, 1.08 V
+   * - each loop's settling
+     - 1 us
+     - 0.703 and 0.707 us
+     - ss, -20 C, 1.08 V
+   * - width and height
+     - 60 um each
+     - **72.96 and 86.93 um**
+     -
+   * - sigma over mean of IREF (stretch)
+     - 3.33 %
+     - **4.66 %**
+     - tt
+
+The fault ``loop2_startup_removed`` is still not caught: without its
+injector loop 2 settles 0.73 us after the ramp, against 0.71 us with it.
+
+``make crossings`` on the drawn block meets every row at ss with bcs and
+every row but three at ff with wcs. The output current there falls to
+7.337 uA at 1.32 V, 100 C, so the start-up runs at 100 C are void, and the
+drift reads 377 ppm/C at 1.32 V. The window's spread fits (7.34 to 11.91 uA
+over both crossings, a ratio of 1.623 against 1.667), but it sits 3.5 % under
+its centre since the finger counts changed, so the next step re-centres it.
+
+Area
+~~~~
+
+``area.py block build/gds/iref.gds`` on the routed block:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Block
+     - Target
+   * - box
+     - 72.96 x 86.93 um (6342 um2)
+     - 60 x 60 um (3600 um2)
+   * - devices as drawn
+     - 1643 um2 (1304 of gated diffusion, 339 of resistor footprint)
+     - 1500 um2
+   * - fill of the block's box
+     - 0.259
+     -
+   * - Metal2 and Metal3
+     - 1370 and 658 um2
+     -
+   * - greatest LU.b distance
+     - 15.8 um
+     - 20 um
+
+The rows' own boxes add to about 3700 um2 and the strings' to about 380 um2,
+more than the whole box, so no packing of these rows fits it. The rows of
+the start-ups and the injectors take about 1000 um2 for 150 um2 of gate,
+since a gate of 0.3 um by 10 to 24 um needs a row of its own length and a
+track for each net. The matched rows take 2.5 to 4 times their gate area,
+for their tracks above and below the diffusion. The next attempts are the
+start-ups' sizes at the same detector ratios and shorter gates, wider
+fingers where a group's widths allow, and a denser packing of the bands.
+
+.. figure:: iref_block.png
+   :width: 80 %
+
+   The drawn block, from ``build/gds/iref.gds`` by ``make picture``
+   (``bench/iref/study/picture.py``): the NWell ring at the top, the p+ ring
+   with the strings at the left of its sixth band, Metal3 trunks running up
+   and down over the rows.

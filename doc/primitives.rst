@@ -307,6 +307,69 @@ because a 1:1:2 ratio with two tied entries needs four fingers a unit for a
 common centroid without breaks, so their device count went from 4 to 16
 fingers a row.
 
+Tap straps
+----------
+
+A ring alone leaves the middle of a tall block further than 20 um from a
+substrate tie, which LU.b (SG13G2 Layout Rules section 7.2) forbids for
+any N+ Activ, and ``checks/latchup.py`` measures it. ``aitbias::tap_strap``
+draws a straight tap to cross the block between row groups:
+
+- an NMOS strap is p+ (psubdiff over pwell) on VSS, a PMOS strap n+
+  (nsubdiff) on VDD inside NWell, which stands NW.e (0.24 um) beyond the
+  tap on every side
+- Metal1 covers the whole tap, over one row of contacts along its centre
+  that stops 0.10 um short of each end
+- a Metal2 track 0.30 um wide runs along the centre over the cell's full
+  width, joined to the Metal1 by Via1 pairs every 2 um, centred on the
+  length
+
+The cell's origin is at its lower left. The router reaches the strap on its
+Metal2 track as it reaches a row's, so the returned dict has the keys of
+``aitbias::mos_row`` that the router reads.
+
+==========  ========  ====================================================
+Option      Default   Meaning
+==========  ========  ====================================================
+``name``    required  cell name
+``type``    required  ``nmos`` for a p+ tap on VSS, ``pmos`` for an n+ tap
+                      in NWell on VDD
+``length``  required  length of the tap Activ (um), at least 0.70
+``width``   0.36      width of the tap Activ (um), at least Cnt.a + 2 Cnt.c
+                      (0.30)
+==========  ========  ====================================================
+
+==========  ===============================================================
+Key         Value
+==========  ===============================================================
+``cell``    the cell's name
+``width``   ``length``, plus 0.48 um of NWell for PMOS
+``height``  ``width``, plus 0.48 um of NWell for PMOS
+``tracks``  one track ``net side y x1 x2``, with side ``strap``, from 0 to
+            the cell's width
+``net``     ``VSS`` or ``VDD``
+==========  ===============================================================
+
+The shortest strap is 0.70 um, the Metal1 pad of one Via1 pair, which also
+holds the 0.64 um that a pair of contacts needs. A width of an odd number
+of grid steps puts the track and the contacts on the grid step below the
+middle. Integer and real arguments draw the same cell.
+
+Placement was checked on the generator tests ``tap_strap-beside-nmos`` and
+``tap_strap-beside-pmos``, which Magic's DRC finds clean:
+
+- An NMOS strap may stand 0.30 um from an NMOS row, the space the block
+  keeps between rows, above or below it.
+- A PMOS strap 0.30 um from a PMOS row would break NW.b (0.62 um), so it
+  abuts the row and shares its NWell.
+- The strap's Metal1 is wider than 0.3 um at the default width, so Metal1
+  that runs beside it for over 1 um must keep 0.22 um away (M1.e).
+
+A 20 um strap of each type, and the straps beside a row of each type as
+above, were put through the kit's DRC deck once, outside the build, and
+were clean. The NMOS row alone showed LU.b. No test cell holds a strap, because one would
+need an entry in the sign-off configuration of the library.
+
 Test cells
 ----------
 

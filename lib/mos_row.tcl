@@ -82,21 +82,11 @@ namespace eval aitbias {
         return [dict create letter D left $net right $net gate $net length $length]
     }
 
-    proc mos_row {args} {
-        variable track_pitch
-        variable track_width
-        variable pair_length
-        variable pair_pad
-        variable shortest_gate
-        variable break_gap
-        set generator aitbias::mos_row
-        set options [options $generator {
-            name <required> type <required> w <required> l <required>
-            pattern <required> nets <required> dummies 1 dummy_l "" well 3.0
-        } $args]
-        dict with options {}
+    # PLANNING STEPS
 
-        # PARAMETERS
+    proc check_mos_row {generator options} {
+        variable shortest_gate
+        dict with options {}
         check_name $generator $name
         check_type $generator $type
         check_min $generator w $w Act.a
@@ -106,9 +96,6 @@ namespace eval aitbias {
         check_min $generator l $l $gate_rule
         if {$l < $shortest_gate - 1e-9} {
             fail $generator "l = $l is under [format %g $shortest_gate] um, the shortest gate that lands on its track with two cuts"
-        }
-        if {$dummy_l eq ""} {
-            set dummy_l $l
         }
         check_min $generator dummy_l $dummy_l $gate_rule
         if {$dummy_l < $shortest_gate - 1e-9} {
@@ -136,6 +123,11 @@ namespace eval aitbias {
                 check_net $generator "nets $letter $terminal" $net
             }
         }
+    }
+
+    # Letters of the pattern without its breaks, the finger count before
+    # each break, and the indices of the real fingers
+    proc pattern_fingers {generator pattern nets} {
         set letters {}
         set forced {}
         foreach character [split $pattern ""] {
@@ -158,8 +150,11 @@ namespace eval aitbias {
         if {![llength $real]} {
             fail $generator "pattern = '$pattern' has no device, only dummies"
         }
+        return [list $letters $forced $real]
+    }
 
-        # NETS OF EVERY STRIP
+    # Left and right strip nets of every real finger, once oriented
+    proc strip_sides {letters forced real nets} {
         set terminals [dict create]
         set drains [dict create]
         foreach index $real {
@@ -186,9 +181,13 @@ namespace eval aitbias {
         foreach index $real {
             dict set sides $index [lindex [dict get $terminals $index] [dict get $orientation $index]]
         }
+        return $sides
+    }
 
-        # Runs of dummies take the strip beside them; a run between two
-        # strips of different nets is split by a break
+    # Runs of dummies take the strip beside them; a run between two strips
+    # of different nets is split by a break. Returns the fingers and the
+    # finger count before each break.
+    proc place_dummies {letters forced real sides nets l dummy_l} {
         set fingers {}
         set breaks {}
         set count [llength $letters]
@@ -247,11 +246,13 @@ namespace eval aitbias {
             }
             set index [expr {$end + 1}]
         }
+        return [list $fingers $breaks]
+    }
 
-        # ISLANDS
-        # A break falls wherever two neighbours disagree on their strip. Every
-        # island gets at least one dummy at each inner end and DUMMIES at the
-        # ends of the row.
+    # A break falls wherever two neighbours disagree on their strip. Every
+    # island gets at least one dummy at each inner end and DUMMIES at the
+    # ends of the row.
+    proc pad_islands {fingers breaks dummies dummy_l} {
         set islands {}
         set island {}
         foreach finger $fingers position [lsearch -all $fingers *] {
@@ -286,16 +287,19 @@ namespace eval aitbias {
             }
             lappend padded $island
         }
-        set islands $padded
+        return $padded
+    }
 
-        # GEOMETRY, ACTIV FROM x = 0 BEFORE THE MARGINS
+    # Strips and gates along the row, with its Activ from x = 0. A strip is
+    # {x net}, a gate {x net letter length left_strip right_strip} and a
+    # segment, one an island, {start end first_gate gate_after}.
+    proc lay_out_islands {islands} {
+        variable break_gap
         set enclosure [rule Cnt.c]
         set cut [rule Cnt.a]
         set to_gate [rule Cnt.f]
         set end_strip [expr {$enclosure + $cut + $to_gate}]
         set inner_strip [expr {2 * $to_gate + $cut}]
-        set pad_gap 0.25
-        set pad_height 0.30
 
         set x 0.0
         set segments {}
@@ -322,11 +326,15 @@ namespace eval aitbias {
             }
             lappend segments [list $start $x $first_gate [llength $gates]]
         }
-        set row_length $x
+        return [list $segments $strips $gates $fingers $x]
+    }
 
-        # A dummy's gate is tied to the strip on its side away from the
-        # devices by a Metal1 bar at the pad, across its neighbour dummies;
-        # one with devices on both sides takes a track like a device's gate
+    # A dummy's gate is tied to the strip on its side away from the devices
+    # by a Metal1 bar at the pad, across its neighbour dummies; one with
+    # devices on both sides takes a track like a device's gate. Returns the
+    # ties, the bars and the strips raised to the pad.
+    proc tie_dummies {segments gates strips} {
+        set cut [rule Cnt.a]
         set ties [dict create]
         foreach segment $segments {
             lassign $segment - - first after
@@ -368,13 +376,14 @@ namespace eval aitbias {
             lappend bars [list [expr {min($from, $to)}] [expr {max($from, $to)}]]
             lappend raised $outer
         }
+        return [list $ties $bars $raised]
+    }
 
-        # STRESS AND CENTROIDS OF THE DEVICES
+    # Stress figure, gate centre and source side of every finger of each
+    # device, and the outer edges of the real gates
+    proc device_figures {segments gates fingers nets} {
         set real_left ""
         set figures [dict create]
-        set centres [dict create]
-        set source_left [dict create]
-        set source_right [dict create]
         foreach segment $segments {
             lassign $segment start end first after
             for {set index $first} {$index < $after} {incr index} {
@@ -389,19 +398,77 @@ namespace eval aitbias {
                 set finger [lindex $fingers $index]
                 set source [dict get $nets $letter s]
                 set drain [dict get $nets $letter d]
-                dict lappend figures $letter [stress [expr {$gx - $start}] [expr {$end - $gx - $length}] $length]
-                dict lappend centres $letter [expr {$gx + $length / 2.0}]
-                if {$source ne $drain && [dict get $finger left] eq $source} {
-                    dict incr source_left $letter
-                } elseif {$source ne $drain} {
-                    dict incr source_right $letter
+                if {![dict exists $figures $letter]} {
+                    dict set figures $letter [dict create stress {} centres {} source_left 0 source_right 0]
                 }
+                set figure [dict get $figures $letter]
+                dict lappend figure stress [stress [expr {$gx - $start}] [expr {$end - $gx - $length}] $length]
+                dict lappend figure centres [expr {$gx + $length / 2.0}]
+                if {$source ne $drain && [dict get $finger left] eq $source} {
+                    dict incr figure source_left
+                } elseif {$source ne $drain} {
+                    dict incr figure source_right
+                }
+                dict set figures $letter $figure
             }
         }
+        return [list $real_left $real_right $figures]
+    }
+
+    # Pads of neighbours on one track closer than a Metal1 space are drawn
+    # as one, so their cuts fall in one array. Returns the gap to the next
+    # pad of each pad so joined; the pads in SKIPPED take no track.
+    proc pad_bridges {positions nets {skipped {}}} {
+        variable pair_pad
+        set bridges [dict create]
+        foreach position [lrange $positions 0 end-1] next [lrange $positions 1 end] \
+                net [lrange $nets 0 end-1] next_net [lrange $nets 1 end] \
+                index [lsearch -all [lrange $positions 1 end] *] {
+            set gap [expr {$next - $position}]
+            if {![dict exists $skipped $index] && ![dict exists $skipped [expr {$index + 1}]] \
+                    && $net eq $next_net && $gap < $pair_pad + [rule M1.b]} {
+                dict set bridges $index $gap
+            }
+        }
+        return $bridges
+    }
+
+    # PLAN AND PAINT
+
+    # Everything mos_row draws, in um, without touching any cell. Strips,
+    # gates, segments and bars lie along the row's Activ from x = 0; X0 and
+    # Y0 place that Activ in the cell. PATTERN is the pattern as drawn.
+    proc mos_row_plan {args} {
+        variable track_pitch
+        variable track_width
+        variable pair_pad
+        set generator aitbias::mos_row
+        set options [options $generator {
+            name <required> type <required> w <required> l <required>
+            pattern <required> nets <required> dummies 1 dummy_l "" well 3.0
+        } $args]
+        if {[dict get $options dummy_l] eq ""} {
+            dict set options dummy_l [dict get $options l]
+        }
+        check_mos_row $generator $options
+        dict with options {}
+
+        # FINGERS AND ISLANDS
+        lassign [pattern_fingers $generator $pattern $nets] letters forced real
+        set sides [strip_sides $letters $forced $real $nets]
+        lassign [place_dummies $letters $forced $real $sides $nets $l $dummy_l] placed breaks
+        set islands [pad_islands $placed $breaks $dummies $dummy_l]
+
+        # STRIPS, GATES AND FIGURES
+        lassign [lay_out_islands $islands] segments strips gates fingers row_length
+        lassign [tie_dummies $segments $gates $strips] ties bars raised
+        lassign [device_figures $segments $gates $fingers $nets] real_left real_right figures
 
         # MARGINS
         # Strip pads reach past the Activ; a PMOS row keeps WELL of NWell
         # beyond its outer real gates and its channel, the same on both sides
+        set enclosure [rule Cnt.c]
+        set cut [rule Cnt.a]
         set overhang [expr {$pair_pad / 2 - $cut / 2 - $enclosure}]
         set left_edge [expr {-$overhang}]
         set right_edge [expr {$row_length + $overhang}]
@@ -416,6 +483,9 @@ namespace eval aitbias {
         set x0 [expr {-$left_edge}]
         set width [expr {$right_edge - $left_edge}]
 
+        # TRACKS
+        # Strip nets run below the row, gate nets above; a tied dummy gate
+        # takes no track
         set strip_nets {}
         foreach strip $strips {
             if {[lindex $strip 1] ni $strip_nets} {
@@ -429,6 +499,8 @@ namespace eval aitbias {
             }
         }
 
+        set pad_gap 0.25
+        set pad_height 0.30
         set y0 [expr {max($track_pitch * [llength $strip_nets], $well_y)}]
         set first_below [expr {$y0 - 0.45}]
         set first_above [expr {$y0 + $w + $pad_gap + $pad_height + 0.40}]
@@ -436,53 +508,85 @@ namespace eval aitbias {
         set height [expr {max($top_track + $track_width / 2, $y0 + $w + $well_y)}]
 
         set tracks {}
+        set track_y [dict create]
         foreach net $strip_nets index [lsearch -all $strip_nets *] {
             set y [expr {$first_below - $track_pitch * $index}]
-            set track_y(strip,$net) $y
+            dict set track_y strip $net $y
             lappend tracks [dict create net $net side below y [snap $y] x1 0.000 x2 [snap $width]]
         }
         foreach net $gate_nets index [lsearch -all $gate_nets *] {
             set y [expr {$first_above + $track_pitch * $index}]
-            set track_y(gate,$net) $y
+            dict set track_y gate $net $y
             lappend tracks [dict create net $net side above y [snap $y] x1 0.000 x2 [snap $width]]
         }
 
-        # PAINT
+        # PADS
+        set pad_bottom [expr {$y0 + $w + $pad_gap}]
+        set pad_top [expr {$pad_bottom + $pad_height}]
+        set pad_y [expr {[rule V1.a] + 2 * [rule V1.c1]}]
+        set centres [lmap gate $gates {expr {[lindex $gate 0] + [lindex $gate 3] / 2.0}}]
+        set gate_bridges [pad_bridges $centres [lmap gate $gates {lindex $gate 1}] $ties]
+        set strip_bridges [pad_bridges [lmap strip $strips {lindex $strip 0}] \
+            [lmap strip $strips {lindex $strip 1}]]
+
+        # EXTENTS IN THE CELL
+        set active [list $x0 $y0 [expr {$x0 + $row_length}] [expr {$y0 + $w}]]
+        set lowest [expr {$first_below - $track_pitch * ([llength $strip_nets] - 1) - $pad_y / 2}]
+        set metal1 [list [expr {$x0 - $overhang}] $lowest \
+            [expr {$x0 + $row_length + $overhang}] [expr {$top_track + $pad_y / 2}]]
+        set nwell {}
+        if {$type eq "pmos"} {
+            set nwell [list [expr {$x0 + $real_left - $margin}] [expr {$y0 - $well}] \
+                [expr {$x0 + $real_right + $margin}] [expr {$y0 + $w + $well}]]
+        }
+        set drawn ""
+        foreach island $islands {
+            if {$drawn ne ""} {
+                append drawn |
+            }
+            foreach finger $island {
+                append drawn [dict get $finger letter]
+            }
+        }
+        set inner_strip [expr {2 * [rule Cnt.f] + $cut}]
+
+        return [dict create name $name type $type w $w l $l \
+            islands $islands fingers $fingers pattern $drawn pitch [expr {$l + $inner_strip}] \
+            segments $segments strips $strips gates $gates ties $ties bars $bars raised $raised \
+            figures $figures x0 $x0 y0 $y0 width $width height $height \
+            tracks $tracks track_y $track_y pad_bottom $pad_bottom pad_top $pad_top pad_y $pad_y \
+            gate_bridges $gate_bridges strip_bridges $strip_bridges \
+            active $active metal1 $metal1 nwell $nwell]
+    }
+
+    # Draw a plan of mos_row_plan as its own cell and save it
+    proc mos_row_paint {plan} {
+        variable track_width
+        variable pair_length
+        variable pair_pad
+        dict with plan {}
         new_cell $name
         set diffusion [expr {$type eq "nmos" ? "ndiff" : "pdiff"}]
         set contact [expr {$type eq "nmos" ? "ndiffc" : "pdiffc"}]
+        set enclosure [rule Cnt.c]
+        set cut [rule Cnt.a]
         set pair_width [expr {[rule V1.a] + 2 * [rule Mn.c]}]
-        set pad_y [expr {[rule V1.a] + 2 * [rule V1.c1]}]
         set double_contact [expr {2 * $cut + [rule Cnt.b]}]
 
         foreach segment $segments {
             lassign $segment start end
             paint $diffusion [expr {$x0 + $start}] $y0 [expr {$x0 + $end}] [expr {$y0 + $w}]
         }
-        if {$type eq "pmos"} {
-            paint nwell [expr {$x0 + $real_left - $margin}] [expr {$y0 - $well}] \
-                [expr {$x0 + $real_right + $margin}] [expr {$y0 + $w + $well}]
+        if {[llength $nwell]} {
+            paint nwell {*}$nwell
         }
 
-        # Pads of neighbour gates on one track closer than a Metal1 space are
-        # drawn as one, so their cuts fall in one array
-        set pad_bottom [expr {$y0 + $w + $pad_gap}]
-        set pad_top [expr {$pad_bottom + $pad_height}]
-        set bridge [dict create]
-        foreach gate [lrange $gates 0 end-1] next [lrange $gates 1 end] index [lsearch -all [lrange $gates 1 end] *] {
-            set centre [expr {[lindex $gate 0] + [lindex $gate 3] / 2.0}]
-            set next_centre [expr {[lindex $next 0] + [lindex $next 3] / 2.0}]
-            if {![dict exists $ties $index] && ![dict exists $ties [expr {$index + 1}]] \
-                    && [lindex $gate 1] eq [lindex $next 1] \
-                    && $next_centre - $centre < $pair_pad + [rule M1.b]} {
-                dict set bridge $index [expr {$next_centre - $centre}]
-            }
-        }
+        # GATES
         foreach gate $gates index [lsearch -all $gates *] {
             lassign $gate gx net - length
             set gx [expr {$x0 + $gx}]
             set center [expr {$gx + $length / 2.0}]
-            set pad_width [expr {max($length, 0.30)}]
+            set pad_width [expr {max(double($length), 0.30)}]
             set contact_width [expr {$length >= $double_contact + 2 * [rule Cnt.d] - 1e-9 ? $double_contact : $cut}]
             set riser [expr {max(0.30, $contact_width)}]
             paint poly $gx [expr {$y0 - [rule Gat.c]}] [expr {$gx + $length}] $pad_bottom
@@ -493,8 +597,8 @@ namespace eval aitbias {
                 paint metal1 [expr {$center - $riser / 2}] $pad_bottom [expr {$center + $riser / 2}] $pad_top
                 continue
             }
-            set ty $track_y(gate,$net)
-            set reach [expr {[dict exists $bridge $index] ? [dict get $bridge $index] : 0}]
+            set ty [dict get $track_y gate $net]
+            set reach [expr {[dict exists $gate_bridges $index] ? [dict get $gate_bridges $index] : 0}]
             paint metal1 [expr {$center - $riser / 2}] $pad_bottom [expr {$center + $riser / 2}] [expr {$ty + $pad_y / 2}]
             paint metal1 [expr {$center - $pair_pad / 2}] [expr {$ty - $pad_y / 2}] \
                 [expr {$center + $reach + $pair_pad / 2}] [expr {$ty + $pad_y / 2}]
@@ -506,19 +610,13 @@ namespace eval aitbias {
             paint metal1 [expr {$x0 + $from - $cut / 2}] $pad_bottom [expr {$x0 + $to + $cut / 2}] $pad_top
         }
 
-        set strip_bridge [dict create]
-        foreach strip [lrange $strips 0 end-1] next [lrange $strips 1 end] index [lsearch -all [lrange $strips 1 end] *] {
-            set gap [expr {[lindex $next 0] - [lindex $strip 0]}]
-            if {[lindex $strip 1] eq [lindex $next 1] && $gap < $pair_pad + [rule M1.b]} {
-                dict set strip_bridge $index $gap
-            }
-        }
+        # STRIPS
         foreach strip $strips index [lsearch -all $strips *] {
             lassign $strip cx net
             set cx [expr {$x0 + $cx}]
             set center [expr {$cx + $cut / 2}]
-            set ty $track_y(strip,$net)
-            set reach [expr {[dict exists $strip_bridge $index] ? [dict get $strip_bridge $index] : 0}]
+            set ty [dict get $track_y strip $net]
+            set reach [expr {[dict exists $strip_bridges $index] ? [dict get $strip_bridges $index] : 0}]
             set strip_top [expr {$index in $raised ? $pad_top : $y0 + $w - $enclosure + [rule M1.c1]}]
             paint metal1 $cx [expr {$ty - $pad_y / 2}] [expr {$cx + $cut}] $strip_top
             paint metal1 [expr {$center - $pair_pad / 2}] [expr {$ty - $pad_y / 2}] \
@@ -533,37 +631,28 @@ namespace eval aitbias {
             paint metal2 0 [expr {$y - $track_width / 2}] $width [expr {$y + $track_width / 2}]
         }
         save_cell $name
+        return $name
+    }
+
+    proc mos_row {args} {
+        set plan [mos_row_plan {*}$args]
+        mos_row_paint $plan
+        dict with plan {}
 
         set devices [dict create]
-        dict for {letter values} $figures {
-            set centres_of [dict get $centres $letter]
+        dict for {letter figure} $figures {
+            set values [dict get $figure stress]
+            set centres_of [dict get $figure centres]
             dict set devices $letter [dict create \
                 fingers [llength $values] \
                 stress [format %.4f [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]] \
                 centroid [format %.4f [expr {$x0 + [tcl::mathop::+ {*}$centres_of] / [llength $centres_of]}]] \
-                source_left [expr {[dict exists $source_left $letter] ? [dict get $source_left $letter] : 0}] \
-                source_right [expr {[dict exists $source_right $letter] ? [dict get $source_right $letter] : 0}]]
-        }
-        set lowest [expr {$first_below - $track_pitch * ([llength $strip_nets] - 1) - $pad_y / 2}]
-        set metal1 [list [snap [expr {$x0 - $overhang}]] [snap $lowest] \
-            [snap [expr {$x0 + $row_length + $overhang}]] [snap [expr {$top_track + $pad_y / 2}]]]
-        set active [list [snap $x0] [snap $y0] [snap [expr {$x0 + $row_length}]] [snap [expr {$y0 + $w}]]]
-        set well_box {}
-        if {$type eq "pmos"} {
-            set well_box [list [snap [expr {$x0 + $real_left - $margin}]] [snap [expr {$y0 - $well}]] \
-                [snap [expr {$x0 + $real_right + $margin}]] [snap [expr {$y0 + $w + $well}]]]
-        }
-        set pattern_drawn ""
-        foreach island $islands {
-            if {$pattern_drawn ne ""} {
-                append pattern_drawn |
-            }
-            foreach finger $island {
-                append pattern_drawn [dict get $finger letter]
-            }
+                source_left [dict get $figure source_left] \
+                source_right [dict get $figure source_right]]
         }
         return [dict create cell $name width [snap $width] height [snap $height] \
-            tracks $tracks fingers $fingers active $active metal1 $metal1 well $well_box \
-            pitch [snap [expr {$l + $inner_strip}]] pattern $pattern_drawn devices $devices]
+            tracks $tracks fingers $fingers active [lmap value $active {snap $value}] \
+            metal1 [lmap value $metal1 {snap $value}] well [lmap value $nwell {snap $value}] \
+            pitch [snap $pitch] pattern $pattern devices $devices]
     }
 }

@@ -16,8 +16,10 @@ sys.path.insert(0, os.path.join(HERE, "..", "bench", "iref", "study"))
 sys.path.insert(0, os.path.join(HERE, "cases"))
 
 import area  # noqa: E402
+import block_layouts  # noqa: E402
 import drawing  # noqa: E402
 import layer_table  # noqa: E402
+import picture  # noqa: E402
 from drawing import ACTIV, GATPOLY, SALBLOCK  # noqa: E402
 from layout_command import ScratchFolder  # noqa: E402
 
@@ -194,6 +196,133 @@ class Rows(ScratchFolder):
         self.assertEqual(area.main(["--gds", os.path.join(self.folder.name, "absent"), "--cells", CASES]), 2)
 
 
+class Block(ScratchFolder):
+
+    @classmethod
+    def setUpClass(cls):
+        super().setUpClass()
+        cls.table = layer_table.read()
+
+    def measure(self, case):
+        return area.block_measure(case(self.folder.name), block_layouts.CELL, self.table)
+
+    def run_block(self, path, *options):
+        with contextlib.redirect_stdout(io.StringIO()) as printed, \
+                contextlib.redirect_stderr(io.StringIO()) as errors:
+            status = area.main(["block", path, *options])
+        return status, printed.getvalue(), errors.getvalue()
+
+    def test_hand_values(self):
+        # Box 40 x 20 um; 10 x 2 um of gated N+ in a placed cell, 3 x 10 um of
+        # SalBlock, 40 + 20 um2 of metal, the N+ corner (17, 6) 14 um from the tie
+        figures = self.measure(block_layouts.hand)
+        self.assertAlmostEqual(figures["width"], 40.0)
+        self.assertAlmostEqual(figures["height"], 20.0)
+        self.assertAlmostEqual(figures["box"], 800.0)
+        self.assertAlmostEqual(figures["diffusion"], 20.0)
+        self.assertAlmostEqual(figures["resistor"], 30.0)
+        self.assertAlmostEqual(figures["devices"], 50.0)
+        self.assertAlmostEqual(figures["Metal2"], 40.0)
+        self.assertAlmostEqual(figures["Metal3"], 20.0)
+        distance, (x, y) = figures["reach"]
+        self.assertAlmostEqual(distance, 14.0, places=3)
+        self.assertAlmostEqual(x, 17.0, places=3)
+        self.assertAlmostEqual(y, 6.0, places=3)
+
+    def test_report_of_the_hand_case(self):
+        status, printed, errors = self.run_block(block_layouts.hand(self.folder.name))
+        self.assertEqual(status, 0, errors)
+        lines = {line[:34].strip(): line[34:].split() for line in printed.splitlines()[1:]}
+        self.assertEqual(lines["box (um)"], ["40.00", "x", "20.00", "60", "x", "60", "um", "within"])
+        self.assertEqual(lines["devices as drawn (um2)"], ["50", "1500", "within"])
+        self.assertEqual(lines["fill of the block's box"], ["0.062"])
+        self.assertEqual(lines["fill of the 60 x 60 um box"], ["0.014", "0.417"])
+        self.assertEqual(lines["fill of the block's box by metal"], ["0.075"])
+        self.assertEqual(lines["LU.b distance (um)"], ["14.000", "20", "within"])
+
+    def test_missing_layout_fails(self):
+        status, printed, errors = self.run_block(os.path.join(self.folder.name, "absent.gds"))
+        self.assertEqual(status, 2)
+        self.assertEqual(printed, "")
+        self.assertIn("no such file", errors)
+
+    def test_missing_cell_fails(self):
+        status, printed, errors = self.run_block(block_layouts.other_cell(self.folder.name))
+        self.assertEqual(status, 2)
+        self.assertEqual(printed, "")
+        self.assertIn("no cell iref", errors)
+
+    def test_other_cell_by_name(self):
+        status, printed, errors = self.run_block(block_layouts.other_cell(self.folder.name), "--cell", "other")
+        self.assertEqual(status, 0, errors)
+        self.assertTrue(printed.startswith("block other of "), printed)
+
+    def test_truncated_layout_fails(self):
+        path = block_layouts.hand(self.folder.name, "truncated")
+        drawing.truncate(path)
+        status, printed, _ = self.run_block(path)
+        self.assertEqual(status, 2)
+        self.assertEqual(printed, "")
+
+    def test_layout_without_devices_fails(self):
+        status, printed, errors = self.run_block(block_layouts.no_device(self.folder.name))
+        self.assertEqual(status, 2)
+        self.assertEqual(printed, "")
+        self.assertIn("no device in cell iref", errors)
+
+    def test_nplus_without_a_tie_is_over(self):
+        status, printed, errors = self.run_block(block_layouts.no_tie(self.folder.name))
+        self.assertEqual(status, 0, errors)
+        self.assertIn("LU.b distance (um)", printed)
+        self.assertRegex(printed, r"no tie +20  over\n")
+
+    def test_layout_without_nplus(self):
+        self.assertIsNone(self.measure(block_layouts.no_nplus)["reach"])
+
+    def test_greatest_distance_in_both_orders(self):
+        for case in (block_layouts.near_first, block_layouts.far_first):
+            self.assertAlmostEqual(self.measure(case)["reach"][0], 15.0, places=3, msg=case.__name__)
+
+    def test_greatest_distance_past_the_limit_in_both_orders(self):
+        for case in (block_layouts.past_near_first, block_layouts.past_far_first):
+            self.assertAlmostEqual(self.measure(case)["reach"][0], 24.0, places=3, msg=case.__name__)
+
+    def test_box_at_and_past_the_target(self):
+        self.assertFalse(area.outside_box(60.0, 60.0))
+        self.assertTrue(area.outside_box(60.001, 60.0))
+        self.assertTrue(area.outside_box(60.0, 60.001))
+
+    def test_distance_at_and_past_the_limit(self):
+        self.assertFalse(area.over_reach(20.0))
+        self.assertTrue(area.over_reach(20.001))
+
+
+class Picture(ScratchFolder):
+
+    def test_hand_case(self):
+        # Box 40 x 20 um, so 400 x 200 pixels
+        path = os.path.join(self.folder.name, "hand.png")
+        self.assertEqual(picture.main([block_layouts.hand(self.folder.name), path, "--width", "400"]), 0)
+        with open(path, "rb") as stream:
+            header = stream.read(24)
+        self.assertEqual(header[:8], b"\x89PNG\r\n\x1a\n")
+        self.assertEqual((int.from_bytes(header[16:20], "big"), int.from_bytes(header[20:24], "big")), (400, 200))
+
+    def test_missing_cell_fails(self):
+        path = os.path.join(self.folder.name, "other.png")
+        with contextlib.redirect_stderr(io.StringIO()) as errors:
+            self.assertEqual(picture.main([block_layouts.other_cell(self.folder.name), path]), 2)
+        self.assertIn("no cell iref", errors.getvalue())
+        self.assertFalse(os.path.exists(path))
+
+    def test_missing_layout_fails(self):
+        path = os.path.join(self.folder.name, "absent.png")
+        with contextlib.redirect_stderr(io.StringIO()) as errors:
+            self.assertEqual(picture.main([os.path.join(self.folder.name, "absent.gds"), path]), 2)
+        self.assertIn("no such file", errors.getvalue())
+        self.assertFalse(os.path.exists(path))
+
+
 class RowsScript(ScratchFolder):
     """rows.tcl inside Magic, on schematics of the test cases and on a copy of the built block's"""
 
@@ -207,8 +336,7 @@ class RowsScript(ScratchFolder):
 
     def block_copy(self, name, md_card):
         folder = os.path.join(self.folder.name, name)
-        shutil.copytree(os.path.join(ROOT, "cells", "iref"), folder,
-                        ignore=shutil.ignore_patterns("*.tcl", "compact"))
+        shutil.copytree(os.path.join(ROOT, "bench", "iref", "study", "built"), folder)
         path = os.path.join(folder, "subtractor.spice")
         with open(path) as stream:
             text = stream.read()

@@ -139,6 +139,30 @@ test resistor_string-bad-name "resistor_string refuses a bad cell name" -body {
     refused {aitbias::resistor_string name r-1 w 0.5 l 9.46 units 4} r-1
 } -result {1 {aitbias::resistor_string: name = 'r-1' is not a cell name (a letter, then letters, digits or _)} 1}
 
+# TAP_STRAP PARAMETERS
+set strap_short {length = 0.695 is under 0.7 um, the shortest strap that holds a pair of contacts (0.64 um, Cnt.a, Cnt.b and Cnt.c, SG13G2 Layout Rules section 5.14 Cont) and the Metal1 pad of its Via1 pair (0.7 um)}
+foreach {id arguments expected} [list \
+    1  {type x length 10}                  {type = 'x' must be nmos or pmos} \
+    2  {type nmos length 0.695}            $strap_short \
+    3  {type pmos length -1}               [string map {0.695 -1} $strap_short] \
+    4  {type nmos length 10 width 0.295}   {width = 0.295 is under 0.3 um (Cnt.c, SG13G2 Layout Rules section 5.14 Cont)} \
+    5  {type pmos length 10 width 0}       {width = 0 is under 0.3 um (Cnt.c, SG13G2 Layout Rules section 5.14 Cont)} \
+    6  {type nmos length 10.0025}          {length = 10.0025 is off the 5 nm grid (grid, SG13G2 Layout Rules section 3.1 Grid Rules)} \
+    7  {type nmos length 10 width 0.3625}  {width = 0.3625 is off the 5 nm grid (grid, SG13G2 Layout Rules section 3.1 Grid Rules)} \
+    8  {type nmos length 10um}             {length = '10um' is not a number} \
+    9  {type nmos length 10 step 2}        {unknown option 'step' (known: name, type, length, width)} \
+    10 {type nmos}                         {option 'length' is required} \
+    11 {type nmos length 10 net VSS}       {unknown option 'net' (known: name, type, length, width)} \
+] {
+    test tap_strap-bad-$id "tap_strap refuses $expected" -body {
+        refused [list aitbias::tap_strap name bad_strap {*}$arguments] bad_strap
+    } -result [list 1 "aitbias::tap_strap: $expected" 1]
+}
+
+test tap_strap-bad-name "tap_strap refuses a bad cell name" -body {
+    refused {aitbias::tap_strap name tap.1 type nmos length 10} tap.1
+} -result {1 {aitbias::tap_strap: name = 'tap.1' is not a cell name (a letter, then letters, digits or _)} 1}
+
 # ROUTE PARAMETERS
 aitbias::new_cell route_scratch
 foreach {id command expected} {
@@ -193,6 +217,23 @@ test mos_row-break "a lone reference between output fingers gets one break with 
     }
     list [llength $islands] $ends [file exists [file join $aitbias::outdir row_break.mag]]
 } -result {2 1 1}
+
+# An integer length once halved to 0 in the gate pad, which left the pad's
+# poly out at odd lengths
+proc painted {cell} {
+    set stream [open [file join $aitbias::outdir $cell.mag]]
+    set lines [lsearch -all -inline -not -regexp [split [read $stream] \n] {^(timestamp|magscale|tech|<< checkpaint)}]
+    close $stream
+    return $lines
+}
+
+test mos_row-integer-length "a length given as an integer is drawn as the same length given with a decimal point" -body {
+    aitbias::mos_row name row_integer type nmos w 4 l 1 pattern AA nets $ab
+    aitbias::mos_row name row_decimal type nmos w 4.0 l 1.0 pattern AA nets $ab
+    aitbias::mos_row name row_integer_3 type nmos w 4 l 3 pattern AA nets $ab
+    aitbias::mos_row name row_decimal_3 type nmos w 4.0 l 3.0 pattern AA nets $ab
+    list [expr {[painted row_integer] eq [painted row_decimal]}] [expr {[painted row_integer_3] eq [painted row_decimal_3]}]
+} -result {1 1}
 
 test mos_row-forced-break "a break in the pattern splits one device into two islands" -body {
     dict get [aitbias::mos_row name row_forced type nmos w 1 l 1 pattern AA|AA nets $ab] pattern
@@ -501,6 +542,178 @@ test resistor_string-grid "an odd multiple of 5 nm in W still puts every termina
     list [on_grid [dict values [dict get $string terminals]]] [on_grid [dict get $string dummy_terminals]] \
         [on_grid [list [dict get $string bodies]]] [dict get $string height]
 } -result {1 1 1 4.555}
+
+# TAP STRAPS
+# Rectangles of LAYER in the saved cell, in um, read back from its file
+proc saved_rects {cell layer} {
+    set file [open [file join $aitbias::outdir $cell.mag]]
+    set lines [split [read $file] \n]
+    close $file
+    set unit 0.01
+    set current ""
+    set rects {}
+    foreach line $lines {
+        if {[regexp {^magscale (\d+) (\d+)$} $line - numerator denominator]} {
+            set unit [expr {0.01 * $numerator / double($denominator)}]
+        } elseif {[regexp {^<< (\S+) >>$} $line - name]} {
+            set current $name
+        } elseif {$current eq $layer && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line - x1 y1 x2 y2]} {
+            lappend rects [lmap value [list $x1 $y1 $x2 $y2] {format %.3f [expr {$value * $unit}]}]
+        }
+    }
+    return $rects
+}
+
+proc saved_bbox {cell layer} {
+    set rects [saved_rects $cell $layer]
+    if {![llength $rects]} {
+        return {}
+    }
+    lassign [lindex $rects 0] x1 y1 x2 y2
+    foreach rect $rects {
+        lassign $rect a b c d
+        set x1 [expr {min($x1, $a)}]
+        set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]
+        set y2 [expr {max($y2, $d)}]
+    }
+    return [lmap value [list $x1 $y1 $x2 $y2] {format %.3f $value}]
+}
+
+# Centres of the Via1 pairs. Magic keeps a via as several rectangles where
+# the layers under it change, so rectangles that touch are joined first.
+proc via_centres {cell} {
+    set groups {}
+    foreach rect [saved_rects $cell via1] {
+        lassign $rect x1 y1 x2 y2
+        set kept {}
+        foreach group $groups {
+            lassign $group a b c d
+            if {$x1 <= $c && $a <= $x2 && $y1 <= $d && $b <= $y2} {
+                set x1 [expr {min($x1, $a)}]
+                set y1 [expr {min($y1, $b)}]
+                set x2 [expr {max($x2, $c)}]
+                set y2 [expr {max($y2, $d)}]
+            } else {
+                lappend kept $group
+            }
+        }
+        set groups [lappend kept [list $x1 $y1 $x2 $y2]]
+    }
+    lmap group [lsort -real -index 0 $groups] {format %.3f [expr {([lindex $group 0] + [lindex $group 2]) / 2}]}
+}
+
+proc saved_text {cell} {
+    set file [open [file join $aitbias::outdir $cell.mag]]
+    set text [read $file]
+    close $file
+    return [regsub -line {^timestamp .*$} $text ""]
+}
+
+# Magic's DRC errors in each saved cell, counted in a Magic of its own. The
+# Magic running these tests cannot count them: a cell drawn again under its
+# name leaves its old copy in the DRC queue, and drc catchup then crashes
+# on it (Magic 8.3.629).
+proc drc_counts {cells} {
+    set script [makeFile [string map [list OUTDIR [list [file normalize $aitbias::outdir]] CELLS [list $cells]] {
+        magic::path search +OUTDIR
+        foreach cell CELLS {
+            magic::load $cell
+            magic::select top cell
+            magic::drc check
+            magic::drc catchup
+            puts "drc $cell [magic::drc list count total]"
+        }
+        exit 0
+    }] drc_counts.tcl]
+    set output [exec magic -dnull -noconsole \
+        -rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc] $script 2>@1]
+    set counts {}
+    foreach line [split $output \n] {
+        if {[regexp {^drc (\S+) (\d+)$} $line - cell count]} {
+            lappend counts $cell $count
+        }
+    }
+    return $counts
+}
+
+# A strap of 20 um takes Via1 pairs every 2 um, centred on its length, and
+# the shortest one pair. A PMOS strap stands NW.e (0.24 um) inside its NWell
+# on every side.
+foreach {id type length expected} {
+    nmos_20  nmos 20   {{cell tap_nmos_20 width 20.000 height 0.360 tracks {{net VSS side strap y 0.180 x1 0.000 x2 20.000}} net VSS}
+                        {0.000 0.000 20.000 0.360} {0.000 0.000 20.000 0.360}
+                        {1.000 3.000 5.000 7.000 9.000 11.000 13.000 15.000 17.000 19.000}}
+    pmos_20  pmos 20   {{cell tap_pmos_20 width 20.480 height 0.840 tracks {{net VDD side strap y 0.420 x1 0.000 x2 20.480}} net VDD}
+                        {0.240 0.240 20.240 0.600} {0.000 0.000 20.480 0.840}
+                        {1.240 3.240 5.240 7.240 9.240 11.240 13.240 15.240 17.240 19.240}}
+    nmos_0p7 nmos 0.70 {{cell tap_nmos_0p7 width 0.700 height 0.360 tracks {{net VSS side strap y 0.180 x1 0.000 x2 0.700}} net VSS}
+                        {0.000 0.000 0.700 0.360} {0.000 0.000 0.700 0.360} 0.350}
+    pmos_0p7 pmos 0.70 {{cell tap_pmos_0p7 width 1.180 height 0.840 tracks {{net VDD side strap y 0.420 x1 0.000 x2 1.180}} net VDD}
+                        {0.240 0.240 0.940 0.600} {0.000 0.000 1.180 0.840} 0.590}
+} {
+    test tap_strap-$id "a $type strap $length um long: its track, diffusion, well and Via1 pairs" -body {
+        set cell tap_$id
+        set strap [aitbias::tap_strap name $cell type $type length $length]
+        set diffusion [expr {$type eq "nmos" ? "psubdiff" : "nsubdiff"}]
+        set well [expr {$type eq "nmos" ? "pwell" : "nwell"}]
+        list $strap [saved_bbox $cell $diffusion] [saved_bbox $cell $well] [via_centres $cell]
+    } -result [list {*}$expected]
+}
+
+test tap_strap-cover "Metal1 covers the strap, the Metal2 track runs the cell's width 0.30 wide, contacts stop 0.10 um from the ends" -body {
+    aitbias::tap_strap name tap_cover type pmos length 5.005
+    list [saved_bbox tap_cover metal1] [saved_bbox tap_cover metal2] [saved_bbox tap_cover nsubdiffcont] \
+        [via_centres tap_cover]
+} -result {{0.240 0.240 5.245 0.600} {0.000 0.270 5.485 0.570} {0.340 0.340 5.145 0.500} {0.740 2.740 4.740}}
+
+test tap_strap-odd-width "a width of an odd count of grid steps keeps the track and contacts on the grid" -body {
+    set strap [aitbias::tap_strap name tap_odd type nmos length 3 width 0.365]
+    list [dict get [lindex [dict get $strap tracks] 0] y] [saved_bbox tap_odd psubdiffcont]
+} -result {0.180 {0.100 0.100 2.900 0.260}}
+
+foreach type {nmos pmos} {
+    test tap_strap-integer-$type "integer arguments draw a $type strap exactly as reals do" -body {
+        set whole [aitbias::tap_strap name tap_whole_$type type $type length 10 width 1]
+        set real [aitbias::tap_strap name tap_real_$type type $type length 10.0 width 1.0]
+        list [expr {[dict replace $whole cell tap_real_$type] eq $real}] \
+            [expr {[saved_text tap_whole_$type] eq [saved_text tap_real_$type]}]
+    } -result {1 1}
+}
+
+# The block's rows stand 0.30 um apart, Metal2 track to track, so an NMOS
+# strap must sit that close to a row on either side. A PMOS strap 0.30 um
+# off would break NW.b, so it abuts the row and shares its NWell.
+proc strap_beside {type gap} {
+    set rail [expr {$type eq "nmos" ? "VSS" : "VDD"}]
+    set nets [list A [list d IN g IN s $rail] B [list d OUT g IN s $rail]]
+    set row [aitbias::mos_row name beside_row_$type type $type w 1.0 l 1.0 pattern AABB nets $nets]
+    set strap [aitbias::tap_strap name beside_tap_$type type $type length [dict get $row width]]
+    set row_y [expr {[dict get $strap height] + $gap}]
+    aitbias::new_cell beside_$type
+    aitbias::place beside_tap_$type 0 0
+    aitbias::place beside_row_$type 0 $row_y
+    aitbias::place beside_tap_$type 0 [expr {$row_y + [dict get $row height] + $gap}]
+    aitbias::save_cell beside_$type
+    return [file exists [file join $aitbias::outdir beside_$type.mag]]
+}
+test tap_strap-beside-nmos "NMOS straps stand 0.30 um below and above an NMOS row" -body {
+    strap_beside nmos 0.30
+} -result 1
+test tap_strap-beside-pmos "PMOS straps abut a PMOS row below and above" -body {
+    strap_beside pmos 0
+} -result 1
+
+# A strap with a Metal1 square under M1.a proves that the count sees errors
+test tap_strap-drc "every strap drawn above, and the straps beside rows, are clean in Magic's DRC" -body {
+    aitbias::tap_strap name tap_faulty type nmos length 5
+    aitbias::paint metal1 1.0 1.0 1.1 1.1
+    aitbias::save_cell tap_faulty
+    set counts [drc_counts {tap_nmos_20 tap_pmos_20 tap_nmos_0p7 tap_pmos_0p7 tap_cover tap_odd
+        tap_whole_nmos tap_whole_pmos beside_nmos beside_pmos tap_faulty}]
+    dict set counts tap_faulty [expr {[dict get $counts tap_faulty] > 0}]
+    set counts
+} -result {tap_nmos_20 0 tap_pmos_20 0 tap_nmos_0p7 0 tap_pmos_0p7 0 tap_cover 0 tap_odd 0 tap_whole_nmos 0 tap_whole_pmos 0 beside_nmos 0 beside_pmos 0 tap_faulty 1}
 
 # README
 # Every indented block of the README that is Tcl runs as written: a script

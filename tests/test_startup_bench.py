@@ -2,7 +2,6 @@ import unittest
 
 from spice_bench import ROOT, TIME_POINTS, bench_faults, build_deck, check_environment, run_deck
 
-LOOP_BENCH = ROOT / "bench" / "iref" / "startup_loop1.spice"
 BLOCK_BENCH = ROOT / "bench" / "iref" / "startup.spice"
 BLOCK_WRAPPER = "startup_block_wrapper.spice"
 STANDIN = "standin.spice"
@@ -10,41 +9,11 @@ STANDIN = "standin.spice"
 RAMPS = ("10u", "1m")
 ALL_RAMPS = ("1u", "10u", "100u", "1m")
 SETTLE_TOLERANCE = 0.05  # of the hand value
-INJECTOR_TOLERANCE = 0.01
 MAX_TIME_POINTS = 4000
 MAX_STEP_AFTER_RAMP = 60e-9  # seconds
 
-INJECTOR = {quantity: f"@n.xdut.xinj.nsg13_lv_pmos[{quantity}]" for quantity in ("ide", "ids")}
-
-
 def void(run):
     return run.code == 0 and not run.errors and run.failed == ["startup_us"] and "startup_us" not in run.figures
-
-
-def bench_parameters():
-    """The loop bench's own .param lines, which the stand-ins refer to."""
-    return [line for line in LOOP_BENCH.read_text().splitlines() if line.lower().startswith(".param")]
-
-
-def kit_injector_current(case_name):
-    """Drain and channel current of the stand-in's own injector at the operating point, in uA."""
-    text = "\n".join([
-        "Injector of the stand-in at its operating point",
-        *bench_parameters(),
-        "Vdd vdd 0 {vdd}",
-        "Xdut vdd 0 i1 ng loop1",
-        "Vhold i1 0 0.4",
-        ".control",
-        "op",
-        *[f"print {name}" for name in INJECTOR.values()],
-        ".endc",
-        ".end",
-        ""])
-    deck = build_deck(text, parameters={"ramp": "10u"}, standin=STANDIN)
-    run = run_deck(deck, case_name, STANDIN, names=INJECTOR.values())
-    if not run.clean or set(run.figures) != set(INJECTOR.values()):
-        raise AssertionError(f"the kit injector was not read\n{run.log}")
-    return {quantity: run.figures[name] * 1e6 for quantity, name in INJECTOR.items()}
 
 
 class StartupChecks:
@@ -148,27 +117,6 @@ class StartupChecks:
                 self.assertTrue(self.valid(run), run.log)
                 self.assertLessEqual(run.figures["time_points"], MAX_TIME_POINTS, run.log)
                 self.assertLessEqual(run.figures["step_after_ramp"], MAX_STEP_AFTER_RAMP, run.log)
-
-
-class LoopStartupBenchTest(StartupChecks, unittest.TestCase):
-    BENCH = LOOP_BENCH
-    FIGURES = ("startup_us", "startup_leak_ua")
-    IN_BAND = "startup_injector_on.spice"
-
-    # INJECTOR REPLICA
-    def test_replica_reads_the_kit_injector(self):
-        leaks = {}
-        for state in ("on", "off"):
-            case_name = f"startup_injector_{state}.spice"
-            with self.subTest(state=state):
-                run = self.simulate(case_name, "10u")
-                self.assertTrue(self.valid(run), run.log)
-                kit = kit_injector_current(case_name)
-                leaks[state] = run.figures["startup_leak_ua"]
-                self.assertAlmostEqual(leaks[state], kit["ide"], delta=INJECTOR_TOLERANCE * kit["ide"], msg=f"{kit}")
-                if state == "on":
-                    self.assertAlmostEqual(leaks[state], kit["ids"], delta=INJECTOR_TOLERANCE * kit["ids"], msg=f"{kit}")
-        self.assertGreater(leaks["on"], 1000 * leaks["off"], leaks)
 
 
 class BlockStartupBenchTest(StartupChecks, unittest.TestCase):

@@ -1,8 +1,8 @@
 Settling time of each loop's current in the block after a supply ramp
 
-* Own ranges of the loops' currents, 20 % beyond the block's corners on the
-* schematic (2.19 to 4.85 uA and 2.55 to 5.97 uA); the operating point must
-* lie in them
+* Own ranges of the loops' currents, beyond the block's corners on the
+* schematic (2.04 to 4.27 uA and 2.55 to 5.97 uA at the five corners); the
+* operating point must lie in them
 .param i1lo=1.75u i1hi=5.8u i2lo=2.0u i2hi=7.2u
 
 .csparam ramp = {ramp}
@@ -27,7 +27,7 @@ Xload load load supply supply sg13_lv_pmos w=8u l=1u
 * OUT when loop 1 starts, so a copy read there settles with loop 1.
 Egate1 gate1 0 xdut.ng1 0 1
 Vloop1 gate1 drain1 0
-Xloop1 drain1 gate1 0 0 sg13_lv_nmos w=4u l=2u ng=1
+Xloop1 drain1 gate1 0 0 sg13_lv_nmos w=7u l=2u ng=1
 
 Egate2 gate2 0 xdut.ng2 0 1
 Vloop2 gate2 drain2 0

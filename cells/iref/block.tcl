@@ -1,130 +1,517 @@
-# The reference block: its five cells stacked in one column, every port
-# joined on a Metal3 trunk in a channel at their left
+# The reference block drawn by rows of one type and channel length, and routed over them
 
 namespace eval iref {
     namespace path ::aitbias
 
-    # Each cell's pins onto the block's nets; a pin not listed stays inside
-    variable joins {
-        output_mirror     {REF REF IREF IREF VCNL VCNL VSS VSS}
-        temperature_stage {VDD VDD VSS VSS OUT OUT REF REF VCNL VCNL}
-        subtractor        {I2 I2 OUT OUT VSS VSS SOUT VSS}
-        loop2             {VDD VDD VSS VSS I2 I2}
-        loop1             {VDD VDD VSS VSS I1 OUT}
-    }
-    variable trunks {VDD VSS OUT I2 REF VCNL IREF}
+    variable row_gap 0.60       ;# rows side by side
+    variable band_gap 0.40      ;# bands one over the other, Metal2 track to track
+    variable lane_step 0.05     ;# trial heights of a Metal2 lane
+    variable column_pitch 0.40  ;# trial positions of a trunk
+    variable span 1.2          ;# least room a trunk keeps to choose its column
+    variable clearance 0.40     ;# ring to its contents, over pSD.j
+    variable ring_gap 1.00      ;# NWell ring to substrate ring
+    variable space 0.25         ;# Metal2 or Metal3 of two nets, over Mn.b
+    variable track 0.30
+    variable rail_step 4.00     ;# Via1 pairs along a ring's rail
 
-    # Inner pins labelled in the top cell, so that a bench can read them on
-    # the extracted block
-    variable probes {
-        loop1 {NG NG1}
-        loop2 {NG NG2}
-    }
-    variable probe_length 1.0
-    variable cell_gap 2.0
+    # ROWS
+    # name type w l pattern nets, then mos_row options. Letters follow the
+    # schematic's devices; D is the row's dummy.
+    variable rows {
+        p_loop1 pmos 2 2 AABBCCCCBBAA {A {d L1PG g L1PG s VDD} B {d NG1 g L1PG s VDD} C {d OUT g L1PG s VDD}} {}
+        p_loop2 pmos 2 2 AABBCCCCBBAA {A {d L2PG g L2PG s VDD} B {d NG2 g L2PG s VDD} C {d I2 g L2PG s VDD}} {}
+        p_z     pmos 8 2 ABBA {A {d Z g Z s VDD} B {d Y g Z s VDD}} {}
+        p_pb    pmos 2 2 BBAACCEE {A {d PB g PB s VDD} B {d PN g PB s VDD} C {d PL g PB s VDD} E {d PA g PB s VDD}} {}
+        p_p3    pmos 2.275 2 AABB {A {d P3 g Z s VDD} B {d REF g VC1 s P3}} {dummies 0 dummy_l 0.5}
+        p_cas   pmos 4 4 ABC {A {d VN2 g VC1 s PN} B {d VCNL g VC1 s PL} C {d REF g VC1 s PA}} {dummies 0 dummy_l 0.5}
+        p_m16c  pmos 0.3 4 A {A {d ITD g VC1 s P16}} {dummies 0 dummy_l 0.5}
+        p_mpc   pmos 0.5 8 A {A {d VC1 g VC1 s VDD}} {dummies 0 dummy_l 0.5}
+        p_inj   pmos 0.3 10 BAC {A {d P16 g T s VDD} B {d NG1 g L1DET s VDD} C {d NG2 g L2DET s VDD}} {dummies 0 dummy_l 0.5}
+        p_det   pmos 1 10 AB {A {d L1DET g L1PG s VDD} B {d L2DET g L2PG s VDD}} {dummies 0 dummy_l 0.5}
+        p_detb  pmos 2 10 AB {A {d SDET g Z s VDD} B {d DETB g PB s VDD}} {dummies 0 dummy_l 0.5}
+        p_injb  pmos 0.3 20 AB {A {d Y g SDET s VDD} B {d VN2 g DETB s VDD}} {dummies 0 dummy_l 0.5}
 
-    proc bbox {cell} {
-        magic::load $cell
-        magic::select top cell
-        set box [magic::box values]
-        magic::select clear
-        return $box
+        n_loop1 nmos 7 2 BBBB|DAD|BBBB {A {d NG1 g NG1 s VSS} B {d L1PG g NG1 s L1S2}} {}
+        n_loop2 nmos 4 1.0 BBB|DAAD|BBB {A {d NG2 g NG2 s VSS} B {d L2PG g NG2 s L2S2}} {}
+        n_sub   nmos 2 2 AABBAA {A {d I2 g I2 s VSS} B {d OUT g I2 s VSS}} {}
+        n_out   nmos 2.6 2 AAABCEAAA {A {d NM g OUT s VSS} B {d OUT g OUT s VSS} C {d N1 g OUT s VSS} E {d VC1 g OUT s VSS}} {}
+        n_cas   nmos 2.6 2 AAACB {A {d T g VCNL s NM} B {d VN2 g VN2 s VN1} C {d VN1 g VN1 s VSS}} {dummies 0 dummy_l 0.5}
+        n_ab    nmos 4 2 AABB {A {d Y g X s VSS} B {d Z g Y s X}} {dummies 0 dummy_l 0.5}
+        n_mt    nmos 0.5 2 AAAA {A {d XT g ITD s VSS}} {dummies 0 dummy_l 0.5}
+        n_mi    nmos 0.55 2 AA {A {d XI g ITD s VSS}} {dummies 0 dummy_l 0.5}
+        n_caps  nmos 1 2 ABCE {A {d VSS g L1DET s VSS} B {d VSS g L2DET s VSS} C {d VSS g SDET s VSS} E {d VSS g DETB s VSS}} {dummies 0 dummy_l 0.5}
+        n_l4    nmos 0.5 4 ABBBB {A {d VCNL g VCNL s VSS} B {d ITD g VCNL s XT}} {dummies 0 dummy_l 0.5}
+        n_mic   nmos 0.55 4 AA {A {d REF g VCNL s XI}} {dummies 0 dummy_l 0.5}
+        n_mn1c  nmos 1.3 4 AA {A {d PB g VN2 s N1}} {dummies 0 dummy_l 0.5}
+        n_om    nmos 2.6 2 ABBBBBBBBBA {A {d XA g REF s VSS} B {d XB g REF s VSS}} {}
+        n_omc   nmos 2.6 2 ABBBBBBBBBA {A {d REF g VCNL s XA} B {d IREF g VCNL s XB}} {dummy_l 0.5}
+        n_pd1   nmos 0.3 24 A {A {d L1DET g NG1 s VSS}} {dummies 0 dummy_l 0.5}
+        n_pd2   nmos 0.3 12 A {A {d L2DET g NG2 s VSS}} {dummies 0 dummy_l 0.5}
+        n_pds   nmos 0.3 24 AB {A {d SDET g X s SM} B {d SM g X s VSS}} {dummies 0 dummy_l 0.5}
+        n_pdb   nmos 0.3 24 AB {A {d DETB g VN1 s BM} B {d BM g VN1 s VSS}} {dummies 0 dummy_l 0.5}
     }
 
-    # Pins of a placed cell that MAPPING names, with the name each maps to
-    proc placed_pins {cell mapping offsets} {
-        lassign [dict get $offsets $cell] dx dy
-        set found {}
-        foreach pin [aitbias::route::pins $cell] {
-            lassign $pin name px py
-            if {[dict exists $mapping $name]} {
-                lappend found [list $name [dict get $mapping $name] \
-                    [snap [expr {$px + $dx}]] [snap [expr {$py + $dy}]]]
+    # BANDS
+    # Bottom to top in each ring, rows left to right
+    variable nmos_bands {
+        {n_omc n_l4 n_mic}
+        {n_om n_sub n_mt}
+        {n_out n_cas n_ab}
+        tap
+        {n_loop1 n_loop2 n_caps}
+        {r_t r_c1 r_2 {n_pd1 n_pd2 n_mn1c n_mi}}
+        {{n_pds n_pdb}}
+    }
+    variable pmos_bands {
+        {p_loop1 p_loop2}
+        {p_z p_pb p_cas p_p3}
+        {p_inj p_det p_mpc}
+        {p_injb p_detb p_m16c}
+    }
+
+    # RESISTOR STRINGS
+    # name w l units ends taps dummies, placed in the bands like the rows
+    variable strings {
+        r_t  0.5 10   14 {VDD T}    {}      1
+        r_c1 0.5 10   19 {L1S2 X}   {6 VSS} 0
+        r_2  0.5 13.3  2 {L2S2 VSS} {}      0
+    }
+
+    # Nets labelled for the benches; none is a port
+    variable probes {NG1 NG2 OUT I2 REF}
+
+    proc problem {message} {
+        return -code error -errorcode {IREF BLOCK} "iref block: $message"
+    }
+
+    # DRAWING OF THE PARTS
+
+    proc draw_rows {} {
+        variable rows
+        variable strings
+        set made [dict create]
+        foreach {name type w l pattern nets options} $rows {
+            set well [expr {$type eq "pmos" ? [list well 0.5] : {}}]
+            dict set made $name [mos_row name $name type $type w $w l $l pattern $pattern nets $nets \
+                dummies 1 {*}$well {*}$options]
+        }
+        foreach {name w l units ends taps dummies} $strings {
+            dict set made $name [resistor_string name $name w $w l $l units $units ends $ends taps $taps \
+                dummies $dummies]
+        }
+        return $made
+    }
+
+    # Parts of each band at (x, y), bands stacked from Y up. A band item is a
+    # part, or a column of parts from the bottom up. Returns the placements
+    # and each band's box.
+    proc stack {made bands y gaps} {
+        variable row_gap
+        variable band_gap
+        set placed {}
+        set band_boxes {}
+        foreach band $bands index [lsearch -all $bands *] {
+            set x 0.0
+            set height 0.0
+            foreach column $band {
+                set top $y
+                set width 0.0
+                foreach name $column {
+                    if {![dict exists $made $name]} {
+                        problem "band $index names $name, which is not drawn"
+                    }
+                    set part [dict get $made $name]
+                    lappend placed [dict create name $name x [snap $x] y [snap $top] part $part]
+                    set top [expr {$top + [dict get $part height] + $band_gap}]
+                    set width [expr {max($width, [dict get $part width])}]
+                }
+                set x [expr {$x + $width + $row_gap}]
+                set height [expr {max($height, $top - $band_gap - $y)}]
+            }
+            lappend band_boxes [list 0 [snap $y] [snap [expr {$x - $row_gap}]] [snap [expr {$y + $height}]]]
+            set y [expr {$y + $height + [lindex $gaps $index]}]
+        }
+        return [list $placed $band_boxes]
+    }
+
+    proc bounds {boxes} {
+        set xs {}
+        set ys {}
+        foreach box $boxes {
+            lappend xs [lindex $box 0] [lindex $box 2]
+            lappend ys [lindex $box 1] [lindex $box 3]
+        }
+        return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+            [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+    }
+
+    # ROUTING
+
+    # Every Metal2 shape that a net is reached on, each
+    # {net kind x1 x2 y}: a row's track, a string's landing or a ring's rail
+    proc terminals {placed rails} {
+        set result {}
+        foreach item $placed {
+            set x [dict get $item x]
+            set y [dict get $item y]
+            set part [dict get $item part]
+            if {[dict exists $part tracks]} {
+                foreach track [dict get $part tracks] {
+                    lappend result [list [dict get $track net] track \
+                        [snap [expr {$x + [dict get $track x1]}]] [snap [expr {$x + [dict get $track x2]}]] \
+                        [snap [expr {$y + [dict get $track y]}]]]
+                }
+                continue
+            }
+            set points [dict get $part terminals]
+            foreach point [dict get $part dummy_terminals] {
+                lappend points [dict get $part dummy_net] $point
+            }
+            foreach {net point} $points {
+                lassign $point px py
+                set px [snap [expr {$x + $px}]]
+                lappend result [list $net landing $px $px [snap [expr {$y + $py}]]]
             }
         }
-        return $found
+        foreach rail $rails {
+            lappend result $rail
+        }
+        return $result
+    }
+
+    # Groups of a net's shapes that one trunk can join, each {x1 x2 shapes},
+    # the trunk's allowed span shrunk by half a via pad on a track. A shape
+    # that would leave the trunk less than SPAN to choose from starts a group
+    # of its own, since a narrow span finds its column taken.
+    proc clusters {shapes} {
+        variable span
+        set pad [expr {$::aitbias::pair_pad / 2}]
+        set rails {}
+        set others {}
+        foreach shape $shapes {
+            if {[lindex $shape 1] eq "rail"} {
+                lappend rails $shape
+            } else {
+                lappend others $shape
+            }
+        }
+        set result {}
+        set low ""
+        foreach shape [lsort -real -index 2 $others] {
+            lassign $shape - kind x1 x2
+            if {$kind eq "track"} {
+                set x1 [expr {$x1 + $pad}]
+                set x2 [expr {$x2 - $pad}]
+            }
+            set fits [expr {$low ne "" && max($low, $x1) <= min($high, $x2)}]
+            if {$fits && $kind ne "landing" && min($high, $x2) - max($low, $x1) < min($span, $high - $low)} {
+                set fits 0
+            }
+            if {$fits} {
+                set low [expr {max($low, $x1)}]
+                set high [expr {min($high, $x2)}]
+                lappend members $shape
+                continue
+            }
+            if {$low ne ""} {
+                lappend result [list $low $high [list {*}$members {*}$rails]]
+            }
+            lassign [list $x1 $x2 [list $shape]] low high members
+        }
+        if {$low ne ""} {
+            lappend result [list $low $high [list {*}$members {*}$rails]]
+        }
+        return $result
+    }
+
+    # Metal3 of a trunk at X from Y1 to Y2 with via pads at VIAS, as boxes
+    proc trunk_boxes {x y1 y2 vias} {
+        variable track
+        set pad [expr {$::aitbias::pair_pad / 2}]
+        set half [expr {$track / 2}]
+        set boxes [list [list [expr {$x - $half}] [expr {$y1 - $half}] [expr {$x + $half}] [expr {$y2 + $half}]]]
+        foreach via $vias {
+            lassign $via y kind
+            if {$kind eq "landing"} {
+                lappend boxes [list [expr {$x - $half}] [expr {$y - $pad}] [expr {$x + $half}] [expr {$y + $pad}]]
+            } else {
+                lappend boxes [list [expr {$x - $pad}] [expr {$y - $half}] [expr {$x + $pad}] [expr {$y + $half}]]
+            }
+        }
+        return $boxes
+    }
+
+    proc clear_of {boxes taken net} {
+        variable space
+        foreach box $boxes {
+            lassign $box ax1 ay1 ax2 ay2
+            foreach item $taken {
+                lassign $item other bx1 by1 bx2 by2
+                if {$other eq $net} {
+                    continue
+                }
+                if {$ax1 < $bx2 + $space && $bx1 < $ax2 + $space && $ay1 < $by2 + $space && $by1 < $ay2 + $space} {
+                    return 0
+                }
+            }
+        }
+        return 1
+    }
+
+    # Height of a lane of NET from X1 to X2 that clears every Metal2 shape of
+    # another net, the nearest to the middle of Y1 and Y2 between BOTTOM and
+    # TOP; empty if none
+    proc free_lane {net x1 x2 y1 y2 metal2 bottom top} {
+        variable track
+        variable lane_step
+        set middle [expr {($y1 + $y2) / 2.0}]
+        set half [expr {$track / 2}]
+        set steps [expr {int(max($middle - $bottom, $top - $middle) / $lane_step) + 1}]
+        for {set step 0} {$step <= $steps} {incr step} {
+            foreach sign {1 -1} {
+                set y [snap [expr {$middle + $sign * $step * $lane_step}]]
+                if {$y < $bottom || $y > $top} {
+                    continue
+                }
+                if {[clear_of [list [list $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]]] $metal2 $net]} {
+                    return $y
+                }
+            }
+        }
+        return ""
+    }
+
+    # THE BLOCK
+
+    proc draw {name} {
+        variable strings
+        variable nmos_bands
+        variable pmos_bands
+        variable probes
+        variable clearance
+        variable ring_gap
+        variable track
+        variable band_gap
+        variable column_pitch
+        variable rail_step
+        set ring 0.36
+        set well [rule NW.e]
+        set pad [expr {$::aitbias::pair_pad / 2}]
+
+        # PARTS
+        # A band named tap is a substrate or well tap strap across its ring
+        set made [draw_rows]
+        set band_lists [dict create nmos $nmos_bands pmos $pmos_bands]
+        foreach region {nmos pmos} {
+            set bands [dict get $band_lists $region]
+            set widths {}
+            foreach band $bands {
+                if {$band ne "tap"} {
+                    lappend widths [lindex [lindex [stack $made [list $band] 0 {0}] 1] 0 2]
+                }
+            }
+            set length [tcl::mathfunc::max {*}$widths]
+            foreach band $bands index [lsearch -all $bands *] {
+                if {$band eq "tap"} {
+                    set strap ${region}_tap_$index
+                    dict set made $strap [tap_strap name $strap type $region length [snap $length]]
+                    lset bands $index $strap
+                }
+            }
+            dict set band_lists $region $bands
+        }
+
+        # PLACEMENT
+        set x0 [snap [expr {$well + $ring + $clearance}]]
+        set gaps [dict create nmos [lrepeat [llength $nmos_bands] $band_gap] \
+            pmos [lrepeat [llength $pmos_bands] $band_gap]]
+        set y [expr {$ring + $clearance}]
+        lassign [stack $made [dict get $band_lists nmos] $y [dict get $gaps nmos]] nmos_placed nmos_boxes
+        set nmos_box [bounds $nmos_boxes]
+        set y [expr {[lindex $nmos_box 3] + $clearance + $ring + $ring_gap + $well + $ring + $clearance}]
+        lassign [stack $made [dict get $band_lists pmos] $y [dict get $gaps pmos]] pmos_placed pmos_boxes
+        set pmos_box [bounds $pmos_boxes]
+        set placed {}
+        foreach item [list {*}$nmos_placed {*}$pmos_placed] {
+            dict set item x [snap [expr {[dict get $item x] + $x0}]]
+            lappend placed $item
+        }
+        lassign [bounds [list $nmos_box $pmos_box]] - - content_right -
+        set content_right [expr {$content_right + $x0}]
+        set nmos_ring [list $x0 [lindex $nmos_box 1] $content_right [lindex $nmos_box 3]]
+        set pmos_ring [list $x0 [lindex $pmos_box 1] $content_right [lindex $pmos_box 3]]
+
+        # Rails on the outer sides of the rings
+        set vss_y [snap [expr {[lindex $nmos_ring 1] - $clearance - $ring / 2}]]
+        set vdd_y [snap [expr {[lindex $pmos_ring 3] + $clearance + $ring / 2}]]
+        set rail_x1 [snap [expr {$x0 - $clearance - $ring}]]
+        set rail_x2 [snap [expr {$content_right + $clearance + $ring}]]
+        set rails [list [list VSS rail $rail_x1 $rail_x2 $vss_y] [list VDD rail $rail_x1 $rail_x2 $vdd_y]]
+
+        # LANES
+        # Nets whose shapes no single trunk joins take a Metal2 lane wherever
+        # Metal2 is free, over a row's diffusion or a string's bodies as well
+        # as between bands, nearest their middle
+        set shapes [dict create]
+        set metal2 {}
+        foreach shape [terminals $placed $rails] {
+            lassign $shape net kind x1 x2 y
+            dict lappend shapes $net $shape
+            if {$kind eq "landing"} {
+                lappend metal2 [list $net [expr {$x1 - $track / 2}] [expr {$y - $pad}] [expr {$x2 + $track / 2}] [expr {$y + $pad}]]
+            } else {
+                lappend metal2 [list $net $x1 [expr {$y - $track / 2}] $x2 [expr {$y + $track / 2}]]
+            }
+        }
+        set left [snap [expr {$x0 - $clearance - $ring - $well}]]
+        set iref ""
+        foreach shape [dict get $shapes IREF] {
+            if {[lindex $shape 1] eq "track"} {
+                set iref $shape
+            }
+        }
+        if {$iref eq ""} {
+            problem "no row carries IREF"
+        }
+        lappend metal2 [list IREF $left [expr {[lindex $iref 4] - $track / 2}] [lindex $iref 2] [expr {[lindex $iref 4] + $track / 2}]]
+        set clustered [dict create]
+        set lane_of [dict create]
+        dict for {net list} $shapes {
+            set groups [clusters $list]
+            dict set clustered $net $groups
+            if {[llength $groups] < 2 || [llength [lsearch -all -index 1 $list rail]]} {
+                continue
+            }
+            set ys [lmap shape $list {lindex $shape 4}]
+            set low [tcl::mathfunc::min {*}$ys]
+            set high [tcl::mathfunc::max {*}$ys]
+            set x1 [expr {[tcl::mathfunc::min {*}[lmap group $groups {lindex $group 0}]] - $pad}]
+            set x2 [expr {[tcl::mathfunc::max {*}[lmap group $groups {lindex $group 1}]] + $pad}]
+            set lane [free_lane $net $x1 $x2 $low $high $metal2 [lindex $nmos_ring 1] [lindex $pmos_ring 3]]
+            if {$lane eq ""} {
+                problem "no free Metal2 for a lane of $net from x = [snap $x1] to [snap $x2]"
+            }
+            dict set lane_of $net $lane
+            lappend metal2 [list $net $x1 [expr {$lane - $track / 2}] $x2 [expr {$lane + $track / 2}]]
+        }
+
+        # TRUNKS
+        set taken {}
+        set trunks {}
+        dict for {net groups} $clustered {
+            set lane_y [expr {[dict exists $lane_of $net] ? [dict get $lane_of $net] : ""}]
+            if {[llength $groups] == 1 && [llength [lindex $groups 0 2]] < 2} {
+                continue
+            }
+            foreach group $groups {
+                lassign $group low high members
+                set vias {}
+                foreach shape $members {
+                    lappend vias [list [lindex $shape 4] [lindex $shape 1]]
+                }
+                if {$lane_y ne ""} {
+                    lappend vias [list $lane_y lane]
+                }
+                lappend trunks [list $net $low $high $vias]
+            }
+        }
+        # The narrowest spans choose first
+        set trunks [lmap item [lsort -real -index 0 [lmap trunk $trunks {
+            list [expr {[lindex $trunk 2] - [lindex $trunk 1]}] $trunk
+        }]] {lindex $item 1}]
+        set drawn {}
+        foreach trunk $trunks {
+            lassign $trunk net low high vias
+            set ys [lmap via $vias {lindex $via 0}]
+            set y1 [tcl::mathfunc::min {*}$ys]
+            set y2 [tcl::mathfunc::max {*}$ys]
+            set found ""
+            for {set x $low} {$x <= $high + 1e-6} {set x [expr {$x + $column_pitch}]} {
+                set x [snap $x]
+                set boxes [trunk_boxes $x $y1 $y2 $vias]
+                if {[clear_of $boxes $taken $net]} {
+                    set found $x
+                    break
+                }
+            }
+            if {$found eq ""} {
+                problem "no column clears the trunk of $net between x = [snap $low] and [snap $high] from y = $y1 to $y2"
+            }
+            foreach box $boxes {
+                lappend taken [list $net {*}$box]
+            }
+            lappend drawn [list $net $found $y1 $y2 $vias]
+        }
+
+        # PAINT
+        new_cell $name
+        foreach item $placed {
+            place [dict get $item part cell] [dict get $item x] [dict get $item y]
+        }
+        set nring [guard_ring name ${name}_nmos_ring type nmos box [lmap v $nmos_ring {snap $v}] clearance $clearance]
+        set pring [guard_ring name ${name}_pmos_ring type pmos box [lmap v $pmos_ring {snap $v}] clearance $clearance]
+        magic::load $name
+        place ${name}_nmos_ring 0 0
+        place ${name}_pmos_ring 0 0
+        foreach rail $rails {
+            lassign $rail net - x1 x2 y
+            route::strap metal2 $track [list [list $x1 $y] [list $x2 $y]]
+            for {set x [expr {$x1 + 1.0}]} {$x < $x2 - 0.5} {set x [expr {$x + $rail_step}]} {
+                route::via [snap $x] $y metal1 metal2
+            }
+        }
+        set lane_ends [dict create]
+        foreach item $drawn {
+            lassign $item net x y1 y2 vias
+            if {$y2 > $y1} {
+                route::strap metal3 $track [list [list $x $y1] [list $x $y2]]
+            }
+            foreach via $vias {
+                lassign $via y kind
+                route::via $x $y metal2 metal3 [expr {$kind eq "landing" ? "y" : "x"}]
+                if {$kind eq "lane"} {
+                    dict lappend lane_ends $net [list $x $y]
+                }
+            }
+        }
+        dict for {net ends} $lane_ends {
+            set ends [lsort -real -index 0 $ends]
+            route::strap metal2 $track [list [lindex $ends 0] [lindex $ends end]]
+        }
+
+        # PORTS AND PROBES
+        set left [snap [expr {$x0 - $clearance - $ring - $well}]]
+        route::pin VSS [snap [expr {$rail_x1 + 0.2}]] $vss_y
+        route::pin VDD [snap [expr {$rail_x1 + 0.2}]] $vdd_y
+        set iref ""
+        foreach shape [dict get $shapes IREF] {
+            if {[lindex $shape 1] eq "track"} {
+                set iref $shape
+            }
+        }
+        if {$iref eq ""} {
+            problem "no row carries IREF"
+        }
+        lassign $iref - - ix1 - iy
+        route::strap metal2 $track [list [list [expr {$left + $track / 2}] $iy] [list $ix1 $iy]]
+        route::pin IREF [snap [expr {$left + 0.2}]] $iy
+        foreach net $probes {
+            set shape [lindex [dict get $shapes $net] 0]
+            lassign $shape - - px1 px2 py
+            set px [snap [expr {($px1 + $px2) / 2.0}]]
+            paint metal2 [expr {$px - $track / 2}] [expr {$py - $track / 2}] [expr {$px + $track / 2}] [expr {$py + $track / 2}]
+            magic::box values ${px}um ${py}um ${px}um ${py}um
+            magic::label $net c metal2
+        }
+        save_cell $name
+        lassign [bounds [list [dict get $nring outline] [dict get $pring outline] \
+            [list $left 0 $left 0]]] bx1 by1 bx2 by2
+        return [dict create cell $name placed $placed width [snap [expr {$bx2 - $bx1}]] \
+            height [snap [expr {$by2 - min($by1, 0)}]] trunks $drawn lanes $lane_of \
+            clusters $clustered]
     }
 
     proc iref {} {
-        variable joins
-        variable trunks
-        variable probes
-        variable probe_length
-        variable cell_gap
-        variable jumper_pitch
-        set track $aitbias::track_width
-
-        # CELLS, DRAWN AGAIN HERE SO THEIR PINS ARE KNOWN
-        set boxes [dict create]
-        dict for {cell -} $joins {
-            $cell
-            dict set boxes $cell [bbox $cell]
-        }
-
-        # PLACEMENT, BOTTOM TO TOP, RIGHT OF THE CHANNEL
-        set channel [snap [expr {0.60 + [llength $trunks] * $jumper_pitch}]]
-        set y 0.0
-        set offsets [dict create]
-        new_cell iref
-        dict for {cell box} $boxes {
-            lassign $box x1 y1 x2 y2
-            set dx [snap [expr {$channel - $x1}]]
-            set dy [snap [expr {$y - $y1}]]
-            place $cell $dx $dy
-            dict set offsets $cell [list $dx $dy]
-            set y [expr {$y + ($y2 - $y1) + $cell_gap}]
-        }
-
-        # PINS ONTO THE TRUNKS
-        set reach [dict create]
-        dict for {cell mapping} $joins {
-            foreach pin [placed_pins $cell $mapping $offsets] {
-                lassign $pin - net px py
-                set x [snap [expr {0.60 + [lsearch $trunks $net] * $jumper_pitch}]]
-                wire metal2 $track [list $x $py] [list $px $py]
-                aitbias::route::via $x $py metal2 metal3
-                dict lappend reach $net $py
-            }
-        }
-        foreach net $trunks {
-            if {![dict exists $reach $net]} {
-                error "iref::iref: no pin reaches the trunk of $net"
-            }
-            set ys [lsort -real [dict get $reach $net]]
-            set x [snap [expr {0.60 + [lsearch $trunks $net] * $jumper_pitch}]]
-            if {[llength $ys] > 1} {
-                wire metal3 $track [list $x [lindex $ys 0]] [list $x [lindex $ys end]]
-            }
-        }
-
-        # THE BLOCK'S PORTS ON METAL2 AT THE LEFT EDGE, ON EACH TRUNK'S LOWEST PIN
-        foreach net {VDD VSS IREF} {
-            set y [lindex [lsort -real [dict get $reach $net]] 0]
-            set x [snap [expr {0.60 + [lsearch $trunks $net] * $jumper_pitch}]]
-            wire metal2 $track [list 0.15 $y] [list $x $y]
-            aitbias::route::pin $net 0.25 $y
-        }
-
-        # LOOPS' NG ON METAL2 STUBS OVER THEIR PINS
-        # Each stub lies within the loop's own NG strap, so the drawn metal
-        # does not change. A stub 0.05 um past the strap moved the wiring
-        # capacitance by under 0.1 %, and the start-up run at ss, -20 C,
-        # 1.32 V on the 1 ms ramp then stalled. The labels are nets of the
-        # top schematic, not ports.
-        dict for {cell mapping} $probes {
-            foreach pin [placed_pins $cell $mapping $offsets] {
-                lassign $pin name label x y
-                set half [expr {$track / 2.0}]
-                paint metal2 $x [expr {$y - $half}] [expr {$x + $probe_length}] [expr {$y + $half}]
-                magic::box values ${x}um ${y}um ${x}um ${y}um
-                magic::label $label c metal2
-                dict unset mapping $name
-            }
-            if {[dict size $mapping]} {
-                error "iref::iref: $cell has no pin [join [dict keys $mapping] {, }]"
-            }
-        }
-        save_cell iref
-        return [dict create cell iref]
+        return [draw iref]
     }
 }

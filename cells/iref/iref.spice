@@ -1,5 +1,5 @@
-* The reference block: two loops, the subtractor, the temperature stage and
-* the output mirror
+* The reference block, candidate sizes of the compact block: two loops, the
+* subtractor, the temperature stage and the output mirror
 .include loop1.spice
 .include loop2.spice
 .include subtractor.spice

@@ -1,4 +1,5 @@
-* Loop 1 of the reference: beta multiplier with its start-up
+* Loop 1 of the reference, candidate sizes of the compact block: beta
+* multiplier with its start-up
 .subckt loop1 VDD VSS I1 NG
 
 * PMOS MIRROR: DIODE, LOOP SIDE, COPY OF I1
@@ -7,8 +8,8 @@ XM3 NG PG VDD VDD sg13_lv_pmos w=8u l=2u ng=4
 XM5 I1 PG VDD VDD sg13_lv_pmos w=8u l=2u ng=4
 
 * NMOS PAIR, K1 = 8
-XM1 NG NG VSS VSS sg13_lv_nmos w=4u l=2u ng=1
-XM2 PG NG S2 VSS sg13_lv_nmos w=32u l=2u ng=8
+XM1 NG NG VSS VSS sg13_lv_nmos w=7u l=2u ng=1
+XM2 PG NG S2 VSS sg13_lv_nmos w=56u l=2u ng=8
 
 * R1: SIX RPPD UNITS OF 0.5 x 10 UM
 XR1A S2 R1A VSS rppd w=0.5u l=10u
@@ -18,9 +19,9 @@ XR1D R1C R1D VSS rppd w=0.5u l=10u
 XR1E R1D R1E VSS rppd w=0.5u l=10u
 XR1F R1E VSS VSS rppd w=0.5u l=10u
 
-* START-UP: DETECTOR COPY 1/40, PULL-DOWN 1/80 OF M1, INJECTOR INTO NG
+* START-UP: DETECTOR COPY 1/40, PULL-DOWN 1/280 OF M1, INJECTOR INTO NG
 XMS1 DET PG VDD VDD sg13_lv_pmos w=1u l=10u ng=1
-XMS2 DET NG VSS VSS sg13_lv_nmos w=0.3u l=12u ng=1
+XMS2 DET NG VSS VSS sg13_lv_nmos w=0.3u l=24u ng=1
 XMS3 NG DET VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
 
 * Holds DET low while the supply ramps, against the injector's gate

@@ -1,4 +1,5 @@
-* Loop 2 of the reference: beta multiplier with its start-up
+* Loop 2 of the reference, candidate sizes of the compact block: beta
+* multiplier with its start-up
 .subckt loop2 VDD VSS I2 NG
 
 * PMOS MIRROR: DIODE, LOOP SIDE, COPY OF I2

@@ -11,7 +11,7 @@ Xdiode NG NG VSS VSS sg13_lv_nmos w={w} l={l} ng={ng}
 .subckt iref VDD VSS IREF
 * Each loop's site on its NG net, at the size of its M1, and a load on the pin
 Xloop1 VDD VSS NG1 loop_site level={level1} dc_factor={dc1} start={start1} bump={bump1}
-+ bump_from={from1} bump_to={to1} after={after1} w=4u l=2u ng=1
++ bump_from={from1} bump_to={to1} after={after1} w=7u l=2u ng=1
 Xloop2 VDD VSS NG2 loop_site level={level2} dc_factor={dc2} start={start2} bump={bump2}
 + bump_from={from2} bump_to={to2} after={after2} w=8u l=1u ng=2
 Rpin IREF VSS 100k

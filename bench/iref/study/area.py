@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Area study of the block: the diffusion and resistor area its cells draw, against the 60 x 60 um box."""
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -8,8 +9,10 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent.parent
 sys.path.insert(0, str(ROOT / "lib"))
+sys.path.insert(0, str(ROOT / "checks"))
 
 import gds_file  # noqa: E402
+import latchup  # noqa: E402
 import layer_table  # noqa: E402
 
 CELLS = ("loop1", "loop2", "subtractor", "temperature_stage", "output_mirror")
@@ -68,6 +71,10 @@ def drawn(path, cell, table):
     """Box, device diffusion (Activ that a gate crosses, dummies included),
     gate and resistor footprint (SalBlock) of one layout, in um2"""
     layout, top = gds_file.load(path, cell)
+    return drawn_cell(layout, top, table, path)
+
+
+def drawn_cell(layout, top, table, path):
     scale = layout.dbu * layout.dbu
     activ = region(layout, top, table, "Activ")
     poly = region(layout, top, table, "GatPoly")
@@ -202,6 +209,94 @@ def rows_report(folder, table):
     return lines
 
 
+# BLOCK
+def outside_box(width, height):
+    return round(width, 3) > BOX[0] or round(height, 3) > BOX[1]
+
+
+def over_reach(distance):
+    return distance > latchup.LIMIT
+
+
+def tie_distance(layout, top, table):
+    """Greatest distance (um) from N+ Activ outside NWell to a substrate tie and
+    its point, as checks/latchup.py finds it; None without N+, infinite without a tie"""
+    nplus, ties = latchup.areas(layout, top, table)
+    if nplus.is_empty():
+        return None
+    if ties.is_empty():
+        return math.inf, None
+    distance, point = latchup.farthest_parts(nplus, ties, round(latchup.LIMIT / layout.dbu))[0]
+    return distance * layout.dbu, (point.x * layout.dbu, point.y * layout.dbu)
+
+
+def block_measure(path, cell, table):
+    """Figures of the routed block: its box and devices as drawn, the routing
+    metal on Metal2 and Metal3, and the LU.b distance"""
+    layout, top = gds_file.load(path, cell)
+    figures = drawn_cell(layout, top, table, path)
+    figures["devices"] = figures["diffusion"] + figures["resistor"]
+    if not figures["devices"]:
+        raise RuntimeError(f"{path}: no device in cell {top.name}")
+    scale = layout.dbu * layout.dbu
+    for name in ("Metal2", "Metal3"):
+        figures[name] = region(layout, top, table, name).area() * scale
+    figures["reach"] = tie_distance(layout, top, table)
+    return figures
+
+
+def block_report(path, cell, table):
+    figures = block_measure(path, cell, table)
+    box, target = figures["box"], BOX[0] * BOX[1]
+    size = f"{BOX[0]:g} x {BOX[1]:g} um"
+
+    def row(label, value, against="", over=None):
+        verdict = "" if over is None else ("over" if over else "within")
+        return f"{label:34s}  {value:>15s}  {against:>13s}  {verdict}".rstrip()
+
+    lines = [f"block {cell} of {path}",
+             row("figure", "block", "target"),
+             row("box (um)", f"{figures['width']:.2f} x {figures['height']:.2f}", size,
+                 outside_box(figures["width"], figures["height"])),
+             row("box (um2)", f"{box:.0f}", f"{target:.0f}"),
+             row("devices as drawn (um2)", f"{figures['devices']:.0f}", f"{BUDGET:.0f}",
+                 over_budget(figures["devices"])),
+             row("  diffusion crossed by a gate", f"{figures['diffusion']:.0f}"),
+             row("  resistor footprint", f"{figures['resistor']:.0f}"),
+             row("fill of the block's box", f"{figures['devices'] / box:.3f}"),
+             row(f"fill of the {size} box", f"{figures['devices'] / target:.3f}", f"{BUDGET / target:.3f}"),
+             row("Metal2, Metal3 (um2)", f"{figures['Metal2']:.0f}, {figures['Metal3']:.0f}"),
+             row("fill of the block's box by metal", f"{(figures['Metal2'] + figures['Metal3']) / box:.3f}")]
+
+    reach = figures["reach"]
+    limit = f"{latchup.LIMIT:g}"
+    if reach is None:
+        lines.append(row("LU.b distance (um)", "no N+", limit))
+    elif reach[1] is None:
+        lines.append(row("LU.b distance (um)", "no tie", limit, True))
+    else:
+        distance, (x, y) = reach
+        lines.append(row("LU.b distance (um)", f"{distance:.3f}", limit, over_reach(distance)))
+        lines.append(row("  greatest at", f"({x:.3f}, {y:.3f})"))
+    return lines
+
+
+def block_main(argv):
+    parser = argparse.ArgumentParser(prog="area.py block",
+                                     description="Area and LU.b distance of the routed block")
+    parser.add_argument("gds", help="layout of the block, such as build/gds/iref.gds")
+    parser.add_argument("--cell", default=BLOCK, help=f"top cell (default: {BLOCK})")
+    parser.add_argument("--layers", help="KLayout layer properties file (default: the kit's)")
+    arguments = parser.parse_args(argv)
+    try:
+        lines = block_report(arguments.gds, arguments.cell, layer_table.read(arguments.layers))
+    except RuntimeError as error:
+        print(f"area: {error}", file=sys.stderr)
+        return 2
+    print("\n".join(lines))
+    return 0
+
+
 def rows_main(argv):
     parser = argparse.ArgumentParser(prog="area.py rows",
                                      description="Area of the rows that rows.tcl draws without routing")
@@ -221,6 +316,8 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     if argv[:1] == ["rows"]:
         return rows_main(argv[1:])
+    if argv[:1] == ["block"]:
+        return block_main(argv[1:])
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds"))
     parser.add_argument("--cells", default=str(ROOT / "cells" / "iref"))

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sizing study of the compact block: the built schematic against the candidate in cells/iref/compact."""
+"""Sizing study of the compact block: the first built schematic against the one in cells/iref."""
 import argparse
 import os
 import re
@@ -21,7 +21,7 @@ from loop1 import CORNERS, CROSSINGS  # noqa: E402
 from stage import drift, ngspice  # noqa: E402
 
 JOBS = int(os.environ.get("JOBS", "2"))
-DESIGNS = {"built": line.BUILT, "compact": ROOT / "cells" / "iref" / "compact"}
+DESIGNS = {"built": line.BUILT, "compact": ROOT / "cells" / "iref"}
 PLACES = (*CORNERS, *CROSSINGS)
 TEMPS = (-20, 27, 100)
 SUPPLIES = (1.08, 1.2, 1.32)

@@ -111,7 +111,7 @@ def sense(text, instance, name, direction):
     return "\n".join(lines)
 
 
-BUILT = ROOT / "cells" / "iref"
+BUILT = HERE / "built"
 
 
 def cells(edits, folder=BUILT):

@@ -124,7 +124,7 @@ GROUPS = {
 def cells(drawing, scale=1.0):
     text = ""
     for cell in ("loop1", "loop2", "subtractor"):
-        for line in (ROOT / "cells" / "iref" / f"{cell}.spice").read_text().splitlines():
+        for line in (HERE / "built" / f"{cell}.spice").read_text().splitlines():
             words = line.split()
             if words and words[0].startswith("X"):
                 matched = words[0].startswith("XM") and not words[0].startswith(("XMS", "XMC "))

@@ -762,7 +762,7 @@ namespace eval rows {
     }
 }
 
-set schematic [expr {[info exists env(ROWS_SCHEMATIC)] ? $env(ROWS_SCHEMATIC) : "cells/iref/compact"}]
+set schematic [expr {[info exists env(ROWS_SCHEMATIC)] ? $env(ROWS_SCHEMATIC) : "cells/iref"}]
 set folder [expr {[info exists env(ROWS_OUT)] ? $env(ROWS_OUT) : [file join build rows [file tail $schematic]]}]
 if {[catch {rows::run $schematic $folder} message]} {
     puts stderr "rows: $message"

@@ -52,9 +52,9 @@ def circuit(attempt, sink_scale=1.0):
     """The loops and subtractor, M I_OUT through R_T by an exact copy, M16 with its drain held 0.3 V
     below VDD as its cascode holds it, and the correction current's copy held at its diode's drain;
     the exact copies and held drains stand for cascoded mirrors"""
-    cells = "".join((ROOT / "cells" / "iref" / f"{name}.spice").read_text() for name in ("loop1", "subtractor"))
+    cells = "".join((HERE / "built" / f"{name}.spice").read_text() for name in ("loop1", "subtractor"))
     if attempt["loop2"] == "built":
-        cells += (ROOT / "cells" / "iref" / "loop2.spice").read_text()
+        cells += (HERE / "built" / "loop2.spice").read_text()
         subtract = ["X2 vdd 0 i2 ng2 loop2", "X3 i2 out 0 sout subtractor", "Vo sout 0 0"]
     else:
         cells += loop(*APART, hold=(1, 2)).replace(".subckt loop ", ".subckt loop2 ").replace(".ends loop", ".ends loop2")

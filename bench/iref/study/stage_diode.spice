@@ -1,7 +1,7 @@
 Temperature stage with and without a diode in series with R_T, fed from loop 1
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
-.include ../../../cells/iref/loop1.spice
+.include built/loop1.spice
 
 Vdd vdd 0 1.2
 Xloop vdd 0 i1 ng loop1

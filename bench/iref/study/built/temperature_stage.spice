@@ -1,7 +1,7 @@
-* Temperature stage, candidate sizes of the compact block: I_REF = A I_OUT
-* - I_T + B I_C, formed at REF, the reference of the output mirror. I_C =
-* Vgs(MA) / R_C falls with temperature and carries most of the compensation;
-* I_T from M16 on the drop over R_T rises steeply and trims it when hot.
+* Temperature stage: I_REF = A I_OUT - I_T + B I_C, formed at REF, the
+* reference of the output mirror. I_C = Vgs(MA) / R_C falls with temperature
+* and carries most of the compensation; I_T from M16 on the drop over R_T
+* rises steeply and trims it.
 .subckt temperature_stage VDD VSS OUT REF VCNL
 
 * BIAS: VC1 ONE LOW-DENSITY VSG BELOW VDD, VN2 TWO VGS, VCNL ONE LOW-DENSITY VGS
@@ -18,11 +18,11 @@ XMNL VCNL VCNL VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
 * START-UP OF THE BIAS
 * PB and VN2 hold each other up, so the bias also rests with no current and
 * leaves that state on leakage alone, in about 40 us at ss and -20 C. MSB1
-* copies 1/10 of the PB current into DETB against MSB2, 1/208 of VN1's, and
+* copies 1/20 of the PB current into DETB against MSB2, 1/104 of VN1's, and
 * the injector MSB3 feeds VN2 until DETB rises. An injector that stays on moves VN2 with
 * the supply, and the line slope with it.
-XMSB1 DETB PB VDD VDD sg13_lv_pmos w=2u l=10u ng=1
-XMSB2 DETB VN1 VSS VSS sg13_lv_nmos w=0.3u l=48u ng=1
+XMSB1 DETB PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1
+XMSB2 DETB VN1 VSS VSS sg13_lv_nmos w=0.3u l=24u ng=1
 XMSB3 VN2 DETB VDD VDD sg13_lv_pmos w=0.3u l=20u ng=1
 XMCB VSS DETB VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 
@@ -36,7 +36,7 @@ XMPAC REF VC1 PA VDD sg13_lv_pmos w=4u l=4u ng=2
 
 * R_T FROM VDD TO T, PULLED BY A CASCODED COPY OF 6 I_OUT
 XMNM NM OUT VSS VSS sg13_lv_nmos w=15.6u l=2u ng=12
-XMNMC T VCNL NM VSS sg13_lv_nmos w=7.8u l=2u ng=6
+XMNMC T VCNL NM VSS sg13_lv_nmos w=15.6u l=4u ng=12
 XRT1 VDD RT1 VSS rppd w=0.5u l=10u
 XRT2 RT1 RT2 VSS rppd w=0.5u l=10u
 XRT3 RT2 RT3 VSS rppd w=0.5u l=10u
@@ -57,8 +57,8 @@ XM16 P16 T VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
 XM16C ITD VC1 P16 VDD sg13_lv_pmos w=0.3u l=4u ng=1
 XMT XT ITD VSS VSS sg13_lv_nmos w=2u l=2u ng=4
 XMTC ITD VCNL XT VSS sg13_lv_nmos w=2u l=4u ng=4
-XMI XI ITD VSS VSS sg13_lv_nmos w=1.1u l=2u ng=2
-XMIC REF VCNL XI VSS sg13_lv_nmos w=1.1u l=4u ng=2
+XMI XI ITD VSS VSS sg13_lv_nmos w=2u l=2u ng=4
+XMIC REF VCNL XI VSS sg13_lv_nmos w=2u l=4u ng=4
 
 * CORRECTION CURRENT: MB HOLDS VGS OF MA ACROSS R_C, THE PMOS MIRROR FEEDS MA
 * WITH I_C, AND A CASCODED COPY OF B I_C GOES INTO REF
@@ -77,15 +77,15 @@ XRC10 RC9 RC10 VSS rppd w=0.5u l=10u
 XRC11 RC10 RC11 VSS rppd w=0.5u l=10u
 XRC12 RC11 RC12 VSS rppd w=0.5u l=10u
 XRC13 RC12 VSS VSS rppd w=0.5u l=10u
-XP1 Z Z VDD VDD sg13_lv_pmos w=16u l=2u ng=4
-XP2 Y Z VDD VDD sg13_lv_pmos w=16u l=2u ng=4
-XP3 P3 Z VDD VDD sg13_lv_pmos w=4.55u l=2u ng=2
-XP3C REF VC1 P3 VDD sg13_lv_pmos w=4.55u l=2u ng=2
+XP1 Z Z VDD VDD sg13_lv_pmos w=32u l=4u ng=8
+XP2 Y Z VDD VDD sg13_lv_pmos w=32u l=4u ng=8
+XP3 P3 Z VDD VDD sg13_lv_pmos w=12u l=4u ng=3
+XP3C REF VC1 P3 VDD sg13_lv_pmos w=12u l=4u ng=3
 
-* START-UP OF THE CORRECTION LOOP: MS1 COPIES 1/40 OF I_C INTO DET AGAINST
+* START-UP OF THE CORRECTION LOOP: MS1 COPIES 1/64 OF I_C INTO DET AGAINST
 * MS2, AND THE INJECTOR MS3 FEEDS Y UNTIL DET RISES
 XMS1 DET Z VDD VDD sg13_lv_pmos w=2u l=10u ng=1
-XMS2 DET X VSS VSS sg13_lv_nmos w=0.3u l=48u ng=1
+XMS2 DET X VSS VSS sg13_lv_nmos w=0.3u l=24u ng=1
 XMS3 Y DET VDD VDD sg13_lv_pmos w=0.3u l=20u ng=1
 XMC VSS DET VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 .ends temperature_stage

@@ -1,4 +1,4 @@
-* Subtractor, candidate sizes of the compact block: I1 enters OUT, the N mirror takes N I2 = I2 / 2 from it, and
+* Subtractor: I1 enters OUT, the N mirror takes N I2 = I2 / 2 from it, and
 * I_OUT = I1 - N I2 flows into the diode MD. MD's source is brought out as
 * SOUT, tied to VSS in the block, so that a testbench can read I_OUT.
 .subckt subtractor I2 OUT VSS SOUT

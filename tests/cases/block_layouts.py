@@ -1,0 +1,89 @@
+import klayout.db as db
+
+from drawing import ACTIV, GATPOLY, METAL2, METAL3, NWELL, SALBLOCK, draw, new_layout, save
+from latchup_layouts import nplus, tie
+
+CELL = "iref"
+
+
+def gate(cell, box):
+    # Gate 1 um long across the middle of an N+ bar
+    x1, y1, x2, y2 = box
+    middle = (x1 + x2) / 2
+    draw(cell, GATPOLY, (middle - 0.5, y1 - 1, middle + 0.5, y2 + 1))
+
+
+# HAND VALUES
+
+def hand(folder, name="hand", cell_name=CELL):
+    # Box 40 x 20 um, set by 40 um2 of Metal2 along the bottom and 20 um2 of
+    # Metal3 up the right side. A row cell of 10 x 2 um of N+ under a gate is
+    # placed at (7, 6), and a tie bar at x 2 to 3 reaches it at 14 um. The
+    # resistor's SalBlock takes 3 x 10 um.
+    layout, top = new_layout(cell_name)
+    row = layout.create_cell("row")
+    nplus(row, (0, 0, 10, 2))
+    gate(row, (0, 0, 10, 2))
+    top.insert(db.DCellInstArray(row.cell_index(), db.DTrans(db.DVector(7, 6))))
+    tie(top, (2, 2, 3, 12))
+    draw(top, SALBLOCK, (22, 2, 25, 12))
+    draw(top, METAL2, (0, 0, 40, 1))
+    draw(top, METAL3, (39, 0, 40, 20))
+    return save(layout, folder, name)
+
+
+def other_cell(folder):
+    return hand(folder, "other_cell", "other")
+
+
+def no_device(folder):
+    # Tie and metal, but no gate and no SalBlock
+    layout, top = new_layout(CELL)
+    tie(top, (2, 2, 3, 12))
+    draw(top, METAL2, (0, 0, 40, 1))
+    return save(layout, folder, "no_device")
+
+
+def no_tie(folder):
+    layout, top = new_layout(CELL)
+    nplus(top, (5, 1, 15, 3))
+    gate(top, (5, 1, 15, 3))
+    return save(layout, folder, "no_tie")
+
+
+def no_nplus(folder):
+    # A PMOS row inside NWell
+    layout, top = new_layout(CELL)
+    draw(top, ACTIV, (5, 1, 15, 3))
+    gate(top, (5, 1, 15, 3))
+    draw(top, NWELL, (3, -1, 17, 5))
+    return save(layout, folder, "no_nplus")
+
+
+# GREATEST OF TWO
+
+def two_rows(folder, name, left, right):
+    # Tie bar at x 0 to 1, a gated N+ bar reaching RIGHT um right of it, drawn
+    # first, and one reaching LEFT um left of it
+    layout, top = new_layout(CELL)
+    tie(top, (0, 0, 1, 4))
+    for box in ((5, 1, 1 + right, 3), (-left, 1, -4, 3)):
+        nplus(top, box)
+        gate(top, box)
+    return save(layout, folder, name)
+
+
+def near_first(folder):
+    return two_rows(folder, "near_first", 15, 12)
+
+
+def far_first(folder):
+    return two_rows(folder, "far_first", 12, 15)
+
+
+def past_near_first(folder):
+    return two_rows(folder, "past_near_first", 24, 21)
+
+
+def past_far_first(folder):
+    return two_rows(folder, "past_far_first", 21, 24)

@@ -1,17 +1,0 @@
-* Stand-ins for the subtractor bench: I1 = 3 uA (1 + 0.3 (VDD - 1.2) + 0.004 (T - 27)),
-* I2 = 4 uA (1 + 0.5 (VDD - 1.2) + 0.003 (T - 27)), N = 1/2 exactly
-.subckt loop1 VDD VSS I1 NG
-Vng NG VSS 0.3
-Bi1 VDD I1 i = 3u * (1 + 0.3 * (v(VDD, VSS) - 1.2) + 0.004 * (temper - 27))
-.ends loop1
-
-.subckt loop2 VDD VSS I2 NG
-Vng NG VSS 0.3
-Bi2 VDD I2 i = 4u * (1 + 0.5 * (v(VDD, VSS) - 1.2) + 0.003 * (temper - 27))
-.ends loop2
-
-.subckt subtractor I2 OUT VSS SOUT
-Vref I2 VSS 0.3
-Fn OUT VSS Vref 0.5
-Vdiode OUT SOUT 0.3
-.ends subtractor

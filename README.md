@@ -8,9 +8,10 @@ The library is proved on a MOS-only self-biased current reference (`iref`), whic
 
 | Generator | Draws | Status |
 |---|---|---|
-| `aitbias::mos_row` | a row of gate fingers with shared diffusion, one device letter a finger (`AABB`, or `AA\|BB` for a break asked for); a break goes in where neighbours cannot share a strip, with a dummy on each side, and every island gets dummies at both ends, tied to their strip. Returns each device's mean stress figure, centroid and source sides; a PMOS row keeps 3 um of NWell beyond its gates | built |
+| `aitbias::mos_row` | a row of gate fingers with shared diffusion, one device letter a finger (`AABB`, or `AA\|BB` for a break asked for); a break goes in where neighbours cannot share a strip, with a dummy on each side, and every island gets dummies at both ends, tied to their strip. Returns each device's mean stress figure, centroid and source sides; a PMOS row keeps 3 um of NWell beyond its gates. `aitbias::mos_row_plan` takes the same options and returns the plan without drawing, and `aitbias::mos_row_paint` draws a plan as its own cell | built |
 | `aitbias::mirror` | a current mirror from a ratio list (`{1 4}`, `{1 1 2}`) in common centroid, in pairs of fingers of one device (source, drain, source), with end dummies and an optional cascode row. Unless given, the fingers a unit are the fewest of 2, 4 and 8 that give a common-centroid order without diffusion breaks, and the end dummies the fewest from 2 to 8 that bring the devices' stress figures within 0.05 1/um; the returned dict gives both. Refuses a row whose devices differ by more than 0.05 1/um in stress figure or a quarter pitch in centroid, and a request that no choice draws, naming each choice tried | built |
 | `aitbias::guard_ring` | a closed p+ ring on VSS around NMOS, or an n+ ring in NWell on VDD around PMOS, 2 um from its box unless told | built |
+| `aitbias::tap_strap` | a straight p+ tap on VSS or n+ tap in NWell on VDD to cross a block between rows, under Metal1, with a Metal2 track along its centre tied down by Via1 pairs every 2 um | built |
 | `aitbias::route` | straps, via stacks of two cuts a level, and pin labels on Metal2 | built |
 | `aitbias::resistor_string` | equal rppd units in series, side by side, with end dummies tied to one net, Metal1 links alternately at top and bottom, and taps between units | built |
 | `aitbias::diffpair`, `aitbias::cap_array` | common-centroid pairs, cap_cmim arrays | not built yet |
@@ -58,10 +59,11 @@ Two of the kit's rules are also measured by own scripts, besides the kit's DRC d
     make          # every layout and netlist into build/
     make test     # own tests, the own layout checks, signoff run on every configuration, then the open items
 
-`make test` fails unless `signoff/primitives.toml` ends SIGNOFF PASS and `signoff/iref.toml` ends SIGNOFF PASS or SIGNOFF OPEN. Three more targets are measurements for the design notes, not tests:
+`make test` fails unless `signoff/primitives.toml` ends SIGNOFF PASS and `signoff/iref.toml` ends SIGNOFF PASS or SIGNOFF OPEN. Four more targets serve the design notes and are not tests:
 
-- `make study` reruns the design studies of `doc/iref.rst` on the schematics, among them the sizing study of the compact block on the built and the candidate schematic (`bench/iref/study/compact.py`), the area study on the built layouts, and `make rows`.
-- `make rows` draws the candidate's devices in rows with the library, without routing, and measures their area (`ROWS_SCHEMATIC=cells/iref` for the built sizes).
+- `make study` reruns the design studies of `doc/iref.rst` on the schematics, among them the sizing study of the compact block on the first built schematic (`bench/iref/study/built/`) and the block's own (`bench/iref/study/compact.py`), the area study on the drawn block (`area.py block`, its box, devices, routing metal and LU.b distance), and `make rows`.
+- `make rows` draws the block's devices in rows with the library, without routing, and measures their area (`ROWS_SCHEMATIC=bench/iref/study/built` for the first built sizes).
+- `make picture` renders the built block to `doc/iref_block.png` on a white background (`bench/iref/study/picture.py`).
 - `make crossings` runs the block's benches on the extracted block at the crossed corners, ss transistors with bcs resistors and ff with wcs (`signoff/crossings.toml`), and judges each figure against its row's limit.
 
 `.ci/run` does the same with an empty HOME, and installs what a fresh machine lacks first.
@@ -75,7 +77,7 @@ The project's sign-off is `signoff`, a tool the project needs that is already in
 | Configuration | Holds | Expected now |
 |---|---|---|
 | `signoff/primitives.toml` | the generator test cells and the library's datasheet rows | SIGNOFF PASS |
-| `signoff/iref.toml` | the reference block, with the locked specification `signoff/iref.limits.toml`, and its five cells with their own rows for current, start-up time, each loop's settling, injector leakage, I_OUT and the chained cells' gain | SIGNOFF OPEN: the block and its cells pass DRC and LVS; the block's rows are measured after extraction, and those not met (line sensitivity, both mismatch rows, width and height) and the uncaught fault `loop2_startup_removed` are listed in `signoff/pending` |
+| `signoff/iref.toml` | the reference block, with the locked specification `signoff/iref.limits.toml`, and its own rows for each loop's settling and the injectors' leakage | SIGNOFF OPEN: the block passes DRC and LVS; its rows are measured after extraction, and those not met (the line slope under mismatch, width and height) and the uncaught fault `loop2_startup_removed` are listed in `signoff/pending` |
 | `signoff/crossings.toml` | `signoff/iref.toml` with the two crossed corners, for `make crossings` only | not run by `make test` |
 
 ## Repository layout
@@ -85,8 +87,7 @@ The project's sign-off is `signoff`, a tool the project needs that is already in
 | `lib/` | the Tcl package `aitbias` |
 | `cells/build.tcl` | builds one cell of either folder below |
 | `cells/primitives/` | test cells of each generator, with hand-written netlists |
-| `cells/iref/` | the reference block's parts, each a hand-written netlist and an assembly script (loops, subtractor, temperature stage, output mirror, and the block's schematic `iref.spice`) |
-| `cells/iref/compact/` | the candidate schematic of the compact block: the same cells with new sizes, read by the studies and by no sign-off configuration yet |
+| `cells/iref/` | the reference block: its hand-written schematic by parts (loops, subtractor, temperature stage, output mirror, and `iref.spice`), and `block.tcl`, which draws the devices in rows of one type and length, places them in two rings and routes them |
 | `bench/` | ngspice testbenches; `bench/iref/study/` holds the design studies |
 | `checks/` | own layout checks (`guard_rings.py`, `latchup.py`, `wide_spacing.py`) |
 | `signoff/` | configurations, the locked limits, `pending` |
