@@ -2241,29 +2241,40 @@ drains at half the supply, least over the corners and crossings at -20 and
 
    * - Start-up
      - Built: by W / L, measured
-     - Candidate: by W / L, measured
+     - Block: by W / L, measured
    * - loop 1 (MS1 over MS2)
-     - 2.0, 62.2
-     - 7.0, 94.8
+     - 2.0, **0.84**
+     - 14.0, 10.62
    * - loop 2 (MS1 over MS2)
-     - 8.0, 75.5
-     - 8.0, 75.5
+     - 8.0, **2.18**
+     - 32.0, 13.54
    * - stage bias (MSB1 over MSB2)
-     - 5.2, 1.90
-     - 20.8, 5.56
+     - 5.2, **1.90**
+     - 20.8, 7.44
    * - correction loop (MS1 over MS2)
-     - 8.0, 3.18
-     - 16.0, 6.07
+     - 8.0, **3.18**
+     - 16.0, 8.43
 
-The measured ratio of the loops is far above the W / L ratio, because the
-0.3 um wide pull-downs carry much less than their W / L gives. The stage's
-long PMOS detectors carry less than theirs, so the built stage fails the
-measured ratio at both start-ups, and the candidate doubles MSB1's width
-and both pull-downs' length. The built loop 1 fails the ratio by W / L,
-which is the case that locks at ff_wcs, -20 C, 1.32 V (section
-"Crossings"). Every detector of the candidate wins by at least 4 both ways,
-the least being 5.56 for the stage bias at ff_wcs, -20 C, 1.32 V. With MS2 at 0.3 / 24 the candidate's injector currents stay
-under 0.1 nA at every case of the start-up leak row.
+The built block's loop 1 loses to its pull-down at ff_wcs, -20 C, 1.32 V,
+which is the case that locks with its injector on (section "Crossings"),
+and every built detector fails the measured ratio somewhere. The block's
+start-ups are sized again for a short gate at the same win: each detector
+is 2.4/0.5 um, each injector 0.3/0.5 um, the loops' pull-downs 0.3/1 um, the
+stage's 0.3/2 um and each hold capacitor 2/1 um. Their rows shrink from
+249.6 to 23.6 um of gate and strip length. Every detector now wins by at
+least 7.44, at the stage bias at ff_wcs, -20 C, 1.32 V (``compact.py
+detectors``, on the block's schematic as drawn). On the candidate schematic,
+before its finger counts followed the layout, ``compact.py spec`` read the
+supply current up from 54.24 to 54.94 uA at ss_bcs, 100 C, 1.32 V and the
+worst start-up down from 1.87 to 0.11 us, with no start-up run stopped in the
+solver. A one-off run outside the repository over 30 mismatch samples at
+three places found the least win 5.25; no test holds it.
+
+An earlier version of the command set each loop's pull-down replica from a
+net that is a port of the loop cell, so the replica's gate stayed at 0 V
+and the loops read 62 to 95. It now takes each replica's gate from its
+device's own Vgs and stops when a gate lies outside the supply
+(``tests/test_compact_study.py``).
 
 Headroom
 ~~~~~~~~
@@ -2681,7 +2692,7 @@ Floorplan
 
 The NMOS rows and the three rppd strings stand in one p+ ring on VSS, the
 PMOS rows above them in one NWell with one n+ ring on VDD. The bands, from
-the bottom of each ring (a column of rows in braces):
+the bottom of each ring, left to right (a column of rows in braces):
 
 .. list-table::
    :header-rows: 1
@@ -2691,40 +2702,35 @@ the bottom of each ring (a column of rows in braces):
      - Rows
    * - p+
      - 1
-     - output cascodes MCA and MCB, the L = 4 row (MNL, MTC), MIC
+     - output cascodes MCA and MCB, the stage's two pull-downs, the L = 4 row
+       (MNL, MTC)
    * - p+
      - 2
-     - output mirror MA and MB, the N mirror (MA, MB of the subtractor), MT
+     - output mirror MA and MB, MI, the N mirror (MA and MB of the
+       subtractor)
    * - p+
      - 3
-     - the I_OUT mirror (MD with MNM, MN1, MB1), the stage's cascodes (MNMC,
-       MNC1, MNC2), the stage's MA and MB
+     - the I_OUT mirror (MD with MNM, MN1, MB1), MT, the stage's cascodes
+       (MNMC, MNC1, MNC2)
    * - p+
      - 4
      - a p+ tap strap across the ring
    * - p+
      - 5
-     - each loop's M1 with its M2, the four detector capacitors
+     - loop 1's M1 with its M2, the loops' pull-downs, loop 2's M1 with M2
    * - p+
      - 6
-     - the strings R_T, R1 with R_C, R2, and a column of loop 1's and loop 2's
-       pull-downs, MN1C and MI
-   * - p+
-     - 7
-     - a column of the stage's two pull-downs, each two halves in series
+     - the strings R_T, R1 with R_C, R2, the four hold capacitors, {MIC,
+       MN1C}, the stage's MA and MB
    * - n+
      - 1
-     - each loop's PMOS mirror
+     - loop 1's PMOS mirror, the PB mirror (MP0, MPN, MPL, MPA)
    * - n+
      - 2
-     - P1 and P2, the PB mirror (MP0, MPN, MPL, MPA), the stage's PMOS
-       cascodes, P3 with P3C
+     - loop 2's PMOS mirror, the four detectors, the stage's PMOS cascodes
    * - n+
      - 3
-     - the injectors of the loops and M16, the loops' detectors, MPC
-   * - n+
-     - 4
-     - the stage's injectors, its detectors, M16C
+     - P1 and P2, P3 with P3C, {M16, MPC}, {the four injectors, M16C}
 
 Matched groups share a row in common centroid: each loop's M1 and M2 (M1 in
 the middle between breaks, M2 in two islands of four), each loop's PMOS
@@ -2735,30 +2741,39 @@ channel length. Rows of unmatched devices take dummies of 0.5 um at their
 breaks and none at their ends.
 
 Rows in a band stand 0.6 um apart, bands 0.4 um, contents 0.4 um inside a
-ring, and the NWell's ring 1 um above the p+ ring. The p+ tap strap
+ring, and the NWell's ring 1 um above the p+ ring. A row shorter than 0.8 um
+for each of its nets plus a via pad has its tracks carried on past its end
+in the block, so that every net finds a column. The p+ tap strap
 (``aitbias::tap_strap``) halves the distance from the middle rows to a tie,
-so the own LU.b measurement reads 15.8 um at most against 20 um.
+so the own LU.b measurement reads 13.1 um at most against 20 um.
 
 Routing
 ~~~~~~~
 
 Every row brings each of its nets out on a Metal2 track along its length:
 its strips' nets below the diffusion and its gates' nets above. A string
-brings its ends and taps out on Metal2 landings. The block joins them as
-follows:
+brings its ends, taps and dummies out on Metal2 landings. The block joins
+them as follows:
 
-- The shapes of a net that share a span of at least 2 um across are joined
-  by one vertical Metal3 trunk with a Via2 pair on each. The trunks are
+- VSS and VDD have a Metal2 rail along both long sides of each ring, tied to
+  the ring every 4 um. Each supply track or landing takes a Metal3 trunk of
+  its own to the nearest rail or to the p+ tap strap, or else the next
+  nearest, and the strap a trunk to a rail.
+- Any other net's shapes that share a span of at least 2 um across are
+  joined by one vertical Metal3 trunk with a Via2 pair on each. Trunks are
   placed narrowest span first, at the first position on a 0.4 um step that
-  keeps 0.25 um from every Metal3 shape of another net.
+  keeps 0.25 um from every Metal3 shape of another net and either touches
+  or clears its own.
 - Where a net's shapes need several trunks, a Metal2 lane joins them. The
   lane goes at the height nearest the middle of the net's shapes where
   Metal2 is free, over a row's diffusion, over the strings' bodies or between
   bands, 0.25 um from every other net's Metal2.
-- VSS and VDD are rails of Metal2 on the outer sides of the rings, tied down
-  to the ring every 4 um, and every trunk of them runs to its rail. VSS, VDD
-  and IREF are pins on Metal2 at the block's left edge.
-- NG1, NG2, OUT, I2 and REF are labelled on their tracks for the benches.
+- A net whose trunk finds no free column is routed again on a spine: one
+  trunk at the free position nearest its shapes' mean, and from each shape a
+  short trunk to a lane of its own that runs to the spine. A landing's
+  column is kept for its own net half a micron each way.
+- VSS, VDD and IREF are pins on Metal2 at the block's left edge. NG1, NG2,
+  OUT, I2 and REF are labelled on their tracks for the benches.
 
 Metal1 stays inside the rows, and Metal4 and above are free.
 
@@ -2773,10 +2788,9 @@ Changes to the schematic
   ``ng=1``, M2 ``ng=8``). The other changes are MD, MB1, MN1, MNC1, MNC2,
   the PMOS cascodes MPNC, MPLC and MPAC to one finger, MNM to 6, MNMC to 3,
   the stage's MA, MB, P1 and P2 to 2.
-- **Pull-downs in halves.** The stage's MS2 and MSB2 of 0.3/48 um are two
-  halves of 0.3/24 um in series, so that each fits a row inside the box.
-  The sign-off's LVS does not join the halves into one device, so the
-  schematic draws both.
+- **Start-ups.** Each start-up is sized again for short gates at the same
+  win (section "Start-up detectors"), so that no row runs longer than the
+  box.
 - **Loop 1's replica** in ``startup_loops`` has the size of the drawn M1
   (7/2 um in one finger). With the old two fingers it read I1 34 % low on
   the drawn block (1.34 against 2.03 uA at ss, -20 C, 1.08 V), since its
@@ -2787,7 +2801,7 @@ Checks and figures after extraction
 
 ``signoff run signoff/iref.toml`` passes DRC with the kit's full deck and
 LVS with sizes. The own checks pass on the block: 192 MOS devices inside
-their rings, LU.b at 15.8 um, and the wide-line spaces. Worst figures of the
+their rings, LU.b at 13.1 um, and the wide-line spaces. Worst figures of the
 binding rows on the extracted block at the five corners, from that run:
 
 .. list-table::
@@ -2811,46 +2825,51 @@ binding rows on the extracted block at the five corners, from that run:
      - ss, 1.08 V
    * - supply current
      - 60 uA
-     - 50.52 uA
+     - 51.72 uA
      - ff, 100 C, 1.32 V
    * - start-up time
      - 10 us
-     - 0.903 us, all 80 runs valid
-     - sf, -20 C, 1.08 V, 1 us ramp
+     - 0.278 us, all 80 runs valid
+     - ss, -20 C, 1.08 V, 1 us ramp
    * - pin at 0.4 V and at VDD
      - 7.5 to 12.5 uA
      - 8.736 to 10.10 uA
      -
+   * - injectors once running
+     - 0.1 uA
+     - 3.3e-4 uA
+     - ff, 100 C, 1.32 V
    * - line sensitivity, mean + 3 sigma of 30
      - 2 %/V
-     - **4.540 %/V**
+     - **4.507 %/V**
      - tt, 100 C
    * - drift, mean + 3 sigma of 30
      - 300 ppm/C
-     - 222.5 ppm/C
-     - tt, 1.08 V
+     - 194.2 ppm/C
+     - tt, 1.32 V
    * - each loop's settling
      - 1 us
-     - 0.703 and 0.707 us
+     - 0.213 and 0.095 us
      - ss, -20 C, 1.08 V
    * - width and height
      - 60 um each
-     - **72.96 and 86.93 um**
+     - **67.01 and 77.93 um**
      -
    * - sigma over mean of IREF (stretch)
      - 3.33 %
-     - **4.66 %**
+     - **5.46 %**
      - tt
 
 The fault ``loop2_startup_removed`` is still not caught: without its
-injector loop 2 settles 0.73 us after the ramp, against 0.71 us with it.
+injector loop 2 settles 0.101 us after the ramp, against 0.095 us with it.
 
 ``make crossings`` on the drawn block meets every row at ss with bcs and
 every row but three at ff with wcs. The output current there falls to
-7.337 uA at 1.32 V, 100 C, so the start-up runs at 100 C are void, and the
-drift reads 377 ppm/C at 1.32 V. The window's spread fits (7.34 to 11.91 uA
-over both crossings, a ratio of 1.623 against 1.667), but it sits 3.5 % under
-its centre since the finger counts changed, so the next step re-centres it.
+7.338 uA at 1.32 V, 100 C, so the start-up runs at 100 C are void, and the
+drift reads 376 ppm/C at 1.32 V. The window's spread fits (7.34 to 11.91 uA
+over both crossings, a ratio of 1.623 against 1.667), but it sits 3.5 %
+under its centre since the finger counts changed, so the next step
+re-centres it.
 
 Area
 ~~~~
@@ -2864,29 +2883,49 @@ Area
      - Block
      - Target
    * - box
-     - 72.96 x 86.93 um (6342 um2)
+     - 67.01 x 77.93 um (5222 um2)
      - 60 x 60 um (3600 um2)
    * - devices as drawn
-     - 1643 um2 (1304 of gated diffusion, 339 of resistor footprint)
+     - 1540 um2 (1201 of gated diffusion, 339 of resistor footprint)
      - 1500 um2
    * - fill of the block's box
-     - 0.259
+     - 0.295
      -
    * - Metal2 and Metal3
-     - 1370 and 658 um2
+     - 995 and 471 um2
      -
    * - greatest LU.b distance
-     - 15.8 um
+     - 13.1 um
      - 20 um
 
-The rows' own boxes add to about 3700 um2 and the strings' to about 380 um2,
-more than the whole box, so no packing of these rows fits it. The rows of
-the start-ups and the injectors take about 1000 um2 for 150 um2 of gate,
-since a gate of 0.3 um by 10 to 24 um needs a row of its own length and a
-track for each net. The matched rows take 2.5 to 4 times their gate area,
-for their tracks above and below the diffusion. The next attempts are the
-start-ups' sizes at the same detector ratios and shorter gates, wider
-fingers where a group's widths allow, and a denser packing of the bands.
+The rows' own boxes add to about 3050 um2 and the strings' to about 380 um2.
+Inside a 60 x 60 um box the two rings, their clearances and the space
+between them leave about 57.2 by 54.7 um, 3130 um2, less than the parts
+alone, so no packing of these rows fits the box. The matched rows take 2.5
+to 4 times their gate area, for the tracks above and below their diffusion;
+loop 1's pair alone takes 395 um2 for 126 um2 of gate. Three floorplans
+were drawn and routed, each clean in DRC and LVS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Floorplan
+     - Box
+     - What changed
+   * - 1
+     - 72.96 x 86.93 um
+     - the strings in the p+ ring, lanes over free Metal2
+   * - 2
+     - 77.07 x 77.50 um
+     - the start-ups sized again for short gates, from 249.6 to 23.6 um of
+       row length
+   * - 3
+     - 67.01 x 77.93 um
+     - supply rails on every side of the rings and the tap strap as a bus,
+       spines for nets that no straight trunk joins, bands packed to 66 um
+
+The box needs the gate area of the matched groups cut, which the mismatch
+rows rest on; the line row under mismatch is already missed.
 
 .. figure:: iref_block.png
    :width: 80 %

@@ -93,6 +93,26 @@ class Netlists(unittest.TestCase):
         self.assertAlmostEqual(units, 35.7, delta=0.05)
 
 
+class Detectors(unittest.TestCase):
+    # A replica gate left at 0 V once read every loop detector as a win of 75 or more
+    def test_ratios_read_with_both_gates_inside_the_supply(self):
+        scalars = {"ratio0": 6.0, "gate0": 0.55, "pull0": 0.31, "ratio2": 4.5, "gate2": 0.6, "pull2": 0.4}
+        ratios = compact.detector_ratios(scalars, [0, 2], 1.2, "tt")
+        self.assertEqual(ratios, {compact.DETECTORS[0][:2]: 6.0, compact.DETECTORS[2][:2]: 4.5})
+
+    def test_gate_at_zero_fails(self):
+        with self.assertRaises(SystemExit):
+            compact.detector_ratios({"ratio0": 94.8, "gate0": 0.55, "pull0": 0.0}, [0], 1.2, "tt")
+
+    def test_gate_at_the_supply_fails(self):
+        with self.assertRaises(SystemExit):
+            compact.detector_ratios({"ratio0": 3.0, "gate0": 1.2, "pull0": 0.3}, [0], 1.2, "tt")
+
+    def test_unread_detector_fails(self):
+        with self.assertRaises(SystemExit):
+            compact.detector_ratios({"ratio0": 6.0, "gate0": 0.55}, [0], 1.2, "tt")
+
+
 class Weights(unittest.TestCase):
     def test_slope_by_hand(self):
         # 10 to 10.24 uA over 0.24 V, 10.12 uA at 1.2 V: 0.24 / 10.12 / 0.24 V

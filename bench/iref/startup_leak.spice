@@ -1,7 +1,7 @@
 Current of the block's start-up injectors at the operating point
 
 * Injectors MS3 of both loops, and MS3 and MSB3 of the temperature stage
-.param loop_w=0.3u loop_l=10u stage_w=0.3u stage_l=20u
+.param loop_w=0.3u loop_l=0.5u stage_w=0.3u stage_l=0.5u
 
 * SUPPLY AND BLOCK
 Vdd vdd 0 {vdd}

@@ -6,8 +6,10 @@ namespace eval iref {
     variable row_gap 0.60       ;# rows side by side
     variable band_gap 0.40      ;# bands one over the other, Metal2 track to track
     variable lane_step 0.05     ;# trial heights of a Metal2 lane
+    variable lane_tries 30      ;# lanes a spine's stub tries, the nearest first
     variable column_pitch 0.40  ;# trial positions of a trunk
-    variable span 1.2          ;# least room a trunk keeps to choose its column
+    variable span 2.00          ;# least room a trunk keeps to choose its column
+    variable column_room 0.80   ;# of a row's length for each net's trunk
     variable clearance 0.40     ;# ring to its contents, over pSD.j
     variable ring_gap 1.00      ;# NWell ring to substrate ring
     variable space 0.25         ;# Metal2 or Metal3 of two nets, over Mn.b
@@ -26,10 +28,9 @@ namespace eval iref {
         p_cas   pmos 4 4 ABC {A {d VN2 g VC1 s PN} B {d VCNL g VC1 s PL} C {d REF g VC1 s PA}} {dummies 0 dummy_l 0.5}
         p_m16c  pmos 0.3 4 A {A {d ITD g VC1 s P16}} {dummies 0 dummy_l 0.5}
         p_mpc   pmos 0.5 8 A {A {d VC1 g VC1 s VDD}} {dummies 0 dummy_l 0.5}
-        p_inj   pmos 0.3 10 BAC {A {d P16 g T s VDD} B {d NG1 g L1DET s VDD} C {d NG2 g L2DET s VDD}} {dummies 0 dummy_l 0.5}
-        p_det   pmos 1 10 AB {A {d L1DET g L1PG s VDD} B {d L2DET g L2PG s VDD}} {dummies 0 dummy_l 0.5}
-        p_detb  pmos 2 10 AB {A {d SDET g Z s VDD} B {d DETB g PB s VDD}} {dummies 0 dummy_l 0.5}
-        p_injb  pmos 0.3 20 AB {A {d Y g SDET s VDD} B {d VN2 g DETB s VDD}} {dummies 0 dummy_l 0.5}
+        p_m16   pmos 0.3 10 A {A {d P16 g T s VDD}} {dummies 0 dummy_l 0.5}
+        p_det   pmos 2.4 0.5 ABCE {A {d L1DET g L1PG s VDD} B {d L2DET g L2PG s VDD} C {d SDET g Z s VDD} E {d DETB g PB s VDD}} {dummies 0}
+        p_inj   pmos 0.3 0.5 ABCE {A {d NG1 g L1DET s VDD} B {d NG2 g L2DET s VDD} C {d Y g SDET s VDD} E {d VN2 g DETB s VDD}} {dummies 0}
 
         n_loop1 nmos 7 2 BBBB|DAD|BBBB {A {d NG1 g NG1 s VSS} B {d L1PG g NG1 s L1S2}} {}
         n_loop2 nmos 4 1.0 BBB|DAAD|BBB {A {d NG2 g NG2 s VSS} B {d L2PG g NG2 s L2S2}} {}
@@ -39,34 +40,30 @@ namespace eval iref {
         n_ab    nmos 4 2 AABB {A {d Y g X s VSS} B {d Z g Y s X}} {dummies 0 dummy_l 0.5}
         n_mt    nmos 0.5 2 AAAA {A {d XT g ITD s VSS}} {dummies 0 dummy_l 0.5}
         n_mi    nmos 0.55 2 AA {A {d XI g ITD s VSS}} {dummies 0 dummy_l 0.5}
-        n_caps  nmos 1 2 ABCE {A {d VSS g L1DET s VSS} B {d VSS g L2DET s VSS} C {d VSS g SDET s VSS} E {d VSS g DETB s VSS}} {dummies 0 dummy_l 0.5}
         n_l4    nmos 0.5 4 ABBBB {A {d VCNL g VCNL s VSS} B {d ITD g VCNL s XT}} {dummies 0 dummy_l 0.5}
         n_mic   nmos 0.55 4 AA {A {d REF g VCNL s XI}} {dummies 0 dummy_l 0.5}
         n_mn1c  nmos 1.3 4 AA {A {d PB g VN2 s N1}} {dummies 0 dummy_l 0.5}
+        n_caps  nmos 2 1.0 ABCE {A {d VSS g L1DET s VSS} B {d VSS g L2DET s VSS} C {d VSS g SDET s VSS} E {d VSS g DETB s VSS}} {dummies 0}
+        n_pd    nmos 0.3 1.0 AB {A {d L1DET g NG1 s VSS} B {d L2DET g NG2 s VSS}} {dummies 0}
+        n_pds   nmos 0.3 2 AB {A {d SDET g X s VSS} B {d DETB g VN1 s VSS}} {dummies 0}
         n_om    nmos 2.6 2 ABBBBBBBBBA {A {d XA g REF s VSS} B {d XB g REF s VSS}} {}
         n_omc   nmos 2.6 2 ABBBBBBBBBA {A {d REF g VCNL s XA} B {d IREF g VCNL s XB}} {dummy_l 0.5}
-        n_pd1   nmos 0.3 24 A {A {d L1DET g NG1 s VSS}} {dummies 0 dummy_l 0.5}
-        n_pd2   nmos 0.3 12 A {A {d L2DET g NG2 s VSS}} {dummies 0 dummy_l 0.5}
-        n_pds   nmos 0.3 24 AB {A {d SDET g X s SM} B {d SM g X s VSS}} {dummies 0 dummy_l 0.5}
-        n_pdb   nmos 0.3 24 AB {A {d DETB g VN1 s BM} B {d BM g VN1 s VSS}} {dummies 0 dummy_l 0.5}
     }
 
     # BANDS
     # Bottom to top in each ring, rows left to right
     variable nmos_bands {
-        {n_omc n_l4 n_mic}
-        {n_om n_sub n_mt}
-        {n_out n_cas n_ab}
+        {n_omc n_pds n_l4}
+        {n_om n_mi n_sub}
+        {n_out n_mt n_cas}
         tap
-        {n_loop1 n_loop2 n_caps}
-        {r_t r_c1 r_2 {n_pd1 n_pd2 n_mn1c n_mi}}
-        {{n_pds n_pdb}}
+        {n_loop1 n_pd n_loop2}
+        {r_t r_c1 r_2 n_caps {n_mic n_mn1c} n_ab}
     }
     variable pmos_bands {
-        {p_loop1 p_loop2}
-        {p_z p_pb p_cas p_p3}
-        {p_inj p_det p_mpc}
-        {p_injb p_detb p_m16c}
+        {p_loop1 p_pb}
+        {p_loop2 p_det p_cas}
+        {p_z p_p3 {p_m16 p_mpc} {p_inj p_m16c}}
     }
 
     # RESISTOR STRINGS
@@ -90,10 +87,22 @@ namespace eval iref {
         variable rows
         variable strings
         set made [dict create]
+        variable column_room
         foreach {name type w l pattern nets options} $rows {
             set well [expr {$type eq "pmos" ? [list well 0.5] : {}}]
-            dict set made $name [mos_row name $name type $type w $w l $l pattern $pattern nets $nets \
+            set row [mos_row name $name type $type w $w l $l pattern $pattern nets $nets \
                 dummies 1 {*}$well {*}$options]
+
+            # A short row's tracks run on past its end, so that each of its
+            # nets finds a column for its trunk
+            set count [llength [lsort -unique [lmap track [dict get $row tracks] {dict get $track net}]]]
+            set need [snap [expr {$column_room * $count + $::aitbias::pair_pad}]]
+            if {$need > [dict get $row width]} {
+                dict set row drawn_width [dict get $row width]
+                dict set row width $need
+                dict set row tracks [lmap track [dict get $row tracks] {dict set track x2 $need}]
+            }
+            dict set made $name $row
         }
         foreach {name w l units ends taps dummies} $strings {
             dict set made $name [resistor_string name $name w $w l $l units $units ends $ends taps $taps \
@@ -157,7 +166,8 @@ namespace eval iref {
             set part [dict get $item part]
             if {[dict exists $part tracks]} {
                 foreach track [dict get $part tracks] {
-                    lappend result [list [dict get $track net] track \
+                    set kind [expr {[dict get $track side] eq "strap" ? "strap" : "track"}]
+                    lappend result [list [dict get $track net] $kind \
                         [snap [expr {$x + [dict get $track x1]}]] [snap [expr {$x + [dict get $track x2]}]] \
                         [snap [expr {$y + [dict get $track y]}]]]
                 }
@@ -170,7 +180,8 @@ namespace eval iref {
             foreach {net point} $points {
                 lassign $point px py
                 set px [snap [expr {$x + $px}]]
-                lappend result [list $net landing $px $px [snap [expr {$y + $py}]]]
+                lappend result [list $net landing $px $px [snap [expr {$y + $py}]] \
+                    [list $y [snap [expr {$y + [dict get $part height]}]]]]
             }
         }
         foreach rail $rails {
@@ -183,19 +194,39 @@ namespace eval iref {
     # the trunk's allowed span shrunk by half a via pad on a track. A shape
     # that would leave the trunk less than SPAN to choose from starts a group
     # of its own, since a narrow span finds its column taken.
-    proc clusters {shapes} {
+    proc clusters {shapes {alone 0}} {
         variable span
         set pad [expr {$::aitbias::pair_pad / 2}]
         set rails {}
+        set straps {}
         set others {}
         foreach shape $shapes {
-            if {[lindex $shape 1] eq "rail"} {
-                lappend rails $shape
-            } else {
-                lappend others $shape
+            switch -- [lindex $shape 1] {
+                rail {lappend rails $shape}
+                strap {lappend straps $shape}
+                default {lappend others $shape}
             }
         }
         set result {}
+
+        # A supply's shape takes a trunk of its own to the nearest rail or
+        # tap strap, or else to the next, and a strap to a rail
+        if {[llength $rails]} {
+            foreach shape [list {*}$others {*}$straps] {
+                lassign $shape - kind x1 x2 y
+                if {$kind ne "landing"} {
+                    set x1 [expr {$x1 + $pad}]
+                    set x2 [expr {$x2 - $pad}]
+                }
+                set buses [expr {$kind eq "strap" ? $rails : [list {*}$rails {*}$straps]}]
+                set buses [lmap item [lsort -real -index 0 [lmap bus $buses {
+                    list [expr {abs([lindex $bus 4] - $y)}] $bus
+                }]] {lindex $item 1}]
+                lappend result [list $x1 $x2 [list $shape [lindex $buses 0]] $buses]
+            }
+            return $result
+        }
+
         set low ""
         foreach shape [lsort -real -index 2 $others] {
             lassign $shape - kind x1 x2
@@ -203,7 +234,7 @@ namespace eval iref {
                 set x1 [expr {$x1 + $pad}]
                 set x2 [expr {$x2 - $pad}]
             }
-            set fits [expr {$low ne "" && max($low, $x1) <= min($high, $x2)}]
+            set fits [expr {!$alone && $low ne "" && max($low, $x1) <= min($high, $x2)}]
             if {$fits && $kind ne "landing" && min($high, $x2) - max($low, $x1) < min($span, $high - $low)} {
                 set fits 0
             }
@@ -247,10 +278,11 @@ namespace eval iref {
             lassign $box ax1 ay1 ax2 ay2
             foreach item $taken {
                 lassign $item other bx1 by1 bx2 by2
-                if {$other eq $net} {
+                if {!($ax1 < $bx2 + $space && $bx1 < $ax2 + $space && $ay1 < $by2 + $space && $by1 < $ay2 + $space)} {
                     continue
                 }
-                if {$ax1 < $bx2 + $space && $bx1 < $ax2 + $space && $ay1 < $by2 + $space && $by1 < $ay2 + $space} {
+                # Shapes of one net may touch, but not stand closer than a space apart
+                if {$other ne $net || !($ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2)} {
                     return 0
                 }
             }
@@ -258,27 +290,313 @@ namespace eval iref {
         return 1
     }
 
-    # Height of a lane of NET from X1 to X2 that clears every Metal2 shape of
-    # another net, the nearest to the middle of Y1 and Y2 between BOTTOM and
-    # TOP; empty if none
-    proc free_lane {net x1 x2 y1 y2 metal2 bottom top} {
+    # Heights of a lane of NET from X1 to X2 that clear every Metal2 shape of
+    # another net, at most COUNT of them, the nearest to the middle of Y1 and
+    # Y2 between BOTTOM and TOP first
+    proc free_lanes {net x1 x2 y1 y2 metal2 bottom top {count 1}} {
         variable track
         variable lane_step
         set middle [expr {($y1 + $y2) / 2.0}]
         set half [expr {$track / 2}]
         set steps [expr {int(max($middle - $bottom, $top - $middle) / $lane_step) + 1}]
+        set found {}
         for {set step 0} {$step <= $steps} {incr step} {
             foreach sign {1 -1} {
                 set y [snap [expr {$middle + $sign * $step * $lane_step}]]
-                if {$y < $bottom || $y > $top} {
+                if {$y < $bottom || $y > $top || $y in $found} {
                     continue
                 }
                 if {[clear_of [list [list $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]]] $metal2 $net]} {
-                    return $y
+                    lappend found $y
+                    if {[llength $found] >= $count} {
+                        return $found
+                    }
                 }
             }
         }
+        return $found
+    }
+
+    proc free_lane {net x1 x2 y1 y2 metal2 bottom top} {
+        return [lindex [free_lanes $net $x1 $x2 $y1 $y2 $metal2 $bottom $top] 0]
+    }
+
+    # Lanes and trunks of every net. A net in ALONE is routed on a spine
+    # instead: one trunk anywhere in the block, and from each of its shapes a
+    # short trunk to a lane of its own that runs to the spine. Returns each
+    # trunk {net x y1 y2 vias} and each lane {net y x1 x2}.
+    proc route_nets {shapes metal2 alone bottom top left right} {
+        variable track
+        variable column_pitch
+        set pad [expr {$::aitbias::pair_pad / 2}]
+        set drawn {}
+        set lanes {}
+
+        # A landing's column over its string, and half a micron past its
+        # pad, is kept for its own net, since no other position reaches it
+        set taken {}
+        dict for {net list} $shapes {
+            foreach shape $list {
+                lassign $shape - kind x - y span
+                if {$kind eq "landing"} {
+                    lassign $span low high
+                    lappend taken [list $net [expr {$x - $pad}] [expr {min($low, $y - $pad - 0.5)}] \
+                        [expr {$x + $pad}] [expr {max($high, $y + $pad + 0.5)}]]
+                }
+            }
+        }
+
+        # SPINES
+        foreach net $alone {
+            lassign [spine $net [dict get $shapes $net] $metal2 $taken $bottom $top $left $right] \
+                trunks net_lanes
+            foreach trunk $trunks {
+                lassign $trunk - x y1 y2 vias
+                foreach box [trunk_boxes $x $y1 $y2 $vias] {
+                    lappend taken [list $net {*}$box]
+                }
+                lappend drawn $trunk
+            }
+            foreach lane $net_lanes {
+                lassign $lane - y x1 x2
+                lappend metal2 [list $net $x1 [expr {$y - $track / 2}] $x2 [expr {$y + $track / 2}]]
+                lappend lanes $lane
+            }
+        }
+
+        # LANES
+        set clustered [dict create]
+        set lane_of [dict create]
+        dict for {net list} $shapes {
+            if {$net in $alone} {
+                continue
+            }
+            set groups [clusters $list]
+            dict set clustered $net $groups
+            if {[llength $groups] < 2 || [llength [lsearch -all -index 1 $list rail]]} {
+                continue
+            }
+            set ys [lmap shape $list {lindex $shape 4}]
+            set low [tcl::mathfunc::min {*}$ys]
+            set high [tcl::mathfunc::max {*}$ys]
+            set x1 [expr {[tcl::mathfunc::min {*}[lmap group $groups {lindex $group 0}]] - $pad}]
+            set x2 [expr {[tcl::mathfunc::max {*}[lmap group $groups {lindex $group 1}]] + $pad}]
+            set lane [free_lane $net $x1 $x2 $low $high $metal2 $bottom $top]
+            if {$lane eq ""} {
+                problem "no free Metal2 for a lane of $net from x = [snap $x1] to [snap $x2]"
+            }
+            dict set lane_of $net $lane
+            lappend metal2 [list $net $x1 [expr {$lane - $track / 2}] $x2 [expr {$lane + $track / 2}]]
+        }
+
+        # TRUNKS
+        set trunks {}
+        dict for {net groups} $clustered {
+            set lane_y [expr {[dict exists $lane_of $net] ? [dict get $lane_of $net] : ""}]
+            if {[llength $groups] == 1 && [llength [lindex $groups 0 2]] < 2} {
+                continue
+            }
+            foreach group $groups {
+                lassign $group low high members buses
+                set vias {}
+                foreach shape $members {
+                    lappend vias [list [lindex $shape 4] [lindex $shape 1]]
+                }
+                if {$lane_y ne ""} {
+                    lappend vias [list $lane_y lane]
+                }
+                set choices [list $vias]
+                foreach bus [lrange $buses 1 end] {
+                    lappend choices [list [lindex $vias 0] [list [lindex $bus 4] [lindex $bus 1]]]
+                }
+                lappend trunks [list $net $low $high $choices [list [lindex $members 0] $buses]]
+            }
+        }
+        # The narrowest spans choose first
+        set trunks [lmap item [lsort -real -index 0 [lmap trunk $trunks {
+            list [expr {[lindex $trunk 2] - [lindex $trunk 1]}] $trunk
+        }]] {lindex $item 1}]
+        foreach trunk $trunks {
+            lassign $trunk net low high choices supply
+            set found ""
+            foreach vias $choices {
+                set ys [lmap via $vias {lindex $via 0}]
+                set y1 [tcl::mathfunc::min {*}$ys]
+                set y2 [tcl::mathfunc::max {*}$ys]
+                set found [column $net $low $high $y1 $y2 $vias $taken]
+                if {$found ne ""} {
+                    break
+                }
+            }
+            # A supply's shape that no straight trunk joins to a bus reaches
+            # one on a spine of its own
+            if {$found eq "" && [llength [lindex $supply 1]]} {
+                lassign $supply shape buses
+                foreach bus $buses {
+                    set own [list [list $low $high [lindex $shape 4] [lindex $shape 1]] \
+                        [list [expr {[lindex $bus 2] + $pad}] [expr {[lindex $bus 3] - $pad}] [lindex $bus 4] [lindex $bus 1]]]
+                    if {![catch {spine_search $net $own $metal2 $taken $bottom $top $left $right} routed]} {
+                        break
+                    }
+                    set routed ""
+                }
+                if {$routed eq ""} {
+                    return -code error -errorcode [list IREF SUPPLY $net] \
+                        "iref block: no trunk or spine joins the $net shape at y = [lindex $shape 4] to a rail"
+                }
+                lassign $routed spine_trunks spine_lanes
+                foreach item $spine_trunks {
+                    lassign $item - x y1 y2 vias
+                    foreach box [trunk_boxes $x $y1 $y2 $vias] {
+                        lappend taken [list $net {*}$box]
+                    }
+                    lappend drawn $item
+                }
+                foreach lane $spine_lanes {
+                    lassign $lane - y x1 x2
+                    lappend metal2 [list $net [expr {$x1 - $pad}] [expr {$y - $track / 2}] [expr {$x2 + $pad}] [expr {$y + $track / 2}]]
+                    lappend lanes $lane
+                }
+                continue
+            }
+            if {$found eq ""} {
+                return -code error -errorcode [list IREF TRUNK $net] \
+                    "iref block: no column clears the trunk of $net between x = [snap $low] and [snap $high] from y = $y1 to $y2"
+            }
+            foreach box [trunk_boxes $found $y1 $y2 $vias] {
+                lappend taken [list $net {*}$box]
+            }
+            lappend drawn [list $net $found $y1 $y2 $vias]
+        }
+        dict for {net y} $lane_of {
+            set xs {}
+            foreach trunk $drawn {
+                if {[lindex $trunk 0] eq $net} {
+                    lappend xs [lindex $trunk 1]
+                }
+            }
+            lappend lanes [list $net $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+        return [list $drawn $lanes]
+    }
+
+    # First position from LOW to HIGH where a trunk of NET from Y1 to Y2 with
+    # VIAS clears TAKEN; empty if none
+    proc column {net low high y1 y2 vias taken} {
+        variable column_pitch
+        for {set x $low} {$x <= $high + 1e-6} {set x [expr {$x + $column_pitch}]} {
+            set x [snap $x]
+            if {[clear_of [trunk_boxes $x $y1 $y2 $vias] $taken $net]} {
+                return $x
+            }
+        }
         return ""
+    }
+
+    # Spine route of NET: the spine nearest the shapes' mean that every shape
+    # reaches by a short trunk and a lane of its own
+    proc spine {net shapes metal2 taken bottom top left right} {
+        variable column_pitch
+        variable track
+        set pad [expr {$::aitbias::pair_pad / 2}]
+        set own {}
+        foreach shape $shapes {
+            lassign $shape - kind x1 x2 y
+            if {$kind eq "rail"} {
+                problem "net $net has rails and takes no spine"
+            }
+            if {$kind ne "landing"} {
+                set x1 [expr {$x1 + $pad}]
+                set x2 [expr {$x2 - $pad}]
+            }
+            lappend own [list $x1 $x2 $y $kind]
+        }
+        return [spine_search $net $own $metal2 $taken $bottom $top $left $right]
+    }
+
+    # The spine of NET nearest the mean of OWN, each {x1 x2 y kind}, that
+    # every one of them reaches; an error if none
+    proc spine_search {net own metal2 taken bottom top left right} {
+        variable column_pitch
+        set centre [expr {[tcl::mathop::+ {*}[lmap item $own {expr {([lindex $item 0] + [lindex $item 1]) / 2.0}}]] / [llength $own]}]
+        set steps [expr {int(max($centre - $left, $right - $centre) / $column_pitch) + 1}]
+        for {set step 0} {$step <= $steps} {incr step} {
+            foreach sign {1 -1} {
+                set spine_x [snap [expr {$centre + $sign * $step * $column_pitch}]]
+                if {$spine_x < $left || $spine_x > $right} {
+                    continue
+                }
+                set result [spine_at $net $spine_x $own $metal2 $taken $bottom $top]
+                if {[llength $result]} {
+                    return $result
+                }
+            }
+        }
+        return -code error -errorcode [list IREF SPINE $net] "iref block: no spine reaches every shape of $net"
+    }
+
+    proc spine_at {net spine_x own metal2 taken bottom top} {
+        variable track
+        variable lane_tries
+        variable column_pitch
+        set pad [expr {$::aitbias::pair_pad / 2}]
+        set trunks {}
+        set lanes {}
+        set spine_vias {}
+        foreach item $own {
+            lassign $item x1 x2 y kind
+            set nearest [expr {min(max($spine_x, $x1), $x2)}]
+            if {abs($nearest - $spine_x) < 1e-6} {
+                lappend spine_vias [list $y $kind]
+                continue
+            }
+
+            # The stub stands as near the spine as its shape allows, else
+            # further along the shape
+            set stubs [list $nearest]
+            for {set x $x1} {$x <= $x2 + 1e-6} {set x [expr {$x + $column_pitch}]} {
+                lappend stubs $x
+            }
+            set stubs [lsort -real -command [list apply {{to a b} {
+                expr {abs($a - $to) < abs($b - $to) ? -1 : (abs($a - $to) > abs($b - $to) ? 1 : 0)}
+            }} $spine_x] $stubs]
+            set found ""
+            foreach stub $stubs {
+                set stub [snap $stub]
+                set lane_x1 [expr {min($stub, $spine_x) - $pad}]
+                set lane_x2 [expr {max($stub, $spine_x) + $pad}]
+                foreach lane [free_lanes $net $lane_x1 $lane_x2 $y $y $metal2 $bottom $top $lane_tries] {
+                    set vias [list [list $y $kind] [list $lane lane]]
+                    set boxes [trunk_boxes $stub [expr {min($y, $lane)}] [expr {max($y, $lane)}] $vias]
+                    if {[clear_of $boxes $taken $net]} {
+                        set found $lane
+                        break
+                    }
+                }
+                if {$found ne ""} {
+                    break
+                }
+            }
+            if {$found eq ""} {
+                return {}
+            }
+            set lane $found
+            foreach box $boxes {
+                lappend taken [list $net {*}$box]
+            }
+            lappend metal2 [list $net $lane_x1 [expr {$lane - $track / 2}] $lane_x2 [expr {$lane + $track / 2}]]
+            lappend trunks [list $net $stub [expr {min($y, $lane)}] [expr {max($y, $lane)}] $vias]
+            lappend lanes [list $net $lane [expr {min($stub, $spine_x)}] [expr {max($stub, $spine_x)}]]
+            lappend spine_vias [list $lane lane]
+        }
+        set ys [lmap via $spine_vias {lindex $via 0}]
+        set y1 [tcl::mathfunc::min {*}$ys]
+        set y2 [tcl::mathfunc::max {*}$ys]
+        if {![clear_of [trunk_boxes $spine_x $y1 $y2 $spine_vias] $taken $net]} {
+            return {}
+        }
+        lappend trunks [list $net $spine_x $y1 $y2 $spine_vias]
+        return [list $trunks $lanes]
     }
 
     # THE BLOCK
@@ -341,12 +659,15 @@ namespace eval iref {
         set nmos_ring [list $x0 [lindex $nmos_box 1] $content_right [lindex $nmos_box 3]]
         set pmos_ring [list $x0 [lindex $pmos_box 1] $content_right [lindex $pmos_box 3]]
 
-        # Rails on the outer sides of the rings
+        # Rails along both long sides of each ring
         set vss_y [snap [expr {[lindex $nmos_ring 1] - $clearance - $ring / 2}]]
         set vdd_y [snap [expr {[lindex $pmos_ring 3] + $clearance + $ring / 2}]]
         set rail_x1 [snap [expr {$x0 - $clearance - $ring}]]
         set rail_x2 [snap [expr {$content_right + $clearance + $ring}]]
-        set rails [list [list VSS rail $rail_x1 $rail_x2 $vss_y] [list VDD rail $rail_x1 $rail_x2 $vdd_y]]
+        set vss_top [snap [expr {[lindex $nmos_ring 3] + $clearance + $ring / 2}]]
+        set vdd_bottom [snap [expr {[lindex $pmos_ring 1] - $clearance - $ring / 2}]]
+        set rails [list [list VSS rail $rail_x1 $rail_x2 $vss_y] [list VSS rail $rail_x1 $rail_x2 $vss_top] \
+            [list VDD rail $rail_x1 $rail_x2 $vdd_bottom] [list VDD rail $rail_x1 $rail_x2 $vdd_y]]
 
         # LANES
         # Nets whose shapes no single trunk joins take a Metal2 lane wherever
@@ -374,79 +695,30 @@ namespace eval iref {
             problem "no row carries IREF"
         }
         lappend metal2 [list IREF $left [expr {[lindex $iref 4] - $track / 2}] [lindex $iref 2] [expr {[lindex $iref 4] + $track / 2}]]
-        set clustered [dict create]
-        set lane_of [dict create]
-        dict for {net list} $shapes {
-            set groups [clusters $list]
-            dict set clustered $net $groups
-            if {[llength $groups] < 2 || [llength [lsearch -all -index 1 $list rail]]} {
-                continue
+        # A net whose trunk finds no column is routed again on a spine
+        set alone {}
+        while {[catch {route_nets $shapes $metal2 $alone [lindex $nmos_ring 1] [lindex $pmos_ring 3] \
+                $x0 $content_right} routed options]} {
+            set code [dict get $options -errorcode]
+            if {[lrange $code 0 1] ne {IREF TRUNK} || [lindex $code 2] in $alone} {
+                return -options $options $routed
             }
-            set ys [lmap shape $list {lindex $shape 4}]
-            set low [tcl::mathfunc::min {*}$ys]
-            set high [tcl::mathfunc::max {*}$ys]
-            set x1 [expr {[tcl::mathfunc::min {*}[lmap group $groups {lindex $group 0}]] - $pad}]
-            set x2 [expr {[tcl::mathfunc::max {*}[lmap group $groups {lindex $group 1}]] + $pad}]
-            set lane [free_lane $net $x1 $x2 $low $high $metal2 [lindex $nmos_ring 1] [lindex $pmos_ring 3]]
-            if {$lane eq ""} {
-                problem "no free Metal2 for a lane of $net from x = [snap $x1] to [snap $x2]"
-            }
-            dict set lane_of $net $lane
-            lappend metal2 [list $net $x1 [expr {$lane - $track / 2}] $x2 [expr {$lane + $track / 2}]]
+            lappend alone [lindex $code 2]
         }
-
-        # TRUNKS
-        set taken {}
-        set trunks {}
-        dict for {net groups} $clustered {
-            set lane_y [expr {[dict exists $lane_of $net] ? [dict get $lane_of $net] : ""}]
-            if {[llength $groups] == 1 && [llength [lindex $groups 0 2]] < 2} {
-                continue
-            }
-            foreach group $groups {
-                lassign $group low high members
-                set vias {}
-                foreach shape $members {
-                    lappend vias [list [lindex $shape 4] [lindex $shape 1]]
-                }
-                if {$lane_y ne ""} {
-                    lappend vias [list $lane_y lane]
-                }
-                lappend trunks [list $net $low $high $vias]
-            }
-        }
-        # The narrowest spans choose first
-        set trunks [lmap item [lsort -real -index 0 [lmap trunk $trunks {
-            list [expr {[lindex $trunk 2] - [lindex $trunk 1]}] $trunk
-        }]] {lindex $item 1}]
-        set drawn {}
-        foreach trunk $trunks {
-            lassign $trunk net low high vias
-            set ys [lmap via $vias {lindex $via 0}]
-            set y1 [tcl::mathfunc::min {*}$ys]
-            set y2 [tcl::mathfunc::max {*}$ys]
-            set found ""
-            for {set x $low} {$x <= $high + 1e-6} {set x [expr {$x + $column_pitch}]} {
-                set x [snap $x]
-                set boxes [trunk_boxes $x $y1 $y2 $vias]
-                if {[clear_of $boxes $taken $net]} {
-                    set found $x
-                    break
-                }
-            }
-            if {$found eq ""} {
-                problem "no column clears the trunk of $net between x = [snap $low] and [snap $high] from y = $y1 to $y2"
-            }
-            foreach box $boxes {
-                lappend taken [list $net {*}$box]
-            }
-            lappend drawn [list $net $found $y1 $y2 $vias]
-        }
+        lassign $routed drawn lanes
 
         # PAINT
         new_cell $name
         foreach item $placed {
-            place [dict get $item part cell] [dict get $item x] [dict get $item y]
+            set part [dict get $item part]
+            place [dict get $part cell] [dict get $item x] [dict get $item y]
+            if {[dict exists $part drawn_width]} {
+                foreach line [dict get $part tracks] {
+                    set y [expr {[dict get $item y] + [dict get $line y]}]
+                    paint metal2 [expr {[dict get $item x] + [dict get $part drawn_width]}] [expr {$y - $track / 2}] \
+                        [expr {[dict get $item x] + [dict get $part width]}] [expr {$y + $track / 2}]
+                }
+            }
         }
         set nring [guard_ring name ${name}_nmos_ring type nmos box [lmap v $nmos_ring {snap $v}] clearance $clearance]
         set pring [guard_ring name ${name}_pmos_ring type pmos box [lmap v $pmos_ring {snap $v}] clearance $clearance]
@@ -460,7 +732,6 @@ namespace eval iref {
                 route::via [snap $x] $y metal1 metal2
             }
         }
-        set lane_ends [dict create]
         foreach item $drawn {
             lassign $item net x y1 y2 vias
             if {$y2 > $y1} {
@@ -469,14 +740,13 @@ namespace eval iref {
             foreach via $vias {
                 lassign $via y kind
                 route::via $x $y metal2 metal3 [expr {$kind eq "landing" ? "y" : "x"}]
-                if {$kind eq "lane"} {
-                    dict lappend lane_ends $net [list $x $y]
-                }
             }
         }
-        dict for {net ends} $lane_ends {
-            set ends [lsort -real -index 0 $ends]
-            route::strap metal2 $track [list [lindex $ends 0] [lindex $ends end]]
+        foreach lane $lanes {
+            lassign $lane net y x1 x2
+            if {$x2 > $x1} {
+                route::strap metal2 $track [list [list $x1 $y] [list $x2 $y]]
+            }
         }
 
         # PORTS AND PROBES
@@ -507,8 +777,8 @@ namespace eval iref {
         lassign [bounds [list [dict get $nring outline] [dict get $pring outline] \
             [list $left 0 $left 0]]] bx1 by1 bx2 by2
         return [dict create cell $name placed $placed width [snap [expr {$bx2 - $bx1}]] \
-            height [snap [expr {$by2 - min($by1, 0)}]] trunks $drawn lanes $lane_of \
-            clusters $clustered]
+            height [snap [expr {$by2 - min($by1, 0)}]] trunks $drawn lanes $lanes \
+            spines $alone]
     }
 
     proc iref {} {

@@ -19,11 +19,14 @@ XR1D R1C R1D VSS rppd w=0.5u l=10u
 XR1E R1D R1E VSS rppd w=0.5u l=10u
 XR1F R1E VSS VSS rppd w=0.5u l=10u
 
-* START-UP: DETECTOR COPY 1/40, PULL-DOWN 1/280 OF M1, INJECTOR INTO NG
-XMS1 DET PG VDD VDD sg13_lv_pmos w=1u l=10u ng=1
-XMS2 DET NG VSS VSS sg13_lv_nmos w=0.3u l=24u ng=1
-XMS3 NG DET VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
+* START-UP: DETECTOR 1.2 TIMES M4, PULL-DOWN 1/11.7 OF M1, INJECTOR INTO NG
+* The detector is wider than a copy needs, so that it wins by 4 at the
+* running state with its pull-down at a short length. Once the loop runs it
+* sits in triode and carries the pull-down's current only.
+XMS1 DET PG VDD VDD sg13_lv_pmos w=2.4u l=0.5u ng=1
+XMS2 DET NG VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
+XMS3 NG DET VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
 
 * Holds DET low while the supply ramps, against the injector's gate
-XMC VSS DET VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+XMC VSS DET VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 .ends loop1

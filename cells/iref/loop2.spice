@@ -15,11 +15,11 @@ XM2 PG NG S2 VSS sg13_lv_nmos w=24u l=1u ng=6
 XR2A S2 R2A VSS rppd w=0.5u l=13.3u
 XR2B R2A VSS VSS rppd w=0.5u l=13.3u
 
-* START-UP: DETECTOR COPY 1/40, PULL-DOWN 1/320 OF M1, INJECTOR INTO NG
-XMS1 DET PG VDD VDD sg13_lv_pmos w=1u l=10u ng=1
-XMS2 DET NG VSS VSS sg13_lv_nmos w=0.3u l=12u ng=1
-XMS3 NG DET VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
+* START-UP: DETECTOR 1.2 TIMES M4, PULL-DOWN 1/26.7 OF M1, INJECTOR INTO NG
+XMS1 DET PG VDD VDD sg13_lv_pmos w=2.4u l=0.5u ng=1
+XMS2 DET NG VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
+XMS3 NG DET VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
 
 * Holds DET low while the supply ramps, against the injector's gate
-XMC VSS DET VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+XMC VSS DET VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 .ends loop2

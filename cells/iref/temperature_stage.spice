@@ -17,15 +17,14 @@ XMNL VCNL VCNL VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
 
 * START-UP OF THE BIAS
 * PB and VN2 hold each other up, so the bias also rests with no current and
-* leaves that state on leakage alone, in about 40 us at ss and -20 C. MSB1
-* copies 1/10 of the PB current into DETB against MSB2, 1/208 of VN1's, and
+* leaves that state on leakage alone, in about 40 us at ss and -20 C. MSB1,
+* 2.4 times the PB diode, pulls DETB up against MSB2, 1/8.7 of VN1's, and
 * the injector MSB3 feeds VN2 until DETB rises. An injector that stays on moves VN2 with
 * the supply, and the line slope with it.
-XMSB1 DETB PB VDD VDD sg13_lv_pmos w=2u l=10u ng=1
-XMSB2A DETB VN1 BM VSS sg13_lv_nmos w=0.3u l=24u ng=1
-XMSB2B BM VN1 VSS VSS sg13_lv_nmos w=0.3u l=24u ng=1
-XMSB3 VN2 DETB VDD VDD sg13_lv_pmos w=0.3u l=20u ng=1
-XMCB VSS DETB VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+XMSB1 DETB PB VDD VDD sg13_lv_pmos w=2.4u l=0.5u ng=1
+XMSB2 DETB VN1 VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1
+XMSB3 VN2 DETB VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
+XMCB VSS DETB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 
 * A I_OUT: CASCODED NMOS COPY OF I_OUT INTO THE PMOS DIODE PB, CASCODED PMOS
 * COPY INTO REF
@@ -83,11 +82,10 @@ XP2 Y Z VDD VDD sg13_lv_pmos w=16u l=2u ng=2
 XP3 P3 Z VDD VDD sg13_lv_pmos w=4.55u l=2u ng=2
 XP3C REF VC1 P3 VDD sg13_lv_pmos w=4.55u l=2u ng=2
 
-* START-UP OF THE CORRECTION LOOP: MS1 COPIES 1/40 OF I_C INTO DET AGAINST
-* MS2, AND THE INJECTOR MS3 FEEDS Y UNTIL DET RISES
-XMS1 DET Z VDD VDD sg13_lv_pmos w=2u l=10u ng=1
-XMS2A DET X SM VSS sg13_lv_nmos w=0.3u l=24u ng=1
-XMS2B SM X VSS VSS sg13_lv_nmos w=0.3u l=24u ng=1
-XMS3 Y DET VDD VDD sg13_lv_pmos w=0.3u l=20u ng=1
-XMC VSS DET VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+* START-UP OF THE CORRECTION LOOP: MS1, 0.6 OF P1, PULLS DET UP AGAINST MS2,
+* 1/26.7 OF MA, AND THE INJECTOR MS3 FEEDS Y UNTIL DET RISES
+XMS1 DET Z VDD VDD sg13_lv_pmos w=2.4u l=0.5u ng=1
+XMS2 DET X VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1
+XMS3 Y DET VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
+XMC VSS DET VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 .ends temperature_stage

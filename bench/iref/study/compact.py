@@ -227,25 +227,44 @@ def detector_ratio(texts, corner, temp, vdd):
     """Current of each detector PMOS over that of its pull-down, both as replicas at the running state's
     gate voltages with their drains at half the supply. The replicas' gates are set after a first
     operating point, since gates driven from the block's inner nodes stall its solution."""
-    replicas, settings, prints = [], [], []
+    replicas, settings, prints, used = [], [], [], []
     sizes = {(cell, instance): (width, length) for cell, instance, _, width, length in devices(texts)}
     for index, (cell, detector, gate, pulldown, pull_gate, _, _) in enumerate(DETECTORS):
         if (cell, detector) not in sizes:
             continue
+        used.append(index)
         path = f"xdut.{INSTANCES[cell]}"
         width, length = sizes[(cell, detector)]
         pull_width, pull_length = sizes[(cell, pulldown)]
         replicas += [f"Vd{index} gd{index} 0 {vdd}", f"Xd{index} half gd{index} vdd vdd sg13_lv_pmos w={width}u l={length}u",
                      f"Vp{index} gp{index} 0 0", f"Xp{index} half gp{index} 0 0 sg13_lv_nmos w={pull_width}u l={pull_length}u"]
-        settings += [f"let gate{index} = v({path}.{gate.lower()})", f"let pull{index} = v({path}.{pull_gate.lower()})",
+        # Each replica's gate comes from its device's own Vgs, since a gate
+        # net that is a port of the cell has no node of that name inside it
+        detector_path = f"@n.{path}.{detector.lower()}.nsg13_lv_pmos[vgs]"
+        pulldown_path = f"@n.{path}.{pulldown.lower()}.nsg13_lv_nmos[vgs]"
+        # The model gives a PMOS its Vgs as a magnitude
+        settings += [f"let gate{index} = {vdd} - abs({detector_path})", f"let pull{index} = {pulldown_path}",
+                     f"print gate{index}", f"print pull{index}",
                      f"alter vd{index} dc = $&gate{index}", f"alter vp{index} dc = $&pull{index}"]
         prints += [f"let ratio{index} = abs(@n.xd{index}.nsg13_lv_pmos[ids]) / abs(@n.xp{index}.nsg13_lv_nmos[ids])",
                    f"print ratio{index}"]
     body = bench_text(texts) + "\n" + "\n".join(replicas) + f"\nVhalf half 0 {vdd / 2}"
     _, scalars = ngspice(corner, vdd, body, "\n".join([f"option temp = {temp}", "op", *settings, "op", *prints]))
-    ratios = {DETECTORS[int(name[5:])][:2]: value for name, value in scalars.items() if name.startswith("ratio")}
-    if len(ratios) != len(replicas) // 4:
-        sys.exit(f"no ratio of every detector at {corner}, {temp} C, {vdd} V")
+    return detector_ratios(scalars, used, vdd, f"{corner}, {temp} C, {vdd} V")
+
+
+def detector_ratios(scalars, used, vdd, where):
+    """The ratios of the detectors USED (indices of DETECTORS) from their printed scalars, each with both
+    replica gates set inside the supply; any other reading stops the study"""
+    ratios = {}
+    for index in used:
+        names = (f"ratio{index}", f"gate{index}", f"pull{index}")
+        if any(name not in scalars for name in names):
+            sys.exit(f"detector {index} was not read at {where}")
+        ratio, gate, pull = (scalars[name] for name in names)
+        if not (0 < gate < vdd and 0 < pull < vdd):
+            sys.exit(f"detector {index} has a replica gate outside the supply at {where}: {gate:.4g} and {pull:.4g} V")
+        ratios[DETECTORS[index][:2]] = ratio
     return ratios
 
 
