@@ -11,7 +11,7 @@ import klayout.db as db  # noqa: E402
 import gds_file  # noqa: E402
 
 CELLS = ["nmirror_1_4_w1", "nmirror_1_4_w2", "ncascode_1_1_2_w1", "ncascode_1_1_2_w2",
-         "pmirror_1_4_w1", "pmirror_1_4_w2", "rstring_20k", "rstring_50k", "loop1"]
+         "pmirror_1_4_w1", "pmirror_1_4_w2", "rstring_20k", "rstring_50k", "iref"]
 CUTS = {"Via1": (19, 0), "Via2": (29, 0)}
 PITCH = 0.41  # cut 0.19 and space 0.22 of Via1 and Via2
 

@@ -348,20 +348,8 @@ namespace eval iref {
 
         # SPINES
         foreach net $alone {
-            lassign [spine $net [dict get $shapes $net] $metal2 $taken $bottom $top $left $right] \
-                trunks net_lanes
-            foreach trunk $trunks {
-                lassign $trunk - x y1 y2 vias
-                foreach box [trunk_boxes $x $y1 $y2 $vias] {
-                    lappend taken [list $net {*}$box]
-                }
-                lappend drawn $trunk
-            }
-            foreach lane $net_lanes {
-                lassign $lane - y x1 x2
-                lappend metal2 [list $net $x1 [expr {$y - $track / 2}] $x2 [expr {$y + $track / 2}]]
-                lappend lanes $lane
-            }
+            take $net [spine $net [dict get $shapes $net] $metal2 $taken $bottom $top $left $right] \
+                taken drawn metal2 lanes
         }
 
         # LANES
@@ -444,19 +432,7 @@ namespace eval iref {
                     return -code error -errorcode [list IREF SUPPLY $net] \
                         "iref block: no trunk or spine joins the $net shape at y = [lindex $shape 4] to a rail"
                 }
-                lassign $routed spine_trunks spine_lanes
-                foreach item $spine_trunks {
-                    lassign $item - x y1 y2 vias
-                    foreach box [trunk_boxes $x $y1 $y2 $vias] {
-                        lappend taken [list $net {*}$box]
-                    }
-                    lappend drawn $item
-                }
-                foreach lane $spine_lanes {
-                    lassign $lane - y x1 x2
-                    lappend metal2 [list $net [expr {$x1 - $pad}] [expr {$y - $track / 2}] [expr {$x2 + $pad}] [expr {$y + $track / 2}]]
-                    lappend lanes $lane
-                }
+                take $net $routed taken drawn metal2 lanes
                 continue
             }
             if {$found eq ""} {
@@ -478,6 +454,27 @@ namespace eval iref {
             lappend lanes [list $net $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
         }
         return [list $drawn $lanes]
+    }
+
+    # The trunks and lanes of a spine ROUTED for NET, added to what is taken
+    # and drawn
+    proc take {net routed taken_name drawn_name metal2_name lanes_name} {
+        variable track
+        upvar $taken_name taken $drawn_name drawn $metal2_name metal2 $lanes_name lanes
+        set pad [expr {$::aitbias::pair_pad / 2}]
+        lassign $routed trunks spine_lanes
+        foreach trunk $trunks {
+            lassign $trunk - x y1 y2 vias
+            foreach box [trunk_boxes $x $y1 $y2 $vias] {
+                lappend taken [list $net {*}$box]
+            }
+            lappend drawn $trunk
+        }
+        foreach lane $spine_lanes {
+            lassign $lane - y x1 x2
+            lappend metal2 [list $net [expr {$x1 - $pad}] [expr {$y - $track / 2}] [expr {$x2 + $pad}] [expr {$y + $track / 2}]]
+            lappend lanes $lane
+        }
     }
 
     # First position from LOW to HIGH where a trunk of NET from Y1 to Y2 with
@@ -695,6 +692,7 @@ namespace eval iref {
             problem "no row carries IREF"
         }
         lappend metal2 [list IREF $left [expr {[lindex $iref 4] - $track / 2}] [lindex $iref 2] [expr {[lindex $iref 4] + $track / 2}]]
+
         # A net whose trunk finds no column is routed again on a spine
         set alone {}
         while {[catch {route_nets $shapes $metal2 $alone [lindex $nmos_ring 1] [lindex $pmos_ring 3] \
@@ -737,8 +735,16 @@ namespace eval iref {
             if {$y2 > $y1} {
                 route::strap metal3 $track [list [list $x $y1] [list $x $y2]]
             }
-            foreach via $vias {
+
+            # A lane at the height of a shape it meets needs no via of its
+            # own; a second pair across the first would leave a lone cut
+            set heights {}
+            foreach via [lsort -index 1 -command {apply {{a b} {expr {($a eq "lane") - ($b eq "lane")}}}} $vias] {
                 lassign $via y kind
+                if {[lsearch -exact -real $heights $y] >= 0} {
+                    continue
+                }
+                lappend heights $y
                 route::via $x $y metal2 metal3 [expr {$kind eq "landing" ? "y" : "x"}]
             }
         }
@@ -750,18 +756,8 @@ namespace eval iref {
         }
 
         # PORTS AND PROBES
-        set left [snap [expr {$x0 - $clearance - $ring - $well}]]
         route::pin VSS [snap [expr {$rail_x1 + 0.2}]] $vss_y
         route::pin VDD [snap [expr {$rail_x1 + 0.2}]] $vdd_y
-        set iref ""
-        foreach shape [dict get $shapes IREF] {
-            if {[lindex $shape 1] eq "track"} {
-                set iref $shape
-            }
-        }
-        if {$iref eq ""} {
-            problem "no row carries IREF"
-        }
         lassign $iref - - ix1 - iy
         route::strap metal2 $track [list [list [expr {$left + $track / 2}] $iy] [list $ix1 $iy]]
         route::pin IREF [snap [expr {$left + 0.2}]] $iy

@@ -288,8 +288,13 @@ def block_main(argv):
     parser.add_argument("--cell", default=BLOCK, help=f"top cell (default: {BLOCK})")
     parser.add_argument("--layers", help="KLayout layer properties file (default: the kit's)")
     arguments = parser.parse_args(argv)
+    return printed(lambda: block_report(arguments.gds, arguments.cell, layer_table.read(arguments.layers)))
+
+
+def printed(make_lines):
+    """Prints the lines of a report, or the reason it could not be made with exit status 2"""
     try:
-        lines = block_report(arguments.gds, arguments.cell, layer_table.read(arguments.layers))
+        lines = make_lines()
     except RuntimeError as error:
         print(f"area: {error}", file=sys.stderr)
         return 2
@@ -323,13 +328,7 @@ def main(argv=None):
     parser.add_argument("--cells", default=str(ROOT / "cells" / "iref"))
     parser.add_argument("--layers", help="KLayout layer properties file (default: the kit's)")
     arguments = parser.parse_args(argv)
-    try:
-        lines = report(arguments.gds, arguments.cells, layer_table.read(arguments.layers))
-    except RuntimeError as error:
-        print(f"area: {error}", file=sys.stderr)
-        return 2
-    print("\n".join(lines))
-    return 0
+    return printed(lambda: report(arguments.gds, arguments.cells, layer_table.read(arguments.layers)))
 
 
 if __name__ == "__main__":
