@@ -2684,8 +2684,10 @@ of one device type and channel length, each a ``mos_row`` or a
 Metal2 and Metal3. The schematic ``cells/iref/iref.spice`` and its parts are
 the candidate of the sizing study with the changes below. The five cell
 layouts of the first block, their own rows (``loop1_current``,
-``loop1_startup_time``, ``subtract_current`` and the rest), their benches and
-the chained-cell bench of the stage gain are withdrawn.
+``loop1_startup_time``, ``subtract_current`` and the rest) and their benches
+are withdrawn. The stage gain is measured on the block itself: ``stage``
+injects 1 % more current into OUT and reads I_OUT through a replica of MD,
+as ``startup_loops`` reads the loops through replicas of their M1.
 
 Floorplan
 ~~~~~~~~~
@@ -2859,6 +2861,10 @@ binding rows on the extracted block at the five corners, from that run:
      - 3.33 %
      - **5.46 %**
      - tt
+   * - stage gain (stretch, no limit)
+     -
+     - 0.346, 0.412 and 0.515
+     - tt, -20, 27 and 100 C
 
 The fault ``loop2_startup_removed`` is still not caught: without its
 injector loop 2 settles 0.101 us after the ramp, against 0.095 us with it.
