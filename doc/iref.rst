@@ -2863,8 +2863,8 @@ binding rows on the extracted block at the five corners, from that run:
      - tt
    * - stage gain (stretch, no limit)
      -
-     - 0.346, 0.412 and 0.515
-     - tt, -20, 27 and 100 C
+     - 0.331 to 0.553; at tt 0.346, 0.412 and 0.515
+     - the five corners; at tt -20, 27 and 100 C
 
 The fault ``loop2_startup_removed`` is still not caught: without its
 injector loop 2 settles 0.101 us after the ramp, against 0.095 us with it.

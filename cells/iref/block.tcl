@@ -156,8 +156,9 @@ namespace eval iref {
 
     # ROUTING
 
-    # Every Metal2 shape that a net is reached on, each
-    # {net kind x1 x2 y}: a row's track, a string's landing or a ring's rail
+    # Every Metal2 shape that a net is reached on, each {net kind x1 x2 y}: a
+    # row's track, a tap strap's track, a string's landing (with the string's
+    # bottom and top after it) or a ring's rail
     proc terminals {placed rails} {
         set result {}
         foreach item $placed {
@@ -194,7 +195,7 @@ namespace eval iref {
     # the trunk's allowed span shrunk by half a via pad on a track. A shape
     # that would leave the trunk less than SPAN to choose from starts a group
     # of its own, since a narrow span finds its column taken.
-    proc clusters {shapes {alone 0}} {
+    proc clusters {shapes} {
         variable span
         set pad [expr {$::aitbias::pair_pad / 2}]
         set rails {}
@@ -234,7 +235,7 @@ namespace eval iref {
                 set x1 [expr {$x1 + $pad}]
                 set x2 [expr {$x2 - $pad}]
             }
-            set fits [expr {!$alone && $low ne "" && max($low, $x1) <= min($high, $x2)}]
+            set fits [expr {$low ne "" && max($low, $x1) <= min($high, $x2)}]
             if {$fits && $kind ne "landing" && min($high, $x2) - max($low, $x1) < min($span, $high - $low)} {
                 set fits 0
             }
