@@ -398,10 +398,11 @@ def shares(texts, figure="current"):
 
 
 # LEVERS
-# Each lever is a set of edits of the candidate; the weights of A I_OUT and B I_C are then searched on
+# Each lever is a set of edits of the block's schematic (the candidate of the
+# first step, with finger counts as drawn); the weights of A I_OUT and B I_C are then searched on
 # its currents, with every copy as simulated and the output mirror at its simulated gain
 def resize(cell, instance, old, new):
-    """An edit of one device's W, L and fingers, written as they stand in the candidate"""
+    """An edit of one device's W, L and fingers, written as they stand in the block's schematic"""
     return (cell, f"{instance} {old}", f"{instance} {new}")
 
 
@@ -410,16 +411,16 @@ LOOP1 = ("XM1 NG NG VSS VSS", "XM2 PG NG S2 VSS")
 LEVERS = {
     "candidate": [],
     "1, loop 1 as built (I_OUT's slope, B I_C's share)": [
-        resize("loop1", LOOP1[0], f"{N} w=7u l=2u ng=2", f"{N} w=4u l=2u ng=1"),
-        resize("loop1", LOOP1[1], f"{N} w=56u l=2u ng=14", f"{N} w=32u l=2u ng=8")],
-    "2, MA at 4 / 2": [resize("temperature_stage", "XMA Y X VSS VSS", f"{N} w=8u l=2u ng=4", f"{N} w=4u l=2u ng=2")],
-    "2, MA at 2 / 2": [resize("temperature_stage", "XMA Y X VSS VSS", f"{N} w=8u l=2u ng=4", f"{N} w=2u l=2u ng=1")],
+        resize("loop1", LOOP1[0], f"{N} w=7u l=2u ng=1", f"{N} w=4u l=2u ng=1"),
+        resize("loop1", LOOP1[1], f"{N} w=56u l=2u ng=8", f"{N} w=32u l=2u ng=8")],
+    "2, MA at 4 / 2": [resize("temperature_stage", "XMA Y X VSS VSS", f"{N} w=8u l=2u ng=2", f"{N} w=4u l=2u ng=2")],
+    "2, MA at 2 / 2": [resize("temperature_stage", "XMA Y X VSS VSS", f"{N} w=8u l=2u ng=2", f"{N} w=2u l=2u ng=1")],
     "3, loop 1 at 8 / 2 and 64 / 2": [
-        resize("loop1", LOOP1[0], f"{N} w=7u l=2u ng=2", f"{N} w=8u l=2u ng=2"),
-        resize("loop1", LOOP1[1], f"{N} w=56u l=2u ng=14", f"{N} w=64u l=2u ng=16")],
+        resize("loop1", LOOP1[0], f"{N} w=7u l=2u ng=1", f"{N} w=8u l=2u ng=2"),
+        resize("loop1", LOOP1[1], f"{N} w=56u l=2u ng=8", f"{N} w=64u l=2u ng=16")],
     "3, loop 1 at 7 / 1 and 56 / 1": [
-        resize("loop1", LOOP1[0], f"{N} w=7u l=2u ng=2", f"{N} w=7u l=1u ng=2"),
-        resize("loop1", LOOP1[1], f"{N} w=56u l=2u ng=14", f"{N} w=56u l=1u ng=14")],
+        resize("loop1", LOOP1[0], f"{N} w=7u l=2u ng=1", f"{N} w=7u l=1u ng=2"),
+        resize("loop1", LOOP1[1], f"{N} w=56u l=2u ng=8", f"{N} w=56u l=1u ng=14")],
     "4, loop 2 at L = 0.5": [
         resize("loop2", "XM1 NG NG VSS VSS", f"{N} w=8u l=1u ng=2", f"{N} w=4u l=0.5u ng=2"),
         resize("loop2", "XM2 PG NG S2 VSS", f"{N} w=24u l=1u ng=6", f"{N} w=12u l=0.5u ng=6")],
@@ -438,9 +439,9 @@ LEVERS = {
     "5, I_OUT copies and N mirror at four times the area": [
         resize("subtractor", "XMA I2 I2 VSS VSS", f"{N} w=8u l=2u ng=4", f"{N} w=16u l=4u ng=8"),
         resize("subtractor", "XMB OUT I2 VSS VSS", f"{N} w=4u l=2u ng=2", f"{N} w=8u l=4u ng=4"),
-        resize("subtractor", "XMD OUT OUT SOUT VSS", f"{N} w=2.6u l=2u ng=2", f"{N} w=5.2u l=4u ng=4"),
-        resize("temperature_stage", "XMN1 N1 OUT VSS VSS", f"{N} w=2.6u l=2u ng=2", f"{N} w=5.2u l=4u ng=4"),
-        resize("temperature_stage", "XMB1 VC1 OUT VSS VSS", f"{N} w=2.6u l=2u ng=2", f"{N} w=5.2u l=4u ng=4")],
+        resize("subtractor", "XMD OUT OUT SOUT VSS", f"{N} w=2.6u l=2u ng=1", f"{N} w=5.2u l=4u ng=4"),
+        resize("temperature_stage", "XMN1 N1 OUT VSS VSS", f"{N} w=2.6u l=2u ng=1", f"{N} w=5.2u l=4u ng=4"),
+        resize("temperature_stage", "XMB1 VC1 OUT VSS VSS", f"{N} w=2.6u l=2u ng=1", f"{N} w=5.2u l=4u ng=4")],
 }
 CORRECTIONS = [0.2 + step * 0.02 for step in range(116)]    # B I_C against the candidate's
 SUBTRACTIONS = [0.5 + step * 0.05 for step in range(51)]    # I_T against the candidate's, kept in the stage
