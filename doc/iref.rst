@@ -2765,7 +2765,9 @@ them as follows:
   joined by one vertical Metal3 trunk with a Via2 pair on each. Trunks are
   placed narrowest span first, at the first position on a 0.4 um step that
   keeps 0.25 um from every Metal3 shape of another net and either touches
-  or clears its own.
+  or clears its own. Two via pairs of one net may still stand closer than
+  a pad, which breaks V2.b where their cuts meet; the kept floorplan has no
+  such pair, and the kit's deck checks it.
 - Where a net's shapes need several trunks, a Metal2 lane joins them. The
   lane goes at the height nearest the middle of the net's shapes where
   Metal2 is free, over a row's diffusion, over the strings' bodies or between
@@ -2909,8 +2911,8 @@ Inside a 60 x 60 um box the two rings, their clearances and the space
 between them leave about 57.2 by 54.7 um, 3130 um2, less than the parts
 alone, so no packing of these rows fits the box. The matched rows take 2.5
 to 4 times their gate area, for the tracks above and below their diffusion;
-loop 1's pair alone takes 395 um2 for 126 um2 of gate. Three floorplans
-were drawn and routed, each clean in DRC and LVS:
+loop 1's pair alone takes 395 um2 for 126 um2 of gate. Five floorplans
+were drawn and routed, each clean in DRC and LVS, and the third is kept:
 
 .. list-table::
    :header-rows: 1
@@ -2929,6 +2931,16 @@ were drawn and routed, each clean in DRC and LVS:
      - 67.01 x 77.93 um
      - supply rails on every side of the rings and the tap strap as a bus,
        spines for nets that no straight trunk joins, bands packed to 66 um
+   * - 4
+     - 67.01 x 73.93 um
+     - P1 and P2 in 4 um fingers, so the third PMOS band is 4 um lower; not
+       kept, since the line slope then read 2.0006 %/V at fs, 27 C
+   * - 5
+     - 67.01 x 75.03 um
+     - the PMOS rows taller than 8 um in one band, with a router that keeps
+       two via pairs of one net a pad apart; not kept, since one start-up
+       transient (tt, -20 C, 1.32 V, 1 ms ramp) stopped in the solver, and
+       the same router no longer finds the third floorplan's routes
 
 The box needs the gate area of the matched groups cut, which the mismatch
 rows rest on; the line row under mismatch is already missed.
