@@ -203,14 +203,20 @@ class Block(ScratchFolder):
         super().setUpClass()
         cls.table = layer_table.read()
 
-    def measure(self, case):
-        return area.block_measure(case(self.folder.name), block_layouts.CELL, self.table)
+    def measure(self, case, *arguments):
+        return area.block_measure(case(self.folder.name, *arguments), block_layouts.CELL, self.table)
 
     def run_block(self, path, *options):
         with contextlib.redirect_stdout(io.StringIO()) as printed, \
                 contextlib.redirect_stderr(io.StringIO()) as errors:
             status = area.main(["block", path, *options])
         return status, printed.getvalue(), errors.getvalue()
+
+    def check_refused(self, path, says=""):
+        status, printed, errors = self.run_block(path)
+        self.assertEqual(status, 2)
+        self.assertEqual(printed, "")
+        self.assertIn(says, errors)
 
     def test_hand_values(self):
         # Box 40 x 20 um; 10 x 2 um of gated N+ in a placed cell, 3 x 10 um of
@@ -241,16 +247,10 @@ class Block(ScratchFolder):
         self.assertEqual(lines["LU.b distance (um)"], ["14.000", "20", "within"])
 
     def test_missing_layout_fails(self):
-        status, printed, errors = self.run_block(os.path.join(self.folder.name, "absent.gds"))
-        self.assertEqual(status, 2)
-        self.assertEqual(printed, "")
-        self.assertIn("no such file", errors)
+        self.check_refused(os.path.join(self.folder.name, "absent.gds"), "no such file")
 
     def test_missing_cell_fails(self):
-        status, printed, errors = self.run_block(block_layouts.other_cell(self.folder.name))
-        self.assertEqual(status, 2)
-        self.assertEqual(printed, "")
-        self.assertIn("no cell iref", errors)
+        self.check_refused(block_layouts.other_cell(self.folder.name), "no cell iref")
 
     def test_other_cell_by_name(self):
         status, printed, errors = self.run_block(block_layouts.other_cell(self.folder.name), "--cell", "other")
@@ -260,15 +260,10 @@ class Block(ScratchFolder):
     def test_truncated_layout_fails(self):
         path = block_layouts.hand(self.folder.name, "truncated")
         drawing.truncate(path)
-        status, printed, _ = self.run_block(path)
-        self.assertEqual(status, 2)
-        self.assertEqual(printed, "")
+        self.check_refused(path)
 
     def test_layout_without_devices_fails(self):
-        status, printed, errors = self.run_block(block_layouts.no_device(self.folder.name))
-        self.assertEqual(status, 2)
-        self.assertEqual(printed, "")
-        self.assertIn("no device in cell iref", errors)
+        self.check_refused(block_layouts.no_device(self.folder.name), "no device in cell iref")
 
     def test_nplus_without_a_tie_is_over(self):
         status, printed, errors = self.run_block(block_layouts.no_tie(self.folder.name))
@@ -280,12 +275,12 @@ class Block(ScratchFolder):
         self.assertIsNone(self.measure(block_layouts.no_nplus)["reach"])
 
     def test_greatest_distance_in_both_orders(self):
-        for case in (block_layouts.near_first, block_layouts.far_first):
-            self.assertAlmostEqual(self.measure(case)["reach"][0], 15.0, places=3, msg=case.__name__)
+        for name in ("near_first", "far_first"):
+            self.assertAlmostEqual(self.measure(block_layouts.two_rows, name)["reach"][0], 15.0, places=3, msg=name)
 
     def test_greatest_distance_past_the_limit_in_both_orders(self):
-        for case in (block_layouts.past_near_first, block_layouts.past_far_first):
-            self.assertAlmostEqual(self.measure(case)["reach"][0], 24.0, places=3, msg=case.__name__)
+        for name in ("past_near_first", "past_far_first"):
+            self.assertAlmostEqual(self.measure(block_layouts.two_rows, name)["reach"][0], 24.0, places=3, msg=name)
 
     def test_box_at_and_past_the_target(self):
         self.assertFalse(area.outside_box(60.0, 60.0))

@@ -318,10 +318,6 @@ namespace eval iref {
         return $found
     }
 
-    proc free_lane {net x1 x2 y1 y2 metal2 bottom top} {
-        return [lindex [free_lanes $net $x1 $x2 $y1 $y2 $metal2 $bottom $top] 0]
-    }
-
     # Lanes and trunks of every net. A net in ALONE is routed on a spine
     # instead: one trunk anywhere in the block, and from each of its shapes a
     # short trunk to a lane of its own that runs to the spine. Returns each
@@ -370,7 +366,7 @@ namespace eval iref {
             set high [tcl::mathfunc::max {*}$ys]
             set x1 [expr {[tcl::mathfunc::min {*}[lmap group $groups {lindex $group 0}]] - $pad}]
             set x2 [expr {[tcl::mathfunc::max {*}[lmap group $groups {lindex $group 1}]] + $pad}]
-            set lane [free_lane $net $x1 $x2 $low $high $metal2 $bottom $top]
+            set lane [lindex [free_lanes $net $x1 $x2 $low $high $metal2 $bottom $top] 0]
             if {$lane eq ""} {
                 problem "no free Metal2 for a lane of $net from x = [snap $x1] to [snap $x2]"
             }

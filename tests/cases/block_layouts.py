@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from drawing import ACTIV, GATPOLY, METAL2, METAL3, NWELL, SALBLOCK, draw, new_layout, save
-from latchup_layouts import nplus, tie
+from latchup_layouts import nplus, tie, two_areas
 
 CELL = "iref"
 
@@ -62,28 +62,7 @@ def no_nplus(folder):
 
 # GREATEST OF TWO
 
-def two_rows(folder, name, left, right):
-    # Tie bar at x 0 to 1, a gated N+ bar reaching RIGHT um right of it, drawn
-    # first, and one reaching LEFT um left of it
-    layout, top = new_layout(CELL)
-    tie(top, (0, 0, 1, 4))
-    for box in ((5, 1, 1 + right, 3), (-left, 1, -4, 3)):
-        nplus(top, box)
-        gate(top, box)
-    return save(layout, folder, name)
-
-
-def near_first(folder):
-    return two_rows(folder, "near_first", 15, 12)
-
-
-def far_first(folder):
-    return two_rows(folder, "far_first", 12, 15)
-
-
-def past_near_first(folder):
-    return two_rows(folder, "past_near_first", 24, 21)
-
-
-def past_far_first(folder):
-    return two_rows(folder, "past_far_first", 21, 24)
+def two_rows(folder, name):
+    # The latch-up check's two N+ areas by case name, each under a gate, in
+    # the block's cell
+    return two_areas(folder, name, CELL, gate)

@@ -93,30 +93,37 @@ def between_ties_20_01(folder):
 
 # WORST OF TWO
 
-def two_areas(folder, name, left, right):
-    # Tie bar at x 0 to 1, one N+ reaching RIGHT um right of it, drawn first,
-    # and one reaching LEFT um left of it
-    layout, top = new_layout()
+# Left and right reach of the two N+ areas beside one tie, in um, by case
+TWO_AREAS = {"near_first": (15, 12), "far_first": (12, 15), "past_near_first": (24, 21), "past_far_first": (21, 24)}
+
+
+def two_areas(folder, name, cell_name="TOP", mark=None):
+    # Tie bar at x 0 to 1, one N+ reaching right of it, drawn first, and one
+    # reaching left of it; MARK, if given, draws over each N+ box
+    left, right = TWO_AREAS[name]
+    layout, top = new_layout(cell_name)
     tie(top, (0, 0, 1, 4))
-    nplus(top, (5, 1, 1 + right, 3))
-    nplus(top, (-left, 1, -4, 3))
+    for box in ((5, 1, 1 + right, 3), (-left, 1, -4, 3)):
+        nplus(top, box)
+        if mark:
+            mark(top, box)
     return save(layout, folder, name)
 
 
 def near_first(folder):
-    return two_areas(folder, "near_first", 15, 12)
+    return two_areas(folder, "near_first")
 
 
 def far_first(folder):
-    return two_areas(folder, "far_first", 12, 15)
+    return two_areas(folder, "far_first")
 
 
 def past_near_first(folder):
-    return two_areas(folder, "past_near_first", 24, 21)
+    return two_areas(folder, "past_near_first")
 
 
 def past_far_first(folder):
-    return two_areas(folder, "past_far_first", 21, 24)
+    return two_areas(folder, "past_far_first")
 
 
 def strip_past_at_both_ends(folder):

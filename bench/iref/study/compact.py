@@ -38,13 +38,12 @@ RPPD_BUDGET = 36                     # units of 0.5 x 10 um
 HEADROOM = 0.05                      # V of Vds - Vdsat at 1.08 V
 DETECTOR_RATIO = 4.0                 # least win of a start-up detector
 
-# Start-up detectors: cell, detector PMOS and its gate net, pull-down NMOS and its gate net, and the
-# diodes that the two copy
+# Start-up detectors: cell, detector PMOS, pull-down NMOS, and the diodes that the two copy
 DETECTORS = [
-    ("loop1", "XMS1", "PG", "XMS2", "NG", "XM4", "XM1"),
-    ("loop2", "XMS1", "PG", "XMS2", "NG", "XM4", "XM1"),
-    ("temperature_stage", "XMSB1", "PB", "XMSB2", "VN1", "XMP0", "XMNC1"),
-    ("temperature_stage", "XMS1", "Z", "XMS2", "X", "XP1", "XMA"),
+    ("loop1", "XMS1", "XMS2", "XM4", "XM1"),
+    ("loop2", "XMS1", "XMS2", "XM4", "XM1"),
+    ("temperature_stage", "XMSB1", "XMSB2", "XMP0", "XMNC1"),
+    ("temperature_stage", "XMS1", "XMS2", "XP1", "XMA"),
 ]
 STARTUP = {"loop1": {"XMS1", "XMS2", "XMS3", "XMC"}, "loop2": {"XMS1", "XMS2", "XMS3", "XMC"},
            "temperature_stage": {"XMS1", "XMS2", "XMS3", "XMC", "XMSB1", "XMSB2", "XMSB3", "XMCB"}}
@@ -229,7 +228,7 @@ def detector_ratio(texts, corner, temp, vdd):
     operating point, since gates driven from the block's inner nodes stall its solution."""
     replicas, settings, prints, used = [], [], [], []
     sizes = {(cell, instance): (width, length) for cell, instance, _, width, length in devices(texts)}
-    for index, (cell, detector, gate, pulldown, pull_gate, _, _) in enumerate(DETECTORS):
+    for index, (cell, detector, pulldown, _, _) in enumerate(DETECTORS):
         if (cell, detector) not in sizes:
             continue
         used.append(index)
@@ -657,7 +656,7 @@ def command_detectors(designs):
               f"running state, least over the corners and crossings at -20 and 100 C, 1.08 and 1.32 V\n")
         print("| start-up | by W / L | least measured | where | both at least 4 |")
         print("|---|---|---|---|---|")
-        for cell, detector, _, pulldown, _, diode, pull_diode in DETECTORS:
+        for cell, detector, pulldown, diode, pull_diode in DETECTORS:
             cases = [(ratios[(cell, detector)], where) for where, ratios in zip(places, results)
                      if (cell, detector) in ratios]
             if len(cases) != len(places):
