@@ -2694,7 +2694,8 @@ Floorplan
 
 The NMOS rows and the three rppd strings stand in one p+ ring on VSS, the
 PMOS rows above them in one NWell with one n+ ring on VDD. The bands, from
-the bottom of each ring, left to right (a column of rows in braces):
+the bottom of each ring, left to right (a column of rows in braces, from
+the bottom up):
 
 .. list-table::
    :header-rows: 1
@@ -2704,74 +2705,87 @@ the bottom of each ring, left to right (a column of rows in braces):
      - Rows
    * - p+
      - 1
-     - output cascodes MCA and MCB, the stage's two pull-downs, the L = 4 row
-       (MNL, MTC)
+     - output cascodes MCA and MCB, the N mirror (MA and MB of the
+       subtractor), the stage's two pull-downs
    * - p+
      - 2
-     - output mirror MA and MB, MI, the N mirror (MA and MB of the
-       subtractor)
+     - output mirror MA and MB, the L = 4 row (MNL, MTC)
    * - p+
      - 3
-     - the I_OUT mirror (MD with MNM, MN1, MB1), MT, the stage's cascodes
-       (MNMC, MNC1, MNC2)
+     - the I_OUT mirror (MD with MNM, MN1, MB1), {MT, MI}, MN1C
    * - p+
      - 4
-     - a p+ tap strap across the ring
+     - loop 1's M1 with its M2, {the stage's cascodes MNMC, MNC1 and MNC2,
+       MIC}, the four hold capacitors, the loops' pull-downs
    * - p+
      - 5
-     - loop 1's M1 with its M2, the loops' pull-downs, loop 2's M1 with M2
-   * - p+
-     - 6
-     - the strings R_T, R1 with R_C, R2, the four hold capacitors, {MIC,
-       MN1C}, the stage's MA and MB
+     - the strings R_T, R1 with R_C, R2, {loop 2's M1 with M2, the stage's
+       MA and MB}
    * - n+
      - 1
-     - loop 1's PMOS mirror, the PB mirror (MP0, MPN, MPL, MPA)
+     - the stage's PMOS cascodes, the four injectors, {loop 1's PMOS
+       mirror, loop 2's PMOS mirror}
    * - n+
      - 2
-     - loop 2's PMOS mirror, the four detectors, the stage's PMOS cascodes
-   * - n+
-     - 3
-     - P1 and P2, P3 with P3C, {M16, MPC}, {the four injectors, M16C}
+     - the four detectors, {the PB mirror (MP0, MPN, MPL, MPA), MPC}, {P3
+       with P3C, M16, M16C}, P1 and P2
 
 Matched groups share a row in common centroid: each loop's M1 and M2 (M1 in
 the middle between breaks, M2 in two islands of four), each loop's PMOS
 mirror (``AABBCCCCBBAA``), P1 with P2 (``ABBA``), the N mirror
 (``AABBAA``), the I_OUT mirror (``AAABCEAAA``, MD in the middle of MNM) and
-the output mirror (``ABBBBBBBBBA``). Their end dummies keep the devices'
-channel length. Rows of unmatched devices take dummies of 0.5 um at their
-breaks and none at their ends.
+the output mirror (``ABBBBBBBBBA``). Dummies are 0.5 um long: at the ends
+of every row and at the breaks around each loop's M1. They keep the poly
+pitch at the outer fingers; the kit's models set the stress terms to
+zero, so the shorter end dummy moves no device in simulation (Generator
+library datasheet, "Row and mirror drawing").
 
-Rows in a band stand 0.6 um apart, bands 0.4 um, contents 0.4 um inside a
-ring, and the NWell's ring 1 um above the p+ ring. A row shorter than 0.8 um
-for each of its nets plus a via pad has its tracks carried on past its end
-in the block, so that every net finds a column. The p+ tap strap
-(``aitbias::tap_strap``) halves the distance from the middle rows to a tie,
-so the own LU.b measurement reads 13.1 um at most against 20 um.
+Every row carries its strip tracks over its diffusion (``mos_row ...
+strip_tracks over``, see the primitives' notes), and only the tracks that
+the diffusion cannot hold below it, so a row of a 2 um finger with four
+strip nets is 3.6 um high where it was 5.5 um. Rows in a band stand
+0.55 um apart and rows of one column 0.4 um, Metal2 track to track. The
+channels between bands, for the Metal2 lanes, are 0.40, 0.80, 0.80 and
+0.95 um in the p+ ring from the bottom and 0.70 um in the NWell; contents
+stand 0.4 um inside a ring, and the NWell's ring 0.8 um above the p+ ring.
+A row shorter than 0.8 um for each of its nets plus a via pad has its
+tracks carried on past its end in the block, so that every net finds a
+column; the injectors' row takes 0.65 um a net, which its drawn length
+already holds. The p+ ring is about 38.5 um high inside, so the middle
+of its rows lies about 19.2 um from the ring above and below it (own LU.b
+measurement, "Area" below, against 20 um), and the block takes no tap strap
+across it: a strap with its channel would cost about 1.3 um of height,
+which the box does not have.
 
 Routing
 ~~~~~~~
 
 Every row brings each of its nets out on a Metal2 track along its length:
-its strips' nets below the diffusion and its gates' nets above. A string
+its strips' nets over the diffusion (and below it where the diffusion is
+too narrow for them) and its gates' nets above. A string
 brings its ends, taps and dummies out on Metal2 landings. The block joins
 them as follows:
 
 - VSS and VDD have a Metal2 rail along both long sides of each ring, tied to
   the ring every 4 um. Each supply track or landing takes a Metal3 trunk of
-  its own to the nearest rail or to the p+ tap strap, or else the next
-  nearest, and the strap a trunk to a rail.
+  its own to the nearest rail (or tap strap, where a band holds one), or
+  else the next nearest.
 - Any other net's shapes that share a span of at least 2 um across are
   joined by one vertical Metal3 trunk with a Via2 pair on each. Trunks are
   placed narrowest span first, at the first position on a 0.4 um step that
   keeps 0.25 um from every Metal3 shape of another net and either touches
-  or clears its own. Two via pairs of one net may still stand closer than
-  a pad, which breaks V2.b where their cuts meet; the kept floorplan has no
-  such pair, and the kit's deck checks it.
+  or clears its own. Where the Metal2 of two of a trunk's shapes overlap at
+  the trunk (a lane or a track against a track, or against a landing
+  within half a track and a pad), the trunk takes one via pair for both: a
+  second pair beside the first merges with it into one via area, whose cuts
+  Magic lays out again as lone cuts, or breaks V2.b. Two trunks of one net
+  side by side may still bring their via pads closer than a cut space,
+  which the kit's deck checks; the kept floorplan has no such pair.
 - Where a net's shapes need several trunks, a Metal2 lane joins them. The
   lane goes at the height nearest the middle of the net's shapes where
-  Metal2 is free, over a row's diffusion, over the strings' bodies or between
-  bands, 0.25 um from every other net's Metal2.
+  Metal2 is free: in the channels between bands, over the strings' bodies,
+  or over the part of a wide row's diffusion that its tracks leave free,
+  0.25 um from every other net's Metal2.
 - A net whose trunk finds no free column is routed again on a spine: one
   trunk at the free position nearest its shapes' mean, and from each shape a
   short trunk to a lane of its own that runs to the spine. A landing's
@@ -2805,8 +2819,9 @@ Checks and figures after extraction
 
 ``signoff run signoff/iref.toml`` passes DRC with the kit's full deck and
 LVS with sizes. The own checks pass on the block: 192 MOS devices inside
-their rings, LU.b at 13.1 um, and the wide-line spaces. Worst figures of the
-binding rows on the extracted block at the five corners, from that run:
+their rings, LU.b at 19.2 um, and the wide-line spaces. Worst figures of the
+binding rows on the extracted block at the five corners, from that run on
+the sixth floorplan (the kept one, "Area" below):
 
 .. list-table::
    :header-rows: 1
@@ -2833,7 +2848,7 @@ binding rows on the extracted block at the five corners, from that run:
      - ff, 100 C, 1.32 V
    * - start-up time
      - 10 us
-     - 0.278 us, all 80 runs valid
+     - 0.330 us, all 80 runs valid
      - ss, -20 C, 1.08 V, 1 us ramp
    * - pin at 0.4 V and at VDD
      - 7.5 to 12.5 uA
@@ -2845,31 +2860,39 @@ binding rows on the extracted block at the five corners, from that run:
      - ff, 100 C, 1.32 V
    * - line sensitivity, mean + 3 sigma of 30
      - 2 %/V
-     - **4.507 %/V**
+     - **4.753 %/V**
      - tt, 100 C
    * - drift, mean + 3 sigma of 30
      - 300 ppm/C
-     - 194.2 ppm/C
+     - 242.3 ppm/C
      - tt, 1.32 V
    * - each loop's settling
      - 1 us
-     - 0.213 and 0.095 us
+     - 0.059 and 0.038 us
      - ss, -20 C, 1.08 V
    * - width and height
      - 60 um each
-     - **67.01 and 77.93 um**
+     - 59.95 and 59.92 um
      -
    * - sigma over mean of IREF (stretch)
      - 3.33 %
-     - **5.46 %**
+     - **5.98 %**
      - tt
    * - stage gain (stretch, no limit)
      -
      - 0.331 to 0.553; at tt 0.346, 0.412 and 0.515
      - the five corners; at tt -20, 27 and 100 C
 
+The DC figures are those of the third floorplan to four places, since the
+devices are the same and the extraction adds no wire resistance; the
+transient and mismatch figures moved. The two 30-sample rows move with the
+order in which the extracted netlist lists its devices, which sets the
+draws: the line row under mismatch read 4.507 %/V on the third floorplan
+and the drift row 194.2 ppm/C.
+
 The fault ``loop2_startup_removed`` is still not caught: without its
-injector loop 2 settles 0.101 us after the ramp, against 0.095 us with it.
+injector loop 2 settles 0.163 us after the ramp, against 0.038 us with it
+(``signoff run signoff/iref.toml --only faults``).
 
 ``make crossings`` on the drawn block meets every row at ss with bcs and
 every row but three at ff with wcs. The output current there falls to
@@ -2891,28 +2914,23 @@ Area
      - Block
      - Target
    * - box
-     - 67.01 x 77.93 um (5222 um2)
+     - 59.95 x 59.92 um (3592 um2)
      - 60 x 60 um (3600 um2)
    * - devices as drawn
-     - 1540 um2 (1201 of gated diffusion, 339 of resistor footprint)
+     - 1378 um2 (1039 of gated diffusion, 339 of resistor footprint)
      - 1500 um2
    * - fill of the block's box
-     - 0.295
+     - 0.384
      -
    * - Metal2 and Metal3
-     - 995 and 471 um2
+     - 928 and 424 um2
      -
    * - greatest LU.b distance
-     - 13.1 um
+     - 19.2 um, at (24.6, 19.6) um
      - 20 um
 
-The rows' own boxes add to about 3050 um2 and the strings' to about 380 um2.
-Inside a 60 x 60 um box the two rings, their clearances and the space
-between them leave about 57.2 by 54.7 um, 3130 um2, less than the parts
-alone, so no packing of these rows fits the box. The matched rows take 2.5
-to 4 times their gate area, for the tracks above and below their diffusion;
-loop 1's pair alone takes 395 um2 for 126 um2 of gate. Five floorplans
-were drawn and routed, each clean in DRC and LVS, and the third is kept:
+Six floorplans were drawn and routed, each clean in DRC and LVS, and the
+sixth is kept:
 
 .. list-table::
    :header-rows: 1
@@ -2941,14 +2959,34 @@ were drawn and routed, each clean in DRC and LVS, and the third is kept:
        two via pairs of one net a pad apart; not kept, since one start-up
        transient (tt, -20 C, 1.32 V, 1 ms ramp) stopped in the solver, and
        the same router no longer finds the third floorplan's routes
+   * - 6 (kept)
+     - 59.95 x 59.92 um
+     - strip tracks over the diffusion, end dummies of 0.5 um, two PMOS
+       bands and five p+ bands with channels of their own, no tap strap,
+       the rings 0.8 um apart
 
-The box needs the gate area of the matched groups cut, which the mismatch
-rows rest on; the line row under mismatch is already missed.
+The third floorplan's rows and strings took about 3050 and 380 um2 of
+their own boxes, more than the 57.2 by 54.7 um (3130 um2) that the two rings
+leave inside a 60 x 60 um box. The matched rows took 2.5 to 4 times their
+gate area, for the tracks above and below their diffusion: loop 1's pair
+took 395 um2 for 126 um2 of gate. With the strip tracks over the diffusion
+the same rows take 2046 um2 (a Magic script that asks ``mos_row_plan`` for
+each row's box, outside the build), and with end dummies of 0.5 um about
+1830 um2; loop 1's pair takes 232 um2. The channels between bands then
+hold the Metal2 lanes that ran over the diffusion before. The channels and
+the 0.8 um between the rings were chosen by routing the block again with
+narrower values (the rings 0.9, 0.8 and 0.6 um apart, the channels from
+0.95 down to 0.4 um): of those tried, each narrower one left some net
+without a lane or a spine.
+
+The schematic did not change: the box came from the drawing alone, so the
+devices, their gate area and the mismatch rows that rest on it are those of
+the third floorplan.
 
 .. figure:: iref_block.png
    :width: 80 %
 
    The drawn block, from ``build/gds/iref.gds`` by ``make picture``
    (``bench/iref/study/picture.py``): the NWell ring at the top, the p+ ring
-   with the strings at the left of its sixth band, Metal3 trunks running up
+   with the strings at the left of its top band, Metal3 trunks running up
    and down over the rows.

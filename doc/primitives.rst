@@ -238,6 +238,23 @@ known effects by construction and report what they drew.
   0.45 and 0.50 um were put through the kit's DRC deck once, outside the
   build, and showed only the latch-up rule of a layout without substrate
   ties.
+- **Strip tracks.** A row's strip nets run on Metal2 tracks below its
+  diffusion (``strip_tracks below``, the default), or over it
+  (``strip_tracks over``): the first track 0.15 um under the top edge of
+  the diffusion, so that its pad keeps a Metal1 space from the gate risers
+  above, the next ones a track pitch (0.60 um) lower, and those that the
+  diffusion cannot hold on below it. Each strip's Metal1 then runs from its
+  lowest contact or its track, whichever is lower, and a track crosses the
+  strips of other nets on Metal2 only. A row over its diffusion is lower by
+  the tracks that it holds: a row of 4 um with four strip nets is 5.70 um
+  high against 8.10 um (generator test ``mos_row-over-wide``). The option
+  moves tracks and Metal1 only; fingers, pattern and stress figures are the
+  same either way. The generator tests extract three such rows (NMOS of
+  4 um and 1 um, PMOS of 1 um, gates of 1 and 0.3 um) to the devices asked
+  for and find them clean in Magic's DRC; a copy whose strips stop at their
+  tracks fails the DRC test. The iref block draws every row this way. The
+  mirror and its test cells keep the default, and their GDS is the same as
+  before the option, compared cell by cell.
 - **Rings.** Each test cell's ring stands at the same clearance on all four
   sides of the Activ, at least 2 um and more where the mirror's Metal1 or
   NWell needs it, and its rail is tapped onto both side arms with two-cut

@@ -4,6 +4,9 @@ namespace eval aitbias {
 
     variable track_pitch 0.60
     variable track_width 0.30
+    # A strip track over the diffusion lies this far under its top edge, so
+    # that its pad keeps a Metal1 space from the gate risers above
+    variable strip_top_gap 0.15
 
     # Every strip and gate lands on its track with two Via1 cuts side by
     # side. Their Metal1 pad clears a neighbour's riser only from this gate
@@ -103,6 +106,9 @@ namespace eval aitbias {
         }
         check_count $generator dummies $dummies 0
         check_min $generator well $well NW.c
+        if {$strip_tracks ni {below over}} {
+            fail $generator "strip_tracks = '$strip_tracks' must be below or over"
+        }
         if {![regexp {^[A-Z|]+$} $pattern]} {
             fail $generator "pattern = '$pattern' must be capital letters, one a finger (D for a dummy), and | for a diffusion break"
         }
@@ -441,11 +447,13 @@ namespace eval aitbias {
     proc mos_row_plan {args} {
         variable track_pitch
         variable track_width
+        variable strip_top_gap
         variable pair_pad
         set generator aitbias::mos_row
         set options [options $generator {
             name <required> type <required> w <required> l <required>
             pattern <required> nets <required> dummies 1 dummy_l "" well 3.0
+            strip_tracks below
         } $args]
         if {[dict get $options dummy_l] eq ""} {
             dict set options dummy_l [dict get $options l]
@@ -484,8 +492,9 @@ namespace eval aitbias {
         set width [expr {$right_edge - $left_edge}]
 
         # TRACKS
-        # Strip nets run below the row, gate nets above; a tied dummy gate
-        # takes no track
+        # Strip nets run below the row, or over its diffusion from the top
+        # down and on below it where the diffusion is too narrow for them
+        # all; gate nets run above, and a tied dummy gate takes no track
         set strip_nets {}
         foreach strip $strips {
             if {[lindex $strip 1] ni $strip_nets} {
@@ -501,8 +510,14 @@ namespace eval aitbias {
 
         set pad_gap 0.25
         set pad_height 0.30
-        set y0 [expr {max($track_pitch * [llength $strip_nets], $well_y)}]
-        set first_below [expr {$y0 - 0.45}]
+        if {$strip_tracks eq "over"} {
+            set y0 [expr {max($track_pitch * ([llength $strip_nets] - 1) + $track_width - $w \
+                + $strip_top_gap, $well_y)}]
+            set first_below [expr {$y0 + $w - $strip_top_gap}]
+        } else {
+            set y0 [expr {max($track_pitch * [llength $strip_nets], $well_y)}]
+            set first_below [expr {$y0 - 0.45}]
+        }
         set first_above [expr {$y0 + $w + $pad_gap + $pad_height + 0.40}]
         set top_track [expr {$first_above + $track_pitch * ([llength $gate_nets] - 1)}]
         set height [expr {max($top_track + $track_width / 2, $y0 + $w + $well_y)}]
@@ -512,7 +527,8 @@ namespace eval aitbias {
         foreach net $strip_nets index [lsearch -all $strip_nets *] {
             set y [expr {$first_below - $track_pitch * $index}]
             dict set track_y strip $net $y
-            lappend tracks [dict create net $net side below y [snap $y] x1 0.000 x2 [snap $width]]
+            lappend tracks [dict create net $net side [expr {$strip_tracks eq "over" ? "over" : "below"}] \
+                y [snap $y] x1 0.000 x2 [snap $width]]
         }
         foreach net $gate_nets index [lsearch -all $gate_nets *] {
             set y [expr {$first_above + $track_pitch * $index}]
@@ -531,7 +547,8 @@ namespace eval aitbias {
 
         # EXTENTS IN THE CELL
         set active [list $x0 $y0 [expr {$x0 + $row_length}] [expr {$y0 + $w}]]
-        set lowest [expr {$first_below - $track_pitch * ([llength $strip_nets] - 1) - $pad_y / 2}]
+        set lowest [expr {min($first_below - $track_pitch * ([llength $strip_nets] - 1) - $pad_y / 2, \
+            $y0 + [rule Cnt.c] - [rule M1.c1])}]
         set metal1 [list [expr {$x0 - $overhang}] $lowest \
             [expr {$x0 + $row_length + $overhang}] [expr {$top_track + $pad_y / 2}]]
         set nwell {}
@@ -618,7 +635,8 @@ namespace eval aitbias {
             set ty [dict get $track_y strip $net]
             set reach [expr {[dict exists $strip_bridges $index] ? [dict get $strip_bridges $index] : 0}]
             set strip_top [expr {$index in $raised ? $pad_top : $y0 + $w - $enclosure + [rule M1.c1]}]
-            paint metal1 $cx [expr {$ty - $pad_y / 2}] [expr {$cx + $cut}] $strip_top
+            set strip_bottom [expr {min($ty - $pad_y / 2, $y0 + $enclosure - [rule M1.c1])}]
+            paint metal1 $cx $strip_bottom [expr {$cx + $cut}] $strip_top
             paint metal1 [expr {$center - $pair_pad / 2}] [expr {$ty - $pad_y / 2}] \
                 [expr {$center + $reach + $pair_pad / 2}] [expr {$ty + $pad_y / 2}]
             paint $contact $cx [expr {$y0 + $enclosure}] [expr {$cx + $cut}] [expr {$y0 + $w - $enclosure}]

@@ -32,6 +32,8 @@ namespace eval aitbias {
         V1.a     0.19  "5.19 Via1"
         V1.b     0.22  "5.19 Via1"
         V1.c1    0.05  "5.19 Via1"
+        V2.a     0.19  "5.20 Via2"
+        V2.b     0.22  "5.20 Via2"
         Rppd.a   0.50  "6.3 Rppd"
         Rppd.b   0.18  "6.3 Rppd"
         Rppd.c   0.20  "6.3 Rppd"

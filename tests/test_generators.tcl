@@ -35,7 +35,7 @@ foreach {id arguments expected} [list \
     11 [list type nmos w 1.0 l 1.0 pattern AB nets {A {d IN s VSS} B {d OUT g IN s VSS}}] {nets: device A needs exactly d, g and s} \
     12 [list type nmos w 1.0 l 1.0 pattern AB nets {A {d IN g V+ s VSS} B {d OUT g IN s VSS}}] {nets A g = 'V+' is not a net name} \
     13 [list type nmos w 1.0 l 1.0 pattern AB nets {a b c}]  {nets = 'a b c' must be a dict of letter {d NET g NET s NET}} \
-    14 [list type nmos w 1.0 l 1.0 pattern AB nets $ab size 2] {unknown option 'size' (known: name, type, w, l, pattern, nets, dummies, dummy_l, well)} \
+    14 [list type nmos w 1.0 l 1.0 pattern AB nets $ab size 2] {unknown option 'size' (known: name, type, w, l, pattern, nets, dummies, dummy_l, well, strip_tracks)} \
     15 [list type nmos w 1.0 pattern AB nets $ab]            {option 'l' is required} \
     16 [list type nmos w -1 l 1.0 pattern AB nets $ab]       {w = -1 is under 0.15 um (Act.a, SG13G2 Layout Rules section 5.5 Activ)} \
     17 [list type nmos w 1.0 l 0.295 pattern AB nets $ab]    {l = 0.295 is under 0.3 um, the shortest gate that lands on its track with two cuts} \
@@ -45,6 +45,8 @@ foreach {id arguments expected} [list \
     21 [list type nmos w 1.0 l 1.0 pattern |AB nets $ab]     {pattern = '|AB': a break | must sit between two fingers} \
     22 [list type nmos w 1.0 l 1.0 pattern AB| nets $ab]     {pattern = 'AB|': a break | must sit between two fingers} \
     23 [list type nmos w 1.0 l 1.0 pattern A||B nets $ab]    {pattern = 'A||B': a break | must sit between two fingers} \
+    24 [list type nmos w 1.0 l 1.0 pattern AB nets $ab strip_tracks above] {strip_tracks = 'above' must be below or over} \
+    25 [list type nmos w 1.0 l 1.0 pattern AB nets $ab strip_tracks {}] {strip_tracks = '' must be below or over} \
 ] {
     test mos_row-bad-$id "mos_row refuses $expected" -body {
         refused [list aitbias::mos_row name bad_row {*}$arguments] bad_row
@@ -714,6 +716,107 @@ test tap_strap-drc "every strap drawn above, and the straps beside rows, are cle
     dict set counts tap_faulty [expr {[dict get $counts tap_faulty] > 0}]
     set counts
 } -result {tap_nmos_20 0 tap_pmos_20 0 tap_nmos_0p7 0 tap_pmos_0p7 0 tap_cover 0 tap_odd 0 tap_whole_nmos 0 tap_whole_pmos 0 beside_nmos 0 beside_pmos 0 tap_faulty 1}
+
+# STRIP TRACKS OVER THE DIFFUSION
+# Three devices of two nets each, so that a narrow row spills its strip
+# tracks below its diffusion and a wide one holds them all over it
+set over_nets {A {d X g G s VSS} B {d Y g G s VSS} C {d Z g H s X}}
+
+# Devices of CELL as Magic extracts them, each {gate {source drain}} with
+# source and drain in name order, after every track of ROW is labelled with
+# its net; dummies, with all three terminals on one net, are left out.
+# Extracted in a Magic of its own, as drc_counts counts, from a copy of the
+# cell, since this Magic holds the lock of the cell's own file.
+proc extracted_devices {cell row} {
+    set labels {}
+    foreach track [dict get $row tracks] {
+        lappend labels [dict get $track net] [dict get $track y]
+    }
+    set folder [file normalize [makeDirectory extracted_$cell]]
+    file copy -force [file join $aitbias::outdir $cell.mag] $folder
+    set script [makeFile [string map [list CELL $cell \
+            LABELS [list $labels] FOLDER [list $folder]] {
+        cd FOLDER
+        magic::load CELL
+        foreach {net y} LABELS {
+            magic::box values 0.1um ${y}um 0.1um ${y}um
+            magic::label $net c metal2
+        }
+        magic::extract path .
+        magic::extract all
+        magic::ext2spice lvs
+        magic::ext2spice -o CELL.spice
+        exit 0
+    }] extract_$cell.tcl]
+    exec magic -dnull -noconsole \
+        -rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc] $script 2>@1
+    set stream [open [file join $folder $cell.spice]]
+    set devices {}
+    foreach line [split [read $stream] \n] {
+        if {[regexp {^X\S+ (\S+) (\S+) (\S+) \S+ sg13_lv_[np]mos } $line - d g s]} {
+            if {$d ne $g || $g ne $s} {
+                lappend devices [list $g [lsort [list $d $s]]]
+            }
+        }
+    }
+    close $stream
+    return [lsort $devices]
+}
+
+test mos_row-over-wide "strip tracks over a wide diffusion stand in it from the top down, a track pitch apart, and the row is lower by their count" -body {
+    set over [aitbias::mos_row name row_over_wide type nmos w 4 l 1 pattern ABCCBA nets $over_nets strip_tracks over]
+    set below [aitbias::mos_row name row_below_wide type nmos w 4 l 1 pattern ABCCBA nets $over_nets]
+    lassign [dict get $over active] - ay1 - ay2
+    set result [list $ay1 $ay2]
+    foreach track [dict get $over tracks] {
+        lappend result [dict get $track net] [dict get $track side] [dict get $track y]
+    }
+    lappend result [dict get $over height] [dict get $below height]
+} -result {0.000 4.000 X over 3.850 VSS over 3.250 Y over 2.650 Z over 2.050 G above 4.950 H above 5.550 5.700 8.100}
+
+# Four tracks of 0.30 um at a pitch of 0.60 um, the first 0.15 um under the
+# diffusion's top, need 2.10 um; a diffusion of 1 um starts 1.25 um up
+test mos_row-over-narrow "strip tracks that a narrow diffusion cannot hold go on below it, and the lowest keeps clear of the cell's bottom edge" -body {
+    set row [aitbias::mos_row name row_over_narrow type nmos w 1 l 0.3 pattern ABCCBA nets $over_nets strip_tracks over]
+    lassign [dict get $row active] - ay1 - ay2
+    set result [list $ay1 $ay2]
+    foreach track [dict get $row tracks] {
+        if {[dict get $track side] eq "over"} {
+            lappend result [dict get $track net] [dict get $track y]
+        }
+    }
+    set result
+} -result {1.250 2.250 X 2.100 VSS 1.500 Y 0.900 Z 0.300}
+
+# Every device reaches the tracks of its own nets, over the diffusion as
+# below it, and a gate length of 0.30 um keeps the pads clean in DRC
+test mos_row-over-extracted "rows with strip tracks over the diffusion extract to the devices asked for" -body {
+    set result {}
+    foreach {cell type w l} {row_over_wide nmos 4 1 row_over_narrow nmos 1 0.3 row_over_pmos pmos 1 0.3} {
+        set row [aitbias::mos_row name $cell type $type w $w l $l pattern ABCCBA nets $over_nets strip_tracks over \
+            {*}[expr {$type eq "pmos" ? {well 0.5} : {}}]]
+        lappend result $cell [extracted_devices $cell $row]
+    }
+    set result
+} -result [lrepeat 1 row_over_wide {{G {VSS X}} {G {VSS X}} {G {VSS Y}} {G {VSS Y}} {H {X Z}} {H {X Z}}} \
+    row_over_narrow {{G {VSS X}} {G {VSS X}} {G {VSS Y}} {G {VSS Y}} {H {X Z}} {H {X Z}}} \
+    row_over_pmos {{G {VSS X}} {G {VSS X}} {G {VSS Y}} {G {VSS Y}} {H {X Z}} {H {X Z}}}]
+
+test mos_row-over-drc "rows with strip tracks over the diffusion are clean in Magic's DRC" -body {
+    drc_counts {row_over_wide row_over_narrow row_over_pmos}
+} -result {row_over_wide 0 row_over_narrow 0 row_over_pmos 0}
+
+# A row below and a row over the diffusion, of the same devices, differ
+# only in their strip tracks and Metal1: the gates, pads above and Activ
+# stand the same, so the two options draw one device row
+test mos_row-over-same-devices "the option moves tracks only: fingers and pattern are the same either way" -body {
+    set over [aitbias::mos_row name row_same_over type nmos w 2 l 1 pattern AABB nets $ab strip_tracks over]
+    set below [aitbias::mos_row name row_same_below type nmos w 2 l 1 pattern AABB nets $ab]
+    list [expr {[dict get $over pattern] eq [dict get $below pattern]}] \
+        [expr {[dict get $over fingers] eq [dict get $below fingers]}] \
+        [expr {[dict get $over devices] eq [dict get $below devices]}] \
+        [expr {[dict get $over width] == [dict get $below width]}]
+} -result {1 1 1 1}
 
 # README
 # Every indented block of the README that is Tcl runs as written: a script

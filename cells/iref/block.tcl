@@ -3,39 +3,43 @@
 namespace eval iref {
     namespace path ::aitbias
 
-    variable row_gap 0.60       ;# rows side by side
+    variable row_gap 0.55       ;# rows side by side
+    variable strip_tracks over  ;# a row's strip tracks over its diffusion
     variable band_gap 0.40      ;# bands one over the other, Metal2 track to track
+    # Between bands from the bottom of each ring, for Metal2 lanes
+    variable channels {nmos {0.40 0.80 0.80 0.95} pmos {0.70}}
     variable lane_step 0.05     ;# trial heights of a Metal2 lane
     variable lane_tries 30      ;# lanes a spine's stub tries, the nearest first
     variable column_pitch 0.40  ;# trial positions of a trunk
     variable span 2.00          ;# least room a trunk keeps to choose its column
     variable column_room 0.80   ;# of a row's length for each net's trunk
     variable clearance 0.40     ;# ring to its contents, over pSD.j
-    variable ring_gap 1.00      ;# NWell ring to substrate ring
+    variable ring_gap 0.80      ;# NWell ring to substrate ring
     variable space 0.25         ;# Metal2 or Metal3 of two nets, over Mn.b
     variable track 0.30
     variable rail_step 4.00     ;# Via1 pairs along a ring's rail
 
     # ROWS
-    # name type w l pattern nets, then mos_row options. Letters follow the
-    # schematic's devices; D is the row's dummy.
+    # name type w l pattern nets, then mos_row options and, where a row
+    # needs less than column_room of length a net, its own room. Letters
+    # follow the schematic's devices; D is the row's dummy.
     variable rows {
-        p_loop1 pmos 2 2 AABBCCCCBBAA {A {d L1PG g L1PG s VDD} B {d NG1 g L1PG s VDD} C {d OUT g L1PG s VDD}} {}
-        p_loop2 pmos 2 2 AABBCCCCBBAA {A {d L2PG g L2PG s VDD} B {d NG2 g L2PG s VDD} C {d I2 g L2PG s VDD}} {}
-        p_z     pmos 8 2 ABBA {A {d Z g Z s VDD} B {d Y g Z s VDD}} {}
-        p_pb    pmos 2 2 BBAACCEE {A {d PB g PB s VDD} B {d PN g PB s VDD} C {d PL g PB s VDD} E {d PA g PB s VDD}} {}
+        p_loop1 pmos 2 2 AABBCCCCBBAA {A {d L1PG g L1PG s VDD} B {d NG1 g L1PG s VDD} C {d OUT g L1PG s VDD}} {dummy_l 0.5}
+        p_loop2 pmos 2 2 AABBCCCCBBAA {A {d L2PG g L2PG s VDD} B {d NG2 g L2PG s VDD} C {d I2 g L2PG s VDD}} {dummy_l 0.5}
+        p_z     pmos 8 2 ABBA {A {d Z g Z s VDD} B {d Y g Z s VDD}} {dummy_l 0.5}
+        p_pb    pmos 2 2 BBAACCEE {A {d PB g PB s VDD} B {d PN g PB s VDD} C {d PL g PB s VDD} E {d PA g PB s VDD}} {dummy_l 0.5}
         p_p3    pmos 2.275 2 AABB {A {d P3 g Z s VDD} B {d REF g VC1 s P3}} {dummies 0 dummy_l 0.5}
         p_cas   pmos 4 4 ABC {A {d VN2 g VC1 s PN} B {d VCNL g VC1 s PL} C {d REF g VC1 s PA}} {dummies 0 dummy_l 0.5}
         p_m16c  pmos 0.3 4 A {A {d ITD g VC1 s P16}} {dummies 0 dummy_l 0.5}
         p_mpc   pmos 0.5 8 A {A {d VC1 g VC1 s VDD}} {dummies 0 dummy_l 0.5}
         p_m16   pmos 0.3 10 A {A {d P16 g T s VDD}} {dummies 0 dummy_l 0.5}
         p_det   pmos 2.4 0.5 ABCE {A {d L1DET g L1PG s VDD} B {d L2DET g L2PG s VDD} C {d SDET g Z s VDD} E {d DETB g PB s VDD}} {dummies 0}
-        p_inj   pmos 0.3 0.5 ABCE {A {d NG1 g L1DET s VDD} B {d NG2 g L2DET s VDD} C {d Y g SDET s VDD} E {d VN2 g DETB s VDD}} {dummies 0}
+        p_inj   pmos 0.3 0.5 ABCE {A {d NG1 g L1DET s VDD} B {d NG2 g L2DET s VDD} C {d Y g SDET s VDD} E {d VN2 g DETB s VDD}} {dummies 0 room 0.65}
 
-        n_loop1 nmos 7 2 BBBB|DAD|BBBB {A {d NG1 g NG1 s VSS} B {d L1PG g NG1 s L1S2}} {}
-        n_loop2 nmos 4 1.0 BBB|DAAD|BBB {A {d NG2 g NG2 s VSS} B {d L2PG g NG2 s L2S2}} {}
-        n_sub   nmos 2 2 AABBAA {A {d I2 g I2 s VSS} B {d OUT g I2 s VSS}} {}
-        n_out   nmos 2.6 2 AAABCEAAA {A {d NM g OUT s VSS} B {d OUT g OUT s VSS} C {d N1 g OUT s VSS} E {d VC1 g OUT s VSS}} {}
+        n_loop1 nmos 7 2 BBBB|DAD|BBBB {A {d NG1 g NG1 s VSS} B {d L1PG g NG1 s L1S2}} {dummy_l 0.5}
+        n_loop2 nmos 4 1.0 BBB|DAAD|BBB {A {d NG2 g NG2 s VSS} B {d L2PG g NG2 s L2S2}} {dummy_l 0.5}
+        n_sub   nmos 2 2 AABBAA {A {d I2 g I2 s VSS} B {d OUT g I2 s VSS}} {dummy_l 0.5}
+        n_out   nmos 2.6 2 AAABCEAAA {A {d NM g OUT s VSS} B {d OUT g OUT s VSS} C {d N1 g OUT s VSS} E {d VC1 g OUT s VSS}} {dummy_l 0.5}
         n_cas   nmos 2.6 2 AAACB {A {d T g VCNL s NM} B {d VN2 g VN2 s VN1} C {d VN1 g VN1 s VSS}} {dummies 0 dummy_l 0.5}
         n_ab    nmos 4 2 AABB {A {d Y g X s VSS} B {d Z g Y s X}} {dummies 0 dummy_l 0.5}
         n_mt    nmos 0.5 2 AAAA {A {d XT g ITD s VSS}} {dummies 0 dummy_l 0.5}
@@ -46,24 +50,22 @@ namespace eval iref {
         n_caps  nmos 2 1.0 ABCE {A {d VSS g L1DET s VSS} B {d VSS g L2DET s VSS} C {d VSS g SDET s VSS} E {d VSS g DETB s VSS}} {dummies 0}
         n_pd    nmos 0.3 1.0 AB {A {d L1DET g NG1 s VSS} B {d L2DET g NG2 s VSS}} {dummies 0}
         n_pds   nmos 0.3 2 AB {A {d SDET g X s VSS} B {d DETB g VN1 s VSS}} {dummies 0}
-        n_om    nmos 2.6 2 ABBBBBBBBBA {A {d XA g REF s VSS} B {d XB g REF s VSS}} {}
+        n_om    nmos 2.6 2 ABBBBBBBBBA {A {d XA g REF s VSS} B {d XB g REF s VSS}} {dummy_l 0.5}
         n_omc   nmos 2.6 2 ABBBBBBBBBA {A {d REF g VCNL s XA} B {d IREF g VCNL s XB}} {dummy_l 0.5}
     }
 
     # BANDS
     # Bottom to top in each ring, rows left to right
     variable nmos_bands {
-        {n_omc n_pds n_l4}
-        {n_om n_mi n_sub}
-        {n_out n_mt n_cas}
-        tap
-        {n_loop1 n_pd n_loop2}
-        {r_t r_c1 r_2 n_caps {n_mic n_mn1c} n_ab}
+        {n_omc n_sub n_pds}
+        {n_om n_l4}
+        {n_out {n_mt n_mi} n_mn1c}
+        {n_loop1 {n_cas n_mic} n_caps n_pd}
+        {r_t r_c1 r_2 {n_loop2 n_ab}}
     }
     variable pmos_bands {
-        {p_loop1 p_pb}
-        {p_loop2 p_det p_cas}
-        {p_z p_p3 {p_m16 p_mpc} {p_inj p_m16c}}
+        {p_cas p_inj {p_loop1 p_loop2}}
+        {p_det {p_pb p_mpc} {p_p3 p_m16 p_m16c} p_z}
     }
 
     # RESISTOR STRINGS
@@ -85,18 +87,25 @@ namespace eval iref {
 
     proc draw_rows {} {
         variable rows
+        variable strip_tracks
         variable strings
         set made [dict create]
         variable column_room
         foreach {name type w l pattern nets options} $rows {
+            # A row may ask for less room a net than the block's
+            set room $column_room
+            if {[dict exists $options room]} {
+                set room [dict get $options room]
+                dict unset options room
+            }
             set well [expr {$type eq "pmos" ? [list well 0.5] : {}}]
-            set row [mos_row name $name type $type w $w l $l pattern $pattern nets $nets \
+            set row [mos_row name $name type $type w $w l $l pattern $pattern nets $nets strip_tracks $strip_tracks \
                 dummies 1 {*}$well {*}$options]
 
             # A short row's tracks run on past its end, so that each of its
             # nets finds a column for its trunk
             set count [llength [lsort -unique [lmap track [dict get $row tracks] {dict get $track net}]]]
-            set need [snap [expr {$column_room * $count + $::aitbias::pair_pad}]]
+            set need [snap [expr {$room * $count + $::aitbias::pair_pad}]]
             if {$need > [dict get $row width]} {
                 dict set row drawn_width [dict get $row width]
                 dict set row width $need
@@ -604,6 +613,7 @@ namespace eval iref {
         variable ring_gap
         variable track
         variable band_gap
+        variable channels
         variable column_pitch
         variable rail_step
         set ring 0.36
@@ -635,8 +645,14 @@ namespace eval iref {
 
         # PLACEMENT
         set x0 [snap [expr {$well + $ring + $clearance}]]
-        set gaps [dict create nmos [lrepeat [llength $nmos_bands] $band_gap] \
-            pmos [lrepeat [llength $pmos_bands] $band_gap]]
+        set gaps [dict create]
+        foreach region {nmos pmos} {
+            set list [dict get $channels $region]
+            if {[llength $list] != [llength [dict get $band_lists $region]] - 1} {
+                problem "$region channels {$list} must be one fewer than its bands"
+            }
+            dict set gaps $region [list {*}$list 0]
+        }
         set y [expr {$ring + $clearance}]
         lassign [stack $made [dict get $band_lists nmos] $y [dict get $gaps nmos]] nmos_placed nmos_boxes
         set nmos_box [bounds $nmos_boxes]
@@ -733,15 +749,30 @@ namespace eval iref {
                 route::strap metal3 $track [list [list $x $y1] [list $x $y2]]
             }
 
-            # A lane at the height of a shape it meets needs no via of its
-            # own; a second pair across the first would leave a lone cut
-            set heights {}
+            # Where the Metal2 of two shapes of the trunk's net overlap at
+            # the trunk, one via pair serves both: a second pair beside the
+            # first would merge with it into one via area, whose cuts Magic
+            # lays out again as lone cuts, or break V2.b. A landing's
+            # Metal2 reaches a pad from its height, a track's or a lane's
+            # half a track; two landings share a pair only at one height.
+            set kept {}
             foreach via [lsort -index 1 -command {apply {{a b} {expr {($a eq "lane") - ($b eq "lane")}}}} $vias] {
                 lassign $via y kind
-                if {[lsearch -exact -real $heights $y] >= 0} {
+                set reach [expr {$kind eq "landing" ? $pad : $track / 2}]
+                set shared 0
+                foreach other $kept {
+                    lassign $other other_y other_kind other_reach
+                    set both [expr {$kind eq "landing" && $other_kind eq "landing"}]
+                    if {abs($other_y - $y) < 1e-6 \
+                            || (!$both && abs($other_y - $y) <= $reach + $other_reach + 1e-6)} {
+                        set shared 1
+                        break
+                    }
+                }
+                if {$shared} {
                     continue
                 }
-                lappend heights $y
+                lappend kept [list $y $kind $reach]
                 route::via $x $y metal2 metal3 [expr {$kind eq "landing" ? "y" : "x"}]
             }
         }

@@ -8,7 +8,7 @@ The library is proved on a MOS-only self-biased current reference (`iref`), whic
 
 | Generator | Draws | Status |
 |---|---|---|
-| `aitbias::mos_row` | a row of gate fingers with shared diffusion, one device letter a finger (`AABB`, or `AA\|BB` for a break asked for); a break goes in where neighbours cannot share a strip, with a dummy on each side, and every island gets dummies at both ends, tied to their strip. Returns each device's mean stress figure, centroid and source sides; a PMOS row keeps 3 um of NWell beyond its gates. `aitbias::mos_row_plan` takes the same options and returns the plan without drawing, and `aitbias::mos_row_paint` draws a plan as its own cell | built |
+| `aitbias::mos_row` | a row of gate fingers with shared diffusion, one device letter a finger (`AABB`, or `AA\|BB` for a break asked for); a break goes in where neighbours cannot share a strip, with a dummy on each side, and every island gets dummies at both ends, tied to their strip. Returns each device's mean stress figure, centroid and source sides; a PMOS row keeps 3 um of NWell beyond its gates. Its strip nets run on Metal2 tracks below the diffusion, or over it with `strip_tracks over`, which makes the row lower by the tracks the diffusion holds. `aitbias::mos_row_plan` takes the same options and returns the plan without drawing, and `aitbias::mos_row_paint` draws a plan as its own cell | built |
 | `aitbias::mirror` | a current mirror from a ratio list (`{1 4}`, `{1 1 2}`) in common centroid, in pairs of fingers of one device (source, drain, source), with end dummies and an optional cascode row. Unless given, the fingers a unit are the fewest of 2, 4 and 8 that give a common-centroid order without diffusion breaks, and the end dummies the fewest from 2 to 8 that bring the devices' stress figures within 0.05 1/um; the returned dict gives both. Refuses a row whose devices differ by more than 0.05 1/um in stress figure or a quarter pitch in centroid, and a request that no choice draws, naming each choice tried | built |
 | `aitbias::guard_ring` | a closed p+ ring on VSS around NMOS, or an n+ ring in NWell on VDD around PMOS, 2 um from its box unless told | built |
 | `aitbias::tap_strap` | a straight p+ tap on VSS or n+ tap in NWell on VDD to cross a block between rows, under Metal1, with a Metal2 track along its centre tied down by Via1 pairs every 2 um | built |
@@ -77,7 +77,7 @@ The project's sign-off is `signoff`, a tool the project needs that is already in
 | Configuration | Holds | Expected now |
 |---|---|---|
 | `signoff/primitives.toml` | the generator test cells and the library's datasheet rows | SIGNOFF PASS |
-| `signoff/iref.toml` | the reference block, with the locked specification `signoff/iref.limits.toml`, and its own rows for each loop's settling, the injectors' leakage and the temperature stage's gain | SIGNOFF OPEN: the block passes DRC and LVS; its rows are measured after extraction, and those not met (the line slope under mismatch, width and height) and the uncaught fault `loop2_startup_removed` are listed in `signoff/pending` |
+| `signoff/iref.toml` | the reference block, with the locked specification `signoff/iref.limits.toml`, and its own rows for each loop's settling, the injectors' leakage and the temperature stage's gain | SIGNOFF OPEN: the block passes DRC and LVS; its rows are measured after extraction, and the one binding row not met (the line slope under mismatch) and the uncaught fault `loop2_startup_removed` are listed in `signoff/pending` |
 | `signoff/crossings.toml` | `signoff/iref.toml` with the two crossed corners, for `make crossings` only | not run by `make test` |
 
 ## Repository layout
