@@ -10,11 +10,12 @@ limit was eased.
 The tables below are our record of each: the case that fails without the
 fix, its severity, the fix, and the test or run that covers it in this
 repository. Where that test does not exist yet, the row says so. The mirror,
-guard ring and resistor string parts of the library and every part of the
-block are built, and the block is laid out, though not yet within its area,
-so several rows are still open. The compact block's sizes are studied on a
-candidate schematic (``cells/iref/compact/``, block notes, section
-"Compact block sizing"), which no sign-off configuration holds yet.
+guard ring and resistor string parts of the library are built, and the
+compact block is drawn by rows in 59.95 x 59.69 um and signed off in
+``signoff/iref.toml`` except for the rows listed in ``signoff/pending``.
+Rows of the first two reviews that quote the first built block (153 x
+241 um, its five cell layouts and their benches) give the figures of that
+block where the compact block has not been measured in the same way.
 
 First review
 ------------
@@ -80,13 +81,12 @@ First review
        that value lies outside the current range or the end of the
        transient differs from it by more than 1 %. The figure is
        max(0, t - t_ramp).
-     - Partly. ``bench/iref/startup.spice`` runs on the block and
-       ``bench/iref/startup_loop1.spice`` on loop 1. Both share the
+     - Partly. ``bench/iref/startup.spice`` runs on the block, with its
        known-answer cases (one that settles during the ramp and reads 0,
        one that never settles and voids the run) in
        ``tests/test_startup_bench.py``. The row ``startup_time`` is met on
-       the extracted block at the lock's corners, and at the crossings its
-       misses are listed (``make crossings``). The fault
+       the extracted block at the lock's corners (0.286 us at most, all 80
+       runs valid) and at both crossings (``make crossings``). The fault
        ``loop2_startup_removed`` is built and judged on loop 2's own
        settling (T3), and it is not caught on the extracted block; it is
        listed as pending.
@@ -110,7 +110,7 @@ First review
      - A dummy's gate, source and drain are tied to the net of the strip it
        shares, and a break gets a dummy on each side. ``aitbias::mos_row``
        does this for every pattern.
-     - Partly. LVS of every mirror test cell and of ``loop1`` in
+     - Partly. LVS of every mirror test cell and of the block ``iref`` in
        ``signoff/primitives.toml`` and ``signoff/iref.toml``, and the
        generator tests ``mos_row-source-drain-source``, ``mos_row-break``,
        ``mos_row-dummy-split`` and ``mos_row-dummy-between``.
@@ -124,7 +124,13 @@ First review
      - The N error is sized from the measured gain of the stage (at least
        one eighth of N), and a simulation confirms the faulted block
        exceeds 2 %/V before the fault entry is written.
-     - Not built yet. The fault ``n_ratio_missized`` is pending.
+     - Yes. ``tests/faults/n_ratio_missized.patch`` gives the N mirror's
+       reference a fifth finger (N down by a fifth, from 1/2 to 2/5), sized
+       from the measured stage gain (0.35 to 0.52 at tt) and confirmed on
+       the schematic first (5.6 to 6.9 %/V at tt). The ``[[fault]]`` entry
+       in ``signoff/iref.toml`` is caught by ``line_sensitivity`` on the
+       extracted block (block notes, section "Checks and figures after
+       extraction").
    * - R8
      - Magic writes rppd without EXTBlock (111/0), and ``guard 1`` turns a
        cap_cmim into a cap_rfcmim, so DRC fails on every rppd string and
@@ -134,7 +140,7 @@ First review
        Resistors use ``bar 0`` and MIMs ``guard 0``.
      - Partly. ``lib/extblock.py`` with ``tests/test_extblock.py``, and
        LVS of the resistor string test cells ``rstring_20k`` and
-       ``rstring_50k`` in ``signoff/primitives.toml`` and of ``loop1`` in
+       ``rstring_50k`` in ``signoff/primitives.toml`` and of the block in
        ``signoff/iref.toml``. Without the step, the kit's DRC decks report
        nothing on our strings, but Magic reads no rppd back from the GDS,
        so LVS is what catches it. The MIM array is not built yet.
@@ -144,11 +150,10 @@ First review
      - medium
      - R_T runs at 8 uA with a drop of about 0.6 V, so it is near
        75 kohm, and the block needs about 175 kohm, about 24 x 12 um.
-     - Partly. The block holds 35.7 units of 0.5 x 10 um by footprint, within
-       the compact plan's 36, and is laid out at 153.3 x 240.9 um. The width
-       and height rows are pending (``iref:spec:width``,
-       ``iref:spec:height``), and the area estimate of the candidate's rows
-       is in the block notes.
+     - Yes. The block holds 35 units of 0.5 x 9.75 or 0.5 x 12.965 um, a
+       resistor footprint of 330 um2, within the compact plan's 36 units of
+       0.5 x 10 um, and the drawn block meets its width and height rows
+       (59.95 x 59.69 um, ``area.py block``).
    * - R10
      - A 1 kHz ripple run takes about 4 minutes a corner, the whole CI
        budget of the block.
@@ -281,16 +286,14 @@ confirmed on the extracted block at the crossing corners.
      - high
      - Every detector wins by at least 4 at the running state, and the
        start-up and injector benches run at both crossings.
-     - Partly. ``make crossings`` runs both benches at both crossings on the
-       extracted block and finds the locked state (1.41 uA, and a start-up
-       of 26.7 us after a 1 us ramp), listed as ``miss:crossing/...`` rows.
-       ``compact.py detectors`` prints each detector's ratio by W / L and
-       as measured at the running state. The candidate's loop 1 (MS2 at
-       0.3 / 24) wins by 7 and keeps its injector under 0.1 nA at every
-       case, and every detector of the candidate wins by at least 4 both
-       ways (the least, 5.56, for the stage bias). The row at
-       ff with wcs, -20 C, 1.32 V joins the configuration with the crossing
-       corners in the last step.
+     - Yes at the crossings, by ``make crossings`` on the extracted block:
+       at ff with wcs the four injectors carry at most 3.2e-4 uA (100 C,
+       1.32 V) and every start-up run is valid, 0.094 us at most after the
+       ramp, -20 C and 1.32 V included. ``compact.py detectors`` prints
+       each detector's win (block notes, section "Start-up detectors"). The crossing
+       corners do not join ``signoff/iref.toml`` yet, because the drift
+       misses at ff with wcs (T2), so the row at ff with wcs, -20 C,
+       1.32 V is judged by ``make crossings`` and not by sign-off.
    * - T2
      - The correction current breaks output current, drift and supply
        current at the crossings: 13.46 to 14.16 uA at ss with bcs and 8.17
@@ -300,12 +303,14 @@ confirmed on the extracted block at the crossing corners.
      - The MOS corners get about 10 % of I_REF, centred at 9.68 uA, with the
        levers in order: a smaller weight of I_C with I_OUT's slope lowered,
        a higher overdrive for I_C's Vgs, loops that follow 1 / R.
-     - Partly. ``make crossings`` measures the built block there, and
-       ``compact.py terms``, ``spec`` and ``levers`` the built and the
-       candidate schematic. The candidate meets output current (1.628),
-       drift (284 ppm/C) and supply current (54.2 uA) at both crossings on
-       the schematic, over the plan's 45 uA budget; the extracted block is
-       the last step.
+     - Partly, by ``make crossings`` on the extracted block. With the
+       resistors re-centred the output current reads 7.59 to 12.31 uA over
+       both crossings (a ratio of 1.622) and the supply 55.07 uA at most.
+       The drift misses at ff with wcs (307 and 337 ppm/C at 1.08 and
+       1.32 V) while ss with bcs reads 284 ppm/C of the opposite sign, so
+       no weight of B I_C and I_T brings both under 300 ppm/C at 1.32 V;
+       it is listed (``miss:crossing/drift/ff_wcs``), and the crossing
+       corners stay outside the configuration until it is met.
    * - T3
      - No DC bench tells loop 2's start-up from none: started from zero,
        loop 2 reaches its running state with and without its injector.
@@ -315,11 +320,13 @@ confirmed on the extracted block at the crossing corners.
        judged on loop 2's.
      - Partly. ``bench/iref/startup_loops.spice`` with the rows
        ``loop1_settling`` and ``loop2_settling`` reads NG1 and NG2, labelled
-       in the top cell, with ``tests/test_startup_loops_bench.py``. Both rows
-       are met on the extracted block (0.65 and 0.15 us). The fault
-       ``loop2_startup_removed`` is judged on ``loop2_settling`` and still
-       not caught there (0.30 us), while the schematic separates it (2.80
-       against 0.43 us); it stays pending.
+       in the top cell, with known-answer cases in
+       ``tests/test_startup_loops_bench.py``. Both rows are met on the
+       extracted block (0.066 and 0.039 us). The fault
+       ``loop2_startup_removed`` is judged on ``loop2_settling`` and is not
+       caught there (0.155 us without the injector), while the first built
+       block's schematic separated it (2.80 against 0.43 us); it stays
+       pending.
    * - T4
      - Weak inversion costs the loops matching at K = 8: 1.17 % a millivolt
        against 1.07 % for the built loop 1, and holding 1.07 % needs K near
@@ -329,8 +336,9 @@ confirmed on the extracted block at the crossing corners.
        M2's area counts in the budget, and a larger K is no lever ahead of
        area.
      - Partly. ``compact.py shares`` prints each device's sigma of IREF
-       alone with its area, for the built and the candidate schematic, and
-       ``compact.py budgets`` counts every device, M2 included. The
-       candidate's loop 1 nearer weak inversion raises I1 / I_OUT from 2.52
-       to 2.95 and with it the loops' shares by 20 to 45 %, and the line row
-       under mismatch stays over its limit (3.76 %/V).
+       alone with its area, for the built and the block's schematic, and
+       ``compact.py budgets`` counts every device, M2 included. Loop 1
+       nearer weak inversion (7 / 1 and 56 / 1) raised the line row under
+       mismatch to 5.09 %/V and was not taken. The row misses on the
+       extracted block (4.831 %/V) and is recorded as out of reach inside
+       the box (block notes, section "Rows out of reach").

@@ -2746,13 +2746,13 @@ the diffusion cannot hold below it, so a row of a 2 um finger with four
 strip nets is 3.6 um high where it was 5.5 um. Rows in a band stand
 0.55 um apart and rows of one column 0.4 um, Metal2 track to track. The
 channels between bands, for the Metal2 lanes, are 0.40, 0.80, 0.80 and
-0.95 um in the p+ ring from the bottom and 0.70 um in the NWell; contents
+0.95 um in the p+ ring from the bottom and 0.80 um in the NWell; contents
 stand 0.4 um inside a ring, and the NWell's ring 0.8 um above the p+ ring.
 A row shorter than 0.8 um for each of its nets plus a via pad has its
 tracks carried on past its end in the block, so that every net finds a
 column; the injectors' row takes 0.65 um a net, which its drawn length
-already holds. The p+ ring is about 38.5 um high inside, so the middle
-of its rows lies about 19.2 um from the ring above and below it (own LU.b
+already holds. The p+ ring is about 38 um high inside, so the middle
+of its rows lies about 19.1 um from the ring above and below it (own LU.b
 measurement, "Area" below, against 20 um), and the block takes no tap strap
 across it: a strap with its channel would cost about 1.3 um of height,
 which the box does not have.
@@ -2813,15 +2813,28 @@ Changes to the schematic
   (7/2 um in one finger). With the old two fingers it read I1 34 % low on
   the drawn block (1.34 against 2.03 uA at ss, -20 C, 1.08 V), since its
   gate voltage from the drawn M1 is 16 mV lower, and the run was void.
+- **Resistors re-centred.** Every rppd unit is 2.5 % shorter: R1, R_C and
+  R_T in units of 0.5 x 9.75 um, R2 in two of 0.5 x 12.965 um. Since the
+  finger counts followed the layout, the output current's window over both
+  crossings sat 3.5 % under its geometric centre of 9.68 uA (7.34 to
+  11.91 uA). Every term of I_REF goes with 1 / R, so a common scale of the
+  resistors moves the whole window and leaves its spread. The first try,
+  3.5 % shorter, put the top at 12.47 uA (ss with bcs, 100 C, 1.32 V, on
+  the schematic, ``signoff sim signoff/crossings.toml op --schematic``),
+  0.2 % under the limit; at 2.5 % the window reads 7.59 to 12.31 uA on the
+  extracted block, a ratio of 1.622, 1.2 % and 1.6 % inside its ends. The
+  line slope moves from 1.848 to 1.870 %/V (fs, 27 C) and the supply from
+  51.72 to 53.31 uA.
 
 Checks and figures after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff run signoff/iref.toml`` passes DRC with the kit's full deck and
 LVS with sizes. The own checks pass on the block: 192 MOS devices inside
-their rings, LU.b at 19.2 um, and the wide-line spaces. Worst figures of the
+their rings, LU.b at 19.1 um, and the wide-line spaces. Worst figures of the
 binding rows on the extracted block at the five corners, from that run on
-the sixth floorplan (the kept one, "Area" below):
+the sixth floorplan with the resistors re-centred (the kept block, "Area"
+below):
 
 .. list-table::
    :header-rows: 1
@@ -2832,27 +2845,27 @@ the sixth floorplan (the kept one, "Area" below):
      - Where
    * - output current
      - 7.5 to 12.5 uA
-     - 8.831 to 10.01 uA
-     - fs, 100 C, 1.32 V (least)
+     - 9.099 to 10.32 uA
+     - fs, -20 C, 1.32 V (least)
    * - line sensitivity
      - 2 %/V
-     - 1.848 %/V
+     - 1.870 %/V
      - fs, 27 C
    * - drift
      - 300 ppm/C
-     - 102.5 ppm/C
+     - 116.2 ppm/C
      - ss, 1.08 V
    * - supply current
      - 60 uA
-     - 51.72 uA
+     - 53.31 uA
      - ff, 100 C, 1.32 V
    * - start-up time
      - 10 us
-     - 0.330 us, all 80 runs valid
+     - 0.286 us, all 80 runs valid
      - ss, -20 C, 1.08 V, 1 us ramp
    * - pin at 0.4 V and at VDD
      - 7.5 to 12.5 uA
-     - 8.736 to 10.10 uA
+     - 8.998 to 10.40 uA
      -
    * - injectors once running
      - 0.1 uA
@@ -2860,47 +2873,67 @@ the sixth floorplan (the kept one, "Area" below):
      - ff, 100 C, 1.32 V
    * - line sensitivity, mean + 3 sigma of 30
      - 2 %/V
-     - **4.753 %/V**
+     - **4.831 %/V**
      - tt, 100 C
    * - drift, mean + 3 sigma of 30
      - 300 ppm/C
-     - 242.3 ppm/C
-     - tt, 1.32 V
+     - 256.6 ppm/C
+     - tt, 1.08 V
    * - each loop's settling
      - 1 us
-     - 0.059 and 0.038 us
+     - 0.066 and 0.039 us
      - ss, -20 C, 1.08 V
    * - width and height
      - 60 um each
-     - 59.95 and 59.92 um
+     - 59.95 and 59.69 um
      -
    * - sigma over mean of IREF (stretch)
      - 3.33 %
-     - **5.98 %**
+     - **5.46 %**
      - tt
    * - stage gain (stretch, no limit)
      -
-     - 0.331 to 0.553; at tt 0.346, 0.412 and 0.515
+     - 0.332 to 0.554; at tt 0.347, 0.413 and 0.516
      - the five corners; at tt -20, 27 and 100 C
 
-The DC figures are those of the third floorplan to four places, since the
-devices are the same and the extraction adds no wire resistance; the
-transient and mismatch figures moved. The two 30-sample rows move with the
-order in which the extracted netlist lists its devices, which sets the
-draws: the line row under mismatch read 4.507 %/V on the third floorplan
-and the drift row 194.2 ppm/C.
+The two 30-sample rows move with the order in which the extracted netlist
+lists its devices, which sets the draws: on the sixth floorplan before the
+resistors were re-centred the line row under mismatch read 4.753 %/V and
+the drift row 242.3 ppm/C, and on the third floorplan 4.507 %/V and
+194.2 ppm/C.
 
-The fault ``loop2_startup_removed`` is still not caught: without its
-injector loop 2 settles 0.163 us after the ramp, against 0.038 us with it
-(``signoff run signoff/iref.toml --only faults``).
+Faults of the block, from the same run:
 
-``make crossings`` on the drawn block meets every row at ss with bcs and
-every row but three at ff with wcs. The output current there falls to
-7.338 uA at 1.32 V, 100 C, so the start-up runs at 100 C are void, and the
-drift reads 376 ppm/C at 1.32 V. The window's spread fits (7.34 to 11.91 uA
-over both crossings, a ratio of 1.623 against 1.667), but it sits 3.5 %
-under its centre since the finger counts changed, so the next step
-re-centres it.
+- ``guard_ring_deleted`` (the p+ ring deleted from a copy of the GDS) is
+  caught by ``make check-rings``.
+- ``n_ratio_missized`` gives the N mirror's reference a fifth finger, in
+  the layout and the schematic, so N falls by a fifth, from 1/2 to 2/5.
+  The plan asks for at least an eighth, sized from the measured stage
+  gain. By hand, with the loops' relative slopes of 25.4 and 47.6 %/V and
+  N I2 at 1.95 I_OUT (section "Levers", lever 4), a fifth less N adds
+  0.2 x 1.95 x 47.6 / 1.39 = 13.4 %/V to I_OUT's slope, since I_OUT rises
+  by 1.39 times. Through the stage's gain at tt (0.347, 0.413 and 0.516 at
+  -20, 27 and 100 C) that is 4.6, 5.5 and 6.9 %/V at IREF. On the
+  schematic the faulted block reads 5.78, 5.61 and 6.93 %/V at tt
+  (``signoff sim signoff/iref.toml line --corner tt --schematic`` on a
+  patched copy), and an eighth would still give about 3.2 %/V by the same
+  estimate. The fault is caught by ``line_sensitivity`` on the extracted
+  block: each of its 15 cases fails, 5.19 to 7.45 %/V, worst at ss, 100 C (``signoff run signoff/iref.toml --only faults`` before the resistors were re-centred).
+- ``loop2_startup_removed`` is still not caught: without its injector
+  loop 2 settles 0.155 us after the ramp, against 0.039 us with it.
+
+``make crossings`` on the kept block meets every row at ss with bcs and
+every row but the drift at ff with wcs: 307 and 337 ppm/C at 1.08 and
+1.32 V, against 300. The output current over both crossings reads 7.59 to
+12.31 uA, and every start-up run is valid. The drift at the crossings is
+of opposite sign at the two: at ss with bcs IREF rises with temperature
+(284 ppm/C) and at ff with wcs it falls, because I_C = Vgs / R_C carries
+the threshold's corner shift (design review T2). A change of the weights
+of B I_C and I_T tilts both curves alike, so it lowers one by about what it
+raises the other. At 1.32 V the two sum to 621 ppm/C, and the best balance
+leaves about 310 ppm/C at both. The crossing corners therefore do not
+join ``signoff/iref.toml`` yet, and the two cases stay listed
+(``miss:crossing/drift/ff_wcs``).
 
 Area
 ~~~~
@@ -2914,19 +2947,19 @@ Area
      - Block
      - Target
    * - box
-     - 59.95 x 59.92 um (3592 um2)
+     - 59.95 x 59.69 um (3578 um2)
      - 60 x 60 um (3600 um2)
    * - devices as drawn
-     - 1378 um2 (1039 of gated diffusion, 339 of resistor footprint)
+     - 1370 um2 (1039 of gated diffusion, 330 of resistor footprint)
      - 1500 um2
    * - fill of the block's box
-     - 0.384
+     - 0.383
      -
    * - Metal2 and Metal3
-     - 928 and 424 um2
+     - 929 and 423 um2
      -
    * - greatest LU.b distance
-     - 19.2 um, at (24.6, 19.6) um
+     - 19.1 um, at (19.7, 19.4) um
      - 20 um
 
 Six floorplans were drawn and routed, each clean in DRC and LVS, and the
@@ -2960,10 +2993,12 @@ sixth is kept:
        transient (tt, -20 C, 1.32 V, 1 ms ramp) stopped in the solver, and
        the same router no longer finds the third floorplan's routes
    * - 6 (kept)
-     - 59.95 x 59.92 um
+     - 59.95 x 59.92 um, and 59.95 x 59.69 um with the resistors
+       re-centred
      - strip tracks over the diffusion, end dummies of 0.5 um, two PMOS
        bands and five p+ bands with channels of their own, no tap strap,
-       the rings 0.8 um apart
+       the rings 0.8 um apart; with the resistors 2.5 % shorter the
+       NWell's channel widens from 0.70 to 0.80 um
 
 The third floorplan's rows and strings took about 3050 and 380 um2 of
 their own boxes, more than the 57.2 by 54.7 um (3130 um2) that the two rings
@@ -2979,9 +3014,71 @@ narrower values (the rings 0.9, 0.8 and 0.6 um apart, the channels from
 0.95 down to 0.4 um): of those tried, each narrower one left some net
 without a lane or a spine.
 
-The schematic did not change: the box came from the drawing alone, so the
-devices, their gate area and the mismatch rows that rest on it are those of
-the third floorplan.
+The box came from the drawing alone: the devices, their gate area and the
+mismatch rows that rest on them are those of the third floorplan. The
+resistors were then shortened by 2.5 % to re-centre the output current
+(section "Changes to the schematic").
+
+Rows out of reach
+~~~~~~~~~~~~~~~~~
+
+One binding row is still missed on the drawn block: ``line_sensitivity_mismatch``,
+LINE_MM %/V at tt, 100 C against 2 %/V. We record it as out of reach inside
+the 60 x 60 um box. The row stays printed as unmet, with its best figure.
+
+The analysis:
+
+- The line slope of a sample is the nominal slope plus the residual of
+  the subtraction. That residual is about S1 (I1 / I_OUT) times the
+  relative error between I1 and N I2, times the stage gain (section
+  "Mismatch rows"). On the block's schematic, I1 / I_OUT is 2.95 and the
+  loops' relative slopes are 25.4 and 47.6 %/V (section "Levers", lever 4).
+- The N mirror holds more than half of the variance (``compact.py
+  lineshares``). Halving the sigma of the line slope takes four times the
+  gate area of the groups that set it.
+- The row is the mean plus 3 sigma of 30 samples. At tt, 100 C the mean is
+  about 1.5 %/V, the nominal slope, and 3 sigma about 3.3 %/V. With that
+  mean, 3 sigma must fall to 0.5 %/V, a factor of 6.5 in sigma and about
+  40 in area. Even with a flat nominal line, 3 sigma must fall to 2 %/V, a
+  factor of 1.6 in sigma and 2.7 in area.
+- The matched groups (the loops' pairs and mirrors, P1 with P2, the N
+  mirror, the I_OUT mirror and the output mirror) hold 503 of the 824 um2
+  of gate. On the drawn block a row takes 2.6 times its gate area (1826 um2
+  of rows for 714 um2 of gate). At 2.7 times their area the matched rows
+  alone would take about 3500 um2, and at 40 times about 52 000 um2, against
+  the 3600 um2 of the whole box.
+
+Three recorded attempts, each on the block's schematic
+(``compact.py levers``, section "Levers"):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Line under mismatch (%/V)
+     - Why it does not close the row
+   * - N mirror at four times its gate area (16 / 4 and 8 / 4)
+     - 3.99, against 3.76 for the schematic then
+     - the larger mirror moves the nominal balance, and the line as drawn
+       rises to 1.64 %/V, so the gain in sigma is lost to the mean; the
+       area is 72 um2 more gate in a box that is full
+   * - N mirror and the I_OUT copies at four times their area
+     - 4.31
+     - the same loss to the mean, with 119 um2 more gate
+   * - loop 1 nearer weak inversion (7 / 1 and 56 / 1)
+     - 5.09
+     - the loop's error per millivolt rises (design review T4), and the
+       drift under mismatch rises to 765 ppm/C
+
+The lever of the subtraction's balance (lever 4) makes the nominal line
+worse than the mismatch (7.79 to 10.97 %/V as drawn), so it is no
+attempt at this row.
+
+The signoff command takes ``out_of_reach`` records only in the row's own
+definition. This row is in the locked limits file, and a project row of the
+same name is refused (``signoff validate``: "needs a name of its own"). So
+the records stand here and in the row's reason in ``signoff/pending``, with
+a ``tool:`` row for the records.
 
 .. figure:: iref_block.png
    :width: 80 %

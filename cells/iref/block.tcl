@@ -7,7 +7,7 @@ namespace eval iref {
     variable strip_tracks over  ;# a row's strip tracks over its diffusion
     variable band_gap 0.40      ;# bands one over the other, Metal2 track to track
     # Between bands from the bottom of each ring, for Metal2 lanes
-    variable channels {nmos {0.40 0.80 0.80 0.95} pmos {0.70}}
+    variable channels {nmos {0.40 0.80 0.80 0.95} pmos {0.80}}
     variable lane_step 0.05     ;# trial heights of a Metal2 lane
     variable lane_tries 30      ;# lanes a spine's stub tries, the nearest first
     variable column_pitch 0.40  ;# trial positions of a trunk
@@ -71,9 +71,9 @@ namespace eval iref {
     # RESISTOR STRINGS
     # name w l units ends taps dummies, placed in the bands like the rows
     variable strings {
-        r_t  0.5 10   14 {VDD T}    {}      1
-        r_c1 0.5 10   19 {L1S2 X}   {6 VSS} 0
-        r_2  0.5 13.3  2 {L2S2 VSS} {}      0
+        r_t  0.5 9.75 14 {VDD T}    {}      1
+        r_c1 0.5 9.75 19 {L1S2 X}   {6 VSS} 0
+        r_2  0.5 12.965 2 {L2S2 VSS} {}      0
     }
 
     # Nets labelled for the benches; none is a port

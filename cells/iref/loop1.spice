@@ -11,13 +11,13 @@ XM5 I1 PG VDD VDD sg13_lv_pmos w=8u l=2u ng=4
 XM1 NG NG VSS VSS sg13_lv_nmos w=7u l=2u ng=1
 XM2 PG NG S2 VSS sg13_lv_nmos w=56u l=2u ng=8
 
-* R1: SIX RPPD UNITS OF 0.5 x 10 UM
-XR1A S2 R1A VSS rppd w=0.5u l=10u
-XR1B R1A R1B VSS rppd w=0.5u l=10u
-XR1C R1B R1C VSS rppd w=0.5u l=10u
-XR1D R1C R1D VSS rppd w=0.5u l=10u
-XR1E R1D R1E VSS rppd w=0.5u l=10u
-XR1F R1E VSS VSS rppd w=0.5u l=10u
+* R1: SIX RPPD UNITS OF 0.5 x 9.75 UM
+XR1A S2 R1A VSS rppd w=0.5u l=9.75u
+XR1B R1A R1B VSS rppd w=0.5u l=9.75u
+XR1C R1B R1C VSS rppd w=0.5u l=9.75u
+XR1D R1C R1D VSS rppd w=0.5u l=9.75u
+XR1E R1D R1E VSS rppd w=0.5u l=9.75u
+XR1F R1E VSS VSS rppd w=0.5u l=9.75u
 
 * START-UP: DETECTOR 1.2 TIMES M4, PULL-DOWN 1/11.7 OF M1, INJECTOR INTO NG
 * The detector is wider than a copy needs, so that it wins by 4 at the

@@ -37,20 +37,20 @@ XMPAC REF VC1 PA VDD sg13_lv_pmos w=4u l=4u ng=1
 * R_T FROM VDD TO T, PULLED BY A CASCODED COPY OF 6 I_OUT
 XMNM NM OUT VSS VSS sg13_lv_nmos w=15.6u l=2u ng=6
 XMNMC T VCNL NM VSS sg13_lv_nmos w=7.8u l=2u ng=3
-XRT1 VDD RT1 VSS rppd w=0.5u l=10u
-XRT2 RT1 RT2 VSS rppd w=0.5u l=10u
-XRT3 RT2 RT3 VSS rppd w=0.5u l=10u
-XRT4 RT3 RT4 VSS rppd w=0.5u l=10u
-XRT5 RT4 RT5 VSS rppd w=0.5u l=10u
-XRT6 RT5 RT6 VSS rppd w=0.5u l=10u
-XRT7 RT6 RT7 VSS rppd w=0.5u l=10u
-XRT8 RT7 RT8 VSS rppd w=0.5u l=10u
-XRT9 RT8 RT9 VSS rppd w=0.5u l=10u
-XRT10 RT9 RT10 VSS rppd w=0.5u l=10u
-XRT11 RT10 RT11 VSS rppd w=0.5u l=10u
-XRT12 RT11 RT12 VSS rppd w=0.5u l=10u
-XRT13 RT12 RT13 VSS rppd w=0.5u l=10u
-XRT14 RT13 T VSS rppd w=0.5u l=10u
+XRT1 VDD RT1 VSS rppd w=0.5u l=9.75u
+XRT2 RT1 RT2 VSS rppd w=0.5u l=9.75u
+XRT3 RT2 RT3 VSS rppd w=0.5u l=9.75u
+XRT4 RT3 RT4 VSS rppd w=0.5u l=9.75u
+XRT5 RT4 RT5 VSS rppd w=0.5u l=9.75u
+XRT6 RT5 RT6 VSS rppd w=0.5u l=9.75u
+XRT7 RT6 RT7 VSS rppd w=0.5u l=9.75u
+XRT8 RT7 RT8 VSS rppd w=0.5u l=9.75u
+XRT9 RT8 RT9 VSS rppd w=0.5u l=9.75u
+XRT10 RT9 RT10 VSS rppd w=0.5u l=9.75u
+XRT11 RT10 RT11 VSS rppd w=0.5u l=9.75u
+XRT12 RT11 RT12 VSS rppd w=0.5u l=9.75u
+XRT13 RT12 RT13 VSS rppd w=0.5u l=9.75u
+XRT14 RT13 T VSS rppd w=0.5u l=9.75u
 
 * M16 WITH ITS CASCODE INTO THE I_T DIODE, AND THE CASCODED I_T SINK FROM REF
 XM16 P16 T VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
@@ -64,19 +64,19 @@ XMIC REF VCNL XI VSS sg13_lv_nmos w=1.1u l=4u ng=2
 * WITH I_C, AND A CASCODED COPY OF B I_C GOES INTO REF
 XMA Y X VSS VSS sg13_lv_nmos w=8u l=2u ng=2
 XMB Z Y X VSS sg13_lv_nmos w=8u l=2u ng=2
-XRC1 X RC1 VSS rppd w=0.5u l=10u
-XRC2 RC1 RC2 VSS rppd w=0.5u l=10u
-XRC3 RC2 RC3 VSS rppd w=0.5u l=10u
-XRC4 RC3 RC4 VSS rppd w=0.5u l=10u
-XRC5 RC4 RC5 VSS rppd w=0.5u l=10u
-XRC6 RC5 RC6 VSS rppd w=0.5u l=10u
-XRC7 RC6 RC7 VSS rppd w=0.5u l=10u
-XRC8 RC7 RC8 VSS rppd w=0.5u l=10u
-XRC9 RC8 RC9 VSS rppd w=0.5u l=10u
-XRC10 RC9 RC10 VSS rppd w=0.5u l=10u
-XRC11 RC10 RC11 VSS rppd w=0.5u l=10u
-XRC12 RC11 RC12 VSS rppd w=0.5u l=10u
-XRC13 RC12 VSS VSS rppd w=0.5u l=10u
+XRC1 X RC1 VSS rppd w=0.5u l=9.75u
+XRC2 RC1 RC2 VSS rppd w=0.5u l=9.75u
+XRC3 RC2 RC3 VSS rppd w=0.5u l=9.75u
+XRC4 RC3 RC4 VSS rppd w=0.5u l=9.75u
+XRC5 RC4 RC5 VSS rppd w=0.5u l=9.75u
+XRC6 RC5 RC6 VSS rppd w=0.5u l=9.75u
+XRC7 RC6 RC7 VSS rppd w=0.5u l=9.75u
+XRC8 RC7 RC8 VSS rppd w=0.5u l=9.75u
+XRC9 RC8 RC9 VSS rppd w=0.5u l=9.75u
+XRC10 RC9 RC10 VSS rppd w=0.5u l=9.75u
+XRC11 RC10 RC11 VSS rppd w=0.5u l=9.75u
+XRC12 RC11 RC12 VSS rppd w=0.5u l=9.75u
+XRC13 RC12 VSS VSS rppd w=0.5u l=9.75u
 XP1 Z Z VDD VDD sg13_lv_pmos w=16u l=2u ng=2
 XP2 Y Z VDD VDD sg13_lv_pmos w=16u l=2u ng=2
 XP3 P3 Z VDD VDD sg13_lv_pmos w=4.55u l=2u ng=2

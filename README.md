@@ -77,7 +77,7 @@ The project's sign-off is `signoff`, a tool the project needs that is already in
 | Configuration | Holds | Expected now |
 |---|---|---|
 | `signoff/primitives.toml` | the generator test cells and the library's datasheet rows | SIGNOFF PASS |
-| `signoff/iref.toml` | the reference block, with the locked specification `signoff/iref.limits.toml`, and its own rows for each loop's settling, the injectors' leakage and the temperature stage's gain | SIGNOFF OPEN: the block passes DRC and LVS; its rows are measured after extraction, and the one binding row not met (the line slope under mismatch) and the uncaught fault `loop2_startup_removed` are listed in `signoff/pending` |
+| `signoff/iref.toml` | the reference block, with the locked specification `signoff/iref.limits.toml`, and its own rows for each loop's settling, the injectors' leakage and the temperature stage's gain, and three faults (`guard_ring_deleted`, `n_ratio_missized`, `loop2_startup_removed`) | SIGNOFF OPEN: the block passes DRC and LVS; its rows are measured after extraction, and the one binding row not met (the line slope under mismatch, out of reach inside the box) and the uncaught fault `loop2_startup_removed` are listed in `signoff/pending` |
 | `signoff/crossings.toml` | `signoff/iref.toml` with the two crossed corners, for `make crossings` only | not run by `make test` |
 
 ## Repository layout
