@@ -2914,10 +2914,17 @@ Faults of the block, from the same run:
   0.2 x 1.95 x 47.6 / 1.39 = 13.4 %/V to I_OUT's slope, since I_OUT rises
   by 1.39 times. Through the stage's gain at tt (0.347, 0.413 and 0.516 at
   -20, 27 and 100 C) that is 4.6, 5.5 and 6.9 %/V at IREF. On the
-  schematic the faulted block reads 5.78, 5.61 and 6.93 %/V at tt
-  (``signoff sim signoff/iref.toml line --corner tt --schematic`` on a
-  patched copy), and an eighth would still give about 3.2 %/V by the same
-  estimate. The fault is caught by ``line_sensitivity`` on the extracted
+  schematic the faulted block reads 5.77, 5.64 and 7.08 %/V at tt, against
+  0.32, 1.40 and 1.50 %/V without the fault (``signoff sim
+  signoff/iref.toml line --corner tt --schematic``, on a patched copy and
+  on the block), and an eighth would still give about 3.2 %/V by the same
+  estimate. A finger is the least step of the drawn row. The longer row
+  moves the bands, and the patch widens the top channel of the p+ ring
+  from 0.95 to 1.25 um so that the faulted block routes, 61.06 um wide,
+  which the fault's line row does not judge. With that channel the block
+  as drawn routes too, but one start-up transient of its extraction
+  stopped in the solver (ss, -20 C, 1.32 V, 1 ms ramp), the weakness
+  ``miss:compact/startup_solver``, so the kept block keeps 0.95 um. The fault is caught by ``line_sensitivity`` on the extracted
   block: each of its 15 cases fails, 5.19 to 7.45 %/V, worst at ss, 100 C (``signoff run signoff/iref.toml --only faults`` before the resistors were re-centred).
 - ``loop2_startup_removed`` is still not caught: without its injector
   loop 2 settles 0.155 us after the ramp, against 0.039 us with it.
