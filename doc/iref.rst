@@ -2925,7 +2925,8 @@ Faults of the block, from the same run:
   as drawn routes too, but one start-up transient of its extraction
   stopped in the solver (ss, -20 C, 1.32 V, 1 ms ramp), the weakness
   ``miss:compact/startup_solver``, so the kept block keeps 0.95 um. The fault is caught by ``line_sensitivity`` on the extracted
-  block: each of its 15 cases fails, 5.19 to 7.45 %/V, worst at ss, 100 C (``signoff run signoff/iref.toml --only faults`` before the resistors were re-centred).
+  block: each of its 15 cases fails, 5.21 to 7.60 %/V, worst at ss,
+  100 C.
 - ``loop2_startup_removed`` is still not caught: without its injector
   loop 2 settles 0.155 us after the ramp, against 0.039 us with it.
 
@@ -3025,6 +3026,42 @@ The box came from the drawing alone: the devices, their gate area and the
 mismatch rows that rest on them are those of the third floorplan. The
 resistors were then shortened by 2.5 % to re-centre the output current
 (section "Changes to the schematic").
+
+CI time on two cores
+~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` on a clean clone with an empty HOME, held to two cores
+(``taskset -c 0-1``), took 614 s at the commit that re-centred the
+resistors and added ``n_ratio_missized``, against the plan's 40 minutes
+for two cores and the 60-minute limit. The steps, timed again one by one on
+the same clone and cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Wall time (s)
+   * - build of every layout and netlist (``make -j2 all``)
+     - 5
+   * - generator and Python tests (``tests/run``)
+     - 60
+   * - own ring, LU.b and wide-line checks
+     - 5
+   * - ``signoff run signoff/primitives.toml``
+     - 24
+   * - ``signoff run signoff/iref.toml``: DRC, LVS and extraction
+     - 14
+   * - the same: benches of every row
+     - 499
+   * - the same: three faults
+     - 23
+
+The first built block took 2370 s on two cores (section "Run time" of the
+block), most of it in the chained-cell benches and the start-up runs of
+loop 1 alone, which the block's own rows replaced. The crossing corners
+are not in the configuration (the drift at ff with wcs misses); as two
+more corners they would add about two fifths of the benches' time, about
+200 s.
 
 Rows out of reach
 ~~~~~~~~~~~~~~~~~
