@@ -8,7 +8,8 @@ export PDK_ROOT
 MIRRORS = nmirror_1_4_w1 nmirror_1_4_w2 ncascode_1_1_2_w1 ncascode_1_1_2_w2 \
 	pmirror_1_4_w1 pmirror_1_4_w2
 STRINGS = rstring_20k rstring_50k
-PRIMITIVES = $(MIRRORS) $(STRINGS)
+CAPS = cmim_2x2_w10 cmim_3x4_w7
+PRIMITIVES = $(MIRRORS) $(STRINGS) $(CAPS)
 IREF_CELLS = iref
 LIBRARY = $(wildcard lib/*.tcl)
 NGSPICE = PDK=ihp-sg13g2 ngspice -b
@@ -39,7 +40,7 @@ build:
 
 # OWN CHECKS
 # No prerequisite on the layouts, so a planted fault in a built file stays
-# The check judges MOS gates, so the resistor test cells are left out
+# The check judges MOS gates, so the resistor and MIM test cells are left out
 check-rings:
 	@status=0; for cell in $(MIRRORS) $(IREF_CELLS); do \
 		echo "$$cell:"; \

@@ -15,6 +15,8 @@ if {[catch {
         primitives::build $name
     } elseif {[dict exists $primitives::strings $name]} {
         primitives::build_string $name
+    } elseif {[dict exists $primitives::caps $name]} {
+        primitives::build_cap $name
     } elseif {[info commands ::iref::$name] ne ""} {
         iref::$name
     } else {

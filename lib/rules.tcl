@@ -1,5 +1,6 @@
-# Layout rules of SG13G2 that the generators draw to, in um. Each entry names
-# its rule and the section of the SG13G2 Layout Rules (Rev. 0.4) that defines it.
+# Layout rules of SG13G2 that the generators draw to, in um (MIM.g in um2).
+# Each entry names its rule and the section of the SG13G2 Layout Rules
+# (Rev. 0.4) that defines it.
 
 namespace eval aitbias {
     variable rule
@@ -34,11 +35,20 @@ namespace eval aitbias {
         V1.c1    0.05  "5.19 Via1"
         V2.a     0.19  "5.20 Via2"
         V2.b     0.22  "5.20 Via2"
+        TV1.a    0.42  "5.21 TopVia1"
+        TM1.a    1.64  "5.22 TopMetal1"
+        TM1.b    1.64  "5.22 TopMetal1"
         Rppd.a   0.50  "6.3 Rppd"
         Rppd.b   0.18  "6.3 Rppd"
         Rppd.c   0.20  "6.3 Rppd"
         Rppd.d   0.18  "6.3 Rppd"
         Rppd.e   0.50  "6.3 Rppd"
+        MIM.a    1.14  "6.11 MIM"
+        MIM.b    0.60  "6.11 MIM"
+        MIM.c    0.60  "6.11 MIM"
+        MIM.d    0.36  "6.11 MIM"
+        MIM.e    0.60  "6.11 MIM"
+        MIM.g    5625  "6.11 MIM"
     } {
         set rule($name) [list $value $section]
     }

@@ -56,6 +56,7 @@ def build_deck(bench_text, corner="tt", temp=27, parameters=None, standin=STANDI
     values = {"vdd": 1.2}
     values.update(parameters or {})
     header = [title, f".lib cornerMOSlv.lib mos_{process}", f".lib cornerRES.lib res_{resistor}",
+              f".lib cornerCAP.lib cap_{resistor}",
               f".temp {temp}", ".param " + " ".join(f"{key}={value}" for key, value in values.items()),
               f".include {standin}"]
     return "\n".join(header) + "\n" + body

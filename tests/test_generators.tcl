@@ -818,6 +818,129 @@ test mos_row-over-same-devices "the option moves tracks only: fingers and patter
         [expr {[dict get $over width] == [dict get $below width]}]
 } -result {1 1 1 1}
 
+# CAP_ARRAY
+# Each size just past its limit; the sizes at the limits are drawn below
+set mim_short {is under 2.04 um, the narrowest MIM whose top plate, 0.2 um inside it, is 1.64 um wide (TM1.a, SG13G2 Layout Rules section 5.22 TopMetal1)}
+foreach {id arguments expected} [list \
+    1  {w 1.135 l 10 rows 2 columns 2}           {w = 1.135 is under 1.14 um (MIM.a, SG13G2 Layout Rules section 6.11 MIM)} \
+    2  {w 2.035 l 10 rows 2 columns 2}           "w = 2.035 $mim_short" \
+    3  {w 10 l 2.035 rows 2 columns 2}           "l = 2.035 $mim_short" \
+    4  {w 75 l 75.005 rows 1 columns 1}          {w = 75 and l = 75.005 make a MIM of 5625.38 um2, over 5625 um2 (MIM.g, SG13G2 Layout Rules section 6.11 MIM)} \
+    5  {w 10 l 10 rows 2 columns 2 space 0.595}  {space = 0.595 is under 0.6 um (MIM.b, SG13G2 Layout Rules section 6.11 MIM)} \
+    6  {w 10 l 10 rows 2 columns 2 space 1.235}  {space = 1.235 is under 1.24 um, where the top plates of neighbours, 0.2 um inside their MIMs, stand 1.64 um apart (TM1.b, SG13G2 Layout Rules section 5.22 TopMetal1)} \
+    7  {w 10.0025 l 10 rows 2 columns 2}         {w = 10.0025 is off the 5 nm grid (grid, SG13G2 Layout Rules section 3.1 Grid Rules)} \
+    8  {w 10 l 10 rows 2 columns 2 space 1.2425} {space = 1.2425 is off the 5 nm grid (grid, SG13G2 Layout Rules section 3.1 Grid Rules)} \
+    9  {w 10u l 10 rows 2 columns 2}             {w = '10u' is not a number} \
+    10 {w 10 l 10 rows 0 columns 2}              {rows = '0' must be a whole number of at least 1} \
+    11 {w 10 l 10 rows 2 columns 1.5}            {columns = '1.5' must be a whole number of at least 1} \
+    12 {w 10 l 10 rows 2 columns 2 top 1A}       {top = '1A' is not a net name} \
+    13 {w 10 l 10 rows 2 columns 2 bottom V+}    {bottom = 'V+' is not a net name} \
+    14 {w 10 l 10 rows 2 columns 2 top VDD bottom VDD} {top = bottom = VDD: the plates need two nets} \
+    15 {w 10 l 10 rows 2 columns 2 guard 1}      {unknown option 'guard' (known: name, w, l, rows, columns, space, top, bottom)} \
+    16 {w 10 l 10 columns 2}                     {option 'rows' is required} \
+] {
+    test cap_array-bad-$id "cap_array refuses $expected" -body {
+        refused [list aitbias::cap_array name bad_caps {*}$arguments] bad_caps
+    } -result [list 1 "aitbias::cap_array: $expected" 1]
+}
+
+test cap_array-bad-name "cap_array refuses a bad cell name" -body {
+    refused {aitbias::cap_array name caps.1 w 10 l 10 rows 2 columns 2} caps.1
+} -result {1 {aitbias::cap_array: name = 'caps.1' is not a cell name (a letter, then letters, digits or _)} 1}
+
+# Worked by hand: 2 rows of 3 units of 3 x 4 um at the default space of
+# 1.24 um. The Metal5 plate reaches MIM.c (0.6 um) past the MIMs and holds
+# the bottom bar of 1.64 um, so the MIMs start at 2.24 um and end at
+# 2.24 + 2 x 4 + 1.24 = 11.48 um, and the top bar starts 1.44 um higher.
+# The width is 2 x 0.6 + 3 x 3 + 2 x 1.24 = 12.68 um. Each plate stands
+# 0.2 um inside its MIM, 2.6 um wide, and its strap of 1.64 um sits
+# 0.48 um in from the plate's edge.
+test cap_array-hand "a 2 x 3 array against the hand figures" -body {
+    set array [aitbias::cap_array name caps_hand w 3 l 4 rows 2 columns 3]
+    set straps {}
+    foreach rect [saved_rects caps_hand metal6] {
+        if {[lindex $rect 1] eq "6.040"} {
+            lappend straps [list [lindex $rect 0] [lindex $rect 2] [lindex $rect 3]]
+        }
+    }
+    list $array [llength [saved_rects caps_hand mimcapcontact]] [saved_bbox caps_hand mimcapcontact] \
+        [saved_bbox caps_hand metal5] [saved_bbox caps_hand metal6] [lsort -real -index 0 $straps]
+} -result {{cell caps_hand width 12.680 height 14.560 terminals {TOP {6.340 13.740} BOT {6.340 0.820}} layers {TOP metal6 BOT metal5} bars {TOP {0.000 12.920 12.680 14.560} BOT {0.000 0.000 12.680 1.640}} units 6 pitch {4.240 5.240} mims {0.600 2.240 12.080 11.480}} 6 {0.800 2.440 11.880 11.280} {0.000 0.000 12.680 12.080} {0.000 6.040 12.680 14.560} {{1.280 2.920 7.680} {5.520 7.160 7.680} {9.760 11.400 7.680}}}
+
+test cap_array-limits "the narrowest MIM, the largest and the closest space are drawn" -body {
+    set narrow [aitbias::cap_array name caps_narrow w 2.04 l 2.04 rows 2 columns 2 space 1.24]
+    set large [aitbias::cap_array name caps_large w 75 l 75 rows 1 columns 1]
+    list [dict get $narrow width] [dict get $narrow height] [dict get $large width] \
+        [saved_bbox caps_narrow mimcapcontact] [saved_bbox caps_large mimcapcontact]
+} -result {6.520 10.640 76.200 {0.800 2.440 5.720 7.360} {0.800 2.440 75.400 77.040}}
+
+test cap_array-grid "a plate of an odd count of grid steps keeps its strap and terminals on the grid" -body {
+    set array [aitbias::cap_array name caps_odd w 7.005 l 7 rows 2 columns 2 top VDD bottom VSS]
+    set edges {}
+    foreach rect [saved_rects caps_odd metal6] {
+        lappend edges {*}$rect
+    }
+    list [on_grid [dict values [dict get $array terminals]]] [on_grid [list $edges]] \
+        [dict keys [dict get $array terminals]] [dict get $array width]
+} -result {1 1 {VDD VSS} 16.450}
+
+test cap_array-integer "integer arguments draw the array exactly as reals do" -body {
+    set whole [aitbias::cap_array name caps_whole w 7 l 7 rows 1 columns 2 space 2]
+    set real [aitbias::cap_array name caps_real w 7.0 l 7.0 rows 1 columns 2 space 2.0]
+    list [expr {[dict replace $whole cell caps_real] eq $real}] [expr {[painted caps_whole] eq [painted caps_real]}]
+} -result {1 1}
+
+test cap_array-pins "the plates are ports, TOP on TopMetal1 and BOT on Metal5, at the centres of their bars" -body {
+    aitbias::cap_array name caps_pins w 3 l 4 rows 2 columns 3
+    lsearch -all -inline -regexp [painted caps_pins] {^(rlabel|port) }
+} -result {{rlabel metal6 629 1369 639 1379 0 TOP} {port 1 nsew} {rlabel metal5 629 77 639 87 0 BOT} {port 2 nsew}}
+
+# A MIM array with a TopMetal1 square under TM1.a proves that the count sees errors
+test cap_array-drc "every array drawn above is clean in Magic's DRC" -body {
+    aitbias::cap_array name caps_faulty w 3 l 3 rows 1 columns 1
+    aitbias::paint metal6 0.5 0.5 1.0 1.0
+    aitbias::save_cell caps_faulty
+    set counts [drc_counts {caps_hand caps_narrow caps_large caps_odd caps_whole caps_pins caps_faulty}]
+    dict set counts caps_faulty [expr {[dict get $counts caps_faulty] > 0}]
+    set counts
+} -result {caps_hand 0 caps_narrow 0 caps_large 0 caps_odd 0 caps_whole 0 caps_pins 0 caps_faulty 1}
+
+# MIM devices of CELL as Magic extracts them, each {top bottom w l}, in a
+# Magic of its own from a copy of the cell, as extracted_devices does
+proc extracted_caps {cell} {
+    set folder [file normalize [makeDirectory extracted_$cell]]
+    file copy -force [file join $aitbias::outdir $cell.mag] $folder
+    set script [makeFile [string map [list CELL $cell FOLDER [list $folder]] {
+        cd FOLDER
+        magic::load CELL
+        magic::extract path .
+        magic::extract all
+        magic::ext2spice lvs
+        magic::ext2spice -o CELL.spice
+        exit 0
+    }] extract_$cell.tcl]
+    exec magic -dnull -noconsole \
+        -rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc] $script 2>@1
+    set stream [open [file join $folder $cell.spice]]
+    set devices {}
+    foreach line [split [read $stream] \n] {
+        if {[regexp {^X\S+ (\S+) (\S+) cap_cmim (.*)$} $line - top bottom sizes]} {
+            set size [dict create]
+            foreach word $sizes {
+                lassign [split $word =] key value
+                dict set size $key $value
+            }
+            lappend devices [list $top $bottom [dict get $size w] [dict get $size l]]
+        }
+    }
+    close $stream
+    return [lsort $devices]
+}
+
+test cap_array-extracted "the arrays extract to their cap_cmim units, top plate first" -body {
+    list [extracted_caps caps_hand] [extracted_caps caps_odd] [extracted_caps caps_large]
+} -result [list [lrepeat 6 {TOP BOT 3u 4u}] [lrepeat 4 {VDD VSS 7.005u 7u}] [list {TOP BOT 75u 75u}]]
+
 # README
 # Every indented block of the README that is Tcl runs as written: a script
 # that starts with package require, or a session whose lines after "% " are
