@@ -185,6 +185,82 @@ the bench on stand-in strings with one unit too many and one too few, where
 the error must be +25 % and -25 % for four units, +10 % and -10 % for ten,
 within 5 % of the hand value.
 
+MIM array value error
+---------------------
+
+A MIM array's value error is its capacitance from TOP to BOT against the
+capacitance of the same number of units of the kit's cap_cmim model, drawn
+w and l, at the same corner, in percent. The target follows the corner, so
+the figure shows what the drawn array adds (the TopMetal1 straps and bar)
+and not the spread of the MIM's area capacitance, which the kit's corners
+hold at -10 % (bcs, at ff) and +10 % (wcs, at ss).
+
+=================  =======================  ============
+Row                Cells                    Limit
+=================  =======================  ============
+value error        every MIM array test     -1 % to +4 %
+                   cell, tt ss ff
+=================  =======================  ============
+
+The bench drives each array and its target through a source of 1 V AC at
+1 MHz on top of VDD and reads the imaginary part of the current. BOT is
+ground, and so is the substrate of the extracted cell, so the row also
+counts the top plate's capacitance to the substrate, as a decoupling array
+from VDD to VSS over a substrate on VSS sees it.
+
+The limit was set from a hand value before the first measurement. The
+kit's model (``cmim_core``) gives a unit CJ w l + CJSW 2 (w + l), with CJ
+of 1.5 fF/um2 at typ, 1.35 at bcs and 1.65 at wcs, and CJSW of 0.04 fF/um
+at every corner.
+
+============  =====  ============  =========  =========  =========
+Cell          Units  Unit at tt    tt (fF)    ff, bcs    ss, wcs
+                     (fF)                     (fF)       (fF)
+============  =====  ============  =========  =========  =========
+cmim_2x2_w10  4      151.60        606.40     546.40     666.40
+cmim_3x4_w7   12     74.62         895.44     807.24     983.64
+============  =====  ============  =========  =========  =========
+
+What the extraction adds was estimated with the kit's extraction
+coefficients for TopMetal1 over Metal5 (42.7 aF/um2 of area, 65.9 aF/um
+from a TopMetal1 edge, 36.4 aF/um from a Metal5 edge) and over the
+substrate (5.6 aF/um2, 37.4 aF/um), on these parts of the drawing:
+
+- the straps where they cross the gaps between MIMs and the plate's top
+  margin, by area and by both edges (3.68 and 12.32 um of strap)
+- the straps' last 0.84 um and the top bar over the substrate, by area and
+  by the whole perimeter
+- the bar's lower edge and the plate's upper edge, which stand 0.84 um
+  apart, each at its full edge coefficient
+- the edges of the top plates, 0.2 um inside the MIMs, whose fringe reaches
+  the Metal5 beyond each MIM. The MIM shields an unknown part of it, so this
+  term counts from nothing up to the full edge coefficient.
+
+============  ===========  ===========  ===========  ===========
+Cell          Straps and   Plate edges  Hand value   Hand value
+              bar (fF)     (fF, at      at tt (%)    over the
+                           most)                     corners (%)
+============  ===========  ===========  ===========  ===========
+cmim_2x2_w10  5.19         9.47         0.86 - 2.42  0.78 - 2.68
+cmim_3x4_w7   9.02         18.70        1.01 - 3.10  0.92 - 3.43
+============  ===========  ===========  ===========  ===========
+
+The bar's lower edge is counted both to the substrate and to the plate, so
+the upper ends are bounds. The largest, 3.43 % on ``cmim_3x4_w7`` at bcs,
+sets the upper limit at 4 %. Nothing in the drawing takes capacitance away,
+so the lower limit of -1 % only leaves room for rounding, and a unit that is
+missing or not joined reads -25 % on ``cmim_2x2_w10`` and -8.3 % on
+``cmim_3x4_w7``.
+
+The bench was compared once with the hand value from the model's terms.
+``tests/test_capacitor_bench.py`` (run by ``tests/run``) runs it on the
+hand-written schematics, where it must print the capacitance of the table
+above within 0.1 % at every corner (606.40 and 895.44 fF at tt) and an
+error of 0 %, on stand-ins with one unit too many and one too few, where the
+error must be +25 % and -25 % for four units and +8.333 % and -8.333 % for
+twelve, within 5 % of the hand value, and on a stand-in with a plain
+capacitor of 1 % of the target between the plates, which must read +1 %.
+
 Row and mirror drawing
 ----------------------
 
