@@ -138,12 +138,15 @@ First review
      - medium
      - A KLayout Python step in the build adds 111/0 over every rppd body.
        Resistors use ``bar 0`` and MIMs ``guard 0``.
-     - Partly. ``lib/extblock.py`` with ``tests/test_extblock.py``, and
+     - Yes. ``lib/extblock.py`` with ``tests/test_extblock.py``, and
        LVS of the resistor string test cells ``rstring_20k`` and
        ``rstring_50k`` in ``signoff/primitives.toml`` and of the block in
        ``signoff/iref.toml``. Without the step, the kit's DRC decks report
        nothing on our strings, but Magic reads no rppd back from the GDS,
-       so LVS is what catches it. The MIM array is not built yet.
+       so LVS is what catches it. ``aitbias::cap_array`` paints the MIM
+       layers itself, with no guard ring and no pblock, and LVS of
+       ``cmim_2x2_w10`` and ``cmim_3x4_w7`` in ``signoff/primitives.toml``
+       finds cap_cmim units.
    * - R9
      - The resistors need about 430 kohm, 29 x 24 um, where the plan
        allowed 12 x 12 um.

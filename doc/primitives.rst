@@ -236,14 +236,14 @@ substrate (5.6 aF/um2, 37.4 aF/um), on these parts of the drawing:
   the Metal5 beyond each MIM. The MIM shields an unknown part of it, so this
   term counts from nothing up to the full edge coefficient.
 
-============  ===========  ===========  ===========  ===========
-Cell          Straps and   Plate edges  Hand value   Hand value
-              bar (fF)     (fF, at      at tt (%)    over the
-                           most)                     corners (%)
-============  ===========  ===========  ===========  ===========
-cmim_2x2_w10  5.19         9.47         0.86 - 2.42  0.78 - 2.68
-cmim_3x4_w7   9.02         18.70        1.01 - 3.10  0.92 - 3.43
-============  ===========  ===========  ===========  ===========
+============  ===========  ===========  ============  ============
+Cell          Straps and   Plate edges  Hand value    Hand value
+              bar (fF)     (fF, at      at tt (%)     over the
+                           most)                      corners (%)
+============  ===========  ===========  ============  ============
+cmim_2x2_w10  5.19         9.47         0.86 to 2.42  0.78 to 2.68
+cmim_3x4_w7   9.02         18.70        1.01 to 3.10  0.92 to 3.43
+============  ===========  ===========  ============  ============
 
 The bar's lower edge is counted both to the substrate and to the plate, so
 the upper ends are bounds. The largest, 3.43 % on ``cmim_3x4_w7`` at bcs,
@@ -260,6 +260,29 @@ error of 0 %, on stand-ins with one unit too many and one too few, where the
 error must be +25 % and -25 % for four units and +8.333 % and -8.333 % for
 twelve, within 5 % of the hand value, and on a stand-in with a plain
 capacitor of 1 % of the target between the plates, which must read +1 %.
+
+The figures below are on the extracted netlists with wire resistance
+(``parasitics = "rc"``), from ``signoff run signoff/primitives.toml``
+(``build/signoff/primitives/spec/values.csv``, and the printed capacitance
+from each corner's ``run.log`` beside it), the run that ended SIGNOFF PASS
+with DRC and LVS clean. Every row is met.
+
+============  =========  =========  =========  =========
+Cell          tt (fF)    tt (%)     ss (%)     ff (%)
+============  =========  =========  =========  =========
+cmim_2x2_w10  615.32     +1.471     +1.339     +1.632
+cmim_3x4_w7   911.61     +1.806     +1.644     +2.003
+============  =========  =========  =========  =========
+
+The extraction adds 8.92 fF to ``cmim_2x2_w10`` and 16.17 fF to
+``cmim_3x4_w7`` at tt, inside the hand ranges of 5.19 to 14.65 fF and
+9.02 to 27.73 fF. Half or twice either figure falls outside its range, so
+a factor of 2 in the bench or the extraction would stand out. The
+extracted netlists (``build/signoff/primitives/netlists/``) put 5.13 and
+11.29 fF between the plates and 3.79 and 4.89 fF from the top plate to the
+substrate. Between the plates the hand terms without the plate edges come
+to 3.04 and 5.85 fF, so the plate edges carry about a quarter of their full
+coefficient (2.1 of 9.47 fF and 5.4 of 18.70 fF).
 
 Row and mirror drawing
 ----------------------
@@ -463,6 +486,92 @@ above, were put through the kit's DRC deck once, outside the build, and
 were clean. The NMOS row alone showed LU.b. No test cell holds a strap, because one would
 need an entry in the sign-off configuration of the library.
 
+MIM arrays
+----------
+
+``aitbias::cap_array`` draws cap_cmim units of one size in rows and
+columns, for decoupling. It paints the MIM layers itself, so no unit comes
+from the kit's generator and none can turn into a cap_rfcmim. The cell's
+origin is at its lower left.
+
+- One Metal5 rectangle is the bottom plate of every unit. It reaches MIM.c
+  (0.60 um) past the MIMs on the sides and at the top, and holds a bar of
+  1.64 um below them that carries the pin BOT.
+- Over each MIM the MIM contact stands 0.20 um inside the MIM edge, as the
+  kit's own Magic generator draws it. Magic writes it as TopMetal1 and as
+  Vmim cuts of 0.42 um, 0.84 um apart and centred, at least 0.36 um inside
+  the contact, so 0.56 um inside the MIM, where MIM.d asks for 0.36 um.
+- A TopMetal1 strap of 1.64 um (TM1.a) runs up the middle of each column
+  from plate to plate and on to a TopMetal1 bar of 1.64 um across the cell,
+  1.44 um above the top row's MIMs, which carries the pin TOP. The bar
+  keeps TM1.b (1.64 um) from the top plates, which is more than MIM.e
+  (0.60 um), and stands clear of the Metal5.
+- MIMs stand 1.24 um apart by default, so that the top plates of
+  neighbours keep TM1.b. MIM.b alone would allow 0.60 um.
+
+===========  ========  ==================================================
+Option       Default   Meaning
+===========  ========  ==================================================
+``name``     required  cell name
+``w``        required  MIM width along x (um), at least 2.04
+``l``        required  MIM length along y (um), at least 2.04, and
+                       ``w`` times ``l`` at most 5625 um2 (MIM.g)
+``rows``     required  units along y
+``columns``  required  units along x
+``space``    1.24      MIM edge to MIM edge (um), at least 1.24
+``top``      ``TOP``   net and pin of the top plates
+``bottom``   ``BOT``   net and pin of the bottom plate
+===========  ========  ==================================================
+
+=============  ============================================================
+Key            Value
+=============  ============================================================
+``cell``       the cell's name
+``width``,     the cell's size (um)
+``height``
+``terminals``  each net with the point of its pin, at the middle of its bar
+``layers``     each net with its pin's layer, ``metal6`` (TopMetal1) or
+               ``metal5``
+``bars``       each net with its bar's box, where a router may land anywhere
+``units``      rows times columns
+``pitch``      the unit pitch along x and y
+``mims``       the box around all MIMs
+=============  ============================================================
+
+The narrowest MIM, 2.04 um, is the one whose top plate is TM1.a wide, which
+also holds a Vmim cut with MIM.d around it (1.14 um, the same as MIM.a).
+Each refusal names the parameter and the rule:
+
+- ``w`` or ``l`` under MIM.a (1.14 um) or under 2.04 um (TM1.a), or off the
+  grid
+- a unit over MIM.g (5625 um2)
+- ``space`` under MIM.b (0.60 um) or under 1.24 um (TM1.b), or off the grid
+- ``rows`` or ``columns`` not a whole number of at least 1
+- ``top`` or ``bottom`` not a net name, or both the same
+
+The generator tests (``cap_array-*``) hold each refusal just past its limit,
+draw the narrowest MIM, the largest (75 x 75 um) and the closest space,
+check a 2 x 3 array of 3 x 4 um units against the hand figures (12.68 x
+14.56 um, straps at 1.28, 5.52 and 9.76 um), find every array clean in
+Magic's DRC, and extract each to its cap_cmim units with the top plate
+first. A plate of an odd count of grid steps puts its strap on the grid step
+left of the middle. Integer and real arguments draw the same cell.
+
+Note the following where the array is used:
+
+- Magic's own DRC in its full style reports MIM.e wherever a strap leaves
+  its plate across the MIM's rim of 0.20 um, as it does on an array from
+  the kit's own generator (``guard 0``, ``tconnect 1``). The kit's deck
+  finds no MIM.e in the test cells, and the generator tests count Magic's
+  errors in its default style.
+- The kit's deck measures the slot rule Slt.c (30 um) on metal outside the
+  MIMs only. At the default space no metal of the array outside its MIMs
+  is wider than 2.24 um (the bottom bar with the plate's margin), whatever
+  the unit size, and only a space of 30 um or more would reach the rule.
+- Via4 onto the Metal5 plate must stay 0.81 um from any MIM, by Magic's
+  rule MIM.i. The bottom bar and margin give 2.24 um below the bottom row,
+  so such vias belong in the lower part of the bar.
+
 Test cells
 ----------
 
@@ -470,7 +579,9 @@ Each mirror sits in its own guard ring with its rail tapped onto both sides
 of the ring, and every port is labelled on Metal2 at the left edge. Each
 resistor string sits in a p+ ring on VSS with both end dummies tied to the
 ring. Its ends and taps are labelled on Metal2 at the nearer of the bottom
-and top edges, and VSS at the left edge.
+and top edges, and VSS at the left edge. Each MIM array is the generator's
+own cell, with TOP on TopMetal1 and BOT on Metal5 at the middle of their
+bars.
 
 ==================  =====  ============  ===========  ==========================
 Cell                Type   Finger W/L    Ratio        Row
@@ -487,6 +598,10 @@ rstring_20k         rppd   0.5 / 9.46    4 in series  one dummy each side,
 rstring_50k         rppd   1.0 / 19.075  10 in        as above, about
                                          series       50 kohm, taps T1 after
                                                       3 units, T2 after 6
+cmim_2x2_w10        MIM    10 / 10       2 x 2        606 fF by the model,
+                                                      22.44 x 26.56 um
+cmim_3x4_w7         MIM    7 / 7         3 rows of 4  895 fF by the model,
+                                                      32.92 x 28.80 um
 ==================  =====  ============  ===========  ==========================
 
 The 1:4 cells have two fingers of reference and eight of output, the 1:1:2
@@ -499,3 +614,11 @@ head, and ``rstring_50k`` proves a tap on a top link (T1) and on a bottom
 link (T2). Each dummy has both heads on its net, so LVS drops it as a
 shorted device. Units stand Sal.c + Sal.d (0.40 um) apart, so the SalBlock
 and the EXTBlock of a string each merge into one rectangle.
+
+The two MIM arrays prove the generator with one strap between rows and
+with two, and with two and four columns on the top bar. Neither has a
+guard ring. Nothing in them reaches the substrate (no Activ, no well), so
+no device body needs a tie and LU.b has no N+ area to measure, and a ring
+would add a third port that an array over a block does not want. Sign-off
+ties the untied substrate to ground, so the top plate's capacitance to the
+substrate counts in the value error as it would over a substrate on VSS.
