@@ -163,9 +163,13 @@ First review
      - medium
      - The ripple row runs at 100 kHz, 1 MHz and 10 MHz, with the chain at
        a fixed 20 MHz and a window of two ripple periods.
-     - Not built yet. The ripple bench does not exist, and the stretch row
-       ``ripple_sensitivity`` is listed as unbuilt in ``signoff/pending``
-       (``miss:unbuilt/ripple_sensitivity``).
+     - Yes. ``bench/iref/ripple.spice`` runs at 100 kHz, 1 MHz and 10 MHz
+       with the chain at 20 MHz, over a window of whole ripple periods, at
+       least two and at least 1 us, with known-answer cases in
+       ``tests/test_ripple_bench.py``. Its 15 runs take 386 s on four
+       cores, about 100 s of one core a run (block notes, section "Supply
+       ripple"). The stretch row ``ripple_sensitivity`` is measured and
+       misses at 1 and 10 MHz (``miss:ripple/ripple_sensitivity``).
        ``.ci/run`` prints its wall time and that of each sign-off run.
 
 Second review

@@ -2943,6 +2943,120 @@ leaves about 310 ppm/C at both. The crossing corners therefore do not
 join ``signoff/iref.toml`` yet, and the two cases stay listed
 (``miss:crossing/drift/ff_wcs``).
 
+Supply ripple
+~~~~~~~~~~~~~
+
+``bench/iref/ripple.spice`` feeds the block from a DC source with a 50 mV
+sine at the row's frequency (100 kHz, 1 MHz and 10 MHz) through 10 ohm,
+and a chain of eight inverters of the kit's smallest logic sizes (NMOS
+0.74 / 0.13 um, PMOS 1.12 / 0.13 um), clocked at 20 MHz, draws from the same
+node. The pin carries the standard diode load, fed from a copy of that
+node, so that its own current does not ride on the feed. The figure is the
+peak-to-peak ripple of the pin current over its mean, in percent, over the
+peak-to-peak ripple of the shared node in volts. Both are read through the
+same first-order low-pass at 100 MHz, which keeps the 100 ps displacement
+spikes of the load at every edge of the chain out of the figure, over a
+window of whole ripple periods, at least two and at least 1 us long, that
+starts 1 us into the run. The time step is at most a fortieth of the
+ripple period and at most 5 ns. A mean pin current outside 7.5 to 12.5 uA
+voids the run.
+
+The known-answer cases in ``tests/test_ripple_bench.py`` replace the block
+by stand-ins: a resistor whose pin current follows the supply reads
+100 / 1.2 = 83.3 %/V, a current that falls with the supply 100 / 2.4 =
+41.7 %/V, and a behavioural sink that rises by 5 % a volt reads 5 %/V,
+each within 5 %. Further cases move a current bump across each end of the
+window, check the low-pass on a short spike, and void a mean just outside
+the current range; a missing cell and a garbled netlist fail.
+
+The stretch row on the extracted block (``signoff sim signoff/iref.toml
+ripple``), in %/V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 100 kHz
+     - 1 MHz
+     - 10 MHz
+   * - tt
+     - 5.40
+     - 32.19
+     - 45.98
+   * - ss
+     - 4.60
+     - 33.16
+     - 56.83
+   * - ff
+     - 6.66
+     - 33.47
+     - 38.76
+   * - sf
+     - 4.90
+     - 30.07
+     - 43.54
+   * - fs
+     - 5.96
+     - 34.25
+     - 48.66
+
+The 15 runs took 386 s on four cores, about 100 s of one core a run.
+
+The row is met at 100 kHz and missed at 1 and 10 MHz, where the pin
+current moves by 0.36 to 0.68 of a current proportional to VDD (83.3 %/V).
+The block cancels its supply slope at DC, to under 2 %/V, by the matched
+slopes of its two loops and the stage; at 1 and 10 MHz that cancellation
+no longer holds, and the paths by which the ripple reaches the pin have not
+been separated yet. The row is a stretch row and is listed as missed
+(``miss:ripple/ripple_sensitivity``).
+
+Decoupling over the block
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We tried a MIM array over the block as decoupling between VDD and VSS:
+``aitbias::cap_array`` of 5 x 5 units of 10 x 9.6 um (about 3.6 pF),
+its Metal5 bottom plate on VSS through a via stack from the lower VSS rail
+at the left end, and its TopMetal1 top plate on VDD through a TopMetal1 tab
+and a stack from the upper VDD rail, inside the 60 x 60 um box (59.95 x
+59.90 um). The trial ran on a copy of the block script outside the build,
+with the 25 units in the schematic; it was clean in DRC with the kit's
+deck and in LVS (``signoff run signoff/iref.toml --only drc,lvs``). The
+ripple row on the extracted block, with and without it (``signoff sim
+signoff/iref.toml ripple --corner tt,ss`` on each copy):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, frequency
+     - Without (%/V)
+     - With the array (%/V)
+   * - tt, 100 kHz
+     - 5.40
+     - 5.21
+   * - tt, 1 MHz
+     - 32.19
+     - 33.54
+   * - tt, 10 MHz
+     - 45.98
+     - 46.62
+   * - ss, 100 kHz
+     - 4.60
+     - 4.56
+   * - ss, 1 MHz
+     - 33.16
+     - 34.63
+   * - ss, 10 MHz
+     - 56.83
+     - 58.03
+
+The figure is the pin current's ripple over that of the shared VDD node,
+so a capacitor across the supply cannot lower it much: at 10 MHz the array
+is about 4.4 kohm against the 10 ohm feed, and the node's ripple stays the
+same. Where the row misses, at 1 and 10 MHz, the array makes it 2 to 4 %
+worse. Its Metal5 plate adds capacitance to the Metal3 trunks under it,
+which changes how the supply reaches the block's inner nodes; the trial
+did not separate those paths. The array is not kept.
+
 Area
 ~~~~
 

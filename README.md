@@ -14,7 +14,8 @@ The library is proved on a MOS-only self-biased current reference (`iref`), whic
 | `aitbias::tap_strap` | a straight p+ tap on VSS or n+ tap in NWell on VDD to cross a block between rows, under Metal1, with a Metal2 track along its centre tied down by Via1 pairs every 2 um | built |
 | `aitbias::route` | straps, via stacks of two cuts a level, and pin labels on Metal2 | built |
 | `aitbias::resistor_string` | equal rppd units in series, side by side, with end dummies tied to one net, Metal1 links alternately at top and bottom, and taps between units | built |
-| `aitbias::diffpair`, `aitbias::cap_array` | common-centroid pairs, cap_cmim arrays | not built yet |
+| `aitbias::cap_array` | cap_cmim units in rows and columns, bottom plates joined on one Metal5 plate with its bar, top plates strapped on TopMetal1 to a bar, both bars labelled (TOP and BOT by default); refuses units, counts and spacings outside the MIM and TopMetal1 rules | built |
+| `aitbias::diffpair` | common-centroid pairs | not built yet |
 
 Rules come from `lib/rules.tcl`, one entry a rule with its section of the SG13G2 Layout Rules. A bad parameter stops a generator with a message that names the parameter and the rule, before anything is drawn:
 
