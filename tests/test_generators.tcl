@@ -722,16 +722,11 @@ test tap_strap-drc "every strap drawn above, and the straps beside rows, are cle
 # tracks below its diffusion and a wide one holds them all over it
 set over_nets {A {d X g G s VSS} B {d Y g G s VSS} C {d Z g H s X}}
 
-# Devices of CELL as Magic extracts them, each {gate {source drain}} with
-# source and drain in name order, after every track of ROW is labelled with
-# its net; dummies, with all three terminals on one net, are left out.
-# Extracted in a Magic of its own, as drc_counts counts, from a copy of the
-# cell, since this Magic holds the lock of the cell's own file.
-proc extracted_devices {cell row} {
-    set labels {}
-    foreach track [dict get $row tracks] {
-        lappend labels [dict get $track net] [dict get $track y]
-    }
+# Lines of the netlist that Magic extracts from a copy of CELL, with each
+# {net y} of LABELS labelled on Metal2 at x = 0.1 um. Extracted in a Magic of
+# its own, as drc_counts counts, from a copy of the cell, since this Magic
+# holds the lock of the cell's own file.
+proc extracted_lines {cell {labels {}}} {
     set folder [file normalize [makeDirectory extracted_$cell]]
     file copy -force [file join $aitbias::outdir $cell.mag] $folder
     set script [makeFile [string map [list CELL $cell \
@@ -751,15 +746,27 @@ proc extracted_devices {cell row} {
     exec magic -dnull -noconsole \
         -rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc] $script 2>@1
     set stream [open [file join $folder $cell.spice]]
+    set lines [split [read $stream] \n]
+    close $stream
+    return $lines
+}
+
+# Devices of CELL as Magic extracts them, each {gate {source drain}} with
+# source and drain in name order, after every track of ROW is labelled with
+# its net; dummies, with all three terminals on one net, are left out
+proc extracted_devices {cell row} {
+    set labels {}
+    foreach track [dict get $row tracks] {
+        lappend labels [dict get $track net] [dict get $track y]
+    }
     set devices {}
-    foreach line [split [read $stream] \n] {
+    foreach line [extracted_lines $cell $labels] {
         if {[regexp {^X\S+ (\S+) (\S+) (\S+) \S+ sg13_lv_[np]mos } $line - d g s]} {
             if {$d ne $g || $g ne $s} {
                 lappend devices [list $g [lsort [list $d $s]]]
             }
         }
     }
-    close $stream
     return [lsort $devices]
 }
 
@@ -905,25 +912,10 @@ test cap_array-drc "every array drawn above is clean in Magic's DRC" -body {
     set counts
 } -result {caps_hand 0 caps_narrow 0 caps_large 0 caps_odd 0 caps_whole 0 caps_pins 0 caps_faulty 1}
 
-# MIM devices of CELL as Magic extracts them, each {top bottom w l}, in a
-# Magic of its own from a copy of the cell, as extracted_devices does
+# MIM devices of CELL as Magic extracts them, each {top bottom w l}
 proc extracted_caps {cell} {
-    set folder [file normalize [makeDirectory extracted_$cell]]
-    file copy -force [file join $aitbias::outdir $cell.mag] $folder
-    set script [makeFile [string map [list CELL $cell FOLDER [list $folder]] {
-        cd FOLDER
-        magic::load CELL
-        magic::extract path .
-        magic::extract all
-        magic::ext2spice lvs
-        magic::ext2spice -o CELL.spice
-        exit 0
-    }] extract_$cell.tcl]
-    exec magic -dnull -noconsole \
-        -rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc] $script 2>@1
-    set stream [open [file join $folder $cell.spice]]
     set devices {}
-    foreach line [split [read $stream] \n] {
+    foreach line [extracted_lines $cell] {
         if {[regexp {^X\S+ (\S+) (\S+) cap_cmim (.*)$} $line - top bottom sizes]} {
             set size [dict create]
             foreach word $sizes {
@@ -933,7 +925,6 @@ proc extracted_caps {cell} {
             lappend devices [list $top $bottom [dict get $size w] [dict get $size l]]
         }
     }
-    close $stream
     return [lsort $devices]
 }
 
