@@ -3002,6 +3002,14 @@ ripple``), in %/V:
 
 The 15 runs took 386 s on four cores, about 100 s of one core a run.
 
+Read raw, without the low-pass, the figure follows the solver rather than
+the block: 242, 290, 302 and 310 %/V at tt, 1 MHz for reltol 1e-3 to 1e-6
+(reruns of signoff's deck on its extracted netlist with only that change),
+so the low-pass is part of the bench. With the chain's clock held at 0 V
+the block reads 3.28, 30.36 and 46.01 %/V at tt (a rerun of the same deck
+with the clock at 0 V), so the chain adds little and the block's own
+response sets the figure.
+
 The row is met at 100 kHz and missed at 1 and 10 MHz, where the pin
 current moves by 0.36 to 0.68 of a current proportional to VDD (83.3 %/V).
 The block cancels its supply slope at DC, to under 2 %/V, by the matched
