@@ -33,8 +33,6 @@ namespace eval aitbias {
         V1.a     0.19  "5.19 Via1"
         V1.b     0.22  "5.19 Via1"
         V1.c1    0.05  "5.19 Via1"
-        V2.a     0.19  "5.20 Via2"
-        V2.b     0.22  "5.20 Via2"
         TV1.a    0.42  "5.21 TopVia1"
         TM1.a    1.64  "5.22 TopMetal1"
         TM1.b    1.64  "5.22 TopMetal1"

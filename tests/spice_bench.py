@@ -166,3 +166,9 @@ class BenchCase(unittest.TestCase):
         run = simulate(self.BENCH, case_name, names=self.FIGURES)
         self.assertFalse(self.FIGURES <= set(run.figures), run.log)
         self.assertFalse(run.clean, run.log)
+
+    def check_prints_nothing(self, case_name):
+        """A run that must fail, and prints none of the figures."""
+        run = simulate(self.BENCH, case_name, names=self.FIGURES)
+        self.assertEqual(run.figures, {}, run.log)
+        self.assertFalse(run.clean, run.log)

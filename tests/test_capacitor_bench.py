@@ -1,7 +1,7 @@
 import re
 import unittest
 
-from spice_bench import CASES, ROOT, bench_faults, check_environment, simulate
+from spice_bench import CASES, BenchCase, ROOT, bench_faults, check_environment, simulate
 
 BENCH = ROOT / "bench" / "primitives" / "capacitor.spice"
 CELLS = ["cmim_2x2_w10", "cmim_3x4_w7"]
@@ -69,7 +69,9 @@ def units_in_bench():
     return found
 
 
-class CapacitorBenchTest(unittest.TestCase):
+class CapacitorBenchTest(BenchCase):
+    BENCH = BENCH
+    FIGURES = FIGURES
 
     @classmethod
     def setUpClass(cls):
@@ -134,16 +136,12 @@ class CapacitorBenchTest(unittest.TestCase):
                     self.assertAlmostEqual(run.figures[f"{cell}_err_pct"], 0.0, delta=UNIT_TOLERANCE)
 
     # RUNS THAT MUST FAIL
-    def check_fails(self, case_name):
-        run = simulate(BENCH, case_name, names=FIGURES)
-        self.assertEqual(run.figures, {}, run.log)
-        self.assertFalse(run.clean, run.log)
 
     def test_missing_cell_fails(self):
-        self.check_fails("capacitor_missing_cell.spice")
+        self.check_prints_nothing("capacitor_missing_cell.spice")
 
     def test_garbled_netlist_fails(self):
-        self.check_fails("capacitor_garbled.spice")
+        self.check_prints_nothing("capacitor_garbled.spice")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 import unittest
 
-from spice_bench import CASES, ROOT, bench_faults, check_environment, simulate
+from spice_bench import CASES, BenchCase, ROOT, bench_faults, check_environment, simulate
 
 BENCH = ROOT / "bench" / "primitives" / "mirror.spice"
 
@@ -58,7 +58,9 @@ def hand_error(devices, reference, output, ratio):
     return (output_fingers / (ratio * reference_fingers) - 1) * 100
 
 
-class MirrorBenchTest(unittest.TestCase):
+class MirrorBenchTest(BenchCase):
+    BENCH = BENCH
+    FIGURES = FIGURES
 
     @classmethod
     def setUpClass(cls):
@@ -105,19 +107,15 @@ class MirrorBenchTest(unittest.TestCase):
         self.assertEqual(hand["ncascode_1_1_2_w2_out2_err_pct"], -50.0)
 
     # RUNS THAT MUST FAIL
-    def check_fails(self, case_name):
-        run = simulate(BENCH, case_name, names=FIGURES)
-        self.assertEqual(run.figures, {}, run.log)
-        self.assertFalse(run.clean, run.log)
 
     def test_missing_cell_fails(self):
-        self.check_fails("mirror_missing_cell.spice")
+        self.check_prints_nothing("mirror_missing_cell.spice")
 
     def test_garbled_netlist_fails(self):
-        self.check_fails("mirror_garbled.spice")
+        self.check_prints_nothing("mirror_garbled.spice")
 
     def test_unsolvable_operating_point_fails(self):
-        self.check_fails("mirror_unsolvable.spice")
+        self.check_prints_nothing("mirror_unsolvable.spice")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 import re
 import unittest
 
-from spice_bench import CASES, ROOT, bench_faults, check_environment, simulate
+from spice_bench import CASES, BenchCase, ROOT, bench_faults, check_environment, simulate
 
 BENCH = ROOT / "bench" / "primitives" / "resistor.spice"
 SCHEMATICS = [ROOT / "cells" / "primitives" / f"{cell}.spice" for cell in ("rstring_20k", "rstring_50k")]
@@ -50,7 +50,9 @@ def hand_kohm(string):
                for width, length in string) / 1000
 
 
-class ResistorBenchTest(unittest.TestCase):
+class ResistorBenchTest(BenchCase):
+    BENCH = BENCH
+    FIGURES = FIGURES
 
     @classmethod
     def setUpClass(cls):
@@ -107,16 +109,12 @@ class ResistorBenchTest(unittest.TestCase):
                 self.assertAlmostEqual(run.figures[f"{cell}_err_pct"], 0.0, delta=UNIT_TOLERANCE)
 
     # RUNS THAT MUST FAIL
-    def check_fails(self, case_name):
-        run = simulate(BENCH, case_name, names=FIGURES)
-        self.assertEqual(run.figures, {}, run.log)
-        self.assertFalse(run.clean, run.log)
 
     def test_missing_cell_fails(self):
-        self.check_fails("resistor_missing_cell.spice")
+        self.check_prints_nothing("resistor_missing_cell.spice")
 
     def test_garbled_netlist_fails(self):
-        self.check_fails("resistor_garbled.spice")
+        self.check_prints_nothing("resistor_garbled.spice")
 
 
 def units_in_bench():
