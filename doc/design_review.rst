@@ -349,3 +349,9 @@ confirmed on the extracted block at the crossing corners.
        mismatch to 5.09 %/V and was not taken. The row misses on the
        extracted block (4.831 %/V) and is recorded as out of reach inside
        the box (block notes, section "Rows out of reach").
+   * - D1
+     - The pin range reads as holding every row, but the line row holds only
+       on the 8 / 1 um PMOS diode load.
+     - low
+     - The block notes name that load with each line figure.
+     - Documents only.

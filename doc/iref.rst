@@ -1221,10 +1221,15 @@ Built stage
 
 ``cells/iref/output_mirror.spice`` is a 1:4 NMOS mirror of 5.2 / 4 fingers,
 cascoded on VCNL, drawn by ``aitbias::mirror`` in common centroid. VCNL is a
-low-density Vgs, so the pin works down to 0.4 V.
+low-density Vgs, so the pin works down to 0.4 V. The pin range holds the
+output-current rows. The line-sensitivity row holds only with the pin on an
+sg13_lv_pmos diode of 8 / 1 um from VDD, so that the pin follows VDD. With
+the pin held at a fixed voltage, tied to VDD, or on a much wider PMOS diode
+(32 / 1 um), the line sensitivity misses 2 %/V.
 
 The figures below are on the extracted netlists of the five cells wired as
-the block's schematic, with the PMOS diode load on the pin, from
+the block's schematic, with the pin on an sg13_lv_pmos diode of 8 / 1 um
+from VDD, from
 ``signoff sim signoff/iref.toml stage --at temp=-20,27,100`` (bench
 ``bench/iref/stage.spice``; CI prints only the row ``stage_gain`` now, see
 "Run time").
@@ -1416,7 +1421,7 @@ Every binding row after extraction of the whole block, from
      - 59.55 uA
      - ff, 100 C, 1.32 V
      - yes
-   * - line_sensitivity
+   * - line_sensitivity, pin on an sg13_lv_pmos diode of 8 / 1 um from VDD
      - 2 %/V
      - 4.82 %/V
      - fs, 100 C
@@ -1436,7 +1441,7 @@ Every binding row after extraction of the whole block, from
      - 10.23 / 11.51 uA
      - fs, -20 C, 1.08 V / sf, 27 C, 1.32 V
      - yes
-   * - line_sensitivity_mismatch
+   * - line_sensitivity_mismatch, pin on an sg13_lv_pmos diode of 8 / 1 um from VDD
      - 2 %/V
      - 5.84 %/V
      - tt, 100 C, mean + 3 sigma
@@ -1604,10 +1609,10 @@ Start-up of the block
 ~~~~~~~~~~~~~~~~~~~~~
 
 The block's start-up bench (``bench/iref/startup.spice``) is loop 1's bench
-moved to the pin: the PMOS diode load of ``op`` hangs on IREF, the run is
-void when IREF at the operating point lies outside 7.5 to 12.5 uA or the end
-of the transient differs from it by more than 1 %, and the figure is the
-time after the end of the ramp. Its known-answer tests run loop 1's
+moved to the pin: the load of ``op``, an sg13_lv_pmos diode of 8 / 1 um
+from VDD, hangs on IREF, the run is void when IREF at the operating point
+lies outside 7.5 to 12.5 uA or the end of the transient differs from it by
+more than 1 %, and the figure is the time after the end of the ramp. Its known-answer tests run loop 1's
 stand-ins behind a wrapper that draws their current from the pin.
 
 The first run on the block missed by a wide margin: 44 us at ss, -20 C,
@@ -1844,17 +1849,17 @@ tests added. The run took 2 min 48 s on four cores.
      - 62.011 (miss)
      - 46.156
      - at most 60 uA
-   * - line_sensitivity
+   * - line_sensitivity, pin on an sg13_lv_pmos diode of 8 / 1 um from VDD
      - -20 C
      - 3.5755 (miss)
      - 5.1546 (miss)
      - at most 2 %/V
-   * - line_sensitivity
+   * - line_sensitivity, pin on an sg13_lv_pmos diode of 8 / 1 um from VDD
      - 27 C
      - 4.2446 (miss)
      - 2.4364 (miss)
      - at most 2 %/V
-   * - line_sensitivity
+   * - line_sensitivity, pin on an sg13_lv_pmos diode of 8 / 1 um from VDD
      - 100 C
      - 5.9353 (miss)
      - 3.1728 (miss)
@@ -2059,7 +2064,7 @@ Budgets
    * - supply current at the worst corner or crossing, at most 45 uA
      - 62.0 (ss_bcs, 100 C, 1.32 V)
      - 54.2 (ss_bcs, 100 C, 1.32 V, **over**)
-   * - line sensitivity at every corner, at most 1 %/V
+   * - line sensitivity at every corner, at most 1 %/V, pin on an sg13_lv_pmos diode of 8 / 1 um from VDD
      - 5.93 (ss_bcs, 100 C)
      - 1.29 (ss_bcs, 100 C, **over**)
 
@@ -2094,7 +2099,7 @@ locked state at ff_wcs, -20 C, 1.32 V.
      - 32.91 to 62.01, 62.01 at ss_bcs, 100, 1.32
      - 30.27 to 54.24, 54.24 at ss_bcs, 100, 1.32
      - yes
-   * - ``line_sensitivity``
+   * - ``line_sensitivity``, pin on an sg13_lv_pmos diode of 8 / 1 um from VDD
      - at most 2 %/V
      - 2.439 to 5.926, 5.926 at ss_bcs, 100
      - 0.07532 to 1.291, 1.291 at ss_bcs, 100
@@ -2433,7 +2438,7 @@ samples at tt:
      - Limit
      - Built, mean + 3 sigma
      - Candidate, mean + 3 sigma
-   * - ``line_sensitivity_mismatch``, -20 / 27 / 100 C
+   * - ``line_sensitivity_mismatch``, -20 / 27 / 100 C, pin on an sg13_lv_pmos diode of 8 / 1 um from VDD
      - at most 2 %/V
      - 5.07 / 5.16 / 5.76
      - 2.41 / 3.43 / 3.76 (**over**)
@@ -2847,7 +2852,7 @@ below):
      - 7.5 to 12.5 uA
      - 9.099 to 10.32 uA
      - fs, -20 C, 1.32 V (least)
-   * - line sensitivity
+   * - line sensitivity, pin on an sg13_lv_pmos diode of 8 / 1 um from VDD
      - 2 %/V
      - 1.870 %/V
      - fs, 27 C
@@ -2863,7 +2868,7 @@ below):
      - 10 us
      - 0.286 us, all 80 runs valid
      - ss, -20 C, 1.08 V, 1 us ramp
-   * - pin at 0.4 V and at VDD
+   * - output current, pin at 0.4 V and at VDD
      - 7.5 to 12.5 uA
      - 8.998 to 10.40 uA
      -
@@ -2871,7 +2876,7 @@ below):
      - 0.1 uA
      - 3.3e-4 uA
      - ff, 100 C, 1.32 V
-   * - line sensitivity, mean + 3 sigma of 30
+   * - line sensitivity, mean + 3 sigma of 30, pin on an sg13_lv_pmos diode of 8 / 1 um from VDD
      - 2 %/V
      - **4.831 %/V**
      - tt, 100 C
@@ -2950,12 +2955,12 @@ Supply ripple
 sine at the row's frequency (100 kHz, 1 MHz and 10 MHz) through 10 ohm,
 and a chain of eight inverters of the kit's smallest logic sizes (NMOS
 0.74 / 0.13 um, PMOS 1.12 / 0.13 um), clocked at 20 MHz, draws from the same
-node. The pin carries the standard diode load, fed from a copy of that
-node, so that its own current does not ride on the feed. The figure is the
-peak-to-peak ripple of the pin current over its mean, in percent, over the
-peak-to-peak ripple of the shared node in volts. Both are read through the
-same first-order low-pass at 100 MHz, which keeps the 100 ps displacement
-spikes of the load at every edge of the chain out of the figure, over a
+node. The pin is on the line bench's load, an sg13_lv_pmos diode of
+8 / 1 um, fed from a copy of that node, so that its own current does not
+ride on the feed. The figure is the peak-to-peak ripple of the pin current
+over its mean, in percent, over the peak-to-peak ripple of the shared node
+in volts. Both are read through the same first-order low-pass at 100 MHz,
+which keeps the 100 ps displacement spikes of the load at every edge of the chain out of the figure, over a
 window of whole ripple periods, at least two and at least 1 us long, that
 starts 1 us into the run. The time step is at most a fortieth of the
 ripple period and at most 5 ns. A mean pin current outside 7.5 to 12.5 uA
