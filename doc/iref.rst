@@ -3194,7 +3194,7 @@ Rows out of reach
 ~~~~~~~~~~~~~~~~~
 
 One binding row is still missed on the drawn block: ``line_sensitivity_mismatch``,
-LINE_MM %/V at tt, 100 C against 2 %/V. We record it as out of reach inside
+4.831 %/V at tt, 100 C against 2 %/V. We record it as out of reach inside
 the 60 x 60 um box. The row stays printed as unmet, with its best figure.
 
 The analysis:
