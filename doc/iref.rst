@@ -1228,8 +1228,7 @@ the pin held at a fixed voltage, tied to VDD, or on a much wider PMOS diode
 (32 / 1 um), the line sensitivity misses 2 %/V.
 
 The figures below are on the extracted netlists of the five cells wired as
-the block's schematic, with the pin on an sg13_lv_pmos diode of 8 / 1 um
-from VDD, from
+the block's schematic, with the pin on that diode, from
 ``signoff sim signoff/iref.toml stage --at temp=-20,27,100`` (bench
 ``bench/iref/stage.spice``; CI prints only the row ``stage_gain`` now, see
 "Run time").
@@ -1610,9 +1609,10 @@ Start-up of the block
 
 The block's start-up bench (``bench/iref/startup.spice``) is loop 1's bench
 moved to the pin: the load of ``op``, an sg13_lv_pmos diode of 8 / 1 um
-from VDD, hangs on IREF, the run is void when IREF at the operating point
-lies outside 7.5 to 12.5 uA or the end of the transient differs from it by
-more than 1 %, and the figure is the time after the end of the ramp. Its known-answer tests run loop 1's
+from VDD, hangs on IREF, the run is
+void when IREF at the operating point lies outside 7.5 to 12.5 uA or the end
+of the transient differs from it by more than 1 %, and the figure is the
+time after the end of the ramp. Its known-answer tests run loop 1's
 stand-ins behind a wrapper that draws their current from the pin.
 
 The first run on the block missed by a wide margin: 44 us at ss, -20 C,
@@ -2957,10 +2957,11 @@ and a chain of eight inverters of the kit's smallest logic sizes (NMOS
 0.74 / 0.13 um, PMOS 1.12 / 0.13 um), clocked at 20 MHz, draws from the same
 node. The pin is on the line bench's load, an sg13_lv_pmos diode of
 8 / 1 um, fed from a copy of that node, so that its own current does not
-ride on the feed. The figure is the peak-to-peak ripple of the pin current
-over its mean, in percent, over the peak-to-peak ripple of the shared node
-in volts. Both are read through the same first-order low-pass at 100 MHz,
-which keeps the 100 ps displacement spikes of the load at every edge of the chain out of the figure, over a
+ride on the feed. The figure is the
+peak-to-peak ripple of the pin current over its mean, in percent, over the
+peak-to-peak ripple of the shared node in volts. Both are read through the
+same first-order low-pass at 100 MHz, which keeps the 100 ps displacement
+spikes of the load at every edge of the chain out of the figure, over a
 window of whole ripple periods, at least two and at least 1 us long, that
 starts 1 us into the run. The time step is at most a fortieth of the
 ripple period and at most 5 ns. A mean pin current outside 7.5 to 12.5 uA
